@@ -1,0 +1,69 @@
+"""Conversion gain, image rejection and DC levels from the gain testbenches"""
+import argparse
+import os
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+
+from meas import MeasurementError, gain, image, tone
+from meas.records import read_levels
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--if-hz", type=float, required=True)
+    parser.add_argument("--prf-dbm", type=float, required=True)
+    parser.add_argument("--lna-ratio", type=float, required=True)
+    args = parser.parse_args()
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+    # DC levels
+    print("gain_post: reading DC levels", file=sys.stderr)
+    levels = read_levels(folder / "gain_dc.txt", ["power_mw", "vdd", "vif", "gate", "m1"])
+    vif = levels["vif"]
+    gates = levels["gate"]
+    current_m1, current_replica = levels["m1"]
+    if len(vif) != 4 or len(gates) != 4:
+        raise MeasurementError("expected four IF levels and four gate means")
+    print(f"power_mw = {levels['power_mw'][0]:.4g}")
+    print(f"vif_lo_v = {min(vif):.4g}")
+    print(f"vif_hi_v = {max(vif):.4g}")
+    print(f"gate_headroom_mv = {(levels['vdd'][0] - max(gates)) * 1e3:.4g}")
+    print(f"m1_bias_ratio = {current_m1 / (args.lna_ratio * current_replica):.4g}")
+
+    # IF tones over the last two IF periods
+    print("gain_post: fitting the IF tones", file=sys.stderr)
+    wave = tone.read_wrdata(folder / "gain_if.txt", ["ifip", "ifin", "ifqp", "ifqn"])
+    time = wave["time"]
+    in_phase = wave["ifip"] - wave["ifin"]
+    quadrature = wave["ifqp"] - wave["ifqn"]
+    for name, signal in (("I", in_phase), ("Q", quadrature)):
+        delta_db, delta_deg = tone.coherence(time, signal, args.if_hz)
+        print(f"gain_post: {name} last two periods differ by {delta_db:.4f} dB, {delta_deg:.4f} deg",
+              file=sys.stderr)
+    tone_i = tone.fit_tone(time, in_phase, args.if_hz, periods=2)
+    tone_q = tone.fit_tone(time, quadrature, args.if_hz, periods=2)
+
+    # Gain and image rejection, refused unless IFQ leads IFI
+    emf = gain.dbm_to_emf_amplitude(args.prf_dbm)
+    gains = {"i": gain.conversion_gain_db(tone_i.amplitude, emf),
+             "q": gain.conversion_gain_db(tone_q.amplitude, emf)}
+    result = image.image_rejection(tone_i.amplitude, tone_i.phase_deg,
+                                   tone_q.amplitude, tone_q.phase_deg)
+    signed = tone.wrap_deg(tone_q.phase_deg - tone_i.phase_deg)
+    print(f"quad_phase_deg = {signed:.4g}")
+    if not image.quadrature_ok(result):
+        raise MeasurementError(f"IFQ does not lead IFI by 90 degrees (Q minus I is {signed:.1f} deg)")
+    print(f"cg_i_db = {gains['i']:.4g}")
+    print(f"cg_q_db = {gains['q']:.4g}")
+    print(f"cg_db = {gain.lower_of(gains)[1]:.4g}")
+    print(f"irr_db = {result.irr_db:.4g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except MeasurementError as error:
+        print(f"gain_post: {error}", file=sys.stderr)
+        sys.exit(1)

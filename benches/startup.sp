@@ -1,0 +1,191 @@
+* Bias start-up
+
+* Stand-in loads on the bias outputs
+.subckt bias_loads vdd vss ilna vbrf vpbuf vbsw
+xlna ilna ilna vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xrrf vbrf grf vss rppd w=1u l=77.5u
+xcrf grf vss cap_cmim w=25.8u l=25.8u
+xmbuf vss vpbuf vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
+xrsw1 vbsw gsw1 vss rppd w=1u l=155.4u
+xrsw2 vbsw gsw2 vss rppd w=1u l=155.4u
+xrsw3 vbsw gsw3 vss rppd w=1u l=155.4u
+xrsw4 vbsw gsw4 vss rppd w=1u l=155.4u
+xcsw1 gsw1 vss cparasitic c=50f
+xcsw2 gsw2 vss cparasitic c=50f
+xcsw3 gsw3 vss cparasitic c=50f
+xcsw4 gsw4 vss cparasitic c=50f
+.ends bias_loads
+
+* Run 1, supply ramp
+vramp vdda 0 pwl(0 0 5u {vdd})
+xdut vdda 0 ilnaa vbrfa vpbufa vbswa bias
+xlda vdda 0 ilnaa vbrfa vpbufa vbswa bias_loads
+
+* Run 2, steady supply and a dead core
+* The initial operating point holds the core gate lines at zero current, without uic, so every
+* capacitor starts charged to the steady supply and no supply edge can start the core.
+vsteady vddb 0 {vdd}
+xsta vddb 0 ilnab vbrfb vpbufb vbswb bias
+xldb vddb 0 ilnab vbrfb vpbufb vbswb bias_loads
+.ic v(xsta.vpg)={vdd} v(xsta.vng)=0
+
+* Wanted state for the expected operating point
+.nodeset v(xsta.vpg)={vdd-0.5} v(xsta.vng)=0.21
+
+.control
+* Typical core current from the tt run, 10.00 uA
+let ityp = 10.00e-6
+
+* Expected operating point
+op
+let exp_iref = @n.xsta.xmnp.nsg13_lv_nmos[ids]
+let exp_vbsw = v(vbswb)
+let exp_vbrf = v(vbrfb)
+let exp_ilna = @n.xldb.xlna.nsg13_lv_nmos[ids]
+let exp_iref_ua = 1e6*exp_iref
+echo "startup_expected_vr_ua = $&exp_iref_ua"
+echo "startup_expected_vbsw_v = $&exp_vbsw"
+set exp_iref = $&exp_iref
+set exp_vbsw = $&exp_vbsw
+set exp_vbrf = $&exp_vbrf
+set exp_ilna = $&exp_ilna
+
+* Both runs in one transient
+save @n.xdut.xmn1.nsg13_lv_nmos[ids] @n.xdut.xmsu.nsg13_lv_nmos[ids] @n.xdut.xmnp.nsg13_lv_nmos[ids] @n.xlda.xlna.nsg13_lv_nmos[ids] vbswa vbrfa
+save @n.xsta.xmn1.nsg13_lv_nmos[ids] @n.xsta.xmsu.nsg13_lv_nmos[ids] @n.xsta.xmnp.nsg13_lv_nmos[ids] @n.xldb.xlna.nsg13_lv_nmos[ids] vbswb vbrfb
+tran 5n 20u
+
+let exp_iref = $exp_iref
+let exp_vbsw = $exp_vbsw
+let exp_vbrf = $exp_vbrf
+let exp_ilna = $exp_ilna
+let corea = @n.xdut.xmn1.nsg13_lv_nmos[ids]
+let sua = @n.xdut.xmsu.nsg13_lv_nmos[ids]
+let vra = @n.xdut.xmnp.nsg13_lv_nmos[ids]
+let lnaa = @n.xlda.xlna.nsg13_lv_nmos[ids]
+let coreb = @n.xsta.xmn1.nsg13_lv_nmos[ids]
+let sub = @n.xsta.xmsu.nsg13_lv_nmos[ids]
+let vrb = @n.xsta.xmnp.nsg13_lv_nmos[ids]
+let lnab = @n.xldb.xlna.nsg13_lv_nmos[ids]
+
+* Settled values over the last 5 us
+let seta = -1
+let maxa = -1
+let mina = -1
+let setb = -1
+let vr_a = -1
+let vr_b = -1
+let lna_a = -1
+let lna_b = -1
+let sw_a = -1
+let sw_b = -1
+let rf_a = -1
+let rf_b = -1
+meas tran seta avg corea from=15u to=20u
+meas tran maxa max corea from=15u to=20u
+meas tran mina min corea from=15u to=20u
+meas tran setb avg coreb from=15u to=20u
+meas tran vr_a avg vra from=15u to=20u
+meas tran vr_b avg vrb from=15u to=20u
+meas tran lna_a avg lnaa from=15u to=20u
+meas tran lna_b avg lnab from=15u to=20u
+meas tran sw_a avg vbswa from=15u to=20u
+meas tran sw_b avg vbswb from=15u to=20u
+meas tran rf_a avg vbrfa from=15u to=20u
+meas tran rf_b avg vbrfb from=15u to=20u
+let n = length(time)
+let su_end = abs(sua[n-1])
+if abs(sub[n-1]) > su_end
+  let su_end = abs(sub[n-1])
+end
+
+* Last time outside 2 % or with the start-up branch on
+let outside = (abs(corea/seta - 1) gt 0.02) + (abs(sua)/seta gt 0.01)
+let tlast = vecmax((outside gt 0)*time)
+let outside_b = (abs(coreb/setb - 1) gt 0.02) + (abs(sub)/setb gt 0.01)
+let tlast_b = 1e6*vecmax((outside_b gt 0)*time)
+
+* Guards
+let ok = 1
+if seta <= 0
+  let ok = 0
+  echo "startup: no settled reference"
+end
+let var_pct = 100*(maxa - mina)/seta
+let su_pct = 100*su_end/seta
+let ratio = seta/ityp
+let static_ratio = setb/seta
+let vr_err = 100*abs(vr_a/exp_iref - 1)
+if 100*abs(vr_b/exp_iref - 1) > vr_err
+  let vr_err = 100*abs(vr_b/exp_iref - 1)
+end
+let lna_err = 100*abs(lna_a/exp_ilna - 1)
+if 100*abs(lna_b/exp_ilna - 1) > lna_err
+  let lna_err = 100*abs(lna_b/exp_ilna - 1)
+end
+let sw_err = 1e3*abs(sw_a - exp_vbsw)
+if 1e3*abs(sw_b - exp_vbsw) > sw_err
+  let sw_err = 1e3*abs(sw_b - exp_vbsw)
+end
+let rf_err = 1e3*abs(rf_a - exp_vbrf)
+if 1e3*abs(rf_b - exp_vbrf) > rf_err
+  let rf_err = 1e3*abs(rf_b - exp_vbrf)
+end
+let seta_ua = 1e6*seta
+let vr_ua = 1e6*vr_a
+let lna_ua = 1e6*lna_a
+echo "startup_core_ua = $&seta_ua"
+echo "startup_vr_ua = $&vr_ua"
+echo "startup_ilna_ua = $&lna_ua"
+echo "startup_vbsw_v = $&sw_a"
+echo "startup_vbrf_v = $&rf_a"
+echo "startup_variation_pct = $&var_pct"
+echo "startup_branch_pct = $&su_pct"
+echo "startup_ratio = $&ratio"
+echo "startup_static_ratio = $&static_ratio"
+echo "startup_vr_err_pct = $&vr_err"
+echo "startup_ilna_err_pct = $&lna_err"
+echo "startup_vbsw_err_mv = $&sw_err"
+echo "startup_vbrf_err_mv = $&rf_err"
+if var_pct >= 1
+  let ok = 0
+end
+if su_pct >= 1
+  let ok = 0
+end
+if ratio < 0.3
+  let ok = 0
+end
+if vr_err >= 2
+  let ok = 0
+end
+if lna_err >= 2
+  let ok = 0
+end
+if sw_err >= 10
+  let ok = 0
+end
+if rf_err >= 10
+  let ok = 0
+end
+let static_ok = 1
+if abs(static_ratio - 1) >= 0.02
+  let static_ok = 0
+  let ok = 0
+end
+echo "static_start_ok = $&static_ok"
+echo "startup_static_t_us = $&tlast_b"
+
+* Figure
+let tstart = 1e6*(tlast - 5e-6)
+if tstart < 0
+  let tstart = 0
+end
+if ok > 0.5
+  echo "t_start_us = $&tstart"
+else
+  echo "startup: a guard failed, no figure"
+end
+.endc
+
+.end

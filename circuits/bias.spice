@@ -1,0 +1,80 @@
+* Bias cell
+
+.subckt bias vdd vss ilna vbrf vpbuf vbsw
+
+* Constant-gm core
+xmn1 vng vng vss vss sg13_lv_nmos w=40u l=1u ng=4 ; 10 uA at 0.25 uA/um, deep weak inversion holds the current cold
+xmn2 vpg vng ncs vss sg13_lv_nmos w=640u l=1u ng=64 ; K = 16, a large UT ln K keeps ss_cold above 0.65 of typical
+xrs ncs vss vss rppd w=1u l=38.5u ; 10 kohm, 10 uA with K = 16
+xmp3 vng vpg vdd vdd sg13_lv_pmos w=10u l=1u ng=1 ; unit mirror, 1 uA/um, L = 1 um for output resistance
+xmp4 vpg vpg vdd vdd sg13_lv_pmos w=10u l=1u ng=1 ; unit mirror diode
+
+* Start-up
+xmsp nsu vss vdd vdd sg13_lv_pmos w=0.5u l=10u ng=1 ; weak pull-up, about 1 uA
+xmss nsu vng vss vss sg13_lv_nmos w=20u l=1u ng=2 ; half of xmn1, 5 uA beats the pull-up once the core runs
+xmsu vpg nsu vng vss sg13_lv_nmos w=1u l=1u ng=1 ; kicks both gate lines, gate-source reversed when running
+
+* LNA bias current
+xmpln ilna vpg vdd vdd sg13_lv_pmos w=100u l=1u ng=10 ; 10 units, 100 uA
+
+* RF pair gate bias
+xmprf vbrf vpg vdd vdd sg13_lv_pmos w=90u l=1u ng=9 ; 9 units, 90 uA
+xmnrf vbrf vbrf vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; 1/24 replica of the RF pair
+xcrf vbrf vss cap_cmim w=40u l=40u ; 2.4 pF against the gate resistors
+
+* Follower current source gate line
+xmnpb vpbuf vng vss vss sg13_lv_nmos w=80u l=1u ng=8 ; twice xmn1, 25 uA with its larger VDS
+xmppb vpbuf vpbuf vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; unit of the follower sources
+xcpb vdd vpbuf cap_cmim w=40u l=40u ; 2.4 pF, held to vdd like the gate it drives
+
+* Supply divider, alpha = 0.29
+xrdt vdd vdiv vss rppd w=1u l=276u ; 71 kohm, 12 uA divider
+xrdb vdiv vss vss rppd w=1u l=112.6u ; 29 kohm
+
+* Reference amplifier
+xmpt ntail vpg vdd vdd sg13_lv_pmos w=10u l=1u ng=1 ; one core unit, 10 uA tail
+xmpi1 no1 vdiv ntail vdd sg13_lv_pmos w=2u l=2u ng=1 ; narrow for a large VSG, leaves room for the pass gate
+xmpi2 ng nfb ntail vdd sg13_lv_pmos w=2u l=2u ng=1 ; matched to xmpi1
+xmnl1 no1 no1 vss vss sg13_lv_nmos w=1u l=6u ng=1 ; 5 uA load, long for gain and a diode level near the output
+xmnl2 ng no1 vss vss sg13_lv_nmos w=1u l=6u ng=1 ; matched to xmnl1
+xccc ng vss cap_cmim w=26u l=26u ; 1 pF dominant pole
+xrfb nref nfb vss rppd w=1u l=8u ; 2 kohm in the feedback path, loop gain is probed across it
+
+* Pass device and Rref, 14 RL units
+xmnp npa ng nref vss sg13_lv_nmos w=40u l=0.5u ng=4 ; 47 uA near weak inversion, low VGS for the amplifier swing
+xrref1 nref nrr1 vss rppd w=2u l=3.85u ; RL unit
+xrref2 nrr1 nrr2 vss rppd w=2u l=3.85u ; RL unit
+xrref3 nrr2 nrr3 vss rppd w=2u l=3.85u ; RL unit
+xrref4 nrr3 nrr4 vss rppd w=2u l=3.85u ; RL unit
+xrref5 nrr4 nrr5 vss rppd w=2u l=3.85u ; RL unit
+xrref6 nrr5 nrr6 vss rppd w=2u l=3.85u ; RL unit
+xrref7 nrr6 nrr7 vss rppd w=2u l=3.85u ; RL unit
+xrref8 nrr7 nrr8 vss rppd w=2u l=3.85u ; RL unit
+xrref9 nrr8 nrr9 vss rppd w=2u l=3.85u ; RL unit
+xrref10 nrr9 nrr10 vss rppd w=2u l=3.85u ; RL unit
+xrref11 nrr10 nrr11 vss rppd w=2u l=3.85u ; RL unit
+xrref12 nrr11 nrr12 vss rppd w=2u l=3.85u ; RL unit
+xrref13 nrr12 nrr13 vss rppd w=2u l=3.85u ; RL unit
+xrref14 nrr13 vss vss rppd w=2u l=3.85u ; RL unit
+
+* Reference mirrors, Iref = 0.29 VDD / (14 RL)
+xmpa npa npa vdd vdd sg13_lv_pmos w=160u l=2u ng=8 ; 0.3 uA/um, the lift source must saturate 0.2 V under vdd
+xmpl vbsw npa vdd vdd sg13_lv_pmos w=40u l=2u ng=2 ; lift current Iref/4, L = 2 um for the VDS mismatch
+xmpm nsm npa vdd vdd sg13_lv_pmos w=40u l=2u ng=2 ; Iref/4 into the sink master
+xmnm nsm nsm nsd vss sg13_lv_nmos w=10u l=2u ng=1 ; sink master, L = 2 um keeps DIBL out of the 8:1 ratio
+xrnm nsd vss vss rppd w=1u l=33u ; 0.1 V degeneration, the sink drain swings 0.27 to 0.57 V over corners
+xmns nrd nsm nss vss sg13_lv_nmos w=100u l=2u ng=10 ; 2.5 Iref, 10 master fingers
+xrns nss vss vss rppd w=1u l=3.1u ; 1/10 of xrnm
+
+* Switch replica, one 4 um finger of eight
+* The replica carries 2.25 Iref, the plateau current of one switch finger. The 40 ps LO edges
+* take about 22 % off a switch's mean current, so the plateau sits that much above VIF / RL.
+xrsrc vdd nrs vss rppd w=4u l=3.5u ; 244 ohm, 25 mV coil drop at the replica current
+xmr nrd nrg nrs vdd sg13_lv_pmos w=4u l=0.15u ng=1 ; carries 2.5 Iref - Iref/4, Ion/8 on the plateau
+xrdrop nrg nrd vss rppd w=1u l=15.6u ; 0.04 VDD below the gate, moves the drain toward the IF level
+
+* Lift ratio: Rlift = (0.33 / 0.29) * 56 RL, gives vbsw = VG_on + 0.33 VDD
+xrlift vbsw nrg vss rppd w=1u l=131.75u ; LIFT RATIO RESISTOR
+xcsw vbsw vss cap_cmim w=40u l=40u ; 2.4 pF
+
+.ends bias

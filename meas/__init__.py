@@ -1,0 +1,5 @@
+"""Measurements for the indfold testbenches"""
+
+
+class MeasurementError(ValueError):
+    """A measurement could not be made from the given data."""

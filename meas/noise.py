@@ -1,0 +1,85 @@
+"""Noise figure of a switching mixer"""
+import math
+import re
+
+from meas import MeasurementError
+
+BOLTZMANN = 1.380649e-23
+
+ASSIGNMENT = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
+
+
+def _finite(name, value, minimum=0.0):
+    if not (math.isfinite(value) and value >= minimum):
+        raise MeasurementError(f"{name} must be finite and >= {minimum}, got {value}")
+
+
+def rf_factor(total_v2hz, source_v2hz):
+    """Noise factor of the RF side from total and source-only output noise."""
+    _finite("total noise", total_v2hz)
+    _finite("source noise", source_v2hz)
+    if source_v2hz == 0:
+        raise MeasurementError("source noise is zero")
+    factor = total_v2hz / source_v2hz
+    # a factor below 1 means the two densities were swapped or taken at different nodes
+    if factor < 1.0:
+        raise MeasurementError(f"RF noise factor {factor:.4f} is below 1")
+    return factor
+
+
+def dsb_noise_factor(f_rf, if_noise_v2hz, cg_db, rs=50.0, t0=290.0):
+    """DSB noise factor from the RF-side factor and the IF-side output noise.
+
+    cg_db is the voltage gain from the available source voltage to the
+    differential IF output. The source noise reaches the IF from both sidebands.
+    """
+    _finite("RF noise factor", f_rf, 1.0)
+    _finite("IF noise", if_noise_v2hz)
+    if not math.isfinite(cg_db):
+        raise MeasurementError(f"conversion gain is {cg_db}")
+    _finite("source resistance", rs, 1e-30)
+    _finite("temperature", t0, 1e-30)
+    gain = 10.0 ** (cg_db / 20.0)
+    return f_rf + if_noise_v2hz / (2.0 * gain ** 2 * BOLTZMANN * t0 * rs)
+
+
+def nf_db(factor):
+    """Noise figure in dB of a noise factor."""
+    _finite("noise factor", factor, 1.0)
+    return 10.0 * math.log10(factor)
+
+
+def shares(contributions, total):
+    """Fraction of total noise per device, largest first, as (name, fraction) pairs."""
+    if not contributions:
+        raise MeasurementError("no noise contributions given")
+    _finite("total noise", total, 1e-300)
+    for name, value in contributions.items():
+        _finite(f"noise of {name}", value)
+    # catch densities in V/sqrt(Hz) mixed with V^2/Hz
+    if sum(contributions.values()) > 1.01 * total:
+        raise MeasurementError("contributions add up to more than the total")
+    fractions = [(name, value / total) for name, value in contributions.items()]
+    return sorted(fractions, key=lambda pair: pair[1], reverse=True)
+
+
+def parse_noise_print(text):
+    """Parse 'name = value' lines of an ngspice noise1 'print all' into a dict."""
+    values = {}
+    for number, line in enumerate(text.splitlines(), 1):
+        match = ASSIGNMENT.match(line)
+        if not match:
+            continue
+        name, field = match.groups()
+        try:
+            value = float(field)
+        except ValueError:
+            raise MeasurementError(f"line {number}: cannot read {field!r} for {name}") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"line {number}: {name} is {value}")
+        if name in values:
+            raise MeasurementError(f"line {number}: {name} printed twice")
+        values[name] = value
+    if not values:
+        raise MeasurementError("no 'name = value' lines in noise print")
+    return values

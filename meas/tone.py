@@ -1,0 +1,142 @@
+"""Tone fitting"""
+import math
+import os
+from typing import NamedTuple
+
+import numpy as np
+
+from meas import MeasurementError
+
+MIN_POINTS_PER_PERIOD = 64
+MIN_SAMPLES_PER_PERIOD = 8
+MIN_WRDATA_ROWS = 10
+
+
+class Tone(NamedTuple):
+    amplitude: float
+    phase_deg: float
+    offset: float
+
+
+def wrap_deg(angle):
+    """Wrap an angle in degrees into (-180, 180]."""
+    wrapped = math.fmod(angle + 180.0, 360.0)
+    if wrapped <= 0.0:
+        wrapped += 360.0
+    return wrapped - 180.0
+
+
+def _check_record(t, y, freq):
+    t = np.asarray(t, dtype=float)
+    y = np.asarray(y, dtype=float)
+    if t.ndim != 1 or t.shape != y.shape:
+        raise MeasurementError(f"time and value lengths differ: {t.shape} vs {y.shape}")
+    if not (math.isfinite(freq) and freq > 0):
+        raise MeasurementError(f"frequency must be positive, got {freq}")
+    if t.size < MIN_SAMPLES_PER_PERIOD:
+        raise MeasurementError(f"only {t.size} samples")
+    if not (np.all(np.isfinite(t)) and np.all(np.isfinite(y))):
+        raise MeasurementError("record contains NaN or inf")
+    if np.any(np.diff(t) <= 0):
+        raise MeasurementError("time is not strictly increasing")
+    return t, y
+
+
+def _whole_periods(t, freq):
+    # allow for rounding in simulator time steps
+    return int(math.floor((t[-1] - t[0]) * freq + 1e-6))
+
+
+def _fit_window(t, y, freq, stop, periods):
+    period = 1.0 / freq
+    start = stop - periods * period
+    if start < t[0] - 1e-6 * period:
+        raise MeasurementError(
+            f"record holds {(t[-1] - t[0]) * freq:.3f} periods, {periods} needed")
+
+    # require real samples in the window
+    inside = np.count_nonzero((t >= start) & (t <= stop))
+    if inside < MIN_SAMPLES_PER_PERIOD * periods:
+        raise MeasurementError(f"only {inside} samples in {periods} periods")
+
+    # resample onto a uniform grid over whole periods
+    points = max(MIN_POINTS_PER_PERIOD * periods, 4 * inside)
+    grid = np.linspace(start, stop, points, endpoint=False)
+    values = np.interp(grid, t, y)
+
+    # fit offset and quadrature terms
+    angle = 2.0 * math.pi * freq * grid
+    basis = np.column_stack([np.ones_like(grid), np.cos(angle), np.sin(angle)])
+    (offset, a, b), *_ = np.linalg.lstsq(basis, values, rcond=None)
+    amplitude = math.hypot(a, b)
+    scale = max(float(np.max(np.abs(values))), 1e-300)
+    if not amplitude > 1e-12 * scale:
+        raise MeasurementError(f"no tone at {freq:g} Hz")
+    return Tone(amplitude, wrap_deg(math.degrees(math.atan2(-b, a))), float(offset))
+
+
+def fit_tone(t, y, freq, periods=None):
+    """Fit y = offset + amplitude*cos(2*pi*freq*t + phase) over the last whole periods."""
+    t, y = _check_record(t, y, freq)
+    available = _whole_periods(t, freq)
+    if periods is None:
+        periods = available
+    if periods < 1 or periods > available:
+        raise MeasurementError(f"record holds {available} whole periods, {periods} requested")
+    return _fit_window(t, y, freq, t[-1], int(periods))
+
+
+def period_fits(t, y, freq, count):
+    """Fit each of the last count whole periods, oldest first."""
+    t, y = _check_record(t, y, freq)
+    if count < 1 or count > _whole_periods(t, freq):
+        raise MeasurementError(f"record too short for {count} periods")
+    period = 1.0 / freq
+    return [_fit_window(t, y, freq, t[-1] - index * period, 1)
+            for index in range(count - 1, -1, -1)]
+
+
+def coherence(t, y, freq, max_db=0.05, max_deg=0.3):
+    """Return the amplitude (dB) and phase (deg) change over the last two periods."""
+    previous, last = period_fits(t, y, freq, 2)
+    delta_db = 20.0 * math.log10(last.amplitude / previous.amplitude)
+    delta_deg = wrap_deg(last.phase_deg - previous.phase_deg)
+    if abs(delta_db) > max_db or abs(delta_deg) > max_deg:
+        raise MeasurementError(
+            f"not settled: {delta_db:+.3f} dB, {delta_deg:+.3f} deg over the last period")
+    return delta_db, delta_deg
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file with one time/value pair per vector."""
+    columns = list(columns)
+    if not columns:
+        raise MeasurementError("no vector names given")
+    if not os.path.isfile(path):
+        raise MeasurementError(f"missing wrdata file {path}")
+
+    # parse rows
+    width = 2 * len(columns)
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != width:
+                raise MeasurementError(
+                    f"{path}:{number}: {len(fields)} columns, expected {width}")
+            try:
+                rows.append([float(field) for field in fields])
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: unparsable number") from None
+    if len(rows) < MIN_WRDATA_ROWS:
+        raise MeasurementError(f"{path}: {len(rows)} rows, at least {MIN_WRDATA_ROWS} needed")
+
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasurementError(f"{path}: NaN or inf in data")
+    result = {"time": data[:, 0]}
+    for index, name in enumerate(columns):
+        result[name] = data[:, 2 * index + 1]
+    return result
