@@ -30,28 +30,28 @@ cqn ifqn 0 2p
 
 .option method=gear reltol=1e-4
 .control
-* Settle for 60 ns, then two IF periods of 121 LO cycles each
+* Settle for 80 ns, then two IF periods of 121 LO cycles each
 save v(ifip) v(ifin) v(ifqp) v(ifqn) v(vdd) i(vdd)
 save v(xdut.xrx.iflip) v(xdut.xrx.iflin) v(xdut.xrx.iflqp) v(xdut.xrx.iflqn)
 save v(xdut.xrx.xcore.gip) v(xdut.xrx.xcore.gin) v(xdut.xrx.xcore.gqp) v(xdut.xrx.xcore.gqn)
 save @n.xdut.xrx.xlna.xm1.nsg13_lv_nmos[ids] @n.xdut.xrx.xlna.xmbias.nsg13_lv_nmos[ids]
-tran 2p 160n 0 5p
+tran 2p 180n 0 5p
 
 * DC levels over the last two IF periods
-meas tran m_idd avg i(vdd) from=60n to=160n
-meas tran m_vif1 avg v(xdut.xrx.iflip) from=60n to=160n
-meas tran m_vif2 avg v(xdut.xrx.iflin) from=60n to=160n
-meas tran m_vif3 avg v(xdut.xrx.iflqp) from=60n to=160n
-meas tran m_vif4 avg v(xdut.xrx.iflqn) from=60n to=160n
-meas tran m_vg1 avg v(xdut.xrx.xcore.gip) from=60n to=160n
-meas tran m_vg2 avg v(xdut.xrx.xcore.gin) from=60n to=160n
-meas tran m_vg3 avg v(xdut.xrx.xcore.gqp) from=60n to=160n
-meas tran m_vg4 avg v(xdut.xrx.xcore.gqn) from=60n to=160n
-meas tran m_im1 avg @n.xdut.xrx.xlna.xm1.nsg13_lv_nmos[ids] from=60n to=160n
-meas tran m_irep avg @n.xdut.xrx.xlna.xmbias.nsg13_lv_nmos[ids] from=60n to=160n
+meas tran m_idd avg i(vdd) from=80n to=180n
+meas tran m_vif1 avg v(xdut.xrx.iflip) from=80n to=180n
+meas tran m_vif2 avg v(xdut.xrx.iflin) from=80n to=180n
+meas tran m_vif3 avg v(xdut.xrx.iflqp) from=80n to=180n
+meas tran m_vif4 avg v(xdut.xrx.iflqn) from=80n to=180n
+meas tran m_vg1 avg v(xdut.xrx.xcore.gip) from=80n to=180n
+meas tran m_vg2 avg v(xdut.xrx.xcore.gin) from=80n to=180n
+meas tran m_vg3 avg v(xdut.xrx.xcore.gqp) from=80n to=180n
+meas tran m_vg4 avg v(xdut.xrx.xcore.gqn) from=80n to=180n
+meas tran m_im1 avg @n.xdut.xrx.xlna.xm1.nsg13_lv_nmos[ids] from=80n to=180n
+meas tran m_irep avg @n.xdut.xrx.xlna.xmbias.nsg13_lv_nmos[ids] from=80n to=180n
 
 * Write the DC levels and the IF waveforms for gain_post.py
-meas tran m_vdd avg v(vdd) from=60n to=160n
+meas tran m_vdd avg v(vdd) from=80n to=180n
 let m_power = -m_idd*m_vdd*1e3
 echo "power_mw $&m_power" > gain_dc.txt
 echo "vdd $&m_vdd" >> gain_dc.txt

@@ -1,26 +1,27 @@
 * Held-phase levels for the receiver testbenches
 .control
-* Run the LO for 30 ns and read the plateaus of the last whole cycle (70 LO periods)
+* Run the LO for 60 ns and read the plateaus of the cycle after 140 LO periods, once the
+* gate coupling (about 7 ns) has settled from the operating point's LO levels
 save v(xdut.xcore.gip) v(xdut.xcore.gin) v(xdut.xcore.gqp) v(xdut.xcore.gqn) v(vbsw)
 save @n.xdut.xcore.xsip1.nsg13_lv_pmos[ids] @n.xdut.xcore.xsip2.nsg13_lv_pmos[ids] @n.xdut.xcore.xsin1.nsg13_lv_pmos[ids] @n.xdut.xcore.xsin2.nsg13_lv_pmos[ids] @n.xdut.xcore.xsqp1.nsg13_lv_pmos[ids] @n.xdut.xcore.xsqp2.nsg13_lv_pmos[ids] @n.xdut.xcore.xsqn1.nsg13_lv_pmos[ids] @n.xdut.xcore.xsqn2.nsg13_lv_pmos[ids]
-tran 2p 30n 0 5p
-meas tran bias_sw avg v(vbsw) from=20n to=30n
-meas tran on_ip avg v(xdut.xcore.gip) from=29.1942n to=29.3306n
-meas tran off_ip avg v(xdut.xcore.gip) from=28.9876n to=29.1240n
-meas tran on_in avg v(xdut.xcore.gin) from=28.9876n to=29.1240n
-meas tran off_in avg v(xdut.xcore.gin) from=29.1942n to=29.3306n
-meas tran on_qp avg v(xdut.xcore.gqp) from=29.2975n to=29.4339n
-meas tran off_qp avg v(xdut.xcore.gqp) from=29.0909n to=29.2273n
-meas tran on_qn avg v(xdut.xcore.gqn) from=29.0909n to=29.2273n
-meas tran off_qn avg v(xdut.xcore.gqn) from=29.2975n to=29.4339n
-meas tran run_sip1 avg @n.xdut.xcore.xsip1.nsg13_lv_pmos[ids] from=29.1942n to=29.3306n
-meas tran run_sip2 avg @n.xdut.xcore.xsip2.nsg13_lv_pmos[ids] from=29.1942n to=29.3306n
-meas tran run_sin1 avg @n.xdut.xcore.xsin1.nsg13_lv_pmos[ids] from=28.9876n to=29.1240n
-meas tran run_sin2 avg @n.xdut.xcore.xsin2.nsg13_lv_pmos[ids] from=28.9876n to=29.1240n
-meas tran run_sqp1 avg @n.xdut.xcore.xsqp1.nsg13_lv_pmos[ids] from=29.2975n to=29.4339n
-meas tran run_sqp2 avg @n.xdut.xcore.xsqp2.nsg13_lv_pmos[ids] from=29.2975n to=29.4339n
-meas tran run_sqn1 avg @n.xdut.xcore.xsqn1.nsg13_lv_pmos[ids] from=29.0909n to=29.2273n
-meas tran run_sqn2 avg @n.xdut.xcore.xsqn2.nsg13_lv_pmos[ids] from=29.0909n to=29.2273n
+tran 2p 60n 0 5p
+meas tran bias_sw avg v(vbsw) from=50n to=60n
+meas tran on_ip avg v(xdut.xcore.gip) from=58.1198n to=58.2562n
+meas tran off_ip avg v(xdut.xcore.gip) from=57.9132n to=58.0496n
+meas tran on_in avg v(xdut.xcore.gin) from=57.9132n to=58.0496n
+meas tran off_in avg v(xdut.xcore.gin) from=58.1198n to=58.2562n
+meas tran on_qp avg v(xdut.xcore.gqp) from=58.2231n to=58.3595n
+meas tran off_qp avg v(xdut.xcore.gqp) from=58.0165n to=58.1529n
+meas tran on_qn avg v(xdut.xcore.gqn) from=58.0165n to=58.1529n
+meas tran off_qn avg v(xdut.xcore.gqn) from=58.2231n to=58.3595n
+meas tran run_sip1 avg @n.xdut.xcore.xsip1.nsg13_lv_pmos[ids] from=58.1198n to=58.2562n
+meas tran run_sip2 avg @n.xdut.xcore.xsip2.nsg13_lv_pmos[ids] from=58.1198n to=58.2562n
+meas tran run_sin1 avg @n.xdut.xcore.xsin1.nsg13_lv_pmos[ids] from=57.9132n to=58.0496n
+meas tran run_sin2 avg @n.xdut.xcore.xsin2.nsg13_lv_pmos[ids] from=57.9132n to=58.0496n
+meas tran run_sqp1 avg @n.xdut.xcore.xsqp1.nsg13_lv_pmos[ids] from=58.2231n to=58.3595n
+meas tran run_sqp2 avg @n.xdut.xcore.xsqp2.nsg13_lv_pmos[ids] from=58.2231n to=58.3595n
+meas tran run_sqn1 avg @n.xdut.xcore.xsqn1.nsg13_lv_pmos[ids] from=58.0165n to=58.1529n
+meas tran run_sqn2 avg @n.xdut.xcore.xsqn2.nsg13_lv_pmos[ids] from=58.0165n to=58.1529n
 echo "running $&run_sip1 $&run_sip2 $&run_sin1 $&run_sin2 $&run_sqp1 $&run_sqp2 $&run_sqn1 $&run_sqn2" > held.txt
 
 * Keep the gate-bias offsets as variables, because each analysis opens a new plot

@@ -17,9 +17,13 @@ alter vhip dc = 0
 alter vhin dc = 0
 alter vhqp dc = 0
 alter vhqn dc = 0
+delete all
 save v(ifip) v(ifin) v(ifqp) v(ifqn)
-tran 2p 160n 0 5p
+tran 2p 180n 0 5p
 wrdata noise_if_tone.txt v(ifip) v(ifin) v(ifqp) v(ifqn)
+
+* Clear the save list, which would also cut the per-device noise out of the plots
+delete all
 
 * Hold state ip_qp, noise at RF on the drain nodes and at 2 MHz on each IF output
 alter vhip dc = $hold_on_ip

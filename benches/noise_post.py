@@ -17,24 +17,10 @@ GROUPS = (
     ("rf_pair", "rf", ("xdut.xcore.xm", "xdut.xcore.xrg", "xdut.xcore.xcrf", "xdut.xcore.xcn",
                        "xdut.xcore.xcgnd", "xdut.xtanks.")),
     ("switches", "if", ("xdut.xcore.xs",)),
-    ("gate_bias", "if", ("xdut.xcore.xrb", "xdut.xbias.", "rlip", "rlin", "rlqp", "rlqn")),
-    ("loads", "if", ("xdut.xcore.xrl",)),
+    ("gate_bias", "if", ("xdut.xcore.xrb", "xdut.xcore.xcc", "xdut.xbias.", "rlip", "rlin", "rlqp", "rlqn")),
+    ("loads", "if", ("xdut.xcore.xrl", "xdut.xcore.xcf")),
     ("followers", "if", ("xdut.xbuf",)),
 )
-
-
-def device_totals(values):
-    """Keep each device's total, dropping the per-mechanism parts and the spectra."""
-    names = [name for name in values if name.startswith("onoise_") and not name.endswith("_spectrum")]
-    totals = {}
-    for name in names:
-        if any(name != other and name.startswith(other + "_") for other in names):
-            continue
-        path = name[len("onoise_"):]
-        if len(path) > 2 and path[1] == ".":
-            path = path[2:]
-        totals[path] = values[name]
-    return totals
 
 
 def classify(path):
@@ -50,12 +36,7 @@ def read_run(path):
     """Group totals of one .noise run, checked against its output spectrum."""
     if not path.is_file():
         raise MeasurementError(f"{path}: no such noise record")
-    values = noise.parse_noise_print(path.read_text())
-    if "onoise_spectrum" not in values:
-        raise MeasurementError(f"{path}: no output spectrum")
-    totals = device_totals(values)
-    if abs(sum(totals.values()) / values["onoise_spectrum"] - 1) > 0.02:
-        raise MeasurementError(f"{path}: device totals do not add up to the output spectrum")
+    totals = noise.device_totals(path.read_text())
     groups = {}
     for device, value in totals.items():
         group, side = classify(device)

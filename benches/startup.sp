@@ -1,36 +1,32 @@
-* Bias start-up
+indfold bias start-up, whole receiver with the LO pins at 0
 
-* Stand-in loads on the bias outputs
-.subckt bias_loads vdd vss ilna vbrf vpbuf vbsw
-xlna ilna ilna vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xrrf vbrf grf vss rppd w=1u l=77.5u
-xcrf grf vss cap_cmim w=25.8u l=25.8u
-xmbuf vss vpbuf vdd vdd sg13_lv_pmos w=16u l=0.5u ng=4
-xrsw1 vbsw gsw1 vss rppd w=1u l=155.4u
-xrsw2 vbsw gsw2 vss rppd w=1u l=155.4u
-xrsw3 vbsw gsw3 vss rppd w=1u l=155.4u
-xrsw4 vbsw gsw4 vss rppd w=1u l=155.4u
-xcsw1 gsw1 vss cparasitic c=50f
-xcsw2 gsw2 vss cparasitic c=50f
-xcsw3 gsw3 vss cparasitic c=50f
-xcsw4 gsw4 vss cparasitic c=50f
-.ends bias_loads
+.include $ROOT/circuits/indfold.spice
 
-* Run 1, supply ramp
+* Run 1, supply ramp over 5 us
 vramp vdda 0 pwl(0 0 5u {vdd})
-xdut vdda 0 ilnaa vbrfa vpbufa vbswa bias
-xlda vdda 0 ilnaa vbrfa vpbufa vbswa bias_loads
+xa rfa loa loa loa loa ifipa ifina ifqpa ifqna vdda 0 indfold
+rrfa rfa 0 50
+rloa loa 0 25
+cipa ifipa 0 2p
+cina ifina 0 2p
+cqpa ifqpa 0 2p
+cqna ifqna 0 2p
 
 * Run 2, steady supply and a dead core
 * The initial operating point holds the core gate lines at zero current, without uic, so every
 * capacitor starts charged to the steady supply and no supply edge can start the core.
 vsteady vddb 0 {vdd}
-xsta vddb 0 ilnab vbrfb vpbufb vbswb bias
-xldb vddb 0 ilnab vbrfb vpbufb vbswb bias_loads
-.ic v(xsta.vpg)={vdd} v(xsta.vng)=0
+xb rfb lob lob lob lob ifipb ifinb ifqpb ifqnb vddb 0 indfold
+rrfb rfb 0 50
+rlob lob 0 25
+cipb ifipb 0 2p
+cinb ifinb 0 2p
+cqpb ifqpb 0 2p
+cqnb ifqnb 0 2p
+.ic v(xb.xrx.xbias.vpg)={vdd} v(xb.xrx.xbias.vng)=0
 
 * Wanted state for the expected operating point
-.nodeset v(xsta.vpg)={vdd-0.5} v(xsta.vng)=0.21
+.nodeset v(xb.xrx.xbias.vpg)={vdd-0.5} v(xb.xrx.xbias.vng)=0.21
 
 .control
 * Typical core current from the tt run, 10.00 uA
@@ -38,10 +34,10 @@ let ityp = 10.00e-6
 
 * Expected operating point
 op
-let exp_iref = @n.xsta.xmnp.nsg13_lv_nmos[ids]
-let exp_vbsw = v(vbswb)
-let exp_vbrf = v(vbrfb)
-let exp_ilna = @n.xldb.xlna.nsg13_lv_nmos[ids]
+let exp_iref = @n.xb.xrx.xbias.xmnp.nsg13_lv_nmos[ids]
+let exp_vbsw = v(xb.vbsw)
+let exp_vbrf = v(xb.xrx.vbrf)
+let exp_ilna = @n.xb.xrx.xlna.xmbias.nsg13_lv_nmos[ids]
 let exp_iref_ua = 1e6*exp_iref
 echo "startup_expected_vr_ua = $&exp_iref_ua"
 echo "startup_expected_vbsw_v = $&exp_vbsw"
@@ -51,22 +47,22 @@ set exp_vbrf = $&exp_vbrf
 set exp_ilna = $&exp_ilna
 
 * Both runs in one transient
-save @n.xdut.xmn1.nsg13_lv_nmos[ids] @n.xdut.xmsu.nsg13_lv_nmos[ids] @n.xdut.xmnp.nsg13_lv_nmos[ids] @n.xlda.xlna.nsg13_lv_nmos[ids] vbswa vbrfa
-save @n.xsta.xmn1.nsg13_lv_nmos[ids] @n.xsta.xmsu.nsg13_lv_nmos[ids] @n.xsta.xmnp.nsg13_lv_nmos[ids] @n.xldb.xlna.nsg13_lv_nmos[ids] vbswb vbrfb
+save @n.xa.xrx.xbias.xmn1.nsg13_lv_nmos[ids] @n.xa.xrx.xbias.xmsu.nsg13_lv_nmos[ids] @n.xa.xrx.xbias.xmnp.nsg13_lv_nmos[ids] @n.xa.xrx.xlna.xmbias.nsg13_lv_nmos[ids] v(xa.vbsw) v(xa.xrx.vbrf)
+save @n.xb.xrx.xbias.xmn1.nsg13_lv_nmos[ids] @n.xb.xrx.xbias.xmsu.nsg13_lv_nmos[ids] @n.xb.xrx.xbias.xmnp.nsg13_lv_nmos[ids] @n.xb.xrx.xlna.xmbias.nsg13_lv_nmos[ids] v(xb.vbsw) v(xb.xrx.vbrf)
 tran 5n 20u
 
 let exp_iref = $exp_iref
 let exp_vbsw = $exp_vbsw
 let exp_vbrf = $exp_vbrf
 let exp_ilna = $exp_ilna
-let corea = @n.xdut.xmn1.nsg13_lv_nmos[ids]
-let sua = @n.xdut.xmsu.nsg13_lv_nmos[ids]
-let vra = @n.xdut.xmnp.nsg13_lv_nmos[ids]
-let lnaa = @n.xlda.xlna.nsg13_lv_nmos[ids]
-let coreb = @n.xsta.xmn1.nsg13_lv_nmos[ids]
-let sub = @n.xsta.xmsu.nsg13_lv_nmos[ids]
-let vrb = @n.xsta.xmnp.nsg13_lv_nmos[ids]
-let lnab = @n.xldb.xlna.nsg13_lv_nmos[ids]
+let corea = @n.xa.xrx.xbias.xmn1.nsg13_lv_nmos[ids]
+let sua = @n.xa.xrx.xbias.xmsu.nsg13_lv_nmos[ids]
+let vra = @n.xa.xrx.xbias.xmnp.nsg13_lv_nmos[ids]
+let lnaa = @n.xa.xrx.xlna.xmbias.nsg13_lv_nmos[ids]
+let coreb = @n.xb.xrx.xbias.xmn1.nsg13_lv_nmos[ids]
+let sub = @n.xb.xrx.xbias.xmsu.nsg13_lv_nmos[ids]
+let vrb = @n.xb.xrx.xbias.xmnp.nsg13_lv_nmos[ids]
+let lnab = @n.xb.xrx.xlna.xmbias.nsg13_lv_nmos[ids]
 
 * Settled values over the last 5 us
 let seta = -1
@@ -89,10 +85,10 @@ meas tran vr_a avg vra from=15u to=20u
 meas tran vr_b avg vrb from=15u to=20u
 meas tran lna_a avg lnaa from=15u to=20u
 meas tran lna_b avg lnab from=15u to=20u
-meas tran sw_a avg vbswa from=15u to=20u
-meas tran sw_b avg vbswb from=15u to=20u
-meas tran rf_a avg vbrfa from=15u to=20u
-meas tran rf_b avg vbrfb from=15u to=20u
+meas tran sw_a avg v(xa.vbsw) from=15u to=20u
+meas tran sw_b avg v(xb.vbsw) from=15u to=20u
+meas tran rf_a avg v(xa.xrx.vbrf) from=15u to=20u
+meas tran rf_b avg v(xb.xrx.vbrf) from=15u to=20u
 let n = length(time)
 let su_end = abs(sua[n-1])
 if abs(sub[n-1]) > su_end

@@ -19,7 +19,7 @@ xmpln ilna vpg vdd vdd sg13_lv_pmos w=100u l=1u ng=10 ; 10 units, 100 uA
 
 * RF pair gate bias
 xmprf vbrf vpg vdd vdd sg13_lv_pmos w=90u l=1u ng=9 ; 9 units, 90 uA
-xmnrf vbrf vbrf vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; 1/24 replica of the RF pair
+xmnrf vbrf vbrf vss vss sg13_lv_nmos w=2u l=0.13u ng=1 ; one of the RF pair's 36 fingers
 xcrf vbrf vss cap_cmim w=40u l=40u ; 2.4 pF against the gate resistors
 
 * Follower current source gate line
@@ -27,9 +27,9 @@ xmnpb vpbuf vng vss vss sg13_lv_nmos w=80u l=1u ng=8 ; twice xmn1, 25 uA with it
 xmppb vpbuf vpbuf vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1 ; unit of the follower sources
 xcpb vdd vpbuf cap_cmim w=40u l=40u ; 2.4 pF, held to vdd like the gate it drives
 
-* Supply divider, alpha = 0.29
+* Supply divider, alpha = 0.2775, set so that VIF sits mid-window over the corners
 xrdt vdd vdiv vss rppd w=1u l=276u ; 71 kohm, 12 uA divider
-xrdb vdiv vss vss rppd w=1u l=112.6u ; 29 kohm
+xrdb vdiv vss vss rppd w=1u l=106u ; 27.5 kohm
 
 * Reference amplifier
 xmpt ntail vpg vdd vdd sg13_lv_pmos w=10u l=1u ng=1 ; one core unit, 10 uA tail
@@ -57,24 +57,25 @@ xrref12 nrr11 nrr12 vss rppd w=2u l=3.85u ; RL unit
 xrref13 nrr12 nrr13 vss rppd w=2u l=3.85u ; RL unit
 xrref14 nrr13 vss vss rppd w=2u l=3.85u ; RL unit
 
-* Reference mirrors, Iref = 0.29 VDD / (14 RL)
+* Reference mirrors, Iref = 0.2775 VDD / (14 RL)
 xmpa npa npa vdd vdd sg13_lv_pmos w=160u l=2u ng=8 ; 0.3 uA/um, the lift source must saturate 0.2 V under vdd
-xmpl vbsw npa vdd vdd sg13_lv_pmos w=40u l=2u ng=2 ; lift current Iref/4, L = 2 um for the VDS mismatch
+xmpl vbsw npa vdd vdd sg13_lv_pmos w=140u l=2u ng=7 ; lift current 7/8 Iref, low enough an output resistance that vbsw settles in 20 ns
 xmpm nsm npa vdd vdd sg13_lv_pmos w=40u l=2u ng=2 ; Iref/4 into the sink master
-xmnm nsm nsm nsd vss sg13_lv_nmos w=10u l=2u ng=1 ; sink master, L = 2 um keeps DIBL out of the 8:1 ratio
-xrnm nsd vss vss rppd w=1u l=33u ; 0.1 V degeneration, the sink drain swings 0.27 to 0.57 V over corners
-xmns nrd nsm nss vss sg13_lv_nmos w=100u l=2u ng=10 ; 2.5 Iref, 10 master fingers
-xrns nss vss vss rppd w=1u l=3.1u ; 1/10 of xrnm
+xmnm nsm nsm nsd vss sg13_lv_nmos w=10u l=2u ng=1 ; sink master, L = 2 um keeps DIBL out of the 13:1 ratio
+xrnm nsd vss vss rppd w=1u l=16.5u ; 50 mV degeneration, because the sink drain sits at the switch's on gate level, 0.25 V at ss_hot
+xmns nrg nsm nss vss sg13_lv_nmos w=130u l=2u ng=13 ; 3.25 Iref, 13 master fingers
+xrns nss vss vss rppd w=1u l=1.02u ; 1/13 of xrnm with the heads
 
-* Switch replica, one 4 um finger of eight
-* The replica carries 2.25 Iref, the plateau current of one switch finger. The 40 ps LO edges
-* take about 22 % off a switch's mean current, so the plateau sits that much above VIF / RL.
+* Switch replica, one 6 um finger of eight, diode connected, so its VSD is its VSG (about the
+* switch's own VSD) and the sink below it keeps its headroom
+* The replica carries 2.375 Iref, the plateau current of one switch finger. The 40 ps LO edges
+* and the gates' own slew take about 28 % off a switch's mean current, so the plateau sits that
+* much above VIF / RL.
 xrsrc vdd nrs vss rppd w=4u l=3.5u ; 244 ohm, 25 mV coil drop at the replica current
-xmr nrd nrg nrs vdd sg13_lv_pmos w=4u l=0.15u ng=1 ; carries 2.5 Iref - Iref/4, Ion/8 on the plateau
-xrdrop nrg nrd vss rppd w=1u l=15.6u ; 0.04 VDD below the gate, moves the drain toward the IF level
+xmr nrg nrg nrs vdd sg13_lv_pmos w=6u l=0.5u ng=1 ; carries 3.25 Iref - 7/8 Iref, Ion/8 on the plateau
 
-* Lift ratio: Rlift = (0.33 / 0.29) * 56 RL, gives vbsw = VG_on + 0.33 VDD
-xrlift vbsw nrg vss rppd w=1u l=131.75u ; LIFT RATIO RESISTOR
+* Lift ratio: Rlift = (0.317 / 0.2775) * 16 RL, gives vbsw = VG_on + k VDD / 2
+xrlift vbsw nrg vss rppd w=1u l=37.5u ; LIFT RATIO RESISTOR, 0.317 VDD for the coupling ratio k = 0.634 that the quads show
 xcsw vbsw vss cap_cmim w=40u l=40u ; 2.4 pF
 
 .ends bias

@@ -7,8 +7,8 @@
 xla vdd a vss coil l=4.5n
 xlb vdd b vss coil l=4.5n
 * tuning: MIM plus thin-oxide MOS, whose corners move against the MIM's
-xcta a vss cap_cmim w=20.6u l=20.6u
-xctb b vss cap_cmim w=20.6u l=20.6u
+xcta a vss cap_cmim w=16.6u l=16.6u
+xctb b vss cap_cmim w=16.6u l=16.6u
 xmca vss a vss vss sg13_lv_nmos w=10u l=1u ng=2
 xmcb vss b vss vss sg13_lv_nmos w=10u l=1u ng=2
 

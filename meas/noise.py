@@ -83,3 +83,41 @@ def parse_noise_print(text):
     if not values:
         raise MeasurementError("no 'name = value' lines in noise print")
     return values
+
+
+def device_totals(text, tolerance=0.02):
+    """Each device's total output noise from a noise1 'print all', keyed by instance path.
+
+    Models print their mechanisms under the device's name plus a suffix (PSP103 prints some
+    twice), so only names that extend no other name are totals. The totals must add up to
+    onoise_spectrum within the tolerance.
+    """
+    entries = []
+    for number, line in enumerate(text.splitlines(), 1):
+        match = ASSIGNMENT.match(line)
+        if not match:
+            continue
+        name, field = match.groups()
+        try:
+            value = float(field)
+        except ValueError:
+            raise MeasurementError(f"line {number}: cannot read {field!r} for {name}") from None
+        if not math.isfinite(value):
+            raise MeasurementError(f"line {number}: {name} is {value}")
+        entries.append((name, value))
+    spectrum = [value for name, value in entries if name == "onoise_spectrum"]
+    if len(spectrum) != 1 or spectrum[0] <= 0:
+        raise MeasurementError("no single positive onoise_spectrum in noise print")
+    names = {name for name, _ in entries if name.startswith("onoise_") and not name.endswith("_spectrum")}
+    totals = {}
+    for name, value in entries:
+        if name not in names or any(other != name and name.startswith(other + "_") for other in names):
+            continue
+        path = name[len("onoise_"):]
+        path = path[2:] if len(path) > 2 and path[1] == "." else path
+        if path in totals:
+            raise MeasurementError(f"device {path} printed twice")
+        totals[path] = value
+    if abs(sum(totals.values()) / spectrum[0] - 1.0) > tolerance:
+        raise MeasurementError("device totals do not add up to onoise_spectrum")
+    return totals

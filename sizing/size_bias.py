@@ -1,67 +1,30 @@
 #!/usr/bin/env python3
 """Bias cell sizing"""
-import os
-import shutil
-import subprocess
-import tempfile
+
+import sys
 
 import numpy as np
 
-PDK_ROOT = os.environ.get("PDK_ROOT", "/opt/pdk")
-SPICEINIT = os.path.join(PDK_ROOT, "ihp-sg13g2/libs.tech/ngspice/.spiceinit")
+import gmid
+import lookup
 
 # Project figures used below
 VDD = 1.2
 I_CORE = 10e-6
 ION = 0.7e-3
 N_FINGERS = 8
+SWITCH_FINGER = 6.0
 ALPHA = 0.29
 LIFT = 0.33
 REF_UNITS = 14
 
 
-def run_deck(text, workdir):
-    path = os.path.join(workdir, "deck.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    env = dict(os.environ, PDK="ihp-sg13g2", PDK_ROOT=PDK_ROOT)
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=workdir, env=env,
-                            capture_output=True, text=True, timeout=120)
-    if result.returncode != 0:
-        raise RuntimeError(result.stdout[-2000:] + result.stderr[-2000:])
-    return result.stdout
+def table(kind, length):
+    print(f"reading {lookup.table_name(kind, length)}")
+    return lookup.load(kind, length)
 
 
-def sweep(kind, w, l, workdir, vds=0.6, corner="tt", temp=27):
-    """Return vgs, id, gm/ID for one device at |VDS| = vds."""
-    sign = 1 if kind == "nmos" else -1
-    deck = f"""sweep
-.lib cornerMOSlv.lib mos_{corner}
-.options num_threads=1
-.temp {temp}
-vd d 0 {sign * vds}
-vg g 0 0
-xm d g 0 0 sg13_lv_{kind} w={w}u l={l}u ng=1
-.control
-dc vg 0 {sign * 1.0} {sign * 0.005}
-wrdata sweep.dat i(vd)
-.endc
-.end
-"""
-    run_deck(deck, workdir)
-    data = np.loadtxt(os.path.join(workdir, "sweep.dat"))
-    vgs = np.abs(data[:, 0])
-    drain = np.abs(data[:, 1])
-    gm = np.gradient(drain, vgs)
-    return vgs, drain, gm / np.maximum(drain, 1e-15)
-
-
-def at_current(vgs, drain, gm_id, target):
-    index = int(np.argmin(np.abs(np.log(drain / target))))
-    return vgs[index], gm_id[index]
-
-
-def rppd_ohms(w, l, workdir, corner="typ", temp=27):
+def rppd_ohms(w, l, corner="typ", temp=27):
     deck = f"""rppd
 .lib cornerRES.lib res_{corner}
 .temp {temp}
@@ -73,51 +36,53 @@ print -1/i(vr)
 .endc
 .end
 """
-    text = run_deck(deck, workdir)
-    for line in text.splitlines():
+    for line in gmid.run_ngspice(deck).splitlines():
         if "=" in line and "i(vr)" in line:
             return float(line.split("=")[1])
-    raise RuntimeError("no resistor value")
+    raise gmid.SimulationError("no resistor value")
 
 
 def main():
     print("sizing the bias cell")
-    workdir = tempfile.mkdtemp(prefix="size_bias_")
-    shutil.copy(SPICEINIT, workdir)
     try:
         # Core NMOS in weak inversion
+        core = table("nmos", 1)
         print("core NMOS, L = 1 um, per 1 um of width")
-        vgs, drain, gm_id = sweep("nmos", 10, 1, workdir)
         for density in (0.05e-6, 0.1e-6, 0.2e-6, 0.5e-6, 1e-6):
-            v, g = at_current(vgs, drain / 10, gm_id, density)
-            print(f"  ID/W = {density * 1e6:5.2f} uA/um  VGS = {v:.3f} V  gm/ID = {g:5.1f} /V")
+            print(f"  ID/W = {density * 1e6:5.2f} uA/um  VGS = {core.at_density('vgs', density):.3f} V"
+                  f"  gm/ID = {core.at_density('gm_id', density):5.1f} /V")
         width_core = 40.0
-        print(f"  xmn1 40u/1u carries {I_CORE * 1e6:.0f} uA at {I_CORE / width_core * 1e6:.2f} uA/um")
+        density_core = I_CORE / width_core
+        print(f"  xmn1 40u/1u carries {I_CORE * 1e6:.0f} uA at {density_core * 1e6:.2f} uA/um")
 
         # Core degeneration for weak inversion, I = n UT ln(K) / R
         ratio = 16
-        v, g = at_current(vgs, drain * width_core / 10, gm_id, I_CORE)
-        n_ut = 1 / g
-        r_core = n_ut * np.log(ratio) / I_CORE
-        print(f"core ratio K = {ratio}, gm/ID = {g:.1f} /V, weak-inversion Rs = {r_core / 1e3:.2f} kohm "
+        gm_id = core.at_density("gm_id", density_core)
+        r_core = np.log(ratio) / (gm_id * I_CORE)
+        print(f"core ratio K = {ratio}, gm/ID = {gm_id:.1f} /V, weak-inversion Rs = {r_core / 1e3:.2f} kohm "
               "(trimmed in simulation to 10 kohm)")
+
+        # Sweep the core device at the corners, which the tt tables do not hold
         for corner, temp in (("tt", 27), ("ss", -40), ("ff", 105)):
-            vgs_c, drain_c, gm_id_c = sweep("nmos", width_core, 1, workdir, corner=corner, temp=temp)
-            v, g = at_current(vgs_c, drain_c, gm_id_c, I_CORE)
-            print(f"  {corner} {temp:4d} C: VGS = {v:.3f} V, gm/ID = {g:.1f} /V at 10 uA")
+            print(f"  sweeping sg13_lv_nmos L = 1 um at {corner} {temp} C", flush=True)
+            swept = gmid.sweep("nmos", [(1.0, False)], corner=corner, temp=temp)[1.0, False]
+            print(f"  {corner} {temp:4d} C: VGS = {swept.at_density('vgs', density_core):.3f} V, "
+                  f"gm/ID = {swept.at_density('gm_id', density_core):.1f} /V at 10 uA")
 
         # Core PMOS mirror
+        mirror = table("pmos", 1)
         print("core PMOS mirror, L = 1 um")
-        vgs, drain, gm_id = sweep("pmos", 10, 1, workdir)
         for density in (0.2e-6, 0.5e-6, 1e-6, 2e-6):
-            v, g = at_current(vgs, drain / 10, gm_id, density)
-            print(f"  ID/W = {density * 1e6:5.2f} uA/um  VSG = {v:.3f} V  gm/ID = {g:5.1f} /V")
+            print(f"  ID/W = {density * 1e6:5.2f} uA/um  VSG = {mirror.at_density('vgs', density):.3f} V"
+                  f"  gm/ID = {mirror.at_density('gm_id', density):5.1f} /V")
 
         # Switch replica and its source resistor
-        vgs, drain, gm_id = sweep("pmos", 4, 0.15, workdir, vds=0.83)
-        v, g = at_current(vgs, drain, gm_id, ION / N_FINGERS)
-        print(f"switch finger 4u/0.15u at {ION / N_FINGERS * 1e6:.1f} uA: VSG = {v:.3f} V, gm/ID = {g:.1f} /V")
-        r_unit = rppd_ohms(2, 3.85, workdir)
+        switch = table("pmos", 0.5)
+        density = ION / N_FINGERS / SWITCH_FINGER
+        print(f"switch finger {SWITCH_FINGER:g}u/0.5u at {ION / N_FINGERS * 1e6:.1f} uA: "
+              f"VSG = {switch.at_density('vgs', density):.3f} V, "
+              f"gm/ID = {switch.at_density('gm_id', density):.1f} /V")
+        r_unit = rppd_ohms(2, 3.85)
         print(f"rppd unit w=2u l=3.85u = {r_unit:.0f} ohm")
 
         # V/R reference, sink 2 Iref, lift Iref/4, replica 1.75 Iref = Ion/8
@@ -138,12 +103,14 @@ def main():
         print(f"vbrf replica mirror 9:1 -> {9 * I_CORE * 1e6:.0f} uA, "
               f"ilna 10:1 -> {10 * I_CORE * 1e6:.0f} uA, vpbuf sink 2:1 -> {2 * I_CORE * 1e6:.0f} uA "
               "(DIBL adds about a quarter)")
-        vgs, drain, gm_id = sweep("nmos", 2, 0.13, workdir)
-        v, g = at_current(vgs, drain, gm_id, 9 * I_CORE)
-        print(f"vbrf replica 2u/0.13u at {9 * I_CORE * 1e6:.0f} uA: VGS = {v:.3f} V")
-    finally:
-        shutil.rmtree(workdir)
+        replica = table("nmos", 0.13)
+        print(f"vbrf replica 2u/0.13u at {9 * I_CORE * 1e6:.0f} uA: "
+              f"VGS = {replica.at_density('vgs', 9 * I_CORE / 2):.3f} V")
+    except (lookup.TableError, gmid.SimulationError) as error:
+        print(f"size_bias.py: {error}", file=sys.stderr)
+        return 1
+    return 0
 
 
 if __name__ == "__main__":
-    main()
+    sys.exit(main())

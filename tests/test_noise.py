@@ -5,7 +5,8 @@ from pathlib import Path
 import pytest
 
 from meas import MeasurementError
-from meas.noise import BOLTZMANN, dsb_noise_factor, nf_db, parse_noise_print, rf_factor, shares
+from meas.noise import (BOLTZMANN, device_totals, dsb_noise_factor, nf_db, parse_noise_print, rf_factor,
+                        shares)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -91,3 +92,21 @@ def test_parse_noise_print_failures():
         parse_noise_print("onoise_spectrum = nan\n")
     with pytest.raises(MeasurementError):
         parse_noise_print("onoise_spectrum = 4e-16\nonoise_spectrum = 5e-16\n")
+
+
+def test_device_totals_skip_mechanisms_and_repeats():
+    totals = device_totals((CASES / "noise_psp_print.txt").read_text())
+    assert totals == {"xdut.xm1.nsg13_lv_nmos": 3e-22, "xdut.xlg.rcoil": 1e-22, "rsrc": 6e-22}
+
+
+def test_device_totals_must_add_up():
+    text = (CASES / "noise_psp_print.txt").read_text().replace("onoise_rsrc = 6.0e-22", "onoise_rsrc = 3.0e-22")
+    with pytest.raises(MeasurementError, match="add up"):
+        device_totals(text)
+
+
+@pytest.mark.parametrize("text", ["", "onoise_rsrc = 1e-21\n", "onoise_spectrum = 1e-21\nonoise_rsrc = 1e-2x\n",
+                                  "onoise_spectrum = 1e-21\nonoise_r.a = 5e-22\nonoise_m.a = 5e-22\n"])
+def test_device_totals_refuse_garbled_prints(text):
+    with pytest.raises(MeasurementError):
+        device_totals(text)

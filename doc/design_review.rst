@@ -1,0 +1,145 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second review read the plan and the
+specification again. The table keeps each finding in short form, with the fix that the design carries,
+the testbench or run that covers it, and its status. A row is closed only once its run has passed.
+Statuses name the run that showed them, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 15 12
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - DR1
+     - serious
+     - The quad gates are AC-coupled, so the operating point of .noise, .ac and the held testbenches
+       puts every gate at its bias whatever the LO pins hold, and the four LO states collapse into one.
+     - mixer_core brings out one gate-bias pin per LO phase (vbip, vbin, vbqp, vbqn). The held
+       testbenches read each gate's on and off plateau from their own transient (benches/held.ctl) and
+       offset each pin from the bias cell's output by that level through the core's own 10 kohm bias
+       resistor.
+     - noise, s11, ifflat and ring print every switch current in each held state (held_post.py) and
+       fail unless each on switch is within 10 % of its running plateau current and each off switch
+       under 1 %.
+     - STATUS_DR1
+   * - DR2
+     - serious
+     - The drain coils ground nodes A and B at the IF, so every conducting switch puts its whole
+       channel noise into RL. With 14 dB of LNA gain the estimate was 6.6 to 7.7 dB at ss_hot.
+     - Gain ahead of the switches (LNA 20 dB, RF pair 3 mA each), the noise kept per device group,
+       one bias rppd per LO phase. The switches' flicker noise, which the review did not count,
+       dominated at 2 MHz and set L = 0.5 um (see failures.rst).
+     - noise prints each group's added noise factor; own row nf_ss_hot (5.5 dB at ss_hot).
+     - STATUS_DR2
+   * - DR3
+     - serious
+     - A replica gives the gate's mean, not its on level. The mean is VA - VSG_on + k VDD / 2, which
+       exceeds VDD at ff_hot for k above 0.81.
+     - k = 0.64 (310 fF MIM against the switch gate). The bias cell's replica switch, diode
+       connected with its source at the drain node's DC level, gives the on level, and a lift of
+       0.317 VDD across a resistor ratio gives the mean.
+     - gain prints each gate mean; own row gate_headroom (at least 50 mV under VDD at every corner).
+     - STATUS_DR3
+   * - DR4
+     - serious
+     - Switch current from the constant-gm current moves VIF from 0.2 V cold to 0.5 V hot.
+     - A V/R reference copies 0.29 VDD onto 14 RL units with an amplifier loop, and the replica
+       carries 2.375 times that current, so VIF follows VDD.
+     - gain prints VIF; own rows vif_low and vif_high (0.31 to 0.39 V at every corner).
+     - STATUS_DR4
+   * - DR5
+     - serious
+     - A coil Q law that the specification does not give, and a high-Q LNA load that detuned at the
+       MIM corners, put CG at 17.5 dB at ss_hot.
+     - Coils are Q = 10 at every temperature (circuits/coil.spice). The LNA load has a loaded Q near
+       2.7 with a 245 ohm rppd, and the fold tanks take part of their capacitance from thin-oxide MOS.
+     - gain at five corners; own row cg_margin (at least 20 dB at every corner).
+     - STATUS_DR5
+   * - DR6
+     - moderate
+     - A pessimistic compression rule, and steps that stopped at -15 dBm, above which a low-gain
+       corner never compressed by 1 dB.
+     - p1db steps from -45 to -5 dBm in one transient and fails rather than extrapolates
+       (meas/compression.py).
+     - p1db at five corners, printing last_step_compression_db.
+     - STATUS_DR6
+   * - DR7
+     - moderate
+     - With no DC block the 50 ohm source at 0 V held M1's gate near 0 V, and every gain row was dead.
+     - 6 pF DC-block MIM at the LNA input, M1 biased through a 39 kohm rppd from a replica of the whole
+       cascode.
+     - gain and s11 print m1_bias_ratio; own rows m1_bias and m1_bias_s11 (0.9 to 1.1).
+     - STATUS_DR7
+   * - DR8
+     - serious
+     - With the switches off, tank A is unloaded and the RF pair's Miller conductance nearly cancels
+       its loss at ff_cold.
+     - Each RF device is neutralized by a MIM equal to its Cgd from the opposite drain node.
+     - ring at every corner, held at one phase and with every switch off.
+     - STATUS_DR8
+   * - DR9
+     - moderate
+     - Gear with 20 to 40 ps steps damps a sustained 2.44 GHz oscillation, so the ring row reads stable.
+     - The ring transients use trap integration with a 2 ps step limit.
+     - ring_post.py refuses a figure unless the lone RLC tanks kicked in the same transient read
+       -6.7 +- 1 dB (Q = 200) and under -40 dB (Q = 10).
+     - STATUS_DR9
+   * - DR10
+     - serious
+     - A strong-inversion constant-gm core settles at 0.46 to 0.6 of typical at ss_cold, and a stuck
+       start-up branch or a relaxing reference still passed.
+     - The core runs in weak inversion (ratio 16). startup prints t_start_us only when the last 5 us
+       vary under 1 %, the start-up branch carries under 1 % and the settled current is at least 0.3
+       of typical.
+     - startup at five corners, printing startup_ratio and startup_branch_pct.
+     - STATUS_DR10
+   * - DR11
+     - moderate
+     - The CPU table had no margin and left out checks and reruns.
+     - The gain transient stops at settling plus two IF periods with a coherence guard (0.05 dB,
+       0.3 degree between the last two periods).
+     - CI wall time and each testbench's CPU time at tt (table below).
+     - STATUS_DR11
+   * - DR12
+     - moderate
+     - The model fault sat where the model's block runs could not see it.
+     - The model fault is a mistyped IF load resistor in mixer_core, caught by the own row model_cg.
+     - not built: the model, its row and the fault are on signoff/pending.
+     - open
+   * - DR13
+     - moderate
+     - A minimum-width rppd RL gives 0.2 dB of I/Q gain sigma on its own.
+     - RL is rppd 2 um wide, each switch has 24 um2 of gate.
+     - irr, 20 mismatch samples at -40, 27 and 105 C (schematic until the core is drawn).
+     - STATUS_DR13
+   * - DR14
+     - serious
+     - A reversed Q output (swapped IFQP and IFQN, or LOQP and LOQN) passes every magnitude row and
+       the image rejection, and the channel filter then selects the image.
+     - The wanted tone lies at LO + IF with LO Q lagging LO I, so IFQ leads IFI by 90 degrees
+       (datasheet, Ports). gain_post.py refuses a gain figure unless Q minus I is +90 +- 5 degrees.
+     - gain and gain2m print quad_phase_deg; own rows quadrature and quadrature_2m (85 to 95).
+     - STATUS_DR14
+   * - DR15
+     - serious
+     - The V/R reference that sets the switch current is a feedback amplifier whose start-up and
+       stability nothing checked; the gain testbench starts from a good operating point.
+     - startup also requires the V/R current (2 %), vbsw, vbrf (10 mV) and the LNA's bias current to
+       settle at their operating-point values, with the whole receiver loaded. vrloop measures the
+       loop's phase margin and step overshoot.
+     - startup at five corners; own row vr_stability (phase margin at least 60 degrees).
+     - STATUS_DR15
+   * - DR16
+     - serious
+     - A 5 us supply ramp can start the bias core through its gate-line capacitance even when the
+       start-up branch is dead.
+     - startup holds a second receiver on a steady supply with the core's gate lines initialised to
+       the zero-current state (no uic, so no supply edge), and requires the same settled current.
+     - startup prints static_start_ok and withholds t_start_us unless it holds, at every corner.
+     - STATUS_DR16

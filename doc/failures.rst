@@ -1,0 +1,88 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and its fix. Figures are from ``signoff sim`` runs of the
+schematic at the corner named, unless the entry says otherwise.
+
+LNA gain short in the first cut
+-------------------------------
+
+The first LNA gave 14.7 dB from the available source voltage to the RF pair's gate at tt, against
+18 dB. Miller capacitance on M1's gate, body effect and the RF model's gate resistance put the
+effective fT near 6 GHz. M1 was narrowed and the gate-source MIM shrunk, and Lg grew to 8.97 nH,
+which gave 18.3 dB.
+
+LNA current off its replica at the corners
+------------------------------------------
+
+M1 drew 17 % less than 40 times its replica at ss_cold and 15 % more at ff_hot, so the s11 testbench
+printed no figure there. At L = 0.13 um the output conductance is about 0.7 per volt, and M1's VDS
+(VDD less the cascode's VGS) moved by 0.5 V against the diode replica's (its VGS). The replica is now
+the whole cascode stack: current enters the cascode replica's gate line, a 3.5 kohm rppd drops 0.35 V
+to M1's replica gate, and the main cascode's gate sits on the same line, so M1 and its replica see
+the same VDS. M1 now tracks within 2 % at every corner.
+
+LNA noise
+---------
+
+At tt the LNA's devices added a noise factor of 1.1 (M1 0.81, Lg 0.27, M2 0.18) against a budget of
+0.35. Most of M1's share came from the RF model's gate resistance, which the model puts on every
+instance whatever its finger count. M1 and M2 are now drawn as 16 and 12 parallel RF cells, Lg fell to
+7.1 nH and Rd rose to 245 ohm for 20 dB of gain. The LNA's own added noise factor is 0.52 at tt. The
+gain from splitting the gate resistance holds only if the layout contacts each cell's gate as the
+model assumes, so the drawn LNA must be checked against it.
+
+IF level low with the LO running
+--------------------------------
+
+VIF read 0.266 V at tt (0.35 V wanted) while the held switches carried the replica's current. The
+LO edges and the gates' own slew leave each switch partly off for part of every half period, so a
+switch's mean current is 20 to 30 % under its plateau current, which is what the replica copies. The
+replica's current was raised to 2.5 times the V/R reference current, so the plateau sits above
+VIF / RL by that loss. The lift resistor was also set for the coupling ratio the quads show
+(k = 0.634) rather than 0.66.
+
+IF level collapsed at ss_hot
+----------------------------
+
+With 0.5 um switches VIF fell to 0.254 V at ss_hot. The switch's on gate level was 0.18 V there, and
+the NMOS sink under the replica, with 0.1 V of degeneration and its drain 0.04 VDD under that gate,
+left saturation. The switches were widened to 48 um for a lower overdrive, the replica became diode
+connected (its VSD equals its VSG, close to the switch's own VSD), and the degeneration was halved.
+
+Held-phase check against the IF level
+-------------------------------------
+
+The first held-phase check compared the held IF node level with the running transient's mean IF
+level and failed by 25 % at tt. The running mean includes the LO transitions, so it is no on-current.
+The check now compares each switch's held current with its mean current over its own on plateau in
+the transient, read with device probes.
+
+Gate bias not settled at the plateau read
+-----------------------------------------
+
+The held testbenches read the gate plateaus 30 ns into the transient, but the operating point holds
+the LO pins at their initial levels, and the gates then settle to their mean with a 14 ns time
+constant. The positive and negative gates of a phase sat 70 mV apart, and the running switch currents
+spread from 0.60 to 0.77 mA. The gate-bias rppd fell from 20 to 10 kohm (coupling corner 45 MHz) and
+the plateaus are read after 140 LO periods (58 ns).
+
+Noise figure
+------------
+
+The first noise estimate at tt was 11.65 dB against the 6 dB limit. Each conducting switch puts its
+whole channel noise into RL at the IF, because the drain coils ground its source there, and at 2 MHz
+the PMOS switch's flicker noise was 25 times its thermal noise. The attempts so far:
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - nf_db at tt
+   * - 1
+     - switches from L = 0.15 um to 0.3 um (9.6 um2 of gate), followers from 40/0.13 um to 80/0.5 um
+     - 7.79
+   * - 2
+     - switches to L = 0.5 um, RF pair from 2 to 3 mA each
+     - 7.24
