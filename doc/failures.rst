@@ -86,3 +86,12 @@ the PMOS switch's flicker noise was 25 times its thermal noise. The attempts so 
    * - 2
      - switches to L = 0.5 um, RF pair from 2 to 3 mA each
      - 7.24
+   * - 3
+     - LNA reworked for noise and 20 dB of gain (M1 and M2 as parallel RF cells, Lg 7.1 nH, Rd
+       245 ohm), switches widened to 48 um
+     - 4.27 (4.83 at ss_hot)
+
+The third attempt meets the 6 dB limit and the 5.5 dB budget at ss_hot. The added noise factors at
+tt are then 0.21 for the pad and Lg, 0.31 for the LNA, 0.16 for the RF pair, 0.64 for the switches,
+0.23 for the followers and 0.13 for the gate bias and loads. The 4 dB stretch goal is missed by
+0.27 dB, mostly by the switches' flicker noise.
