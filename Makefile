@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all test signoff sizing clean
+.PHONY: all test signoff sizing plots clean
 
 # Nothing is compiled yet: the Verilog-A model and the core's layout are not built
 all:
@@ -20,6 +20,10 @@ sizing:
 	$(PYTHON) sizing/size_lna.py
 	$(PYTHON) sizing/size_mixer.py
 	$(PYTHON) sizing/size_bias.py
+
+# Redraw the datasheet plots from the last signoff run (needs matplotlib)
+plots:
+	$(PYTHON) doc/plots/make_plots.py
 
 clean:
 	rm -rf build

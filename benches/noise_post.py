@@ -33,15 +33,17 @@ def classify(path):
 
 
 def read_run(path):
-    """Group totals of one .noise run, checked against its output spectrum."""
+    """Each device's total of one .noise run with its group and side, checked against the spectrum."""
     if not path.is_file():
         raise MeasurementError(f"{path}: no such noise record")
-    totals = noise.device_totals(path.read_text())
-    groups = {}
-    for device, value in totals.items():
-        group, side = classify(device)
-        groups[(group, side)] = groups.get((group, side), 0.0) + value
-    return groups
+    return {device: (value, *classify(device)) for device, value in noise.device_totals(path.read_text()).items()}
+
+
+def figure_name(device):
+    """A figure name for a device path, such as share_xlna_xm1 for xdut.xlna.xm1.nsg13_lv_nmos."""
+    parts = device.split(".")
+    parts = [part for part in parts[:-1] if part != "xdut"] if len(parts) > 1 else parts
+    return "share_" + "_".join(parts)
 
 
 def main():
@@ -59,41 +61,42 @@ def main():
         tone.coherence(wave["time"], signal, if_hz)
         cg[output] = gain.conversion_gain_db(tone.fit_tone(wave["time"], signal, if_hz, periods=2).amplitude, emf)
 
-    # RF side: its own noise factor from the drain nodes, averaged over the held states
-    added = {}
-    rf_factors = []
+    # RF side: each device's noise over the source's on the drain nodes, averaged over the states
+    rf_added = {}
     for state in STATES:
-        groups = read_run(folder / f"noise_rf_{state}.txt")
-        source = groups.get(("source", "rf"), 0.0)
-        rf_total = sum(value for (group, side), value in groups.items() if side == "rf")
-        rf_factors.append(noise.rf_factor(rf_total, source))
-        for (group, side), value in groups.items():
-            if side == "rf" and group != "source":
-                added[group] = added.get(group, 0.0) + value / source / len(STATES)
-    f_rf = sum(rf_factors) / len(rf_factors)
+        run = read_run(folder / f"noise_rf_{state}.txt")
+        source = run.get(SOURCE, (0.0,))[0]
+        for device, (value, group, side) in run.items():
+            if side == "rf" and device != SOURCE:
+                rf_added[device] = rf_added.get(device, 0.0) + noise.rf_factor(source + value, source) - 1
+    rf_added = {device: value / len(STATES) for device, value in rf_added.items()}
+    f_rf = 1.0 + sum(rf_added.values())
     print(f"noise_post: RF-side noise factor {f_rf:.4f} over the held states", file=sys.stderr)
 
     # IF side: output noise at 2 MHz referred through each output's conversion gain
     figures = {}
+    if_added = {}
     for output in ("i", "q"):
-        if_groups = {}
+        if_noise = {}
         for state in STATES:
-            for (group, side), value in read_run(folder / f"noise_{output}_{state}.txt").items():
+            for device, (value, group, side) in read_run(folder / f"noise_{output}_{state}.txt").items():
                 if side == "if":
-                    if_groups[group] = if_groups.get(group, 0.0) + value / len(STATES)
-        if_noise = sum(if_groups.values())
-        factor = noise.dsb_noise_factor(f_rf, if_noise, cg[output])
-        figures[output] = noise.nf_db(factor)
+                    if_noise[device] = if_noise.get(device, 0.0) + value / len(STATES)
+        figures[output] = noise.nf_db(noise.dsb_noise_factor(f_rf, sum(if_noise.values()), cg[output]))
         if output == "i":
-            for group, value in if_groups.items():
-                added[group] = noise.dsb_noise_factor(1.0, value, cg[output]) - 1.0
+            if_added = {device: noise.dsb_noise_factor(1.0, value, cg[output]) - 1.0
+                        for device, value in if_noise.items()}
 
-    # Figures, worst output first
+    # Figures, then each group's and the largest devices' added noise factor
     print(f"nf_i_db = {figures['i']:.4g}")
     print(f"nf_q_db = {figures['q']:.4g}")
     print(f"nf_db = {max(figures.values()):.4g}")
+    added = {**rf_added, **if_added}
     for group, _, _ in GROUPS:
-        print(f"nf_added_{group} = {added.get(group, 0.0):.4g}")
+        share = sum(value for device, value in added.items() if classify(device)[0] == group)
+        print(f"nf_added_{group} = {share:.4g}")
+    for device, value in sorted(added.items(), key=lambda item: -item[1])[:12]:
+        print(f"{figure_name(device)} = {value:.3g}")
 
 
 if __name__ == "__main__":

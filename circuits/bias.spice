@@ -27,9 +27,9 @@ xmnpb vpbuf vng vss vss sg13_lv_nmos w=80u l=1u ng=8 ; twice xmn1, 25 uA with it
 xmppb vpbuf vpbuf vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ; unit of the follower sources, 1/10 of each
 xcpb vdd vpbuf cap_cmim w=40u l=40u ; 2.4 pF, held to vdd like the gate it drives
 
-* Supply divider, alpha = 0.274, set so that VIF sits mid-window over the corners
+* Supply divider, alpha = 0.257, set so that VIF sits mid-window over the corners
 xrdt vdd vdiv vss rppd w=1u l=276u ; 71 kohm, 12 uA divider
-xrdb vdiv vss vss rppd w=1u l=104.3u ; 27 kohm
+xrdb vdiv vss vss rppd w=1u l=95.5u ; 24.7 kohm
 
 * Reference amplifier
 xmpt ntail vpg vdd vdd sg13_lv_pmos w=10u l=1u ng=1 ; one core unit, 10 uA tail
@@ -42,22 +42,22 @@ xrfb nref nfb vss rppd w=1u l=8u ; 2 kohm in the feedback path, loop gain is pro
 
 * Pass device and Rref, 14 RL units
 xmnp npa ng nref vss sg13_lv_nmos w=40u l=0.5u ng=4 ; 47 uA near weak inversion, low VGS for the amplifier swing
-xrref1 nref nrr1 vss rppd w=2u l=3.85u ; RL unit
-xrref2 nrr1 nrr2 vss rppd w=2u l=3.85u ; RL unit
-xrref3 nrr2 nrr3 vss rppd w=2u l=3.85u ; RL unit
-xrref4 nrr3 nrr4 vss rppd w=2u l=3.85u ; RL unit
-xrref5 nrr4 nrr5 vss rppd w=2u l=3.85u ; RL unit
-xrref6 nrr5 nrr6 vss rppd w=2u l=3.85u ; RL unit
-xrref7 nrr6 nrr7 vss rppd w=2u l=3.85u ; RL unit
-xrref8 nrr7 nrr8 vss rppd w=2u l=3.85u ; RL unit
-xrref9 nrr8 nrr9 vss rppd w=2u l=3.85u ; RL unit
-xrref10 nrr9 nrr10 vss rppd w=2u l=3.85u ; RL unit
-xrref11 nrr10 nrr11 vss rppd w=2u l=3.85u ; RL unit
-xrref12 nrr11 nrr12 vss rppd w=2u l=3.85u ; RL unit
-xrref13 nrr12 nrr13 vss rppd w=2u l=3.85u ; RL unit
-xrref14 nrr13 vss vss rppd w=2u l=3.85u ; RL unit
+xrref1 nref nrr1 vss rppd w=2u l=2.8u ; RL unit
+xrref2 nrr1 nrr2 vss rppd w=2u l=2.8u ; RL unit
+xrref3 nrr2 nrr3 vss rppd w=2u l=2.8u ; RL unit
+xrref4 nrr3 nrr4 vss rppd w=2u l=2.8u ; RL unit
+xrref5 nrr4 nrr5 vss rppd w=2u l=2.8u ; RL unit
+xrref6 nrr5 nrr6 vss rppd w=2u l=2.8u ; RL unit
+xrref7 nrr6 nrr7 vss rppd w=2u l=2.8u ; RL unit
+xrref8 nrr7 nrr8 vss rppd w=2u l=2.8u ; RL unit
+xrref9 nrr8 nrr9 vss rppd w=2u l=2.8u ; RL unit
+xrref10 nrr9 nrr10 vss rppd w=2u l=2.8u ; RL unit
+xrref11 nrr10 nrr11 vss rppd w=2u l=2.8u ; RL unit
+xrref12 nrr11 nrr12 vss rppd w=2u l=2.8u ; RL unit
+xrref13 nrr12 nrr13 vss rppd w=2u l=2.8u ; RL unit
+xrref14 nrr13 vss vss rppd w=2u l=2.8u ; RL unit
 
-* Reference mirrors, Iref = 0.274 VDD / (14 RL)
+* Reference mirrors, Iref = 0.257 VDD / (14 RL)
 xmpa npa npa vdd vdd sg13_lv_pmos w=160u l=2u ng=8 ; 0.3 uA/um, the lift source must saturate 0.2 V under vdd
 xmpl vbsw npa vdd vdd sg13_lv_pmos w=140u l=2u ng=7 ; lift current 7/8 Iref, low enough an output resistance that vbsw settles in 20 ns
 xmpm nsm npa vdd vdd sg13_lv_pmos w=40u l=2u ng=2 ; Iref/4 into the sink master
@@ -71,11 +71,11 @@ xrns nss vss vss rppd w=1u l=1.02u ; 1/13 of xrnm with the heads
 * The replica carries 2.375 Iref, the plateau current of one switch finger. The 40 ps LO edges
 * and the gates' own slew take about 28 % off a switch's mean current, so the plateau sits that
 * much above VIF / RL.
-xrsrc vdd nrs vss rppd w=4u l=3.5u ; 244 ohm, 25 mV coil drop at the replica current
+xrsrc vdd nrs vss rppd w=4u l=3.2u ; 225 ohm, the drain coil's 31 mV drop at the replica current
 xmr nrg nrg nrs vdd sg13_lv_pmos w=6u l=0.5u ng=1 ; carries 3.25 Iref - 7/8 Iref, Ion/8 on the plateau
 
-* Lift ratio: Rlift = (0.317 / 0.274) * 16 RL, gives vbsw = VG_on + k VDD / 2
-xrlift vbsw nrg vss rppd w=1u l=37.95u ; LIFT RATIO RESISTOR, 0.317 VDD for the coupling ratio k = 0.634 that the quads show
+* Lift ratio: Rlift = (0.317 / 0.257) * 16 RL, gives vbsw = VG_on + k VDD / 2
+xrlift vbsw nrg vss rppd w=1u l=30.2u ; LIFT RATIO RESISTOR, 0.317 VDD for the coupling ratio k = 0.634 that the quads show
 xcsw vbsw vss cap_cmim w=40u l=40u ; 2.4 pF
 
 .ends bias

@@ -51,11 +51,12 @@ xrbqp vbqp gqp vss rppd w=1u l=19.2u
 xrbqn vbqn gqn vss rppd w=1u l=19.2u
 
 * IF loads
-* 500 ohm at 2 um width for 0.1 % matching, VIF = 0.7 mA x RL
-xrlip ifip vss vss rppd w=2u l=3.6u
-xrlin ifin vss vss rppd w=2u l=3.6u
-xrlqp ifqp vss vss rppd w=2u l=3.6u
-xrlqn ifqn vss vss rppd w=2u l=3.6u
+* 400 ohm at 2 um width for matching, the same unit as the bias cell's Rref, VIF = Ion x RL.
+* 0.85 mA on the plateau keeps the switches from clipping up to -23 dBm at ss_cold.
+xrlip ifip vss vss rppd w=2u l=2.8u
+xrlin ifin vss vss rppd w=2u l=2.8u
+xrlqp ifqp vss vss rppd w=2u l=2.8u
+xrlqn ifqn vss vss rppd w=2u l=2.8u
 * LO and RF ripple filter, pole near 300 MHz
 xcfip ifip vss cap_cmim w=25.8u l=25.8u
 xcfin ifin vss cap_cmim w=25.8u l=25.8u

@@ -63,35 +63,8 @@ def shares(contributions, total):
     return sorted(fractions, key=lambda pair: pair[1], reverse=True)
 
 
-def parse_noise_print(text):
-    """Parse 'name = value' lines of an ngspice noise1 'print all' into a dict."""
-    values = {}
-    for number, line in enumerate(text.splitlines(), 1):
-        match = ASSIGNMENT.match(line)
-        if not match:
-            continue
-        name, field = match.groups()
-        try:
-            value = float(field)
-        except ValueError:
-            raise MeasurementError(f"line {number}: cannot read {field!r} for {name}") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"line {number}: {name} is {value}")
-        if name in values:
-            raise MeasurementError(f"line {number}: {name} printed twice")
-        values[name] = value
-    if not values:
-        raise MeasurementError("no 'name = value' lines in noise print")
-    return values
-
-
-def device_totals(text, tolerance=0.02):
-    """Each device's total output noise from a noise1 'print all', keyed by instance path.
-
-    Models print their mechanisms under the device's name plus a suffix (PSP103 prints some
-    twice), so only names that extend no other name are totals. The totals must add up to
-    onoise_spectrum within the tolerance.
-    """
+def _assignments(text):
+    """Every 'name = value' line of a noise print, in order, as (name, value)."""
     entries = []
     for number, line in enumerate(text.splitlines(), 1):
         match = ASSIGNMENT.match(line)
@@ -105,6 +78,29 @@ def device_totals(text, tolerance=0.02):
         if not math.isfinite(value):
             raise MeasurementError(f"line {number}: {name} is {value}")
         entries.append((name, value))
+    return entries
+
+
+def parse_noise_print(text):
+    """Parse 'name = value' lines of an ngspice noise1 'print all' into a dict."""
+    values = {}
+    for name, value in _assignments(text):
+        if name in values:
+            raise MeasurementError(f"{name} printed twice")
+        values[name] = value
+    if not values:
+        raise MeasurementError("no 'name = value' lines in noise print")
+    return values
+
+
+def device_totals(text, tolerance=0.02):
+    """Each device's total output noise from a noise1 'print all', keyed by instance path.
+
+    Models print their mechanisms under the device's name plus a suffix (PSP103 prints some
+    twice), so only names that extend no other name are totals. The totals must add up to
+    onoise_spectrum within the tolerance.
+    """
+    entries = _assignments(text)
     spectrum = [value for name, value in entries if name == "onoise_spectrum"]
     if len(spectrum) != 1 or spectrum[0] <= 0:
         raise MeasurementError("no single positive onoise_spectrum in noise print")

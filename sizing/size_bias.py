@@ -11,11 +11,12 @@ import lookup
 # Project figures used below
 VDD = 1.2
 I_CORE = 10e-6
-ION = 0.7e-3
+ION = 0.85e-3
 N_FINGERS = 8
 SWITCH_FINGER = 6.0
-ALPHA = 0.29
-LIFT = 0.33
+ALPHA = 0.257
+LIFT = 0.317
+TRANSITION_LOSS = 0.28
 REF_UNITS = 14
 
 
@@ -82,22 +83,22 @@ def main():
         print(f"switch finger {SWITCH_FINGER:g}u/0.5u at {ION / N_FINGERS * 1e6:.1f} uA: "
               f"VSG = {switch.at_density('vgs', density):.3f} V, "
               f"gm/ID = {switch.at_density('gm_id', density):.1f} /V")
-        r_unit = rppd_ohms(2, 3.85)
-        print(f"rppd unit w=2u l=3.85u = {r_unit:.0f} ohm")
+        r_unit = rppd_ohms(2, 2.8)
+        print(f"rppd unit w=2u l=2.8u = {r_unit:.0f} ohm")
 
-        # V/R reference, sink 2 Iref, lift Iref/4, replica 1.75 Iref = Ion/8
+        # V/R reference: sink 13/4 Iref, lift 7/8 Iref, replica 19/8 Iref = plateau Ion/8
         i_ref = ALPHA * VDD / (REF_UNITS * r_unit)
-        ion = N_FINGERS * 1.75 * i_ref
-        r_lift = LIFT / ALPHA * 4 * REF_UNITS * r_unit
-        r_drop = 0.04 / LIFT * r_lift
-        print(f"Rref = {REF_UNITS} units, Iref = {i_ref * 1e6:.1f} uA, Ion = {ion * 1e3:.3f} mA, "
-              f"VIF = Ion RL = {ion * r_unit:.3f} V")
-        print(f"Ilift = {i_ref / 4 * 1e6:.2f} uA, Rlift = {r_lift / 1e3:.2f} kohm "
-              f"(w=1u l={(r_lift - 70) / 257:.2f}u), Rdrop = {r_drop / 1e3:.2f} kohm")
+        plateau = N_FINGERS * 19 / 8 * i_ref
+        vif = (1 - TRANSITION_LOSS) * plateau * r_unit
+        r_lift = LIFT * VDD / (7 / 8 * i_ref)
+        print(f"Rref = {REF_UNITS} units, Iref = {i_ref * 1e6:.1f} uA, plateau Ion = {plateau * 1e3:.3f} mA, "
+              f"VIF = {vif:.3f} V with {TRANSITION_LOSS:.0%} lost to the LO edges")
+        print(f"Ilift = {7 / 8 * i_ref * 1e6:.2f} uA, Rlift = {r_lift / 1e3:.2f} kohm "
+              f"(w=1u l={(r_lift - 70) / 257:.2f}u)")
         r_total = 100e3
         print(f"divider {r_total / 1e3:.0f} kohm: bottom l={(ALPHA * r_total - 70) / 257:.1f}u, "
               f"top l={((1 - ALPHA) * r_total - 70) / 257:.1f}u at w=1u")
-        print(f"replica source resistor for 20 mV = {0.020 / (ion / N_FINGERS):.0f} ohm")
+        print(f"replica source resistor for 25 mV = {0.025 / (plateau / N_FINGERS):.0f} ohm")
 
         # Output mirrors from the core current
         print(f"vbrf replica mirror 9:1 -> {9 * I_CORE * 1e6:.0f} uA, "

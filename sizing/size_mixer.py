@@ -14,12 +14,12 @@ VTH_013 = {"nmos": 0.418, "pmos": 0.412}
 
 I_RF = 3e-3
 GM_RF = 24e-3
-I_SWITCH = 0.8e-3
+I_SWITCH = 0.85e-3
 OVERDRIVE_SWITCH = 0.35
 MIN_GATE_AREA = 4.5
 K_COUPLING = 0.64
 C_MIM = 1.5e-15
-RL = 500.0
+RL = 400.0
 SHEET = 260.0
 HEAD = 17.5
 RL_WIDTH = 2.0
@@ -27,14 +27,15 @@ I_FOLLOWER = 250e-6
 # gm/ID above which a device counts as weakly inverted
 GM_ID_WEAK = 20.0
 I_BIAS_DIODE = 25e-6
+BIAS_DIODE_FINGERS = 2
 BIAS_FINGER = 4.0
 TOLERANCE = 0.2
 
 # Drawn sizes in circuits/mixer_core.spice and circuits/if_buffer.spice
-DRAWN = {"rf pair": 72.0, "switch": 48.0, "coupling": 310e-15, "rl": 3.6, "follower": 80.0,
-         "source": 40.0}
+DRAWN = {"rf pair": 72.0, "switch": 48.0, "coupling": 310e-15, "rl": 2.8, "follower": 320.0,
+         "source": 80.0}
 TRIMMED = {"switch": "benches/gain.sp (IF level at ss_hot, vif_low)",
-           "follower": "benches/noise.sp (flicker noise at 2 MHz)"}
+           "follower": "benches/p1db.sp (headroom at ss_cold) and benches/noise.sp (flicker noise at 2 MHz)"}
 
 
 def table(kind, length, rf=False):
@@ -124,7 +125,7 @@ def main():
         # Draw the IF load in rppd
         length = (RL - 2 * HEAD) / SHEET * RL_WIDTH
         print(f"IF load, rppd w = {RL_WIDTH:g} um: length {length:.2f} um for {RL:.0f} ohm")
-        report("IF load RL", f"w=2u l={length:.2f}u", "w=2u l=3.6u",
+        report("IF load RL", f"w=2u l={length:.2f}u", "w=2u l=2.8u",
                f"{RL:.0f} ohm at {SHEET:.0f} ohm/sq, {HEAD} ohm per head", ("rl", length))
 
         # Size the follower for weak inversion, then read the drawn one
@@ -136,17 +137,17 @@ def main():
         drawn = DRAWN["follower"]
         drawn_density = I_FOLLOWER / drawn
         gm_id_drawn = pmos.at_density("gm_id", drawn_density)
-        print(f"  drawn 80 um: {drawn_density * 1e6:.2f} uA/um, gm/ID {gm_id_drawn:.1f}/V, "
+        print(f"  drawn {drawn:.0f} um: {drawn_density * 1e6:.2f} uA/um, gm/ID {gm_id_drawn:.1f}/V, "
               f"VSG {pmos.at_density('vgs', drawn_density):.3f} V, "
               f"gm {gm_id_drawn * I_FOLLOWER * 1e3:.2f} mS")
-        report("follower", f"w={width:.0f}u", "w=80u ng=10",
+        report("follower", f"w={width:.0f}u", "w=320u ng=40",
                f"{I_FOLLOWER * 1e6:.0f} uA at gm/ID {GM_ID_WEAK:.0f}/V", ("follower", width))
         if gm_id_drawn < GM_ID_WEAK:
-            notes.append(f"* follower: the drawn 80 um runs at gm/ID {gm_id_drawn:.1f}/V, "
+            notes.append(f"* follower: the drawn {drawn:.0f} um runs at gm/ID {gm_id_drawn:.1f}/V, "
                          "moderate inversion rather than weak")
 
         # Mirror the follower's source from the bias diode
-        fingers = round(I_FOLLOWER / I_BIAS_DIODE)
+        fingers = round(I_FOLLOWER / I_BIAS_DIODE * BIAS_DIODE_FINGERS)
         width = fingers * BIAS_FINGER
         density = I_FOLLOWER / width
         gm_id_source = pmos.at_density("gm_id", density)
@@ -154,8 +155,8 @@ def main():
         print(f"current source: {fingers} fingers of {BIAS_FINGER:g} um, {density * 1e6:.2f} uA/um, "
               f"VSG {pmos.at_density('vgs', density):.3f} V, gm/ID {gm_id_source:.1f}/V, "
               f"rout {rout / 1e3:.0f} kohm at |VDS| 0.6 V")
-        report("current source", f"w={width:g}u ng={fingers}", "w=40u ng=10",
-               f"{fingers} x the bias diode's {I_BIAS_DIODE * 1e6:.0f} uA", ("source", width))
+        report("current source", f"w={width:g}u ng={fingers}", "w=80u ng=20",
+               f"{fingers} fingers of the bias diode, {I_BIAS_DIODE / BIAS_DIODE_FINGERS * 1e6:.1f} uA each", ("source", width))
     except lookup.TableError as error:
         print(f"size_mixer.py: {error}", file=sys.stderr)
         return 1
