@@ -27,9 +27,9 @@ xmnpb vpbuf vng vss vss sg13_lv_nmos w=80u l=1u ng=8 ; twice xmn1, 25 uA with it
 xmppb vpbuf vpbuf vdd vdd sg13_lv_pmos w=8u l=0.5u ng=2 ; unit of the follower sources, 1/10 of each
 xcpb vdd vpbuf cap_cmim w=40u l=40u ; 2.4 pF, held to vdd like the gate it drives
 
-* Supply divider, alpha = 0.257, set so that VIF sits mid-window over the corners
+* Supply divider, alpha = 0.274, set so that VIF sits mid-window over the corners
 xrdt vdd vdiv vss rppd w=1u l=276u ; 71 kohm, 12 uA divider
-xrdb vdiv vss vss rppd w=1u l=95.5u ; 24.7 kohm
+xrdb vdiv vss vss rppd w=1u l=104.3u ; 27 kohm
 
 * Reference amplifier
 xmpt ntail vpg vdd vdd sg13_lv_pmos w=10u l=1u ng=1 ; one core unit, 10 uA tail
@@ -40,8 +40,8 @@ xmnl2 ng no1 vss vss sg13_lv_nmos w=1u l=6u ng=1 ; matched to xmnl1
 xccc ng vss cap_cmim w=26u l=26u ; 1 pF dominant pole
 xrfb nref nfb vss rppd w=1u l=8u ; 2 kohm in the feedback path, loop gain is probed across it
 
-* Pass device and Rref, 14 RL units
-xmnp npa ng nref vss sg13_lv_nmos w=40u l=0.5u ng=4 ; 47 uA near weak inversion, low VGS for the amplifier swing
+* Pass device and Rref, 15 RL units
+xmnp npa ng nref vss sg13_lv_nmos w=80u l=0.5u ng=8 ; 55 uA in weak inversion, a low VGS keeps the amplifier output off its input pair at ff_hot
 xrref1 nref nrr1 vss rppd w=2u l=2.8u ; RL unit
 xrref2 nrr1 nrr2 vss rppd w=2u l=2.8u ; RL unit
 xrref3 nrr2 nrr3 vss rppd w=2u l=2.8u ; RL unit
@@ -55,16 +55,19 @@ xrref10 nrr9 nrr10 vss rppd w=2u l=2.8u ; RL unit
 xrref11 nrr10 nrr11 vss rppd w=2u l=2.8u ; RL unit
 xrref12 nrr11 nrr12 vss rppd w=2u l=2.8u ; RL unit
 xrref13 nrr12 nrr13 vss rppd w=2u l=2.8u ; RL unit
-xrref14 nrr13 vss vss rppd w=2u l=2.8u ; RL unit
+xrref14 nrr13 nrr14 vss rppd w=2u l=2.8u ; RL unit
+xrref15 nrr14 vss vss rppd w=2u l=2.8u ; RL unit
 
-* Reference mirrors, Iref = 0.257 VDD / (14 RL)
+* Reference mirrors, Iref = 0.274 VDD / (15 RL)
 xmpa npa npa vdd vdd sg13_lv_pmos w=160u l=2u ng=8 ; 0.3 uA/um, the lift source must saturate 0.2 V under vdd
 xmpl vbsw npa vdd vdd sg13_lv_pmos w=140u l=2u ng=7 ; lift current 7/8 Iref, low enough an output resistance that vbsw settles in 20 ns
 xmpm nsm npa vdd vdd sg13_lv_pmos w=40u l=2u ng=2 ; Iref/4 into the sink master
-xmnm nsm nsm nsd vss sg13_lv_nmos w=10u l=2u ng=1 ; sink master, L = 2 um keeps DIBL out of the 13:1 ratio
-xrnm nsd vss vss rppd w=1u l=16.5u ; 50 mV degeneration, because the sink drain sits at the switch's on gate level, 0.25 V at ss_hot
-xmns nrg nsm nss vss sg13_lv_nmos w=130u l=2u ng=13 ; 3.25 Iref, 13 master fingers
-xrns nss vss vss rppd w=1u l=1.02u ; 1/13 of xrnm with the heads
+xmnm nsm nsm nsd vss sg13_lv_nmos w=20u l=2u ng=2 ; sink master, L = 2 um keeps DIBL out of the 13:1 ratio
+xrnm nsd vss vss rppd w=2u l=13.6u ; 1.8 kohm, 25 mV of degeneration against the sink's VDS swing
+* The sink's drain is the switch's on gate level, 0.2 V at ss_hot to 0.45 V at ff_cold, so the
+* sink runs in weak inversion with light degeneration, saturated at the bottom of that range.
+xmns nrg nsm nss vss sg13_lv_nmos w=260u l=2u ng=26 ; 3.25 Iref, 13 times the master
+xrns nss vss vss rppd w=2u l=0.8u ; 1/13 of xrnm with the heads
 
 * Switch replica, one 6 um finger of eight, diode connected, so its VSD is its VSG (about the
 * switch's own VSD) and the sink below it keeps its headroom
@@ -74,7 +77,7 @@ xrns nss vss vss rppd w=1u l=1.02u ; 1/13 of xrnm with the heads
 xrsrc vdd nrs vss rppd w=4u l=3.2u ; 225 ohm, the drain coil's 31 mV drop at the replica current
 xmr nrg nrg nrs vdd sg13_lv_pmos w=6u l=0.5u ng=1 ; carries 3.25 Iref - 7/8 Iref, Ion/8 on the plateau
 
-* Lift ratio: Rlift = (0.317 / 0.257) * 16 RL, gives vbsw = VG_on + k VDD / 2
+* Lift ratio: Rlift = (0.317 / 0.274) * 15 * 8 / 7 RL, gives vbsw = VG_on + k VDD / 2
 xrlift vbsw nrg vss rppd w=1u l=30.2u ; LIFT RATIO RESISTOR, 0.317 VDD for the coupling ratio k = 0.634 that the quads show
 xcsw vbsw vss cap_cmim w=40u l=40u ; 2.4 pF
 

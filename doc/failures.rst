@@ -50,6 +50,18 @@ the NMOS sink under the replica, with 0.1 V of degeneration and its drain 0.04 V
 left saturation. The switches were widened to 48 um for a lower overdrive, the replica became diode
 connected (its VSD equals its VSG, close to the switch's own VSD), and the degeneration was halved.
 
+V/R loop gain at ff_hot
+-----------------------
+
+With the switch current raised and Rref shortened, the V/R reference amplifier's loop gain fell to
+19.4 dB at ff_hot and its testbench withheld the phase margin. The amplifier's PMOS input pair sits
+at 0.27 VDD, and its output, a pass-device VGS above Rref, left the input device with almost no VSD.
+A PMOS pass device driven from the amplifier, whose gate line would also serve the mirrors, was
+tried and gave 43 degrees of phase margin, because the mirrors' gate capacitance adds a second pole,
+so it was taken out again. The fix kept is the supply fraction at 0.274 with one more Rref unit (15)
+and a pass device twice as wide, which runs in weak inversion at a lower VGS. The loop gain is now
+20.4 dB at ff_hot and 23 to 25 dB elsewhere, with 75 to 78 degrees of phase margin.
+
 Held-phase check against the IF level
 -------------------------------------
 
