@@ -42,6 +42,35 @@ replica's current was raised to 2.5 times the V/R reference current, so the plat
 VIF / RL by that loss. The lift resistor was also set for the coupling ratio the quads show
 (k = 0.634) rather than 0.66.
 
+IF level tracking over the corners
+----------------------------------
+
+The own rows vif_low and vif_high hold the IF level to 0.31 to 0.39 V, which with a perfect
+0.29 VDD leaves only 1.4 % of tracking error at 1.08 V and at 1.32 V. The replica copies a
+switch's plateau current, but the part of each LO half period that the switch spends in its
+transitions differs between corners, so VIF / VDD spreads by about 3 % (gain testbench, five
+corners, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - VIF, lowest and highest
+   * - 1
+     - replica at 2.5 Iref, lift matched to k = 0.634, supply fraction 0.2775
+     - 0.315 V (ss_hot), 0.393 V (ff_cold)
+   * - 2
+     - supply fraction 0.274, switch current 25 % higher with RL of 400 ohm, sink without
+       degeneration
+     - 0.297 V (ss_hot), 0.413 V (ff_cold)
+   * - 3
+     - 25 mV of sink degeneration
+     - 0.299 V (ss_hot), 0.390 V (ff_cold)
+
+The row vif_low stays open with 0.299 V at ss_hot. A slow common-mode loop that holds each quad's IF
+level, with its own stability row, is the remedy that the architecture allows.
+
 IF level collapsed at ss_hot
 ----------------------------
 
