@@ -20,7 +20,7 @@ xcn4 a g4 cap_cmim w=4.4u l=4.4u
 * quad I
 * 24 um2 of gate for matching. L = 0.5 um cuts the flicker noise that a conducting switch puts
 * straight into RL at the IF, because the drain coils ground its source there. The width keeps the
-* on-state overdrive near 0.35 V, so the on gate level stays above 0.25 V at ss_hot.
+* on-state overdrive near 0.45 V, so the on gate level stays near 0.2 V at ss_hot.
 xsip1 ifip gip a vdd sg13_lv_pmos w=48u l=0.5u ng=8
 xsin1 ifin gin a vdd sg13_lv_pmos w=48u l=0.5u ng=8
 xsip2 ifin gip b vdd sg13_lv_pmos w=48u l=0.5u ng=8
@@ -52,7 +52,7 @@ xrbqn vbqn gqn vss rppd w=1u l=19.2u
 
 * IF loads
 * 400 ohm at 2 um width for matching, the same unit as the bias cell's Rref, VIF = Ion x RL.
-* 0.85 mA on the plateau keeps the switches from clipping up to -23 dBm at ss_cold.
+* About 1 mA on the plateau keeps the switches from clipping below -23 dBm at every corner.
 xrlip ifip vss vss rppd w=2u l=2.8u
 xrlin ifin vss vss rppd w=2u l=2.8u
 xrlqp ifqp vss vss rppd w=2u l=2.8u

@@ -27,7 +27,7 @@ Ports
      - quadrature LO, square waves from 0 to VDD at 50 % duty, Q lags I by 90 degrees
    * - IFIP, IFIN, IFQP, IFQN
      - output
-     - buffered IF outputs, each for a 2 pF load, DC level about 0.9 V
+     - buffered IF outputs, each for a 2 pF load, DC level about 0.78 V at tt
    * - VDD, VSS
      - supply
      - 1.08 to 1.32 V
@@ -69,7 +69,207 @@ VDD as an on-chip CMOS LO buffer would, and load each IF output with 2 pF.
 Performance
 -----------
 
-PERFORMANCE_TABLE
+The table holds every row of ``signoff run signoff/indfold.toml`` from the CI run of 2026-12-20,
+on the schematic at the five corners (image rejection: 20 fixed-seed mismatch samples at each of
+-40, 27 and 105 C, tt, 1.2 V). The first rows are the specification's, the later ones the
+project's own from the design review.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - worst
+     - unit
+     - where
+     - least
+     - greatest
+     - status
+   * - Conversion gain at a 2 MHz IF, lower of I and Q, whole receiver at typical
+     - at least 18
+     - 26.28
+     - dB
+     - tt
+     - 26.28
+     - 26.28
+     - met on the schematic
+   * - Conversion gain, available source voltage to each differential IF output (lower of I and Q), 20 MHz IF
+     - at least 18
+     - 25.37
+     - dB
+     - ss_cold
+     - 25.37
+     - 26.32
+     - met on the schematic
+   * - DSB noise figure, .noise estimate with the switches held at each LO phase
+     - at most 6
+     - 5.144
+     - dB
+     - ss_hot
+     - 4.471
+     - 5.144
+     - met on the schematic
+   * - DSB noise figure at typical (stretch)
+     - at most 4
+     - 4.56
+     - dB
+     - tt
+     - 4.56
+     - 4.56
+     - missed on the schematic (stretch)
+   * - Input reflection, worst from 2.400 to 2.4835 GHz, schematic LNA with its pad and ESD load
+     - at most -10
+     - -22.338
+     - dB
+     - ss_hot
+     - -26.449
+     - -22.338
+     - met on the schematic
+   * - Image rejection, worst fixed-seed mismatch sample at -40, 27 and 105 C and 1.2 V
+     - at least 30
+     - 43.52
+     - dB
+     - tt temp=27 sample 6
+     - 43.52
+     - 77.68
+     - met on the schematic
+   * - Input 1 dB compression point, available source power
+     - at least -25
+     - -23.92
+     - dBm
+     - ss_hot
+     - -23.92
+     - -19.79
+     - met on the schematic
+   * - Supply power with the LO running, at typical and 1.2 V
+     - at most 20
+     - 17.08
+     - mW
+     - tt
+     - 17.08
+     - 17.08
+     - met on the schematic
+   * - IF load and buffers into 2 pF: largest minus smallest gain from 2 to 20 MHz
+     - at most 0.5
+     - 0.02416
+     - dB
+     - ss_cold
+     - 0.00653
+     - 0.02416
+     - met on the schematic
+   * - Bias start-up: time from the end of a 5 us supply ramp until the reference current stays within 2 % of its settled value, with the start-up branch off
+     - at most 10
+     - 0.0125
+     - us
+     - ss_cold
+     - 0
+     - 0.0125
+     - met on the schematic
+   * - Ringing 20 to 25 ns after a kick at the RF input, relative to its first peak, switches held at an LO phase and with all held off
+     - at most -40
+     - -101.3
+     - dB
+     - ff_cold
+     - -106.6
+     - -101.3
+     - met on the schematic
+   * - Verilog-A model's conversion gain against the transistors, larger of I and Q
+     - at most 1
+     -  
+     - dB
+     -  
+     -  
+     -  
+     - not measured
+   * - Phase margin of the V/R reference amplifier loop
+     - at least 60
+     - 75.718
+     - deg
+     - ss_hot
+     - 75.718
+     - 78.038
+     - met on the schematic
+   * - Lowest quad IF level, running LO
+     - at least 0.31
+     - 0.2986
+     - V
+     - ss_hot
+     - 0.2986
+     - 0.3897
+     - missed on the schematic
+   * - Highest quad IF level, running LO
+     - at most 0.39
+     - 0.3897
+     - V
+     - ff_cold
+     - 0.2986
+     - 0.3897
+     - met on the schematic
+   * - Supply minus the highest mean switch gate voltage
+     - at least 50
+     - 507.8
+     - mV
+     - ff_cold
+     - 507.8
+     - 565.3
+     - met on the schematic
+   * - M1 current over 40 times its replica's, RF source at 0 V DC
+     - at least 0.9, at most 1.1
+     - 1.014
+     -  
+     - ff_hot
+     - 1.002
+     - 1.014
+     - met on the schematic
+   * - M1 current over 40 times its replica's in the held S11 testbench
+     - at least 0.9, at most 1.1
+     - 1.0132
+     -  
+     - ff_hot
+     - 1.0011
+     - 1.0132
+     - met on the schematic
+   * - IFQ phase minus IFI phase for RF above the LO, 20 MHz IF
+     - at least 85, at most 95
+     - 90
+     -  
+     - tt
+     - 90
+     - 90
+     - met on the schematic
+   * - IFQ phase minus IFI phase for RF above the LO, 2 MHz IF
+     - at least 85, at most 95
+     - 90
+     -  
+     - tt
+     - 90
+     - 90
+     - met on the schematic
+   * - Conversion gain at least 2 dB over the 18 dB floor at every corner
+     - at least 20
+     - 25.37
+     - dB
+     - ss_cold
+     - 25.37
+     - 26.32
+     - met on the schematic
+   * - DSB noise figure estimate at ss_hot
+     - at most 5.5
+     - 5.144
+     - dB
+     - ss_hot
+     - 5.144
+     - 5.144
+     - met on the schematic
+
+The model row is open because the Verilog-A model is not built, and the IF level's lower bound
+is missed at ss_hot (see failures.rst). Both stand on ``signoff/pending``.
+
+.. image:: plots/corners.png
+
+.. image:: plots/compression.png
+
+The plots are drawn by ``doc/plots/make_plots.py`` from the same run.
 
 How the figures are measured
 ----------------------------
@@ -98,5 +298,11 @@ steps, each fitted over its last IF period, and interpolated between steps where
 
 Image rejection is computed from the I and Q gain and phase error of one transient, with an exact
 quadrature LO, in 20 fixed-seed mismatch samples at -40, 27 and 105 C and 1.2 V.
+
+At tt the noise estimate of 4.56 dB splits into these added noise factors (noise testbench of the
+same run): pad and Lg loss 0.21, LNA devices and load 0.31, RF pair and tanks 0.16, switches 0.85,
+gate bias and the bias cell 0.09, load resistors 0.08 and followers 0.15. The switches' share is
+mostly flicker noise, which a conducting switch passes straight into RL because the drain coils
+ground its source at the IF.
 
 No trim is used, so every figure is untrimmed.

@@ -27,7 +27,7 @@ Statuses name the run that showed them, on the schematic.
      - noise, s11, ifflat and ring print every switch current in each held state (held_post.py) and
        fail unless each on switch is within 10 % of its running plateau current and each off switch
        under 1 %.
-     - STATUS_DR1
+     - closed: the held guards pass in noise, s11, ifflat and ring at every corner (CI run); the largest on-current error over the corners is 3.5 %
    * - DR2
      - serious
      - The drain coils ground nodes A and B at the IF, so every conducting switch puts its whole
@@ -36,7 +36,7 @@ Statuses name the run that showed them, on the schematic.
        one bias rppd per LO phase. The switches' flicker noise, which the review did not count,
        dominated at 2 MHz and set L = 0.5 um (see failures.rst).
      - noise prints each group's added noise factor; own row nf_ss_hot (5.5 dB at ss_hot).
-     - STATUS_DR2
+     - closed on the schematic: 5.14 dB at ss_hot, 4.56 dB at tt (CI run)
    * - DR3
      - serious
      - A replica gives the gate's mean, not its on level. The mean is VA - VSG_on + k VDD / 2, which
@@ -45,14 +45,14 @@ Statuses name the run that showed them, on the schematic.
        connected with its source at the drain node's DC level, gives the on level, and a lift of
        0.317 VDD across a resistor ratio gives the mean.
      - gain prints each gate mean; own row gate_headroom (at least 50 mV under VDD at every corner).
-     - STATUS_DR3
+     - closed: the gate means sit 508 mV or more under VDD, ff_cold the closest (CI run)
    * - DR4
      - serious
      - Switch current from the constant-gm current moves VIF from 0.2 V cold to 0.5 V hot.
      - A V/R reference copies 0.29 VDD onto 14 RL units with an amplifier loop, and the replica
        carries 2.375 times that current, so VIF follows VDD.
      - gain prints VIF; own rows vif_low and vif_high (0.31 to 0.39 V at every corner).
-     - STATUS_DR4
+     - open: 0.299 V at ss_hot under the 0.31 V bound, 0.390 V at ff_cold (CI run); on signoff/pending
    * - DR5
      - serious
      - A coil Q law that the specification does not give, and a high-Q LNA load that detuned at the
@@ -60,7 +60,7 @@ Statuses name the run that showed them, on the schematic.
      - Coils are Q = 10 at every temperature (circuits/coil.spice). The LNA load has a loaded Q near
        2.7 with a 245 ohm rppd, and the fold tanks take part of their capacitance from thin-oxide MOS.
      - gain at five corners; own row cg_margin (at least 20 dB at every corner).
-     - STATUS_DR5
+     - closed: 25.37 to 26.32 dB over the corners, 0.95 dB of spread (CI run)
    * - DR6
      - moderate
      - A pessimistic compression rule, and steps that stopped at -15 dBm, above which a low-gain
@@ -68,28 +68,28 @@ Statuses name the run that showed them, on the schematic.
      - p1db steps from -45 to -5 dBm in one transient and fails rather than extrapolates
        (meas/compression.py).
      - p1db at five corners, printing last_step_compression_db.
-     - STATUS_DR6
+     - closed: -23.9 to -19.8 dBm, each run compressed by at least 13.7 dB at -5 dBm (CI run)
    * - DR7
      - moderate
      - With no DC block the 50 ohm source at 0 V held M1's gate near 0 V, and every gain row was dead.
      - 6 pF DC-block MIM at the LNA input, M1 biased through a 39 kohm rppd from a replica of the whole
        cascode.
      - gain and s11 print m1_bias_ratio; own rows m1_bias and m1_bias_s11 (0.9 to 1.1).
-     - STATUS_DR7
+     - closed: 1.001 to 1.014 in both testbenches (CI run)
    * - DR8
      - serious
      - With the switches off, tank A is unloaded and the RF pair's Miller conductance nearly cancels
        its loss at ff_cold.
      - Each RF device is neutralized by a MIM equal to its Cgd from the opposite drain node.
      - ring at every corner, held at one phase and with every switch off.
-     - STATUS_DR8
+     - closed on the schematic: -101.3 dB or less at every corner (CI run); the extracted core is not drawn yet
    * - DR9
      - moderate
      - Gear with 20 to 40 ps steps damps a sustained 2.44 GHz oscillation, so the ring row reads stable.
      - The ring transients use trap integration with a 2 ps step limit.
      - ring_post.py refuses a figure unless the lone RLC tanks kicked in the same transient read
        -6.7 +- 1 dB (Q = 200) and under -40 dB (Q = 10).
-     - STATUS_DR9
+     - closed: both lone tanks read within their bounds in every ring run (CI run)
    * - DR10
      - serious
      - A strong-inversion constant-gm core settles at 0.46 to 0.6 of typical at ss_cold, and a stuck
@@ -98,14 +98,14 @@ Statuses name the run that showed them, on the schematic.
        vary under 1 %, the start-up branch carries under 1 % and the settled current is at least 0.3
        of typical.
      - startup at five corners, printing startup_ratio and startup_branch_pct.
-     - STATUS_DR10
+     - closed: settled current at ss_cold 0.66 of typical, start-up branch under 1e-10 of the reference (CI run)
    * - DR11
      - moderate
      - The CPU table had no margin and left out checks and reruns.
      - The gain transient stops at settling plus two IF periods with a coherence guard (0.05 dB,
        0.3 degree between the last two periods).
      - CI wall time and each testbench's CPU time at tt (table below).
-     - STATUS_DR11
+     - open: CI took 43 minutes on 8 cores against the 30-minute aim (table below)
    * - DR12
      - moderate
      - The model fault sat where the model's block runs could not see it.
@@ -117,7 +117,7 @@ Statuses name the run that showed them, on the schematic.
      - A minimum-width rppd RL gives 0.2 dB of I/Q gain sigma on its own.
      - RL is rppd 2 um wide, each switch has 24 um2 of gate.
      - irr, 20 mismatch samples at -40, 27 and 105 C (schematic until the core is drawn).
-     - STATUS_DR13
+     - closed on the schematic: worst sample 43.5 dB (CI run); the extracted core is not drawn yet
    * - DR14
      - serious
      - A reversed Q output (swapped IFQP and IFQN, or LOQP and LOQN) passes every magnitude row and
@@ -125,7 +125,7 @@ Statuses name the run that showed them, on the schematic.
      - The wanted tone lies at LO + IF with LO Q lagging LO I, so IFQ leads IFI by 90 degrees
        (datasheet, Ports). gain_post.py refuses a gain figure unless Q minus I is +90 +- 5 degrees.
      - gain and gain2m print quad_phase_deg; own rows quadrature and quadrature_2m (85 to 95).
-     - STATUS_DR14
+     - closed: 90.0 degrees at every corner and at 2 MHz (CI run)
    * - DR15
      - serious
      - The V/R reference that sets the switch current is a feedback amplifier whose start-up and
@@ -134,7 +134,7 @@ Statuses name the run that showed them, on the schematic.
        settle at their operating-point values, with the whole receiver loaded. vrloop measures the
        loop's phase margin and step overshoot.
      - startup at five corners; own row vr_stability (phase margin at least 60 degrees).
-     - STATUS_DR15
+     - closed: V/R current and vbsw settle at their operating points at every corner, phase margin 75.7 to 78.0 degrees (CI run)
    * - DR16
      - serious
      - A 5 us supply ramp can start the bias core through its gate-line capacitance even when the
@@ -142,4 +142,48 @@ Statuses name the run that showed them, on the schematic.
      - startup holds a second receiver on a steady supply with the core's gate lines initialised to
        the zero-current state (no uic, so no supply edge), and requires the same settled current.
      - startup prints static_start_ok and withholds t_start_us unless it holds, at every corner.
-     - STATUS_DR16
+     - closed: static_start_ok at every corner (CI run)
+
+Testbench times
+---------------
+
+Each testbench's run time at tt in the CI run of 2026-12-20, with eight runs sharing the eight cores.
+One ngspice run is one thread, so these are close to CPU times.
+
+.. list-table::
+   :header-rows: 1
+
+   * - testbench
+     - runs in CI
+     - one run at tt
+   * - gain
+     - 5 corners and 60 mismatch samples
+     - 174 s
+   * - gain2m
+     - 1
+     - 996 s
+   * - p1db
+     - 5
+     - 771 s
+   * - noise
+     - 5
+     - 238 s
+   * - ring
+     - 5
+     - 72 s
+   * - s11
+     - 5, and 5 more for the planted fault
+     - 53 s
+   * - ifflat
+     - 5
+     - 39 s
+   * - startup
+     - 5
+     - 14 s
+   * - vrloop
+     - 5
+     - 2 s
+
+The whole run took 2,453 s for the rows and 53 s for the fault, about 43 minutes of CI with the
+installs and tests. The 65 gain runs take about half of it. Shortening the gain transient's step
+limit and its settling time is the next step before CI grows further.

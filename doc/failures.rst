@@ -132,7 +132,19 @@ the PMOS switch's flicker noise was 25 times its thermal noise. The attempts so 
        245 ohm), switches widened to 48 um
      - 4.27 (4.83 at ss_hot)
 
-The third attempt meets the 6 dB limit and the 5.5 dB budget at ss_hot. The added noise factors at
-tt are then 0.21 for the pad and Lg, 0.31 for the LNA, 0.16 for the RF pair, 0.64 for the switches,
-0.23 for the followers and 0.13 for the gate bias and loads. The 4 dB stretch goal is missed by
-0.27 dB, mostly by the switches' flicker noise.
+The third attempt meets the 6 dB limit and the 5.5 dB budget at ss_hot. The switch current was then
+raised by a quarter for compression headroom (next entry) and the followers widened, which gives
+4.56 dB at tt and 5.14 dB at ss_hot in the CI run. The 4 dB stretch goal is missed by 0.56 dB,
+mostly by the switches' flicker noise (an added noise factor of 0.85 at tt).
+
+Compression short of -25 dBm
+----------------------------
+
+With 28 dB of conversion gain the input 1 dB compression point was -25.9 dBm at tt and -28.0 dBm
+at ss_cold. A two-level transient that fits the tone at each node showed the follower losing 1.15 dB
+at -25 dBm at ss_cold, because the IF peak plus its 0.55 V VSG left the current source out of
+saturation at 1.08 V, with the RF pair and the switches losing about 0.2 dB each. The followers were
+widened to 320 um (VSG near 0.5 V) with a current source of twice the width, which gave -24.2 dBm at
+ss_cold. The switch plateau current was then raised by a quarter with a 400 ohm RL, the same rppd
+unit as Rref, so the switches clip later at the same IF level. The CI run gives -23.9 dBm at ss_hot,
+the worst corner.

@@ -26,11 +26,38 @@ bias: constant-gm core with start-up (LNA and RF pair), V/R reference (switch cu
 
 ## Results
 
-RESULTS_TABLE
+The figures below come from one `signoff run signoff/indfold.toml` (the CI run of 2026-12-20), on the
+schematic with estimated wire loads at the five corners of the specification. No figure comes from an
+extracted layout or from the model yet. The noise figure is a .noise estimate with the switches held at
+each LO phase (see doc/datasheet.rst).
+
+| figure | limit | worst | where | range over the run | status |
+|---|---|---|---|---|---|
+| conversion gain at 2 MHz IF (function_tt) | at least 18 dB | 26.28 dB | tt | | met |
+| conversion gain at 20 MHz IF, lower of I and Q | at least 18 dB | 25.37 dB | ss_cold | 25.37 to 26.32 dB | met |
+| DSB noise figure estimate | at most 6 dB | 5.14 dB | ss_hot | 4.47 to 5.14 dB | met |
+| DSB noise figure estimate at typical (stretch) | at most 4 dB | 4.56 dB | tt | | missed (stretch) |
+| S11, 2.400 to 2.4835 GHz | at most -10 dB | -22.3 dB | ss_hot | -26.4 to -22.3 dB | met |
+| image rejection, 20 mismatch samples at -40, 27, 105 C | at least 30 dB | 43.5 dB | 27 C, sample 6 | 43.5 to 77.7 dB | met |
+| input 1 dB compression | at least -25 dBm | -23.9 dBm | ss_hot | -23.9 to -19.8 dBm | met |
+| power at 1.2 V | at most 20 mW | 17.1 mW | tt | | met |
+| IF path flatness, 2 to 20 MHz | at most 0.5 dB | 0.024 dB | ss_cold | 0.007 to 0.024 dB | met |
+| bias start-up after a 5 us ramp | at most 10 us | 0.013 us | ss_cold | 0 to 0.013 us | met |
+| ringing 20 to 25 ns after an RF kick | at most -40 dB | -101.3 dB | ff_cold | -106.6 to -101.3 dB | met |
+| model gain against the transistors | at most 1 dB | | | | not built |
+| IF level with the LO running (own rows) | 0.31 to 0.39 V | 0.299 V | ss_hot | 0.299 to 0.390 V | missed at ss_hot, pending |
+
+The last line of that run is `SIGNOFF OPEN`: everything that failed is on `signoff/pending`, so the
+front end is not signed off.
+
+![IF outputs](doc/plots/if_outputs.png)
+![Compression at each corner](doc/plots/compression.png)
+
+The plots are drawn by doc/plots/make_plots.py from that run's records.
 
 ## Use
 
-Set-up and the main run (the sign-off of every row at every corner, about 30 minutes on 8 cores):
+Set-up and the main run (the sign-off of every row at every corner, about 45 minutes on 8 cores):
 
     python3 -m pip install -r requirements.txt
     signoff run signoff/indfold.toml
