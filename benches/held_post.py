@@ -31,14 +31,9 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     held_guard(folder)
     names = sys.argv[1:]
-    figures = read_levels(folder / "figures.txt", [name for name in names if not name.startswith("worst:")])
+    figures = read_levels(folder / "figures.txt", names)
     for name in names:
-        if name.startswith("worst:"):
-            # worst:OUT=A,B prints the larger of two recorded figures under OUT
-            out, parts = name[len("worst:"):].split("=")
-            print(f"{out} = {max(figures[part][0] for part in parts.split(',')):.5g}")
-        else:
-            print(f"{name} = {figures[name][0]:.5g}")
+        print(f"{name} = {figures[name][0]:.5g}")
 
 
 if __name__ == "__main__":

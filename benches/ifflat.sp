@@ -32,5 +32,10 @@ let ripple_i = zi_max - zi_min
 let ripple_q = zq_max - zq_min
 echo "ripple_i_db $&ripple_i" > figures.txt
 echo "ripple_q_db $&ripple_q" >> figures.txt
+let ripple = ripple_i
+if ripple_q > ripple_i
+  let ripple = ripple_q
+end
+echo "ripple_db $&ripple" >> figures.txt
 .endc
 .end

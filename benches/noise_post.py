@@ -66,9 +66,11 @@ def main():
     for state in STATES:
         run = read_run(folder / f"noise_rf_{state}.txt")
         source = run.get(SOURCE, (0.0,))[0]
+        if source <= 0:
+            raise MeasurementError(f"noise_rf_{state}.txt: no noise from the source resistor")
         for device, (value, group, side) in run.items():
             if side == "rf" and device != SOURCE:
-                rf_added[device] = rf_added.get(device, 0.0) + noise.rf_factor(source + value, source) - 1
+                rf_added[device] = rf_added.get(device, 0.0) + value / source
     rf_added = {device: value / len(STATES) for device, value in rf_added.items()}
     f_rf = 1.0 + sum(rf_added.values())
     print(f"noise_post: RF-side noise factor {f_rf:.4f} over the held states", file=sys.stderr)

@@ -108,6 +108,17 @@ constant. The positive and negative gates of a phase sat 70 mV apart, and the ru
 spread from 0.60 to 0.77 mA. The gate-bias rppd fell from 20 to 10 kohm (coupling corner 45 MHz) and
 the plateaus are read after 140 LO periods (58 ns).
 
+Gain transient not settled at the slow corners
+----------------------------------------------
+
+The gain testbench refused its figure at ss_cold and ss_hot, because the last two IF periods
+differed by 0.054 to 0.071 dB against the 0.05 dB guard. The IF amplitude was still falling with a
+time constant near 18 ns: the switch gates settle from the operating point's LO levels through their
+bias resistors, and the bias cell's vbsw line, fed through a 33 kohm lift resistor into 2.4 pF,
+recovers more slowly still. The gate-bias rppd fell to 5 kohm (coupling corner near 30 MHz), the lift
+current rose from a quarter to seven eighths of Iref so the lift resistor fell to about 8 kohm, and
+the transient settles for 80 ns before its two IF periods. Every corner now settles within the guard.
+
 Noise figure
 ------------
 
