@@ -2,16 +2,20 @@
 
 PYTHON ?= python3
 
-.PHONY: all test signoff sizing plots clean
+.PHONY: all layout test signoff sizing plots clean
 
-# Nothing is compiled yet: the Verilog-A model and the core's layout are not built
-all:
-	@echo "make all: no model or layout to build yet"
+# The Verilog-A model is not built yet
+all: layout
+
+# Draw the mixer core from the kit's PCells
+layout:
+	$(PYTHON) layout/mixer_core.py
 
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff:
+signoff: layout
+	signoff run signoff/mixer_core.toml
 	signoff run signoff/indfold.toml
 
 # Regenerate the gm/ID tables and print the sizing scripts' results

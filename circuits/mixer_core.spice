@@ -63,17 +63,4 @@ xcfin ifin vss cap_cmim w=25.8u l=25.8u
 xcfqp ifqp vss cap_cmim w=25.8u l=25.8u
 xcfqn ifqn vss cap_cmim w=25.8u l=25.8u
 
-* estimated wire loads
-xwa a vss cparasitic c=40f
-xwb b vss cparasitic c=40f
-xwt t vss cparasitic c=30f
-xwg3 g3 vss cparasitic c=15f
-xwgip gip vss cparasitic c=10f
-xwgin gin vss cparasitic c=10f
-xwgqp gqp vss cparasitic c=10f
-xwgqn gqn vss cparasitic c=10f
-xwip ifip vss cparasitic c=20f
-xwin ifin vss cparasitic c=20f
-xwqp ifqp vss cparasitic c=20f
-xwqn ifqn vss cparasitic c=20f
 .ends mixer_core

@@ -45,3 +45,10 @@ def lower_of(gains):
             raise MeasurementError(f"gain {name} is {value}")
     name = min(gains, key=gains.get)
     return name, gains[name]
+
+
+def voltage_gain_db(output_amplitude, input_amplitude):
+    """Voltage gain in dB from an input amplitude to an output amplitude."""
+    _positive("output amplitude", output_amplitude)
+    _positive("input amplitude", input_amplitude)
+    return 20.0 * math.log10(output_amplitude / input_amplitude)

@@ -5,7 +5,7 @@ import pytest
 
 from meas import MeasurementError
 from meas.gain import (available_source_amplitude, conversion_gain_db, dbm_to_emf_amplitude,
-                       emf_amplitude_to_dbm, lower_of)
+                       emf_amplitude_to_dbm, lower_of, voltage_gain_db)
 
 
 def test_available_amplitude_is_half_the_emf():
@@ -52,3 +52,15 @@ def test_lower_of_bad_input_fails():
         lower_of({})
     with pytest.raises(MeasurementError):
         lower_of({"ifi": 20.0, "ifq": float("nan")})
+
+
+def test_voltage_gain_known_answers():
+    assert voltage_gain_db(0.2, 0.1) == pytest.approx(6.0206, abs=1e-4)
+    assert voltage_gain_db(0.1, 0.2) == pytest.approx(-6.0206, abs=1e-4)
+    assert voltage_gain_db(0.05, 0.05) == pytest.approx(0.0)
+
+
+@pytest.mark.parametrize("output, source", [(0.0, 0.1), (0.1, 0.0), (-0.1, 0.1), (math.nan, 0.1)])
+def test_voltage_gain_refuses_bad_amplitudes(output, source):
+    with pytest.raises(MeasurementError):
+        voltage_gain_db(output, source)

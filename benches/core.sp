@@ -1,0 +1,47 @@
+indfold mixer core conversion gain from the RF pair's gate, 40 MHz IF
+
+.include $ROOT/circuits/coil.spice
+.include $ROOT/circuits/fold_tanks.spice
+.include $ROOT/circuits/if_buffer.spice
+.include $ROOT/circuits/bias.spice
+.param flo=2.40e9 frf=2.44e9 tlo={1/flo} tedge=50p
+.param emf=20m
+
+* supply
+vdd vdd 0 {vdd}
+
+* RF source, 50 ohm into the coupling MIM
+vrf rfs 0 dc 0 sin(0 {emf} {frf})
+rsrc rfs rfin 50
+
+* LO through 50 ohm, 40 ps 10-90 % edges, Q lags I by a quarter period
+vlip lip 0 pulse(0 {vdd} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlin lin 0 pulse({vdd} 0 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlqp lqp 0 pulse(0 {vdd} {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlqn lqn 0 pulse({vdd} 0 {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
+rlip lip loip 50
+rlin lin loin 50
+rlqp lqp loqp 50
+rlqn lqn loqn 50
+
+* core with its tanks, followers and bias; the LNA's bias output is left open
+xcore rfin a b t vbrf loip loin loqp loqn vbsw vbsw vbsw vbsw iflip iflin iflqp iflqn vdd 0 mixer_core
+xtanks a b t vdd 0 fold_tanks
+xbufip iflip ifip vpbuf vdd 0 if_buffer
+xbufin iflin ifin vpbuf vdd 0 if_buffer
+xbufqp iflqp ifqp vpbuf vdd 0 if_buffer
+xbufqn iflqn ifqn vpbuf vdd 0 if_buffer
+xbias vdd 0 ilna vbrf vpbuf vbsw bias
+cip ifip 0 2p
+cin ifin 0 2p
+cqp ifqp 0 2p
+cqn ifqn 0 2p
+
+.option method=gear reltol=1e-4
+.control
+* Settle for 30 ns, then two IF periods
+save v(ifip) v(ifin) v(ifqp) v(ifqn) v(xcore.g3)
+tran 2p 80n 29n 5p
+wrdata core_if.txt v(ifip) v(ifin) v(ifqp) v(ifqn) v(xcore.g3)
+.endc
+.end
