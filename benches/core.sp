@@ -15,14 +15,20 @@ vrf rfs 0 dc 0 sin(0 {emf} {frf})
 rsrc rfs rfin 50
 
 * LO through 50 ohm, 40 ps 10-90 % edges, Q lags I by a quarter period
-vlip lip 0 pulse(0 {vdd} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlin lin 0 pulse({vdd} 0 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlqp lqp 0 pulse(0 {vdd} {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlqn lqn 0 pulse({vdd} 0 {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlip lip0 0 pulse(0 {vdd} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlin lin0 0 pulse({vdd} 0 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlqp lqp0 0 pulse(0 {vdd} {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlqn lqn0 0 pulse({vdd} 0 {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
 rlip lip loip 50
 rlin lin loin 50
 rlqp lqp loqp 50
 rlqn lqn loqn 50
+
+* LO start from mid-supply, so the operating point charges every gate's coupling MIM to its mean
+vsip lip lip0 pwl(0 {vdd/2} {tedge} 0)
+vsin lin lin0 pwl(0 {-vdd/2} {tedge} 0)
+vsqp lqp lqp0 pwl(0 {vdd/2} {tedge} 0)
+vsqn lqn lqn0 pwl(0 {-vdd/2} {tedge} 0)
 
 * core with its tanks, followers and bias; the LNA's bias output is left open
 xcore rfin a b t vbrf loip loin loqp loqn vbsw vbsw vbsw vbsw iflip iflin iflqp iflqn vdd 0 mixer_core
@@ -37,11 +43,11 @@ cin ifin 0 2p
 cqp ifqp 0 2p
 cqn ifqn 0 2p
 
-.option method=gear reltol=1e-4
+.option method=gear reltol=1e-4 trtol=20
 .control
-* Settle for 30 ns, then two IF periods
+* Settle for 20 ns, then two IF periods
 save v(ifip) v(ifin) v(ifqp) v(ifqn) v(xcore.g3)
-tran 2p 80n 29n 5p
+tran 2p 70n 19n 5p
 wrdata core_if.txt v(ifip) v(ifin) v(ifqp) v(ifqn) v(xcore.g3)
 .endc
 .end

@@ -3,9 +3,9 @@
 .subckt mixer_core rfin a b t vbrf loip loin loqp loqn vbip vbin vbqp vbqn ifip ifin ifqp ifqn vdd vss
 
 * RF pair
-* 3 mA each at 0.25 V overdrive, gm 24 mS, L min for fT
-xm3 a g3 t vss sg13_lv_nmos w=72u l=0.13u ng=36 rfmode=1
-xm4 b g4 t vss sg13_lv_nmos w=72u l=0.13u ng=36 rfmode=1
+* 3 mA each at 0.25 V overdrive, gm 24 mS, L min for fT, 4 um fingers
+xm3 a g3 t vss sg13_lv_nmos w=72u l=0.13u ng=18 rfmode=1
+xm4 b g4 t vss sg13_lv_nmos w=72u l=0.13u ng=18 rfmode=1
 * coupling 10x the pair's gate capacitance, under 1 dB of divider loss
 xcrf rfin g3 cap_cmim w=25.8u l=25.8u
 * AC ground on the idle gate, 4 pF
@@ -21,16 +21,17 @@ xcn4 a g4 cap_cmim w=4.4u l=4.4u
 * 24 um2 of gate for matching. L = 0.5 um cuts the flicker noise that a conducting switch puts
 * straight into RL at the IF, because the drain coils ground its source there. The width keeps the
 * on-state overdrive near 0.45 V, so the on gate level stays near 0.2 V at ss_hot.
-xsip1 ifip gip a vdd sg13_lv_pmos w=48u l=0.5u ng=8
-xsin1 ifin gin a vdd sg13_lv_pmos w=48u l=0.5u ng=8
-xsip2 ifin gip b vdd sg13_lv_pmos w=48u l=0.5u ng=8
-xsin2 ifip gin b vdd sg13_lv_pmos w=48u l=0.5u ng=8
+* Four 12 um fingers halve the devices that the extracted row puts into every transient.
+xsip1 ifip gip a vdd sg13_lv_pmos w=48u l=0.5u ng=4
+xsin1 ifin gin a vdd sg13_lv_pmos w=48u l=0.5u ng=4
+xsip2 ifin gip b vdd sg13_lv_pmos w=48u l=0.5u ng=4
+xsin2 ifip gin b vdd sg13_lv_pmos w=48u l=0.5u ng=4
 
 * quad Q
-xsqp1 ifqp gqp a vdd sg13_lv_pmos w=48u l=0.5u ng=8
-xsqn1 ifqn gqn a vdd sg13_lv_pmos w=48u l=0.5u ng=8
-xsqp2 ifqn gqp b vdd sg13_lv_pmos w=48u l=0.5u ng=8
-xsqn2 ifqp gqn b vdd sg13_lv_pmos w=48u l=0.5u ng=8
+xsqp1 ifqp gqp a vdd sg13_lv_pmos w=48u l=0.5u ng=4
+xsqn1 ifqn gqn a vdd sg13_lv_pmos w=48u l=0.5u ng=4
+xsqp2 ifqn gqp b vdd sg13_lv_pmos w=48u l=0.5u ng=4
+xsqn2 ifqp gqn b vdd sg13_lv_pmos w=48u l=0.5u ng=4
 
 * LO coupling, one MIM per gate
 * 310 fF against the gate's 175 fF sets k near 0.64

@@ -105,53 +105,53 @@ def via(x, y, bottom, upper, columns=2, rows=2):
 # One row in one n-well, mirrored about its centre: each LO phase's two switches, and the
 # I and Q devices that feed each IF node, share one centroid, so a linear gradient along the
 # row cancels in the I/Q gain and phase balance. Dummies at both ends.
-SW_W, SW_PITCH = 7.34, 8.54
+SW_FINGERS, SW_H = 4, 12.0
+SW_W = 0.3 + 0.88 * SW_FINGERS
+SW_PITCH = SW_W + 1.2
 ROW = [("sip1", "ifip", "gip", "a"), ("sqp1", "ifqp", "gqp", "a"),
        ("sin1", "ifin", "gin", "a"), ("sqn1", "ifqn", "gqn", "a"),
        ("sqn2", "ifqp", "gqn", "b"), ("sin2", "ifip", "gin", "b"),
        ("sqp2", "ifqn", "gqp", "b"), ("sip2", "ifin", "gip", "b")]
-IF_TRACK = {"ifip": 8.0, "ifqp": 9.0, "ifin": 10.0, "ifqn": 11.0}
-GATE_TRACK = {"gip": 12.5, "gqp": 13.5, "gin": 14.5, "gqn": 15.5}
+IF_TRACK = {"ifip": 14.0, "ifqp": 15.0, "ifin": 16.0, "ifqn": 17.0}
+GATE_TRACK = {"gip": 18.5, "gqp": 19.5, "gin": 20.5, "gqn": 21.5}
 ROW_X0 = 3.26
 ROW_END = ROW_X0 + 7 * SW_PITCH + SW_W
 DUMMY_W = 2.06
+ROW_RIGHT = ROW_END + 1.2 + DUMMY_W
+CENTRE = ROW_RIGHT / 2
 
 
 def gate_bar(x0, fingers):
     """Join a PCell's gate fingers above the active and contact them on Metal1."""
     x_first = x0 + 0.34
     x_last = x0 + 0.34 + 0.88 * (fingers - 1) + 0.5
-    box(GATPOLY, x_first, 6.1, x_last, 6.6)
+    box(GATPOLY, x_first, SW_H + 0.1, x_last, SW_H + 0.6)
     for finger in range(fingers):
         cx = x0 + 0.59 + 0.88 * finger
-        box(CONT, cx - 0.08, 6.27, cx + 0.08, 6.43)
-    box(METAL[1], x_first - 0.04, 6.22, x_last + 0.04, 6.48)
+        box(CONT, cx - 0.08, SW_H + 0.27, cx + 0.08, SW_H + 0.43)
+    box(METAL[1], x_first - 0.04, SW_H + 0.22, x_last + 0.04, SW_H + 0.48)
 
 
 for index, (name, drain, gate, source) in enumerate(ROW):
     x0 = ROW_X0 + index * SW_PITCH
-    place("pmos", {"w": "48u", "l": "0.5u", "ng": "8"}, x0, 0)
-    gate_bar(x0, 8)
+    place("pmos", {"w": "48u", "l": "0.5u", "ng": str(SW_FINGERS)}, x0, 0)
+    gate_bar(x0, SW_FINGERS)
 
     # drains on the even strips, sources on the odd ones
-    for strip in range(9):
+    for strip in range(SW_FINGERS + 1):
         cx = x0 + 0.15 + 0.88 * strip
-        if strip % 2 == 0:
-            for vy in (4.7, 5.3):
-                box(METAL[1], cx - 0.145, vy - 0.145, cx + 0.145, vy + 0.145)
-                box(VIA[1], cx - 0.095, vy - 0.095, cx + 0.095, vy + 0.095)
-        else:
-            for vy in (0.7, 1.3):
-                box(METAL[1], cx - 0.145, vy - 0.145, cx + 0.145, vy + 0.145)
-                box(VIA[1], cx - 0.095, vy - 0.095, cx + 0.095, vy + 0.095)
-    box(METAL[2], x0, 4.45, x0 + SW_W, 5.55)
+        rows = (SW_H - 1.3, SW_H - 0.7) if strip % 2 == 0 else (0.7, 1.3)
+        for vy in rows:
+            box(METAL[1], cx - 0.145, vy - 0.145, cx + 0.145, vy + 0.145)
+            box(VIA[1], cx - 0.095, vy - 0.095, cx + 0.095, vy + 0.095)
+    box(METAL[2], x0, SW_H - 1.55, x0 + SW_W, SW_H - 0.45)
 
     # drain stub up to the IF track, gate stub up to the gate track
-    vwire(2, x0 + 1.0, 5.0, IF_TRACK[drain] + 0.2)
-    via(x0 + 1.0, IF_TRACK[drain], 2, 3, 1, 1)
-    via(x0 + 6.2, 6.35, 1, 2, 1, 1)
-    vwire(2, x0 + 6.2, 6.35, GATE_TRACK[gate] + 0.2)
-    via(x0 + 6.2, GATE_TRACK[gate], 2, 3, 1, 1)
+    vwire(2, x0 + 0.9, SW_H - 1.0, IF_TRACK[drain] + 0.2)
+    via(x0 + 0.9, IF_TRACK[drain], 2, 3, 1, 1)
+    via(x0 + 2.9, SW_H + 0.35, 1, 2, 1, 1)
+    vwire(2, x0 + 2.9, SW_H + 0.35, GATE_TRACK[gate] + 0.2)
+    via(x0 + 2.9, GATE_TRACK[gate], 2, 3, 1, 1)
 
 # Source buses, node A under the left half and node B under the right
 box(METAL[2], ROW_X0, 0.45, ROW_X0 + 3 * SW_PITCH + SW_W, 1.55)
@@ -159,59 +159,62 @@ box(METAL[2], ROW_X0 + 4 * SW_PITCH, 0.45, ROW_END, 1.55)
 
 # Dummies, every terminal on VDD
 for x0 in (0.0, ROW_END + 1.2):
-    place("pmos", {"w": "12u", "l": "0.5u", "ng": "2"}, x0, 0)
+    place("pmos", {"w": "24u", "l": "0.5u", "ng": "2"}, x0, 0)
     gate_bar(x0, 2)
-    box(METAL[1], x0 + 0.07, 6.22, x0 + 1.99, 6.48)
+    box(METAL[1], x0 + 0.07, SW_H + 0.22, x0 + 1.99, SW_H + 0.48)
     for strip in range(3):
         cx = x0 + 0.15 + 0.88 * strip
-        box(METAL[1], cx - 0.08, -2.0, cx + 0.08, 6.3)
+        box(METAL[1], cx - 0.08, -2.0, cx + 0.08, SW_H + 0.3)
 
 # N-well and its tap on VDD
-ROW_RIGHT = ROW_END + 1.2 + DUMMY_W
-box(NWELL, -1.2, -3.4, ROW_RIGHT + 1.2, 7.0)
+box(NWELL, -1.2, -3.4, ROW_RIGHT + 1.2, SW_H + 1.0)
 place("ntap1", {"w": f"{ROW_RIGHT:.2f}u", "l": "1u"}, 0.0, -2.6)
 label(1, "vdd", 1.0, -2.1)
 
 # IF and gate tracks
+COL_PITCH = 19.0
+TRACK_RIGHT = -1.0 + 3 * COL_PITCH + 18.0
+FILTER_X = (78.6, 106.6)
 for net, y in IF_TRACK.items():
-    hwire(3, -0.5, 190.0, y, 0.5)
+    hwire(3, -0.5, FILTER_X[1] + 20.0, y, 0.5)
 for net, y in GATE_TRACK.items():
-    hwire(3, -0.5, ROW_RIGHT, y, 0.5)
+    hwire(3, -0.5, TRACK_RIGHT, y, 0.5)
     label(3, net, 0.0, y)
 
 # LO coupling and gate bias
 # Four alike columns, one per LO phase: two MIMs in parallel with the bias resistor beside them.
 COLUMNS = [("gip", "loip", "vbip"), ("gqp", "loqp", "vbqp"), ("gin", "loin", "vbin"), ("gqn", "loqn", "vbqn")]
-COL_PITCH = 19.0
+COL_Y = 24.0
 for column, (gate, lo, bias) in enumerate(COLUMNS):
     xc = -1.0 + column * COL_PITCH
-    for y_mim in (18.6, 35.2):
+    for y_mim in (COL_Y + 0.6, COL_Y + 17.2):
         place("cmim", {"w": "14.4u", "l": "14.4u"}, xc + 0.6, y_mim)
-    box(METAL[5], xc, 18.0, xc + 15.6, 50.8)
-    box(METAL[6], xc + 0.87, 18.87, xc + 14.73, 53.0)
-    label(6, lo, xc + 7.8, 52.5)
+    box(METAL[5], xc, COL_Y, xc + 15.6, COL_Y + 32.8)
+    box(METAL[6], xc + 0.87, COL_Y + 0.87, xc + 14.73, COL_Y + 35.0)
+    label(6, lo, xc + 7.8, COL_Y + 34.5)
 
     # bottom plates down to the gate track
-    box(METAL[5], xc + 2.0, 16.3, xc + 4.0, 18.0)
-    via(xc + 3.0, 16.8, 4, 5, 2, 2)
-    vwire(4, xc + 3.0, GATE_TRACK[gate] - 0.3, 16.8, 0.6)
+    box(METAL[5], xc + 2.0, COL_Y - 1.7, xc + 4.0, COL_Y)
+    via(xc + 3.0, COL_Y - 1.2, 4, 5, 2, 2)
+    vwire(4, xc + 3.0, GATE_TRACK[gate] - 0.3, COL_Y - 1.2, 0.6)
     via(xc + 3.0, GATE_TRACK[gate], 3, 4, 2, 1)
 
     # bias resistor, gate end at the bottom
     xr = xc + 16.6
-    place("rppd", {"w": "1u", "l": "19.2u"}, xr, 20.0)
-    via(xr + 0.5, 19.72, 1, 4, 2, 1)
-    vwire(4, xr + 0.5, GATE_TRACK[gate] - 0.3, 19.72, 0.6)
+    place("rppd", {"w": "1u", "l": "19.2u"}, xr, COL_Y + 2.0)
+    via(xr + 0.5, COL_Y + 1.72, 1, 4, 2, 1)
+    vwire(4, xr + 0.5, GATE_TRACK[gate] - 0.3, COL_Y + 1.72, 0.6)
     via(xr + 0.5, GATE_TRACK[gate], 3, 4, 2, 1)
-    via(xr + 0.5, 39.48, 1, 2, 2, 1)
-    vwire(2, xr + 0.5, 39.48, 53.0)
-    label(2, bias, xr + 0.5, 52.5)
+    via(xr + 0.5, COL_Y + 21.48, 1, 2, 2, 1)
+    vwire(2, xr + 0.5, COL_Y + 21.48, COL_Y + 35.0)
+    label(2, bias, xr + 0.5, COL_Y + 34.5)
 
 # IF load resistors
 # One row, I and Q interleaved about the centre, with a dummy at each end.
 LOADS = [None, "ifip", "ifqp", "ifqn", "ifin", None]
+LOAD_X = 50.0
 for index, net in enumerate(LOADS):
-    xr = 80.0 + 3.2 * index
+    xr = LOAD_X + 3.2 * index
     place("rppd", {"w": "2u", "l": "2.8u"}, xr, 2.0)
     if net is None:
         box(METAL[1], xr + 0.02, 1.57, xr + 0.5, 5.23)
@@ -220,47 +223,55 @@ for index, net in enumerate(LOADS):
         vwire(2, xr + 1.0, 5.08, IF_TRACK[net] + 0.2)
         via(xr + 1.0, IF_TRACK[net], 2, 3, 1, 1)
         label(3, net, xr + 1.0, IF_TRACK[net])
-box(METAL[1], 78.0, 1.3, 80.0 + 3.2 * 5 + 2.0, 1.87)
 
 # IF ripple filter MIMs, bottom plates on VSS
-FILTERS = ["ifip", "ifqp", "ifin", "ifqn"]
-for index, net in enumerate(FILTERS):
-    xm = 80.0 + index * 28.0
-    place("cmim", {"w": "25.8u", "l": "25.8u"}, xm, 17.6)
-    box(METAL[6], xm + 10.0, 13.2, xm + 15.8, 18.2)
-    via(xm + 12.9, 14.2, 4, 6, 2, 2)
-    vwire(4, xm + 12.9, IF_TRACK[net] - 0.3, 14.2, 0.6)
-    via(xm + 12.9, IF_TRACK[net], 3, 4, 2, 1)
-box(METAL[5], 79.4, 17.0, 80.0 + 3 * 28.0 + 26.4, 44.0)
+# Two rows either side of the IF tracks, each top plate dropping onto its own track.
+FILTERS = [("ifip", 0, -12.4), ("ifqp", 1, -12.4), ("ifin", 0, 20.6), ("ifqn", 1, 20.6)]
+for net, column, y_mim in FILTERS:
+    xm = FILTER_X[column]
+    place("cmim", {"w": "25.8u", "l": "25.8u"}, xm, y_mim)
+    x_tab = xm + (6.9 if y_mim < 0 else 18.9)
+    if y_mim < 0:
+        box(METAL[6], x_tab - 2.9, y_mim + 25.0, x_tab + 2.9, 18.8)
+    else:
+        box(METAL[6], x_tab - 2.9, 16.8, x_tab + 2.9, y_mim + 0.8)
+    via(x_tab, 17.8, 4, 6, 2, 2)
+    vwire(4, x_tab, IF_TRACK[net] - 0.3, 17.8, 0.6)
+    via(x_tab, IF_TRACK[net], 3, 4, 2, 1)
+for y_mim in (-12.4, 20.6):
+    box(METAL[5], FILTER_X[0] - 0.6, y_mim - 0.6, FILTER_X[1] + 26.4, y_mim + 26.4)
+box(METAL[5], FILTER_X[1] + 24.4, 13.0, FILTER_X[1] + 26.4, 21.0)
 
 # VSS rails on Metal1 around the core
+box(METAL[1], LOAD_X - 1.0, 1.3, 78.5, 1.87)
 box(METAL[1], 77.5, -28.5, 78.5, 1.87)
 box(METAL[1], 8.0, -28.5, 78.5, -27.5)
-via(79.0, 18.0, 1, 5, 3, 2)
-box(METAL[1], 77.5, 1.3, 79.6, 18.8)
+via(78.0, -12.5, 1, 5, 2, 2)
 label(1, "vss", 78.0, -28.0)
 
 # RF pair
-# ABBA along the row's centre line, so M3 and M4 share one centroid in x.
-RF_X0, RF_PITCH, RF_Y0 = 26.0, 5.78, -20.16
+# ABBA about the row's centre line, so M3 and M4 share one centroid in x.
+RF_W, RF_H = 6.28, 7.48
+RF_PITCH, RF_Y0 = RF_W + 1.5, -8.0 - RF_H
+RF_X0 = CENTRE - (3 * RF_PITCH + RF_W) / 2
 PAIR = [("m3a", "a", "g3"), ("m4a", "b", "g4"), ("m4b", "b", "g4"), ("m3b", "a", "g3")]
 COLLECTOR = {"a": -4.0, "b": -5.0}
 T_Y, G3_Y, G4_Y = -22.0, -23.5, -25.0
 for index, (name, drain, gate) in enumerate(PAIR):
     x0 = RF_X0 + index * RF_PITCH
-    place("rfnmos", {"w": "36u", "l": "0.13u", "ng": "18"}, x0, RF_Y0)
-    strips = [RF_Y0 + 1.30 + 0.52 * k + 0.1 for k in range(19)]
+    place("rfnmos", {"w": "36u", "l": "0.13u", "ng": "9"}, x0, RF_Y0)
+    strips = [RF_Y0 + 1.30 + 0.52 * k + 0.1 for k in range(10)]
 
     # drains on the odd strips up to the node's collector
-    for k in range(1, 19, 2):
+    for k in range(1, 10, 2):
         box(VIA[2], x0 + 1.455, strips[k] - 0.095, x0 + 1.645, strips[k] + 0.095)
     vwire(3, x0 + 1.55, strips[1] - 0.2, COLLECTOR[drain] + 0.3, 0.4)
     via(x0 + 1.55, COLLECTOR[drain], 3, 4, 1, 1)
 
     # sources on the even strips down to the tail
-    for k in range(0, 19, 2):
+    for k in range(0, 10, 2):
         box(VIA[2], x0 + 2.655, strips[k] - 0.095, x0 + 2.845, strips[k] + 0.095)
-    vwire(3, x0 + 2.75, T_Y - 0.3, strips[18] + 0.2, 0.4)
+    vwire(3, x0 + 2.75, T_Y - 0.3, strips[8] + 0.2, 0.4)
     via(x0 + 2.75, T_Y, 3, 4, 1, 1)
 
     # gate from the ring's bottom bar
@@ -275,28 +286,11 @@ for index, (name, drain, gate) in enumerate(PAIR):
     box(METAL[1], x0 + 0.5, -27.6, x0 + 1.1, RF_Y0 + 0.35)
 
 # Join the guard rings
-box(METAL[1], RF_X0, RF_Y0 + 0.03, RF_X0 + 3 * RF_PITCH + 4.28, RF_Y0 + 0.35)
-
-# Drain-node collectors, tail and gate lines
-hwire(4, 18.0, RF_X0 + 3 * RF_PITCH + 1.55, COLLECTOR["a"], 0.6)
-hwire(4, RF_X0 + RF_PITCH + 1.55, 56.0, COLLECTOR["b"], 0.6)
-hwire(4, RF_X0 + 2.75, RF_X0 + 3 * RF_PITCH + 2.75, T_Y, 0.6)
-hwire(3, -8.5, 67.0, G3_Y, 0.5)
-hwire(4, -5.0, RF_X0 + 2 * RF_PITCH + 1.9, G4_Y, 0.6)
-label(4, "t", RF_X0 + 2.75, T_Y)
-label(3, "g3", 0.0, G3_Y)
-label(4, "g4", 0.0, G4_Y)
-
-# Risers from the collectors to the switch row's source buses, symmetric about the centre
-for x, node in ((20.0, "a"), (30.0, "a"), (43.64, "b"), (53.64, "b")):
-    vwire(3, x, COLLECTOR[node] - 0.3, 1.0, 0.6)
-    via(x, COLLECTOR[node], 3, 4, 2, 1)
-    via(x, 1.0, 2, 3, 2, 2)
-label(4, "a", 19.0, COLLECTOR["a"])
-label(4, "b", 55.0, COLLECTOR["b"])
+box(METAL[1], RF_X0, RF_Y0 + 0.03, RF_X0 + 3 * RF_PITCH + RF_W, RF_Y0 + 0.35)
 
 # Neutralizing MIMs, M4's from node A on the left and M3's from node B on the right
-for xm, top_net, bottom_net in ((17.0, "a", "g4"), (51.0, "b", "g3")):
+NEUTRAL = [(RF_X0 - 9.0, "a", "g4"), (RF_X0 + 3 * RF_PITCH + RF_W + 4.0, "b", "g3")]
+for xm, top_net, bottom_net in NEUTRAL:
     place("cmim", {"w": "4.4u", "l": "4.4u"}, xm, -14.0)
     box(METAL[6], xm + 0.31, -10.2, xm + 4.09, COLLECTOR[top_net] + 1.0)
     via(xm + 2.2, COLLECTOR[top_net], 4, 6, 1, 1)
@@ -308,21 +302,37 @@ for xm, top_net, bottom_net in ((17.0, "a", "g4"), (51.0, "b", "g3")):
         vwire(4, xm + 2.2, G3_Y, -15.5, 0.6)
         via(xm + 2.2, G3_Y, 3, 4, 2, 1)
 
+# Drain-node collectors, tail and gate lines
+hwire(4, NEUTRAL[0][0] + 1.6, RF_X0 + 3 * RF_PITCH + 1.85, COLLECTOR["a"], 0.6)
+hwire(4, RF_X0 + RF_PITCH + 1.25, NEUTRAL[1][0] + 2.8, COLLECTOR["b"], 0.6)
+hwire(4, RF_X0 + 2.75, RF_X0 + 3 * RF_PITCH + 2.75, T_Y, 0.6)
+hwire(3, -8.5, 74.3, G3_Y, 0.5)
+hwire(4, -5.5, RF_X0 + 2 * RF_PITCH + 2.2, G4_Y, 0.6)
+label(4, "t", RF_X0 + 2.75, T_Y)
+label(3, "g3", 0.0, G3_Y)
+label(4, "g4", 0.0, G4_Y)
+
+# Risers from the collectors to the switch row's source buses, symmetric about the centre
+for offset, node in ((-14.74, "a"), (-6.74, "a"), (6.74, "b"), (14.74, "b")):
+    vwire(3, CENTRE + offset, COLLECTOR[node] - 0.3, 1.0, 0.6)
+    via(CENTRE + offset, COLLECTOR[node], 3, 4, 2, 1)
+    via(CENTRE + offset, 1.0, 2, 3, 2, 2)
+label(4, "a", NEUTRAL[0][0] + 2.2, COLLECTOR["a"])
+label(4, "b", NEUTRAL[1][0] + 2.2, COLLECTOR["b"])
+
 # RF coupling MIM, top plate on the RF input
 place("cmim", {"w": "25.8u", "l": "25.8u"}, 66.6, -57.0)
 box(METAL[5], 72.0, -30.6, 76.0, -26.5)
 via(74.0, -27.0, 4, 5, 2, 2)
 vwire(4, 74.0, G3_Y, -27.0, 0.6)
 via(74.0, G3_Y, 3, 4, 2, 1)
-hwire(3, 66.0, 74.3, G3_Y, 0.5)
 label(6, "rfin", 79.5, -44.0)
 
 # AC ground of M4's gate, bottom plate on VSS
 place("cmim", {"w": "51.6u", "l": "51.6u"}, 10.6, -83.0)
 box(METAL[6], 12.0, -31.9, 16.0, -27.0)
 via(14.0, -28.0, 4, 6, 1, 1)
-vwire(4, 14.0, G4_Y - 0.3, -28.0, 0.6)
-hwire(4, -5.0, 14.3, G4_Y, 0.6)
+vwire(4, 14.0, G4_Y, -28.0, 0.6)
 box(METAL[5], 40.0, -31.0, 44.0, -27.5)
 via(42.0, -28.0, 1, 5, 2, 2)
 
