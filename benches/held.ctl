@@ -3,7 +3,7 @@
 * Run the LO for 60 ns and read the plateaus of the cycle after 140 LO periods, once the
 * gate coupling (about 7 ns) has settled from the operating point's LO levels
 save v(xdut.xcore.gip) v(xdut.xcore.gin) v(xdut.xcore.gqp) v(xdut.xcore.gqn) v(vbsw)
-save @n.xdut.xcore.xsip1.nsg13_lv_pmos[ids] @n.xdut.xcore.xsip2.nsg13_lv_pmos[ids] @n.xdut.xcore.xsin1.nsg13_lv_pmos[ids] @n.xdut.xcore.xsin2.nsg13_lv_pmos[ids] @n.xdut.xcore.xsqp1.nsg13_lv_pmos[ids] @n.xdut.xcore.xsqp2.nsg13_lv_pmos[ids] @n.xdut.xcore.xsqn1.nsg13_lv_pmos[ids] @n.xdut.xcore.xsqn2.nsg13_lv_pmos[ids]
+save v(xdut.iflip) v(xdut.iflin) v(xdut.iflqp) v(xdut.iflqn)
 tran 2p 60n 0 5p
 meas tran bias_sw avg v(vbsw) from=50n to=60n
 meas tran on_ip avg v(xdut.xcore.gip) from=58.1198n to=58.2562n
@@ -14,15 +14,9 @@ meas tran on_qp avg v(xdut.xcore.gqp) from=58.2231n to=58.3595n
 meas tran off_qp avg v(xdut.xcore.gqp) from=58.0165n to=58.1529n
 meas tran on_qn avg v(xdut.xcore.gqn) from=58.0165n to=58.1529n
 meas tran off_qn avg v(xdut.xcore.gqn) from=58.2231n to=58.3595n
-meas tran run_sip1 avg @n.xdut.xcore.xsip1.nsg13_lv_pmos[ids] from=58.1198n to=58.2562n
-meas tran run_sip2 avg @n.xdut.xcore.xsip2.nsg13_lv_pmos[ids] from=58.1198n to=58.2562n
-meas tran run_sin1 avg @n.xdut.xcore.xsin1.nsg13_lv_pmos[ids] from=57.9132n to=58.0496n
-meas tran run_sin2 avg @n.xdut.xcore.xsin2.nsg13_lv_pmos[ids] from=57.9132n to=58.0496n
-meas tran run_sqp1 avg @n.xdut.xcore.xsqp1.nsg13_lv_pmos[ids] from=58.2231n to=58.3595n
-meas tran run_sqp2 avg @n.xdut.xcore.xsqp2.nsg13_lv_pmos[ids] from=58.2231n to=58.3595n
-meas tran run_sqn1 avg @n.xdut.xcore.xsqn1.nsg13_lv_pmos[ids] from=58.0165n to=58.1529n
-meas tran run_sqn2 avg @n.xdut.xcore.xsqn2.nsg13_lv_pmos[ids] from=58.0165n to=58.1529n
-echo "running $&run_sip1 $&run_sip2 $&run_sin1 $&run_sin2 $&run_sqp1 $&run_sqp2 $&run_sqn1 $&run_sqn2" > held.txt
+echo "plateau $&on_ip $&off_ip $&on_in $&off_in $&on_qp $&off_qp $&on_qn $&off_qn" > held.txt
+echo "windows 58.1198e-9 58.2562e-9 57.9132e-9 58.0496e-9 58.2231e-9 58.3595e-9 58.0165e-9 58.1529e-9" >> held.txt
+wrdata held_wave.txt v(xdut.iflip) v(xdut.iflin) v(xdut.iflqp) v(xdut.iflqn) v(xdut.xcore.gip) v(xdut.xcore.gin) v(xdut.xcore.gqp) v(xdut.xcore.gqn)
 
 * Keep the gate-bias offsets as variables, because each analysis opens a new plot
 let hold = on_ip - bias_sw
@@ -42,83 +36,127 @@ set hold_on_qn = "$&hold"
 let hold = off_qn - bias_sw
 set hold_off_qn = "$&hold"
 
-* Hold state off and record every switch current
+* Hold state off and record the IF and gate levels
 alter vhip dc = $hold_off_ip
 alter vhin dc = $hold_off_in
 alter vhqp dc = $hold_off_qp
 alter vhqn dc = $hold_off_qn
 op
-let held0 = @n.xdut.xcore.xsip1.nsg13_lv_pmos[ids]
-let held1 = @n.xdut.xcore.xsip2.nsg13_lv_pmos[ids]
-let held2 = @n.xdut.xcore.xsin1.nsg13_lv_pmos[ids]
-let held3 = @n.xdut.xcore.xsin2.nsg13_lv_pmos[ids]
-let held4 = @n.xdut.xcore.xsqp1.nsg13_lv_pmos[ids]
-let held5 = @n.xdut.xcore.xsqp2.nsg13_lv_pmos[ids]
-let held6 = @n.xdut.xcore.xsqn1.nsg13_lv_pmos[ids]
-let held7 = @n.xdut.xcore.xsqn2.nsg13_lv_pmos[ids]
-echo "state_off $&held0 $&held1 $&held2 $&held3 $&held4 $&held5 $&held6 $&held7" >> held.txt
+echo "state_off $&v(xdut.iflip) $&v(xdut.iflin) $&v(xdut.iflqp) $&v(xdut.iflqn) $&v(xdut.xcore.gip) $&v(xdut.xcore.gin) $&v(xdut.xcore.gqp) $&v(xdut.xcore.gqn)" >> held.txt
 
-* Hold state ip_qp and record every switch current
+* Step every IF node by 100 uA for its load resistance
+alter @iprobeip[dc] = 100e-6
+alter @iprobein[dc] = 100e-6
+alter @iprobeqp[dc] = 100e-6
+alter @iprobeqn[dc] = 100e-6
+op
+echo "probe_dc 100e-6 $&v(xdut.iflip) $&v(xdut.iflin) $&v(xdut.iflqp) $&v(xdut.iflqn)" >> held.txt
+alter @iprobeip[dc] = 0
+alter @iprobein[dc] = 0
+alter @iprobeqp[dc] = 0
+alter @iprobeqn[dc] = 0
+
+* Sweep each IF node's impedance over 20 LO harmonics with every switch off.
+* Each sweep is recorded next to a sweep without the test drive, because the testbench's
+* own AC sources also reach these nets.
+ac lin 20 2.42e9 48.4e9
+wrdata held_ac.txt v(xdut.iflip) v(xdut.iflin) v(xdut.iflqp) v(xdut.iflqn) v(xdut.xcore.gip) v(xdut.xcore.gin) v(xdut.xcore.gqp) v(xdut.xcore.gqn)
+set appendwrite
+alter @iprobeip[acmag] = 1
+ac lin 20 2.42e9 48.4e9
+wrdata held_ac.txt v(xdut.iflip) v(xdut.iflin) v(xdut.iflqp) v(xdut.iflqn) v(xdut.xcore.gip) v(xdut.xcore.gin) v(xdut.xcore.gqp) v(xdut.xcore.gqn)
+alter @iprobeip[acmag] = 0
+alter @iprobein[acmag] = 1
+ac lin 20 2.42e9 48.4e9
+wrdata held_ac.txt v(xdut.iflip) v(xdut.iflin) v(xdut.iflqp) v(xdut.iflqn) v(xdut.xcore.gip) v(xdut.xcore.gin) v(xdut.xcore.gqp) v(xdut.xcore.gqn)
+alter @iprobein[acmag] = 0
+alter @iprobeqp[acmag] = 1
+ac lin 20 2.42e9 48.4e9
+wrdata held_ac.txt v(xdut.iflip) v(xdut.iflin) v(xdut.iflqp) v(xdut.iflqn) v(xdut.xcore.gip) v(xdut.xcore.gin) v(xdut.xcore.gqp) v(xdut.xcore.gqn)
+alter @iprobeqp[acmag] = 0
+alter @iprobeqn[acmag] = 1
+ac lin 20 2.42e9 48.4e9
+wrdata held_ac.txt v(xdut.iflip) v(xdut.iflin) v(xdut.iflqp) v(xdut.iflqn) v(xdut.xcore.gip) v(xdut.xcore.gin) v(xdut.xcore.gqp) v(xdut.xcore.gqn)
+alter @iprobeqn[acmag] = 0
+
+* Drive each gate-bias pin in state ip_qp for the gate-to-IF capacitance of its switches
+alter vhip dc = $hold_on_ip
+alter vhin dc = $hold_off_in
+alter vhqp dc = $hold_on_qp
+alter vhqn dc = $hold_off_qn
+ac lin 20 2.42e9 48.4e9
+wrdata held_ac.txt v(xdut.iflip) v(xdut.iflin) v(xdut.iflqp) v(xdut.iflqn) v(xdut.xcore.gip) v(xdut.xcore.gin) v(xdut.xcore.gqp) v(xdut.xcore.gqn)
+alter @vhip[acmag] = 1
+ac lin 20 2.42e9 48.4e9
+wrdata held_ac.txt v(xdut.iflip) v(xdut.iflin) v(xdut.iflqp) v(xdut.iflqn) v(xdut.xcore.gip) v(xdut.xcore.gin) v(xdut.xcore.gqp) v(xdut.xcore.gqn)
+alter @vhip[acmag] = 0
+alter @vhin[acmag] = 1
+ac lin 20 2.42e9 48.4e9
+wrdata held_ac.txt v(xdut.iflip) v(xdut.iflin) v(xdut.iflqp) v(xdut.iflqn) v(xdut.xcore.gip) v(xdut.xcore.gin) v(xdut.xcore.gqp) v(xdut.xcore.gqn)
+alter @vhin[acmag] = 0
+alter @vhqp[acmag] = 1
+ac lin 20 2.42e9 48.4e9
+wrdata held_ac.txt v(xdut.iflip) v(xdut.iflin) v(xdut.iflqp) v(xdut.iflqn) v(xdut.xcore.gip) v(xdut.xcore.gin) v(xdut.xcore.gqp) v(xdut.xcore.gqn)
+alter @vhqp[acmag] = 0
+alter @vhqn[acmag] = 1
+ac lin 20 2.42e9 48.4e9
+wrdata held_ac.txt v(xdut.iflip) v(xdut.iflin) v(xdut.iflqp) v(xdut.iflqn) v(xdut.xcore.gip) v(xdut.xcore.gin) v(xdut.xcore.gqp) v(xdut.xcore.gqn)
+alter @vhqn[acmag] = 0
+
+* Drive each gate-bias pin in state in_qn for the gate-to-IF capacitance of its switches
+alter vhip dc = $hold_off_ip
+alter vhin dc = $hold_on_in
+alter vhqp dc = $hold_off_qp
+alter vhqn dc = $hold_on_qn
+ac lin 20 2.42e9 48.4e9
+wrdata held_ac.txt v(xdut.iflip) v(xdut.iflin) v(xdut.iflqp) v(xdut.iflqn) v(xdut.xcore.gip) v(xdut.xcore.gin) v(xdut.xcore.gqp) v(xdut.xcore.gqn)
+alter @vhip[acmag] = 1
+ac lin 20 2.42e9 48.4e9
+wrdata held_ac.txt v(xdut.iflip) v(xdut.iflin) v(xdut.iflqp) v(xdut.iflqn) v(xdut.xcore.gip) v(xdut.xcore.gin) v(xdut.xcore.gqp) v(xdut.xcore.gqn)
+alter @vhip[acmag] = 0
+alter @vhin[acmag] = 1
+ac lin 20 2.42e9 48.4e9
+wrdata held_ac.txt v(xdut.iflip) v(xdut.iflin) v(xdut.iflqp) v(xdut.iflqn) v(xdut.xcore.gip) v(xdut.xcore.gin) v(xdut.xcore.gqp) v(xdut.xcore.gqn)
+alter @vhin[acmag] = 0
+alter @vhqp[acmag] = 1
+ac lin 20 2.42e9 48.4e9
+wrdata held_ac.txt v(xdut.iflip) v(xdut.iflin) v(xdut.iflqp) v(xdut.iflqn) v(xdut.xcore.gip) v(xdut.xcore.gin) v(xdut.xcore.gqp) v(xdut.xcore.gqn)
+alter @vhqp[acmag] = 0
+alter @vhqn[acmag] = 1
+ac lin 20 2.42e9 48.4e9
+wrdata held_ac.txt v(xdut.iflip) v(xdut.iflin) v(xdut.iflqp) v(xdut.iflqn) v(xdut.xcore.gip) v(xdut.xcore.gin) v(xdut.xcore.gqp) v(xdut.xcore.gqn)
+alter @vhqn[acmag] = 0
+unset appendwrite
+
+* Hold state ip_qp and record the IF and gate levels
 alter vhip dc = $hold_on_ip
 alter vhin dc = $hold_off_in
 alter vhqp dc = $hold_on_qp
 alter vhqn dc = $hold_off_qn
 op
-let held0 = @n.xdut.xcore.xsip1.nsg13_lv_pmos[ids]
-let held1 = @n.xdut.xcore.xsip2.nsg13_lv_pmos[ids]
-let held2 = @n.xdut.xcore.xsin1.nsg13_lv_pmos[ids]
-let held3 = @n.xdut.xcore.xsin2.nsg13_lv_pmos[ids]
-let held4 = @n.xdut.xcore.xsqp1.nsg13_lv_pmos[ids]
-let held5 = @n.xdut.xcore.xsqp2.nsg13_lv_pmos[ids]
-let held6 = @n.xdut.xcore.xsqn1.nsg13_lv_pmos[ids]
-let held7 = @n.xdut.xcore.xsqn2.nsg13_lv_pmos[ids]
-echo "state_ip_qp $&held0 $&held1 $&held2 $&held3 $&held4 $&held5 $&held6 $&held7" >> held.txt
+echo "state_ip_qp $&v(xdut.iflip) $&v(xdut.iflin) $&v(xdut.iflqp) $&v(xdut.iflqn) $&v(xdut.xcore.gip) $&v(xdut.xcore.gin) $&v(xdut.xcore.gqp) $&v(xdut.xcore.gqn)" >> held.txt
 
-* Hold state in_qp and record every switch current
+* Hold state in_qp and record the IF and gate levels
 alter vhip dc = $hold_off_ip
 alter vhin dc = $hold_on_in
 alter vhqp dc = $hold_on_qp
 alter vhqn dc = $hold_off_qn
 op
-let held0 = @n.xdut.xcore.xsip1.nsg13_lv_pmos[ids]
-let held1 = @n.xdut.xcore.xsip2.nsg13_lv_pmos[ids]
-let held2 = @n.xdut.xcore.xsin1.nsg13_lv_pmos[ids]
-let held3 = @n.xdut.xcore.xsin2.nsg13_lv_pmos[ids]
-let held4 = @n.xdut.xcore.xsqp1.nsg13_lv_pmos[ids]
-let held5 = @n.xdut.xcore.xsqp2.nsg13_lv_pmos[ids]
-let held6 = @n.xdut.xcore.xsqn1.nsg13_lv_pmos[ids]
-let held7 = @n.xdut.xcore.xsqn2.nsg13_lv_pmos[ids]
-echo "state_in_qp $&held0 $&held1 $&held2 $&held3 $&held4 $&held5 $&held6 $&held7" >> held.txt
+echo "state_in_qp $&v(xdut.iflip) $&v(xdut.iflin) $&v(xdut.iflqp) $&v(xdut.iflqn) $&v(xdut.xcore.gip) $&v(xdut.xcore.gin) $&v(xdut.xcore.gqp) $&v(xdut.xcore.gqn)" >> held.txt
 
-* Hold state in_qn and record every switch current
+* Hold state in_qn and record the IF and gate levels
 alter vhip dc = $hold_off_ip
 alter vhin dc = $hold_on_in
 alter vhqp dc = $hold_off_qp
 alter vhqn dc = $hold_on_qn
 op
-let held0 = @n.xdut.xcore.xsip1.nsg13_lv_pmos[ids]
-let held1 = @n.xdut.xcore.xsip2.nsg13_lv_pmos[ids]
-let held2 = @n.xdut.xcore.xsin1.nsg13_lv_pmos[ids]
-let held3 = @n.xdut.xcore.xsin2.nsg13_lv_pmos[ids]
-let held4 = @n.xdut.xcore.xsqp1.nsg13_lv_pmos[ids]
-let held5 = @n.xdut.xcore.xsqp2.nsg13_lv_pmos[ids]
-let held6 = @n.xdut.xcore.xsqn1.nsg13_lv_pmos[ids]
-let held7 = @n.xdut.xcore.xsqn2.nsg13_lv_pmos[ids]
-echo "state_in_qn $&held0 $&held1 $&held2 $&held3 $&held4 $&held5 $&held6 $&held7" >> held.txt
+echo "state_in_qn $&v(xdut.iflip) $&v(xdut.iflin) $&v(xdut.iflqp) $&v(xdut.iflqn) $&v(xdut.xcore.gip) $&v(xdut.xcore.gin) $&v(xdut.xcore.gqp) $&v(xdut.xcore.gqn)" >> held.txt
 
-* Hold state ip_qn and record every switch current
+* Hold state ip_qn and record the IF and gate levels
 alter vhip dc = $hold_on_ip
 alter vhin dc = $hold_off_in
 alter vhqp dc = $hold_off_qp
 alter vhqn dc = $hold_on_qn
 op
-let held0 = @n.xdut.xcore.xsip1.nsg13_lv_pmos[ids]
-let held1 = @n.xdut.xcore.xsip2.nsg13_lv_pmos[ids]
-let held2 = @n.xdut.xcore.xsin1.nsg13_lv_pmos[ids]
-let held3 = @n.xdut.xcore.xsin2.nsg13_lv_pmos[ids]
-let held4 = @n.xdut.xcore.xsqp1.nsg13_lv_pmos[ids]
-let held5 = @n.xdut.xcore.xsqp2.nsg13_lv_pmos[ids]
-let held6 = @n.xdut.xcore.xsqn1.nsg13_lv_pmos[ids]
-let held7 = @n.xdut.xcore.xsqn2.nsg13_lv_pmos[ids]
-echo "state_ip_qn $&held0 $&held1 $&held2 $&held3 $&held4 $&held5 $&held6 $&held7" >> held.txt
+echo "state_ip_qn $&v(xdut.iflip) $&v(xdut.iflin) $&v(xdut.iflqp) $&v(xdut.iflqn) $&v(xdut.xcore.gip) $&v(xdut.xcore.gin) $&v(xdut.xcore.gqp) $&v(xdut.xcore.gqn)" >> held.txt
 .endc

@@ -6,25 +6,47 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas import MeasurementError
-from meas.held import SWITCHES, check_held
+from meas.held import (AC_NETS, NODES, PHASES, SWITCHES, STATES, check_held, gate_capacitance, load_resistance,
+                       node_impedance, read_ac, running_currents)
 from meas.records import read_levels
+from meas.tone import read_wrdata
+
+LO_HZ = 2.42e9
 
 
 def held_guard(folder):
-    """Check the held.txt record of a testbench and print its switch currents."""
-    levels = read_levels(folder / "held.txt", ["running"])
-    running = levels.pop("running")
-    states = {}
-    for name, currents in levels.items():
-        if not name.startswith("state_"):
-            raise MeasurementError(f"held.txt holds an unknown line '{name}'")
-        states[name[len("state_"):]] = currents
-    for name, currents in states.items():
-        shown = " ".join(f"{abs(value) * 1e3:.3f}" for value in currents)
-        print(f"held_post: {name} switch currents (mA, {' '.join(SWITCHES)}): {shown}", file=sys.stderr)
-    worst_on, worst_off = check_held(running, states)
+    """Check the held records of a testbench through its nets and print the switch currents."""
+    names = ["plateau", "windows", "probe_dc"] + [f"state_{state}" for state in STATES]
+    levels = read_levels(folder / "held.txt", names)
+    unknown = [name for name in levels if name not in names]
+    if unknown:
+        raise MeasurementError(f"held.txt holds an unknown line '{unknown[0]}'")
+    states = {state: levels[f"state_{state}"] for state in STATES}
+    windows = levels["windows"]
+    if len(windows) != 2 * len(PHASES):
+        raise MeasurementError("held.txt: expected an on window for each of the four gates")
+    windows = {phase: (windows[2 * index], windows[2 * index + 1]) for index, phase in enumerate(PHASES)}
+
+    # Load of each IF node, then each switch's running current
+    probe_current, *probe_levels = levels["probe_dc"]
+    resistance = load_resistance(states["off"], probe_levels, probe_current)
+    runs = read_ac(folder / "held_ac.txt", LO_HZ)
+    impedance = node_impedance(runs)
+    capacitance = gate_capacitance(runs, impedance, LO_HZ)
+    wave = read_wrdata(folder / "held_wave.txt", AC_NETS)
+    running = running_currents(wave, windows, LO_HZ, resistance, impedance, capacitance)
+    print("held_post: IF loads (ohm) " + " ".join(f"{node} {resistance[node]:.2f}" for node in NODES), file=sys.stderr)
+    print("held_post: running currents (mA, " + " ".join(SWITCHES) + "): "
+          + " ".join(f"{value * 1e3:.4f}" for value in running), file=sys.stderr)
+    for state, values in states.items():
+        currents = " ".join(f"{values[index] / resistance[node] * 1e3:.4g}" for index, node in enumerate(NODES))
+        gates = " ".join(f"{value:.4f}" for value in values[len(NODES):])
+        print(f"held_post: {state} IF currents (mA, {' '.join(NODES)}): {currents}, gates (V): {gates}", file=sys.stderr)
+
+    worst_on, worst_off, worst_gate = check_held(running, states, levels["plateau"], resistance)
     print(f"held_on_error_pct = {worst_on * 100:.3g}")
     print(f"held_off_pct = {worst_off * 100:.3g}")
+    print(f"held_gate_offset_mv = {worst_gate * 1e3:.3g}")
 
 
 def main():

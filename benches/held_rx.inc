@@ -22,6 +22,14 @@ vhip vbip vbsw dc 0
 vhin vbin vbsw dc 0
 vhqp vbqp vbsw dc 0
 vhqn vbqn vbsw dc 0
+
+* test currents into the IF nodes for the held guard, idle outside it
+iprobeip 0 xdut.iflip dc 0 ac 0
+iprobein 0 xdut.iflin dc 0 ac 0
+iprobeqp 0 xdut.iflqp dc 0 ac 0
+iprobeqn 0 xdut.iflqn dc 0 ac 0
+
+* follower loads
 cip ifip 0 2p
 cin ifin 0 2p
 cqp ifqp 0 2p

@@ -96,8 +96,22 @@ Held-phase check against the IF level
 
 The first held-phase check compared the held IF node level with the running transient's mean IF
 level and failed by 25 % at tt. The running mean includes the LO transitions, so it is no on-current.
-The check now compares each switch's held current with its mean current over its own on plateau in
+The check then compared each switch's held current with its mean current over its own on plateau in
 the transient, read with device probes.
+
+Held-phase check through nets
+-----------------------------
+
+The extracted mixer core renames its devices, so the device probes of the held check would find
+nothing once the core is drawn. The check now reads only the IF nodes ahead of the followers and the
+labelled gate nets. Two simpler readings failed on the schematic at tt. The IF level averaged over a
+switch's on plateau read 13 % under its on-current, because the IF node's filter (about 1.4 pF on
+400 ohm) does not follow the plateau. Rebuilding the node's current from its voltage and its
+impedance at the first 20 LO harmonics still read 3.6 % low, because the gate is still settling in
+the plateau window and moves charge into the drain through about 70 fF of gate-to-drain
+capacitance. held.ctl now also measures that capacitance at three times the LO frequency (at the LO
+itself the drain tank swings with the gate and hides it), and meas/held.py takes the gate charge
+out. The rebuilt running currents then agree with the device probes within 0.3 % at tt and ss_hot.
 
 Gate bias not settled at the plateau read
 -----------------------------------------
