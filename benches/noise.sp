@@ -8,9 +8,22 @@ vrf rfs 0 dc 0 ac 1 sin(0 {emf} {frf})
 rsrc rfs rfin 50 temp=16.85
 
 .option method=gear reltol=1e-4
+.control
+* Silence the RF tone while the held levels are read, so that the IF signal does not move the
+* plateaus or the running switch currents of the held guard
+let tone = @vrf[sin]
+let amplitude = tone[1]
+let frequency = tone[2]
+set tone_amplitude = "$&amplitude"
+set tone_frequency = "$&frequency"
+alter @vrf[sin] = [ 0 0 $tone_frequency ]
+.endc
 .include $ROOT/benches/held.ctl
 .control
 set sqrnoise
+
+* Restore the tone
+alter @vrf[sin] = [ 0 $tone_amplitude $tone_frequency ]
 
 * Run the gain transient with the gates on the bias cell's output
 alter vhip dc = 0

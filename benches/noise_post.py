@@ -5,6 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
+from benches.held_post import held_guard
 from meas import MeasurementError, gain, noise, tone
 
 STATES = ("ip_qp", "in_qp", "in_qn", "ip_qn")
@@ -50,6 +51,7 @@ def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     prf_dbm = float(sys.argv[1])
     if_hz = float(sys.argv[2])
+    held_guard(folder)
 
     # Conversion gain of each output from the running transient
     print("noise_post: fitting the IF tones", file=sys.stderr)

@@ -113,6 +113,16 @@ capacitance. held.ctl now also measures that capacitance at three times the LO f
 itself the drain tank swings with the gate and hides it), and meas/held.py takes the gate charge
 out. The rebuilt running currents then agree with the device probes within 0.3 % at tt and ss_hot.
 
+Noise testbench without its held check
+--------------------------------------
+
+noise_post.py never ran the held check. Run on the noise testbench's own records, the check fails at
+tt, ss_hot and ff_cold (held on-current 1.104 to 1.117 of the running one with device probes, 1.126
+to 1.195 through the nets), because the RF tone runs during the held transient and the 20 MHz IF
+signal moves the running switch currents by up to 12 % within the plateau windows. The tone is now
+silenced while the held levels are read, and noise_post.py runs the check. The held levels then match
+those of the other held testbenches, which moves the noise figure by at most 0.001 dB.
+
 Gate bias not settled at the plateau read
 -----------------------------------------
 
