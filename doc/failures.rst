@@ -96,8 +96,32 @@ Held-phase check against the IF level
 
 The first held-phase check compared the held IF node level with the running transient's mean IF
 level and failed by 25 % at tt. The running mean includes the LO transitions, so it is no on-current.
-The check now compares each switch's held current with its mean current over its own on plateau in
+The check then compared each switch's held current with its mean current over its own on plateau in
 the transient, read with device probes.
+
+Held-phase check through nets
+-----------------------------
+
+The extracted mixer core renames its devices, so the device probes of the held check would find
+nothing once the core is drawn. The check now reads only the IF nodes ahead of the followers and the
+labelled gate nets. Two simpler readings failed on the schematic at tt. The IF level averaged over a
+switch's on plateau read 13 % under its on-current, because the IF node's filter (about 1.4 pF on
+400 ohm) does not follow the plateau. Rebuilding the node's current from its voltage and its
+impedance at the first 20 LO harmonics still read 3.6 % low, because the gate is still settling in
+the plateau window and moves charge into the drain through about 70 fF of gate-to-drain
+capacitance. held.ctl now also measures that capacitance at three times the LO frequency (at the LO
+itself the drain tank swings with the gate and hides it), and meas/held.py takes the gate charge
+out. The rebuilt running currents then agree with the device probes within 0.3 % at tt and ss_hot.
+
+Noise testbench without its held check
+--------------------------------------
+
+noise_post.py never ran the held check. Run on the noise testbench's own records, the check fails at
+tt, ss_hot and ff_cold (held on-current 1.104 to 1.117 of the running one with device probes, 1.126
+to 1.195 through the nets), because the RF tone runs during the held transient and the 20 MHz IF
+signal moves the running switch currents by up to 12 % within the plateau windows. The tone is now
+silenced while the held levels are read, and noise_post.py runs the check. The held levels then match
+those of the other held testbenches, which moves the noise figure by at most 0.001 dB.
 
 Gate bias not settled at the plateau read
 -----------------------------------------
