@@ -6,7 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.held_post import held_guard
-from meas import MeasurementError, gain, noise, tone
+from meas import MeasurementError, gain, netlist, noise, tone
 
 STATES = ("ip_qp", "in_qp", "in_qn", "ip_qn")
 SOURCE = "rsrc"
@@ -21,23 +21,54 @@ GROUPS = (
     ("gate_bias", "if", ("xdut.xcore.xrb", "xdut.xcore.xcc", "xdut.xbias.", "rlip", "rlin", "rlqp", "rlqn")),
     ("loads", "if", ("xdut.xcore.xrl", "xdut.xcore.xcf")),
     ("followers", "if", ("xdut.xbuf",)),
+    ("dummies_wiring", "rf", ()),
 )
 
 
-def classify(path):
+# Extracted core devices by model and nets, since extraction renames them
+CORE = "xdut.xcore."
+CORE_NETS = (
+    ("rf_pair", "rf", {"g3", "g4", "rfin", "t"}),
+    ("gate_bias", "if", {"gip", "gin", "gqp", "gqn"}),
+    ("loads", "if", {"ifip", "ifin", "ifqp", "ifqn"}),
+)
+
+
+def classify_core(path, core):
+    """Group of a device of the extracted core, from the run's own netlist."""
+    instance = path[len(CORE):].split(".")[0]
+    if instance not in core:
+        raise MeasurementError(f"noise contributor '{path}' is not in the core's netlist")
+    nets, model = core[instance]
+    if model in ("r", "c") or len(set(nets)) == 1:
+        return "dummies_wiring", "rf"
+    if model == "sg13_lv_nmos":
+        return "rf_pair", "rf"
+    if model == "sg13_lv_pmos":
+        return "switches", "if"
+    for group, side, names in CORE_NETS:
+        if names & set(nets):
+            return group, side
+    raise MeasurementError(f"noise contributor '{path}' on nets {' '.join(nets)} belongs to no group")
+
+
+def classify(path, core=None):
     if path == SOURCE:
         return "source", "rf"
     for group, side, prefixes in GROUPS:
         if any(path.startswith(prefix) for prefix in prefixes):
             return group, side
+    if core is not None and path.startswith(CORE):
+        return classify_core(path, core)
     raise MeasurementError(f"noise contributor '{path}' belongs to no group")
 
 
-def read_run(path):
+def read_run(path, core=None):
     """Each device's total of one .noise run with its group and side, checked against the spectrum."""
     if not path.is_file():
         raise MeasurementError(f"{path}: no such noise record")
-    return {device: (value, *classify(device)) for device, value in noise.device_totals(path.read_text()).items()}
+    totals = noise.device_totals(path.read_text())
+    return {device: (value, *classify(device, core)) for device, value in totals.items()}
 
 
 def figure_name(device):
@@ -52,6 +83,7 @@ def main():
     prf_dbm = float(sys.argv[1])
     if_hz = float(sys.argv[2])
     held_guard(folder)
+    core = netlist.subckt_instances(folder / "run.sp", "mixer_core")
 
     # Conversion gain of each output from the running transient
     print("noise_post: fitting the IF tones", file=sys.stderr)
@@ -66,7 +98,7 @@ def main():
     # RF side: each device's noise over the source's on the drain nodes, averaged over the states
     rf_added = {}
     for state in STATES:
-        run = read_run(folder / f"noise_rf_{state}.txt")
+        run = read_run(folder / f"noise_rf_{state}.txt", core)
         source = run.get(SOURCE, (0.0,))[0]
         if source <= 0:
             raise MeasurementError(f"noise_rf_{state}.txt: no noise from the source resistor")
@@ -83,7 +115,7 @@ def main():
     for output in ("i", "q"):
         if_noise = {}
         for state in STATES:
-            for device, (value, group, side) in read_run(folder / f"noise_{output}_{state}.txt").items():
+            for device, (value, group, side) in read_run(folder / f"noise_{output}_{state}.txt", core).items():
                 if side == "if":
                     if_noise[device] = if_noise.get(device, 0.0) + value / len(STATES)
         figures[output] = noise.nf_db(noise.dsb_noise_factor(f_rf, sum(if_noise.values()), cg[output]))
@@ -97,7 +129,7 @@ def main():
     print(f"nf_db = {max(figures.values()):.4g}")
     added = {**rf_added, **if_added}
     for group, _, _ in GROUPS:
-        share = sum(value for device, value in added.items() if classify(device)[0] == group)
+        share = sum(value for device, value in added.items() if classify(device, core)[0] == group)
         print(f"nf_added_{group} = {share:.4g}")
     for device, value in sorted(added.items(), key=lambda item: -item[1])[:12]:
         print(f"{figure_name(device)} = {value:.3g}")
