@@ -12,14 +12,22 @@ vrf rfs 0 dc 0 sin(0 {emf} {frf})
 rsrc rfs rfin 50
 
 * LO through 50 ohm, 40 ps 10-90 % edges, Q lags I by a quarter period
-vlip lip 0 pulse(0 {vdd} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlin lin 0 pulse({vdd} 0 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlqp lqp 0 pulse(0 {vdd} {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlqn lqn 0 pulse({vdd} 0 {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlip lip0 0 pulse(0 {vdd} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlin lin0 0 pulse({vdd} 0 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlqp lqp0 0 pulse(0 {vdd} {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlqn lqn0 0 pulse({vdd} 0 {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
 rlip lip loip 50
 rlin lin loin 50
 rlqp lqp loqp 50
 rlqn lqn loqn 50
+
+* LO start from mid-supply
+* The operating point then charges each gate's coupling MIM to its running mean, so the I and Q
+* gates need not settle from a quarter volt apart through their bias resistors.
+vsip lip lip0 pwl(0 {vdd/2} {tedge} 0)
+vsin lin lin0 pwl(0 {-vdd/2} {tedge} 0)
+vsqp lqp lqp0 pwl(0 {vdd/2} {tedge} 0)
+vsqn lqn lqn0 pwl(0 {-vdd/2} {tedge} 0)
 
 * receiver and its IF loads
 xdut rfin loip loin loqp loqn ifip ifin ifqp ifqn vdd 0 indfold
@@ -28,30 +36,46 @@ cin ifin 0 2p
 cqp ifqp 0 2p
 cqn ifqn 0 2p
 
-.option method=gear reltol=1e-4
+* Bias line hold
+* Once the LO runs, the quad gates draw a net charge from vbsw, which recovers with a 60 ns time
+* constant and moved the IF level by 3 mV between the two measured periods. The IF outputs' start
+* from their operating point also kicks vpbuf, which recovers in 15 ns. A 1 nF store holds each line
+* at its operating point until 24 ns, 1 ns before the measured window.
+cvbswhold vbswhold 0 1n
+svbswhold xdut.vbsw vbswhold release 0 hold
+cvpbufhold vpbufhold 0 1n
+svpbufhold xdut.xrx.vpbuf vpbufhold release 0 hold
+vrelease release 0 pwl(0 1 24n 1 24.1n 0)
+.model hold sw(vt=0.5 vh=0.1 ron=1 roff=1e12)
+
+* trtol=20 lets the step grow wherever the 5 ps limit and the LO breakpoints allow it. Against the
+* default of 7 it rejects a third as many steps, needs a quarter fewer Newton iterations and moves
+* cg by 0.005 dB. A 10 ps limit rejected more steps and read cg 0.03 dB low, because gear then damps
+* the 2.44 GHz tanks.
+.option method=gear reltol=1e-4 trtol=20
 .control
-* Settle for 80 ns, then two IF periods of 121 LO cycles each
+* Settle for 25 ns, then two IF periods of 121 LO cycles each
 save v(ifip) v(ifin) v(ifqp) v(ifqn) v(vdd) i(vdd)
 save v(xdut.xrx.iflip) v(xdut.xrx.iflin) v(xdut.xrx.iflqp) v(xdut.xrx.iflqn)
 save v(xdut.xrx.xcore.gip) v(xdut.xrx.xcore.gin) v(xdut.xrx.xcore.gqp) v(xdut.xrx.xcore.gqn)
 save @n.xdut.xrx.xlna.xm1.nsg13_lv_nmos[ids] @n.xdut.xrx.xlna.xmbias.nsg13_lv_nmos[ids]
-tran 2p 180n 0 5p
+tran 2p 125n 0 5p
 
 * DC levels over the last two IF periods
-meas tran m_idd avg i(vdd) from=80n to=180n
-meas tran m_vif1 avg v(xdut.xrx.iflip) from=80n to=180n
-meas tran m_vif2 avg v(xdut.xrx.iflin) from=80n to=180n
-meas tran m_vif3 avg v(xdut.xrx.iflqp) from=80n to=180n
-meas tran m_vif4 avg v(xdut.xrx.iflqn) from=80n to=180n
-meas tran m_vg1 avg v(xdut.xrx.xcore.gip) from=80n to=180n
-meas tran m_vg2 avg v(xdut.xrx.xcore.gin) from=80n to=180n
-meas tran m_vg3 avg v(xdut.xrx.xcore.gqp) from=80n to=180n
-meas tran m_vg4 avg v(xdut.xrx.xcore.gqn) from=80n to=180n
-meas tran m_im1 avg @n.xdut.xrx.xlna.xm1.nsg13_lv_nmos[ids] from=80n to=180n
-meas tran m_irep avg @n.xdut.xrx.xlna.xmbias.nsg13_lv_nmos[ids] from=80n to=180n
+meas tran m_idd avg i(vdd) from=25n to=125n
+meas tran m_vif1 avg v(xdut.xrx.iflip) from=25n to=125n
+meas tran m_vif2 avg v(xdut.xrx.iflin) from=25n to=125n
+meas tran m_vif3 avg v(xdut.xrx.iflqp) from=25n to=125n
+meas tran m_vif4 avg v(xdut.xrx.iflqn) from=25n to=125n
+meas tran m_vg1 avg v(xdut.xrx.xcore.gip) from=25n to=125n
+meas tran m_vg2 avg v(xdut.xrx.xcore.gin) from=25n to=125n
+meas tran m_vg3 avg v(xdut.xrx.xcore.gqp) from=25n to=125n
+meas tran m_vg4 avg v(xdut.xrx.xcore.gqn) from=25n to=125n
+meas tran m_im1 avg @n.xdut.xrx.xlna.xm1.nsg13_lv_nmos[ids] from=25n to=125n
+meas tran m_irep avg @n.xdut.xrx.xlna.xmbias.nsg13_lv_nmos[ids] from=25n to=125n
 
 * Write the DC levels and the IF waveforms for gain_post.py
-meas tran m_vdd avg v(vdd) from=80n to=180n
+meas tran m_vdd avg v(vdd) from=25n to=125n
 let m_power = -m_idd*m_vdd*1e3
 echo "power_mw $&m_power" > gain_dc.txt
 echo "vdd $&m_vdd" >> gain_dc.txt

@@ -12,14 +12,22 @@ vrf rfs 0 dc 0 sin(0 {emf} {frf})
 rsrc rfs rfin 50
 
 * LO through 50 ohm, 40 ps 10-90 % edges, Q lags I by a quarter period
-vlip lip 0 pulse(0 {vdd} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlin lin 0 pulse({vdd} 0 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlqp lqp 0 pulse(0 {vdd} {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlqn lqn 0 pulse({vdd} 0 {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlip lip0 0 pulse(0 {vdd} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlin lin0 0 pulse({vdd} 0 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlqp lqp0 0 pulse(0 {vdd} {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlqn lqn0 0 pulse({vdd} 0 {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
 rlip lip loip 50
 rlin lin loin 50
 rlqp lqp loqp 50
 rlqn lqn loqn 50
+
+* LO start from mid-supply
+* The operating point then charges each gate's coupling MIM to its running mean, so the I and Q
+* gates need not settle from a quarter volt apart through their bias resistors.
+vsip lip lip0 pwl(0 {vdd/2} {tedge} 0)
+vsin lin lin0 pwl(0 {-vdd/2} {tedge} 0)
+vsqp lqp lqp0 pwl(0 {vdd/2} {tedge} 0)
+vsqn lqn lqn0 pwl(0 {-vdd/2} {tedge} 0)
 
 * receiver and its IF loads
 xdut rfin loip loin loqp loqn ifip ifin ifqp ifqn vdd 0 indfold
@@ -28,30 +36,42 @@ cin ifin 0 2p
 cqp ifqp 0 2p
 cqn ifqn 0 2p
 
-.option method=gear reltol=1e-4
+* bias line hold, as in gain.sp
+cvbswhold vbswhold 0 1n
+svbswhold xdut.vbsw vbswhold release 0 hold
+cvpbufhold vpbufhold 0 1n
+svpbufhold xdut.xrx.vpbuf vpbufhold release 0 hold
+vrelease release 0 pwl(0 1 24n 1 24.1n 0)
+.model hold sw(vt=0.5 vh=0.1 ron=1 roff=1e12)
+
+* Trapezoidal integration with a 10 ps limit
+* The 1 us window can't be shortened, so this testbench takes the larger step. At 10 ps gear damps
+* the 2.44 GHz tanks and read cg 0.03 dB low in the 20 MHz testbench. The trapezoidal rule read it
+* within 0.003 dB of gear at 5 ps, with 40 % fewer Newton iterations.
+.option method=trap reltol=1e-4 trtol=20
 .control
-* Settle for 100 ns, then two IF periods of 1219 LO cycles each
+* Settle for 25 ns, then two IF periods of 1219 LO cycles each
 save v(ifip) v(ifin) v(ifqp) v(ifqn) v(vdd) i(vdd)
 save v(xdut.xrx.iflip) v(xdut.xrx.iflin) v(xdut.xrx.iflqp) v(xdut.xrx.iflqn)
 save v(xdut.xrx.xcore.gip) v(xdut.xrx.xcore.gin) v(xdut.xrx.xcore.gqp) v(xdut.xrx.xcore.gqn)
 save @n.xdut.xrx.xlna.xm1.nsg13_lv_nmos[ids] @n.xdut.xrx.xlna.xmbias.nsg13_lv_nmos[ids]
-tran 50p 1100n 0 5p
+tran 50p 1025n 0 10p
 
 * DC levels over the last two IF periods
-meas tran m_idd avg i(vdd) from=100n to=1100n
-meas tran m_vif1 avg v(xdut.xrx.iflip) from=100n to=1100n
-meas tran m_vif2 avg v(xdut.xrx.iflin) from=100n to=1100n
-meas tran m_vif3 avg v(xdut.xrx.iflqp) from=100n to=1100n
-meas tran m_vif4 avg v(xdut.xrx.iflqn) from=100n to=1100n
-meas tran m_vg1 avg v(xdut.xrx.xcore.gip) from=100n to=1100n
-meas tran m_vg2 avg v(xdut.xrx.xcore.gin) from=100n to=1100n
-meas tran m_vg3 avg v(xdut.xrx.xcore.gqp) from=100n to=1100n
-meas tran m_vg4 avg v(xdut.xrx.xcore.gqn) from=100n to=1100n
-meas tran m_im1 avg @n.xdut.xrx.xlna.xm1.nsg13_lv_nmos[ids] from=100n to=1100n
-meas tran m_irep avg @n.xdut.xrx.xlna.xmbias.nsg13_lv_nmos[ids] from=100n to=1100n
+meas tran m_idd avg i(vdd) from=25n to=1025n
+meas tran m_vif1 avg v(xdut.xrx.iflip) from=25n to=1025n
+meas tran m_vif2 avg v(xdut.xrx.iflin) from=25n to=1025n
+meas tran m_vif3 avg v(xdut.xrx.iflqp) from=25n to=1025n
+meas tran m_vif4 avg v(xdut.xrx.iflqn) from=25n to=1025n
+meas tran m_vg1 avg v(xdut.xrx.xcore.gip) from=25n to=1025n
+meas tran m_vg2 avg v(xdut.xrx.xcore.gin) from=25n to=1025n
+meas tran m_vg3 avg v(xdut.xrx.xcore.gqp) from=25n to=1025n
+meas tran m_vg4 avg v(xdut.xrx.xcore.gqn) from=25n to=1025n
+meas tran m_im1 avg @n.xdut.xrx.xlna.xm1.nsg13_lv_nmos[ids] from=25n to=1025n
+meas tran m_irep avg @n.xdut.xrx.xlna.xmbias.nsg13_lv_nmos[ids] from=25n to=1025n
 
 * Write the DC levels and the IF waveforms for gain_post.py
-meas tran m_vdd avg v(vdd) from=100n to=1100n
+meas tran m_vdd avg v(vdd) from=25n to=1025n
 let m_power = -m_idd*m_vdd*1e3
 echo "power_mw $&m_power" > gain_dc.txt
 echo "vdd $&m_vdd" >> gain_dc.txt

@@ -42,6 +42,9 @@ def main():
         delta_db, delta_deg = tone.coherence(time, signal, args.if_hz)
         print(f"gain_post: {name} last two periods differ by {delta_db:.4f} dB, {delta_deg:.4f} deg",
               file=sys.stderr)
+    common = (wave["ifip"] + wave["ifin"] + wave["ifqp"] + wave["ifqn"]) / 4
+    previous, last = tone.period_fits(time, common, args.if_hz, 2)
+    print(f"if_cm_drift_mv = {(last.offset - previous.offset) * 1e3:.4g}")
     tone_i = tone.fit_tone(time, in_phase, args.if_hz, periods=2)
     tone_q = tone.fit_tone(time, quadrature, args.if_hz, periods=2)
 

@@ -6,22 +6,29 @@ indfold input 1 dB compression, RF level in steps from -45 to -5 dBm
 * supply
 vdd vdd 0 {vdd}
 
-* RF source, 50 ohm at 0 V DC, EMF stepped every 100 ns with 1 ns ramps
-* (available power -45, -40, ... -5 dBm, EMF peak = sqrt(8 x 50 ohm x P))
-vemf emf 0 pwl(0 0.00355656 100n 0.00355656 101n 0.00632456 200n 0.00632456 201n 0.0112468 300n 0.0112468 301n 0.02 400n 0.02 401n 0.0355656 500n 0.0355656 501n 0.0632456 600n 0.0632456 601n 0.112468 700n 0.112468 701n 0.2 800n 0.2 801n 0.355656)
+* RF source, 50 ohm at 0 V DC
+* Available power -45, -40, -25, -20, -15, -10 and -5 dBm (EMF peak = sqrt(8 x 50 ohm x P)) with
+* 1 ns ramps. The step ends must match STEP_ENDS in p1db_post.py.
+vemf emf 0 pwl(0 0.00355656 75n 0.00355656 76n 0.00632456 135n 0.00632456 136n 0.0355656 195n 0.0355656 196n 0.0632456 265n 0.0632456 266n 0.112468 345n 0.112468 346n 0.2 405n 0.2 406n 0.355656)
 remf emf 0 1meg
 brf rfs 0 v = v(emf) * sin(2 * pi * frf * time)
 rsrc rfs rfin 50
 
 * LO through 50 ohm, 40 ps 10-90 % edges, Q lags I by a quarter period
-vlip lip 0 pulse(0 {vdd} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlin lin 0 pulse({vdd} 0 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlqp lqp 0 pulse(0 {vdd} {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlqn lqn 0 pulse({vdd} 0 {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlip lip0 0 pulse(0 {vdd} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlin lin0 0 pulse({vdd} 0 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlqp lqp0 0 pulse(0 {vdd} {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
+vlqn lqn0 0 pulse({vdd} 0 {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
 rlip lip loip 50
 rlin lin loin 50
 rlqp lqp loqp 50
 rlqn lqn loqn 50
+
+* LO start from mid-supply
+vsip lip lip0 pwl(0 {vdd/2} {tedge} 0)
+vsin lin lin0 pwl(0 {-vdd/2} {tedge} 0)
+vsqp lqp lqp0 pwl(0 {vdd/2} {tedge} 0)
+vsqn lqn lqn0 pwl(0 {-vdd/2} {tedge} 0)
 
 * receiver and its IF loads
 xdut rfin loip loin loqp loqn ifip ifin ifqp ifqn vdd 0 indfold
@@ -30,11 +37,20 @@ cin ifin 0 2p
 cqp ifqp 0 2p
 cqn ifqn 0 2p
 
-.option method=gear reltol=1e-4
+* bias line hold, as in gain.sp
+cvbswhold vbswhold 0 1n
+svbswhold xdut.vbsw vbswhold release 0 hold
+cvpbufhold vpbufhold 0 1n
+svpbufhold xdut.xrx.vpbuf vpbufhold release 0 hold
+vrelease release 0 pwl(0 1 24n 1 24.1n 0)
+.model hold sw(vt=0.5 vh=0.1 ron=1 roff=1e12)
+
+* step control as in gain.sp
+.option method=gear reltol=1e-4 trtol=20
 .control
-* Run nine steps of 100 ns, each fitted over its last IF period
+* Run the seven steps, each fitted over its last IF period
 save v(ifip) v(ifin) v(ifqp) v(ifqn)
-tran 2p 900n 0 5p
+tran 2p 465n 0 5p
 wrdata p1db_if.txt v(ifip) v(ifin) v(ifqp) v(ifqn)
 .endc
 .end

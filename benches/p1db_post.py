@@ -7,15 +7,18 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas import MeasurementError, compression, gain, tone
 
-LEVELS_DBM = list(range(-45, 0, 5))
-STEP = 100e-9
+# Steps of p1db.sp and the end of each. The first two set the small-signal reference. No step is
+# run at -35 or -30 dBm, because a 1 dB crossing below -25 dBm fails the limit whichever steps
+# bracket it.
+LEVELS_DBM = [-45, -40, -25, -20, -15, -10, -5]
+STEP_ENDS = [75e-9, 135e-9, 195e-9, 265e-9, 345e-9, 405e-9, 465e-9]
 IF_HZ = 20e6
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     wave = tone.read_wrdata(folder / "p1db_if.txt", ["ifip", "ifin", "ifqp", "ifqn"])
     time = wave["time"]
-    if time[-1] < len(LEVELS_DBM) * STEP * 0.999:
+    if time[-1] < STEP_ENDS[-1] * 0.999:
         raise MeasurementError("the transient stops before its last step")
 
     # Fit each output over the last IF period of every step
@@ -23,8 +26,8 @@ def main():
     for output, (plus, minus) in (("i", ("ifip", "ifin")), ("q", ("ifqp", "ifqn"))):
         signal = wave[plus] - wave[minus]
         gains = []
-        for step, level in enumerate(LEVELS_DBM):
-            inside = time <= (step + 1) * STEP * (1 + 1e-9)
+        for level, end in zip(LEVELS_DBM, STEP_ENDS):
+            inside = time <= end * (1 + 1e-9)
             fit = tone.fit_tone(time[inside], signal[inside], IF_HZ, periods=1)
             gains.append(gain.conversion_gain_db(fit.amplitude, gain.dbm_to_emf_amplitude(level)))
         print(f"p1db_post: {output} gains " + " ".join(f"{value:.2f}" for value in gains), file=sys.stderr)
