@@ -43,11 +43,12 @@ cin ifin 0 2p
 cqp ifqp 0 2p
 cqn ifqn 0 2p
 
-.option method=gear reltol=1e-4 trtol=20
+* Trapezoidal integration at a 10 ps limit, as in gain.sp, keeps the 2.44 GHz tanks undamped
+.option method=trap reltol=1e-4 trtol=20
 .control
 * Settle for 20 ns, then two IF periods
 save v(ifip) v(ifin) v(ifqp) v(ifqn) v(xcore.g3)
-tran 2p 70n 19n 5p
+tran 2p 70n 19n 10p
 wrdata core_if.txt v(ifip) v(ifin) v(ifqp) v(ifqn) v(xcore.g3)
 .endc
 .end

@@ -2,6 +2,7 @@
 """Datasheet plots from a signoff run"""
 import argparse
 import csv
+import os
 import sys
 from pathlib import Path
 
@@ -13,10 +14,11 @@ import matplotlib.pyplot as plt  # noqa: E402
 ROOT = Path(__file__).resolve().parents[2]
 sys.path.insert(0, str(ROOT))
 
+from benches.p1db_post import LEVELS_DBM, STEP_ENDS  # noqa: E402
 from meas import gain, tone  # noqa: E402
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
-LEVELS_DBM = list(range(-45, 0, 5))
+LYP = Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / "ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp"
 
 
 def plot_if_outputs(spec, out):
@@ -29,7 +31,7 @@ def plot_if_outputs(spec, out):
     axes.plot(time[keep] * 1e9, (wave["ifqp"] - wave["ifqn"])[keep] * 1e3, label="IFQ")
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("differential IF (mV)")
-    axes.set_title("IF outputs, -40 dBm at LO + 20 MHz, tt (schematic)")
+    axes.set_title("IF outputs, -40 dBm at LO + 20 MHz, tt (extracted core)")
     axes.legend(loc="upper right")
     figure.tight_layout()
     figure.savefig(out / "if_outputs.png", dpi=90)
@@ -46,15 +48,15 @@ def plot_compression(spec, out):
         wave = tone.read_wrdata(path, ["ifip", "ifin", "ifqp", "ifqn"])
         signal = wave["ifip"] - wave["ifin"]
         gains = []
-        for step, level in enumerate(LEVELS_DBM):
-            inside = wave["time"] <= (step + 1) * 100e-9 * (1 + 1e-9)
+        for level, end in zip(LEVELS_DBM, STEP_ENDS):
+            inside = wave["time"] <= end * (1 + 1e-9)
             fit = tone.fit_tone(wave["time"][inside], signal[inside], 20e6, periods=1)
             gains.append(gain.conversion_gain_db(fit.amplitude, gain.dbm_to_emf_amplitude(level)))
         axes.plot(LEVELS_DBM, gains, marker="o", label=corner)
     axes.axvline(-25, color="grey", linestyle=":")
     axes.set_xlabel("available input power (dBm)")
     axes.set_ylabel("conversion gain, I (dB)")
-    axes.set_title("Compression (schematic)")
+    axes.set_title("Compression (extracted core)")
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(out / "compression.png", dpi=90)
@@ -68,15 +70,30 @@ def plot_corners(spec, out):
             values[(row["row"], row["where"])] = float(row["value"])
     figure, axes = plt.subplots(figsize=(6, 3))
     positions = range(len(CORNERS))
-    axes.bar([p - 0.2 for p in positions], [values.get(("cg", c), 0) for c in CORNERS], 0.4, label="CG (dB)")
-    axes.bar([p + 0.2 for p in positions], [values.get(("nf", c), 0) for c in CORNERS], 0.4, label="NF (dB)")
+    missing = [(row, c) for row in ("cg", "nf") for c in CORNERS if (row, c) not in values]
+    if missing:
+        raise SystemExit(f"make_plots: values.csv lacks {missing}")
+    axes.bar([p - 0.2 for p in positions], [values[("cg", c)] for c in CORNERS], 0.4, label="CG (dB)")
+    axes.bar([p + 0.2 for p in positions], [values[("nf", c)] for c in CORNERS], 0.4, label="NF (dB)")
     axes.set_xticks(list(positions), CORNERS)
     axes.axhline(18, color="C0", linestyle=":")
     axes.axhline(6, color="C1", linestyle=":")
-    axes.set_title("Gain and noise figure estimate at each corner (schematic)")
+    axes.set_title("Gain and noise figure estimate at each corner (extracted core)")
     axes.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(out / "corners.png", dpi=90)
+
+
+def plot_layout(spec, out):
+    """Drawn mixer core from build/gds/mixer_core.gds."""
+    import klayout.lay as lay
+
+    view = lay.LayoutView()
+    view.load_layout(str(ROOT / "build/gds/mixer_core.gds"))
+    view.load_layer_props(str(LYP))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(str(out / "layout.png"), 900, 640)
 
 
 def main():
@@ -85,7 +102,7 @@ def main():
     args = parser.parse_args()
     spec = Path(args.spec)
     out = Path(__file__).resolve().parent
-    for step in (plot_if_outputs, plot_compression, plot_corners):
+    for step in (plot_if_outputs, plot_compression, plot_corners, plot_layout):
         print(f"make_plots: {step.__doc__}")
         step(spec, out)
 
