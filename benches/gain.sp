@@ -48,18 +48,18 @@ svpbufhold xdut.xrx.vpbuf vpbufhold release 0 hold
 vrelease release 0 pwl(0 1 24n 1 24.1n 0)
 .model hold sw(vt=0.5 vh=0.1 ron=1 roff=1e12)
 
-* trtol=20 lets the step grow wherever the 5 ps limit and the LO breakpoints allow it. Against the
-* default of 7 it rejects a third as many steps, needs a quarter fewer Newton iterations and moves
-* cg by 0.005 dB. A 10 ps limit rejected more steps and read cg 0.03 dB low, because gear then damps
-* the 2.44 GHz tanks.
-.option method=gear reltol=1e-4 trtol=20
+* Trapezoidal integration with a 10 ps limit
+* Gear damps the 2.44 GHz tanks, by 0.03 dB of cg at a 10 ps step. The trapezoidal rule at 10 ps
+* read cg within 0.003 dB of gear at 5 ps, with 40 % fewer Newton iterations. trtol=20 lets the
+* step grow wherever the limit and the LO breakpoints allow it.
+.option method=trap reltol=1e-4 trtol=20
 .control
 * Settle for 25 ns, then two IF periods of 121 LO cycles each
 save v(ifip) v(ifin) v(ifqp) v(ifqn) v(vdd) i(vdd)
 save v(xdut.xrx.iflip) v(xdut.xrx.iflin) v(xdut.xrx.iflqp) v(xdut.xrx.iflqn)
 save v(xdut.xrx.xcore.gip) v(xdut.xrx.xcore.gin) v(xdut.xrx.xcore.gqp) v(xdut.xrx.xcore.gqn)
 save @n.xdut.xrx.xlna.xm1.nsg13_lv_nmos[ids] @n.xdut.xrx.xlna.xmbias.nsg13_lv_nmos[ids]
-tran 2p 125n 0 5p
+tran 2p 125n 0 10p
 
 * DC levels over the last two IF periods
 meas tran m_idd avg i(vdd) from=25n to=125n

@@ -44,10 +44,7 @@ svpbufhold xdut.xrx.vpbuf vpbufhold release 0 hold
 vrelease release 0 pwl(0 1 24n 1 24.1n 0)
 .model hold sw(vt=0.5 vh=0.1 ron=1 roff=1e12)
 
-* Trapezoidal integration with a 10 ps limit
-* The 1 us window can't be shortened, so this testbench takes the larger step. At 10 ps gear damps
-* the 2.44 GHz tanks and read cg 0.03 dB low in the 20 MHz testbench. The trapezoidal rule read it
-* within 0.003 dB of gear at 5 ps, with 40 % fewer Newton iterations.
+* step control as in gain.sp
 .option method=trap reltol=1e-4 trtol=20
 .control
 * Settle for 25 ns, then two IF periods of 1219 LO cycles each
