@@ -183,3 +183,29 @@ widened to 320 um (VSG near 0.5 V) with a current source of twice the width, whi
 ss_cold. The switch plateau current was then raised by a quarter with a 400 ohm RL, the same rppd
 unit as Rref, so the switches clip later at the same IF level. The CI run gives -23.9 dBm at ss_hot,
 the worst corner.
+
+Extracted core too slow to simulate
+-----------------------------------
+
+The first drawn core kept the schematic's fingers: the RF pair in 2 um fingers (four RF cells of 18)
+and the switches in 6 um fingers. The extraction lists every finger as a device, so the core became
+72 RF cells, each with the RF model's gate network, and 64 switch fingers, where the schematic has
+ten devices. The core testbench (40 MHz IF, 80 ns, gear at 5 ps) then took about 6 minutes at tt on
+the extracted core against 2.5 minutes on the schematic, with the eight cores shared by other runs.
+Switch fingers of 12 um alone changed the time little. The RF pair in 4 um fingers (36 RF cells in
+all), the LO started from mid-supply so that 20 ns of settling suffice, and the trapezoidal rule at a
+10 ps limit bring one core run to 91 s, including the extraction. The core's gain at tt is
+7.19 dB with gear at 5 ps and 7.20 dB with the trapezoidal rule at 10 ps.
+
+IF level above its window once settled
+--------------------------------------
+
+The gain testbenches used to read the IF level while the bias line vbsw was still recovering from
+the kick that the quad gates give it when the LO starts (about 60 ns time constant), which read the
+level about 3.5 mV low. With the line held at its operating point until 24 ns and the window opened
+at 25 ns, the IF common mode drifts by 0.18 mV over the window instead of 2.7 mV, and the settled
+level at ff_cold is 0.3932 V on the schematic, over the 0.39 V bound of the own row vif_high. The
+level at ss_hot rose from 0.2986 to 0.3013 V. The spread over the corners (about 90 mV) is wider
+than the 80 mV window, so no shift of the level meets both rows. The cause is the one recorded under
+"IF level tracking over the corners", and the remedy is the same IF common-mode loop, so vif_high
+stands on signoff/pending beside vif_low.
