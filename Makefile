@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all test signoff sizing plots clean
+.PHONY: all test signoff crossed sizing plots clean
 
 # Nothing is compiled yet: the Verilog-A model and the core's layout are not built
 all:
@@ -13,6 +13,35 @@ test:
 
 signoff:
 	signoff run signoff/indfold.toml
+
+# Crossed corners, every bench once at each crossing, outside CI
+# corners/crossed.toml is signoff/indfold.toml with two more corners and longer time-outs. Run
+# with -j2 at most. A run that stops with an error leaves no stamp, so the target fails after
+# every other run has finished, and the next call repeats only the failed runs.
+CROSSINGS := ss_cold_1v32 ff_hot_1v08 ss_bcs ff_wcs tt_cold tt_hot
+CROSSED_BENCHES := p1db gain noise s11 ifflat ring startup vrloop
+CROSSED_STAMPS := $(foreach bench,$(CROSSED_BENCHES),$(foreach crossing,$(CROSSINGS),build/crossed/$(crossing)/$(bench).ok))
+CROSSED_INPUTS := $(wildcard circuits/*.spice benches/*.sp benches/*.inc benches/*.ctl benches/*.py meas/*.py) \
+	signoff/indfold.toml signoff/indfold.limits.toml corners/crossed.toml
+
+crossing_ss_cold_1v32 := --corner ss_cold --at vdd=1.32
+crossing_ff_hot_1v08 := --corner ff_hot --at vdd=1.08
+crossing_ss_bcs := --corner ss_bcs
+crossing_ff_wcs := --corner ff_wcs
+crossing_tt_cold := --corner tt --at temp=-40
+crossing_tt_hot := --corner tt --at temp=105
+
+crossed:
+	$(MAKE) -k $(CROSSED_STAMPS)
+	@echo "crossed: all runs passed, logs in build/crossed/"
+
+build/crossed/%.ok: $(CROSSED_INPUTS)
+	@mkdir -p $(@D)
+	@echo "crossed: $(notdir $*) at $(*D)"
+	@rm -f $@
+	@signoff sim corners/crossed.toml $(notdir $*) $(crossing_$(*D)) --samples 0 --out build/crossed/$* > build/crossed/$*.log 2>&1 \
+		|| { echo "crossed: $(notdir $*) at $(*D) failed, see build/crossed/$*.log"; exit 1; }
+	@touch $@
 
 # Regenerate the gm/ID tables and print the sizing scripts' results
 sizing:

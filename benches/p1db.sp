@@ -35,6 +35,10 @@ cqn ifqn 0 2p
 * Run nine steps of 100 ns, each fitted over its last IF period
 save v(ifip) v(ifin) v(ifqp) v(ifqn)
 tran 2p 900n 0 5p
+
+* Write 15 digits, because two time steps can lie closer than the default digits resolve, which
+* repeats a time and voids the fit (seen at tt, -40 C)
+set numdgt=15
 wrdata p1db_if.txt v(ifip) v(ifin) v(ifqp) v(ifqn)
 .endc
 .end

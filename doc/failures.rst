@@ -159,3 +159,107 @@ widened to 320 um (VSG near 0.5 V) with a current source of twice the width, whi
 ss_cold. The switch plateau current was then raised by a quarter with a 400 ohm RL, the same rppd
 unit as Rref, so the switches clip later at the same IF level. The CI run gives -23.9 dBm at ss_hot,
 the worst corner.
+
+IF level outside its window at the crossed corners
+--------------------------------------------------
+
+The crossed-corner runs (doc/corners.rst) put VIF outside the own 0.31 to 0.39 V window at four of
+the six crossings: 0.427 V with slow transistors at -40 C on 1.32 V (ss_cold_1v32), 0.449 V with
+fast transistors and wcs resistors and capacitors at -40 C on 1.32 V (ff_wcs), 0.287 V with fast
+transistors at 105 C on 1.08 V (ff_hot_1v08), and 0.253 V with slow transistors and bcs resistors
+and capacitors at 105 C on 1.08 V (ss_bcs). Conversion gain, noise figure and compression stay
+within their limits there.
+
+The window is fixed in volts while VIF follows the supply at about 0.29 VDD. Its lower bound is
+0.287 VDD on 1.08 V and its upper bound 0.295 VDD on 1.32 V. The noise testbench's held levels
+and running switch currents show where the crossings leave that band.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - gate swing over VDD
+     - on level against the lift's
+     - plateau current times RL over VDD
+     - VIF over VDD
+   * - design
+     - 0.634
+     - 0
+     - 0.347
+     - 0.29
+   * - ss_cold_1v32
+     - 0.677
+     - 16 mV lower
+     - 0.373
+     - 0.323
+   * - ff_wcs
+     - 0.662
+     - 6 mV lower
+     - 0.391
+     - 0.340
+   * - ff_hot_1v08
+     - 0.582
+     - 33 mV higher
+     - 0.293
+     - 0.266
+   * - ss_bcs
+     - 0.603
+     - 23 mV higher
+     - 0.261
+     - 0.235
+
+The bias cell places the mean gate level (vbsw) 0.317 VDD above the replica's on level, which is
+right only for a coupling ratio of 0.634. The MIM coupling capacitor follows the cap corner, while
+the switch gate capacitance on the other side of the divider follows the MOS corner and its bias,
+so the swing moves from 0.58 to 0.68 of VDD. A larger swing puts the on level under the replica's
+and the switch carries more than its design current, and a smaller one does the reverse. That
+accounts for ss_cold_1v32, ff_hot_1v08 and ss_bcs. At ff_wcs the on level is only 6 mV low, yet the plateau
+current is 13 % high, so the replica's own tracking of the running switch at -40 C on 1.32 V also
+falls short. The RL values behind the third column are estimated from the rppd corner and its
+temperature coefficient, not probed.
+
+No mend was made. A lift that follows the coupling ratio needs a capacitive replica of the quad's
+gate, and the IF common-mode loop named under the vif_low row corrects every term at once. Neither
+is cheap or safe to add before the core is drawn. The cases stand on signoff/pending with their
+figures.
+
+V/R loop gain short at fast transistors, 105 C, 1.08 V
+------------------------------------------------------
+
+At ff_hot on 1.08 V (crossing ff_hot_1v08) the V/R reference amplifier's loop gain is 19.1 dB, so
+the vrloop testbench withholds the phase margin (it needs more than 20 dB). The locked corners give
+20.4 dB (ff_hot) to 25.2 dB. The amplifier output (ng) sits one pass-device VGS above Rref's top at
+0.274 VDD, about 0.49 V on 1.08 V, and that level is the VDS of the 1/6 um NMOS mirror load. The
+PMOS input pair's headroom does not depend on the supply, so the load side sets the gain on the
+low supply.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - loop gain at ff_hot_1v08
+     - other effects (vrloop, startup, gain)
+   * - 1
+     - pass device doubled to 160 um, output 30 mV lower
+     - 17.6 dB
+     - ff_hot 19.4 dB, worse
+   * - 2
+     - both NMOS loads doubled to 2/6 um
+     - 21.0 dB, 75.2 degrees
+     - 22.1 to 24.0 dB at the five corners and 21.8 to 24.8 dB at the other crossings, 75.1 to
+       78.6 degrees, start-up unchanged, but VIF rose to 0.3915 V at ff_cold (over 0.39 V) and to
+       0.301 V at ss_hot
+
+The second attempt moves the amplifier's offset and with it the reference current, by up to 4 % at
+the crossing. It is not in circuits/bias.spice, because it breaks the row vif_high at ff_cold. Taken
+together with a supply fraction about 0.5 % lower, and rerun in the gain testbench at the five
+corners, it is the likely mend. The case stands on signoff/pending.
+
+p1db testbench void at typical, -40 C
+-------------------------------------
+
+The p1db testbench gave no figure at tt, -40 C, because its post script found a repeated time in
+p1db_if.txt. Two transient steps near 502 ns, less than 1e-17 s apart, printed with the same ten
+decimals. The deck now sets numdgt to 15 before wrdata. The gain, noise and ring decks write their waveforms the same
+way and have not shown the fault yet.

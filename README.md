@@ -77,6 +77,12 @@ While you work on one block, run one testbench at one corner:
 
     signoff sim signoff/indfold.toml gain --corner tt --samples 0
 
+The crossed corners, which pair the transistor corners with the other supply, temperature or
+resistor and capacitor corner, are run outside CI (about 80 minutes on two cores, results in
+doc/corners.rst):
+
+    make -j2 crossed
+
 ## Files
 
 | path | contents |
@@ -86,7 +92,8 @@ While you work on one block, run one testbench at one corner:
 | meas/ | measurement code (tone fit, gain, image rejection, compression, noise figure, ringing, held-phase checks) |
 | sizing/ | gm/ID tables of the kit's devices and the sizing scripts that read them |
 | signoff/ | indfold.toml, the locked limits copy and pending |
-| doc/ | datasheet.rst, design_review.rst, failures.rst |
+| doc/ | datasheet.rst, design_review.rst, failures.rst, corners.rst |
+| corners/ | crossed.toml, the sign-off configuration with the crossed resistor and capacitor corners |
 | tests/ | pytest files, cases/ and faults/ |
 
 The coil model (circuits/coil.spice) is given to signoff with every block's schematic, not through
