@@ -105,7 +105,7 @@ Results
      - 23.85
      - 27.22
      - 25.49
-     - not run
+     - 26.2
    * - DSB noise figure estimate (dB)
      - at most 6
      - 4.374
@@ -113,7 +113,7 @@ Results
      - 5.462
      - 4.33
      - 4.505
-     - not run
+     - 5.011
    * - S11, 2.400 to 2.4835 GHz (dB)
      - at most -10
      - -27.363
@@ -121,7 +121,7 @@ Results
      - -18.536
      - -19.738
      - -23.787
-     - not run
+     - -23.549
    * - input 1 dB compression (dBm)
      - at least -25
      - -21.73
@@ -136,32 +136,32 @@ Results
      - 0.00948
      - 0.01422
      - 0.01321
-     - running
-     - not run
+     - 0.01283
+     - 0.01309
    * - bias start-up (us)
      - at most 10
      - 0.0125
      - 0
      - 0
      - 0.0125
-     - not run
-     - not run
+     - 0.0075
+     - 0
    * - ringing 20 to 25 ns (dB)
      - at most -40
      - -104.8
      - -102.8
      - -103.7
      - -104.3
-     - not run
-     - not run
+     - -103.3
+     - -104.5
    * - V/R loop phase margin (deg)
      - at least 60
      - 78.709
      - none, loop gain 19.1 dB (missed)
      - 75.152
      - 78.822
-     - not run
-     - not run
+     - 77.883
+     - 76.239
    * - conversion gain margin, own row (dB)
      - at least 20
      - 27.03
@@ -169,7 +169,7 @@ Results
      - 23.85
      - 27.22
      - 25.49
-     - not run
+     - 26.2
    * - lowest IF level, own row (V)
      - at least 0.31
      - 0.4267
@@ -177,7 +177,7 @@ Results
      - 0.2533 (missed)
      - 0.4489
      - 0.3536
-     - not run
+     - 0.3447
    * - highest IF level, own row (V)
      - at most 0.39
      - 0.4267 (missed)
@@ -185,7 +185,7 @@ Results
      - 0.2533
      - 0.4489 (missed)
      - 0.3536
-     - not run
+     - 0.3447
    * - gate headroom, own row (mV)
      - at least 50
      - 539.5
@@ -193,7 +193,7 @@ Results
      - 596.5
      - 465.2
      - 522.6
-     - not run
+     - 562.3
    * - IFQ minus IFI phase, own row (deg)
      - 85 to 95
      - 89.99
@@ -201,7 +201,7 @@ Results
      - 90
      - 89.99
      - 90
-     - not run
+     - 90
    * - M1 bias ratio, gain, own row
      - 0.9 to 1.1
      - 1.007
@@ -209,7 +209,7 @@ Results
      - 0.9976
      - 1.015
      - 1.005
-     - not run
+     - 1.011
    * - M1 bias ratio, s11, own row
      - 0.9 to 1.1
      - 1.0058
@@ -217,7 +217,7 @@ Results
      - 0.99714
      - 1.0142
      - 1.004
-     - not run
+     - 1.0102
    * - noise budget, own row nf_ss_hot (dB)
      - at most 5.5
      - 4.374
@@ -225,7 +225,7 @@ Results
      - 5.462
      - 4.33
      - 4.505
-     - not run
+     - 5.011
    * - supply power (mW)
      - at most 20 at tt, 1.2 V
      - 15.76
@@ -233,7 +233,7 @@ Results
      - 16.5
      - 17.17
      - 14.66
-     - not run
+     - 20.06 (missed)
    * - image rejection, no mismatch (dB)
      - none here
      - 84.61
@@ -241,11 +241,12 @@ Results
      - 88.82
      - 82.64
      - 88.04
-     - not run
+     - 89.25
 
-A figure marked missed lies outside its row's limit. The power limit applies at typical and 1.2 V
-only, and the image rejection limit applies to the worst of 20 mismatch samples, so neither is judged
-here. Every held-phase guard and the gain testbench's coherence guard passed wherever a figure is
+A figure marked missed lies outside its row's limit. The specification sets power at typical and
+1.2 V only, and the image rejection limit applies to the worst of 20 mismatch samples, so neither is
+judged here. Note that the power at tt_hot (20.06 mW) is over 20 mW, so a typical part at 105 C
+draws more than the specification's typical figure, and that gain run fails the target. Every held-phase guard and the gain testbench's coherence guard passed wherever a figure is
 shown.
 
 The V/R reference gives no phase margin at ff_hot_1v08, because its loop gain (19.1 dB) is under
@@ -286,49 +287,49 @@ a guide.
      - 155
      - 228
      - 187
-     - not run
+     - 165
    * - noise
      - 238
      - 163
      - 209
      - 309
      - 234
-     - not run
+     - 224
    * - s11
      - 60
      - 46
      - 49
      - 65
      - 64
-     - not run
+     - 53
    * - ifflat
      - 71
      - 44
      - 48
      - 72
-     - 0
-     - not run
+     - 57
+     - 53
    * - ring
      - 106
      - 90
      - 96
      - 125
-     - not run
-     - not run
+     - 79
+     - 83
    * - startup
      - 15
      - 14
      - 14
      - 14
-     - not run
-     - not run
+     - 11
+     - 12
    * - vrloop
      - 2
      - 1
      - 2
      - 2
-     - not run
-     - not run
+     - 2
+     - 2
 
 Runs and deviations
 -------------------
