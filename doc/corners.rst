@@ -128,7 +128,7 @@ Results
      - -23.88
      - -23.52
      - -20.62
-     - running
+     - -20.62
      - -23.24
    * - IF flatness, 2 to 20 MHz (dB)
      - at most 0.5
@@ -279,7 +279,7 @@ a guide.
      - 721
      - 923
      - 1393
-     - 0
+     - 1772
      - 986
    * - gain
      - 185
