@@ -263,7 +263,7 @@ Run times
 ---------
 
 Each run's ngspice time in seconds. The machine was shared with other work, so the times are only
-a guide.
+a guide. The p1db time at tt_cold includes about 9 minutes for which that run was paused.
 
 .. list-table::
    :header-rows: 1
