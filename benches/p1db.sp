@@ -51,6 +51,10 @@ vrelease release 0 pwl(0 1 24n 1 24.1n 0)
 * Run the seven steps, each fitted over its last IF period
 save v(ifip) v(ifin) v(ifqp) v(ifqn)
 tran 2p 465n 0 5p
+
+* Write 15 digits, because two time steps can lie closer than the default digits resolve, which
+* repeats a time and voids the fit (seen at tt, -40 C)
+set numdgt=15
 wrdata p1db_if.txt v(ifip) v(ifin) v(ifqp) v(ifqn)
 .endc
 .end
