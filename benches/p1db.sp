@@ -45,12 +45,13 @@ svpbufhold xdut.xrx.vpbuf vpbufhold release 0 hold
 vrelease release 0 pwl(0 1 24n 1 24.1n 0)
 .model hold sw(vt=0.5 vh=0.1 ron=1 roff=1e12)
 
-* step control as in gain.sp
-.option method=gear reltol=1e-4 trtol=20
+* step control as in gain.sp, whose trapezoidal rule at 10 ps read the ss_hot point within 0.01 dB
+* of gear at 5 ps
+.option method=trap reltol=1e-4 trtol=20
 .control
 * Run the seven steps, each fitted over its last IF period
 save v(ifip) v(ifin) v(ifqp) v(ifqn)
-tran 2p 465n 0 5p
+tran 2p 465n 0 10p
 
 * Write 15 digits, because two time steps can lie closer than the default digits resolve, which
 * repeats a time and voids the fit (seen at tt, -40 C)

@@ -271,6 +271,48 @@ is missed at ss_hot (see failures.rst). Both stand on ``signoff/pending``.
 
 The plots are drawn by ``doc/plots/make_plots.py`` from the same run.
 
+Drawn mixer core
+----------------
+
+The mixer core is drawn by ``layout/mixer_core.py`` (``make layout``) from the kit's PCells, and
+every testbench simulates its extraction (Magic, capacitance only) in place of its schematic. The
+other blocks stay schematics. ``signoff run signoff/mixer_core.toml`` runs the kit's DRC, LVS against
+circuits/mixer_core.spice and the extraction, and holds the core's own gain from the RF pair's gate
+through the followers to at least 4.8 dB at tt, ss_hot and ff_cold.
+
+.. image:: plots/layout.png
+
+The layout cell measures 20,206 um2. Its matching is drawn as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - arrangement
+     - gradient it cancels
+   * - RF pair M3, M4
+     - four RF cells of nine 4 um fingers, ABBA about the switch row's centre line, one tail line
+     - linear gradient along the row in the pair's gm, so the drain nodes A and B stay balanced
+   * - quads I and Q
+     - eight switches of four 12 um fingers in one n-well row, sip1 sqp1 sin1 sqn1 on node A and
+       sqn2 sin2 sqp2 sip2 on node B, mirrored about the centre, dummies at both ends
+     - linear gradient along the row in the I/Q gain and phase balance: each LO phase's two
+       switches, and the I and Q switches of each IF node, share one centroid
+   * - IF load resistors
+     - one row dummy, ifip, ifqp, ifqn, ifin, dummy
+     - linear gradient in the I/Q gain: the I and Q pairs share one centroid
+   * - LO coupling MIMs and gate bias resistors
+     - four alike columns, one per LO phase, each with two 14.4 um MIMs and its rppd beside them
+     - differences between the phases' coupling ratios and corners
+   * - neutralizing MIMs
+     - one each side of the pair, B to M3's gate on the right and A to M4's gate on the left
+     - left-right asymmetry of the drain nodes
+
+The labelled inner nets (a, b, t, g3, g4, gip, gin, gqp, gqn) are the ones the testbenches read.
+The extraction adds 416 fF of wiring capacitance (``mixer_core.wiring_fF`` of the mixer_core
+sign-off run), most of it on the tail node (57 fF), the drain nodes A and B (50 fF each), the IF nodes
+(39 to 45 fF) and the switch gate lines (34 to 38 fF each).
+
 How the figures are measured
 ----------------------------
 

@@ -22,7 +22,7 @@ Statuses name the run that showed them, on the schematic.
        puts every gate at its bias whatever the LO pins hold, and the four LO states collapse into one.
      - mixer_core brings out one gate-bias pin per LO phase (vbip, vbin, vbqp, vbqn). The held
        testbenches read each gate's on and off plateau from their own transient (benches/held.ctl) and
-       offset each pin from the bias cell's output by that level through the core's own 10 kohm bias
+       offset each pin from the bias cell's output by that level through the core's own 5 kohm bias
        resistor.
      - noise, s11, ifflat and ring print every switch current in each held state (held_post.py) and
        fail unless each on switch is within 10 % of its running plateau current and each off switch

@@ -203,12 +203,13 @@ IF level above its window once settled
 The gain testbenches used to read the IF level while the bias line vbsw was still recovering from
 the kick that the quad gates give it when the LO starts (about 60 ns time constant), which read the
 level about 3.5 mV low. With the line held at its operating point until 24 ns and the window opened
-at 25 ns, the IF common mode drifts by 0.18 mV over the window instead of 2.7 mV, and the settled
-level at ff_cold is 0.3932 V on the schematic, over the 0.39 V bound of the own row vif_high. The
-level at ss_hot rose from 0.2986 to 0.3013 V. The spread over the corners (about 90 mV) is wider
-than the 80 mV window, so no shift of the level meets both rows. The cause is the one recorded under
-"IF level tracking over the corners", and the remedy is the same IF common-mode loop, so vif_high
-stands on signoff/pending beside vif_low.
+at 25 ns, the IF common mode drifts by 0.18 mV over the window instead of 2.7 mV. On the schematic the
+settled level at ff_cold is 0.3932 V, over the 0.39 V bound of the own row vif_high. With the
+extracted core it is 0.3879 V there (signoff sim, gain testbench), so vif_high holds, while the low
+side reads 0.2959 V at ss_hot and 0.3087 V at ss_cold against 0.31 V. The spread over the corners
+(about 90 mV) is wider than the 80 mV window, so no shift of the level would meet both rows with
+margin. The cause is the one recorded under "IF level tracking over the corners", the remedy is the
+same IF common-mode loop, and vif_low stays on signoff/pending.
 
 IF level outside its window at the crossed corners
 --------------------------------------------------

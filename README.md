@@ -57,9 +57,12 @@ The plots are drawn by doc/plots/make_plots.py from that run's records.
 
 ## Use
 
-Set-up and the main run (the sign-off of every row at every corner, about 45 minutes on 8 cores):
+Set-up, the drawn core and the main runs (the mixer core's DRC, LVS, extraction and own row, then
+every row at every corner on the extracted core, {CI_TIME} on 8 cores):
 
     python3 -m pip install -r requirements.txt
+    make layout
+    signoff run signoff/mixer_core.toml
     signoff run signoff/indfold.toml
 
 Tests:
@@ -67,7 +70,8 @@ Tests:
     make test
 
 The project needs these tools, which it does not build: ngspice (45 or later), the IHP SG13G2 PDK under
-`$PDK_ROOT`, Python 3 with numpy and pytest, and `signoff`, the sign-off command of this workplace,
+`$PDK_ROOT`, Python 3 with numpy and pytest, KLayout's Python module (`klayout`, which draws the kit's
+PCells for the layout script), and `signoff`, the sign-off command of this workplace,
 which runs the testbenches at every corner and holds each figure to the specification's limits. Only
 a run whose last line is `SIGNOFF PASS` is signed off. Rows that are not met yet, and parts of the
 specification that are not built, are listed with their reasons in `signoff/pending`, and a run that
@@ -91,7 +95,8 @@ doc/corners.rst):
 | benches/ | ngspice testbenches and their post scripts |
 | meas/ | measurement code (tone fit, gain, image rejection, compression, noise figure, ringing, held-phase checks) |
 | sizing/ | gm/ID tables of the kit's devices and the sizing scripts that read them |
-| signoff/ | indfold.toml, the locked limits copy and pending |
+| layout/ | mixer_core.py, the gdstk script that draws the mixer core from the kit's PCells into build/gds/ |
+| signoff/ | indfold.toml, mixer_core.toml (the drawn core alone), the locked limits copy and pending |
 | doc/ | datasheet.rst, design_review.rst, failures.rst, corners.rst |
 | corners/ | crossed.toml, the sign-off configuration with the crossed resistor and capacitor corners |
 | tests/ | pytest files, cases/ and faults/ |
