@@ -26,7 +26,7 @@ CROSSINGS := ss_cold_1v32 ff_hot_1v08 ss_bcs ff_wcs tt_cold tt_hot
 CROSSED_BENCHES := p1db gain noise s11 ifflat ring startup vrloop
 CROSSED_STAMPS := $(foreach bench,$(CROSSED_BENCHES),$(foreach crossing,$(CROSSINGS),build/crossed/$(crossing)/$(bench).ok))
 CROSSED_INPUTS := $(wildcard circuits/*.spice benches/*.sp benches/*.inc benches/*.ctl benches/*.py meas/*.py) \
-	signoff/indfold.toml signoff/indfold.limits.toml corners/crossed.toml
+	signoff/indfold.toml signoff/indfold.limits.toml corners/crossed.toml layout/mixer_core.py
 
 crossing_ss_cold_1v32 := --corner ss_cold --at vdd=1.32
 crossing_ff_hot_1v08 := --corner ff_hot --at vdd=1.08
@@ -35,7 +35,7 @@ crossing_ff_wcs := --corner ff_wcs
 crossing_tt_cold := --corner tt --at temp=-40
 crossing_tt_hot := --corner tt --at temp=105
 
-crossed:
+crossed: layout
 	$(MAKE) -k $(CROSSED_STAMPS)
 	@echo "crossed: all runs passed, logs in build/crossed/"
 

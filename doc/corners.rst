@@ -7,8 +7,11 @@ and fast transistors with 1.32 V and best-case (bcs) ones. The specification's r
 was run once at each of them before the corners were taken as closed. These runs are outside CI
 and add no sign-off row.
 
-Every figure on this page comes from the schematic with estimated wire loads, because the mixer
-core is not drawn yet. No figure comes from an extracted layout. The runs were made on 2026-12-21.
+The table under Results comes from the schematic with estimated wire loads, run on 2026-12-21
+before the mixer core was drawn. The cases closest to a specification limit were then run again with
+the extracted core (see With the extracted core). corners/crossed.toml includes
+signoff/indfold.toml, so ``make crossed`` now simulates the extracted core everywhere, but it has not
+been run whole on it.
 
 Crossings
 ---------
@@ -258,6 +261,45 @@ target. The causes of both failures, and a mend of the V/R amplifier that was tr
 doc/failures.rst. Both cases stand on signoff/pending. The closest
 specification figure is the noise figure at ss_bcs (5.46 dB against 6 dB), which also comes within
 0.04 dB of the 5.5 dB budget that the own row nf_ss_hot sets at ss_hot.
+
+With the extracted core
+-----------------------
+
+Once the mixer core was drawn, the compression runs closest to the -25 dBm limit and the noise run
+closest to the 6 dB limit were repeated with ``signoff sim corners/crossed.toml`` on the extracted
+core (p1db with gear at a 5 ps limit, as in the schematic runs). The drawn core has about 1 dB more
+conversion gain than the schematic had, so compression comes earlier.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - figure
+     - limit
+     - schematic
+     - extracted core
+   * - tt_hot
+     - p1db, dBm
+     - at least -25
+     - -23.24
+     - -23.99
+   * - ss_bcs
+     - p1db, dBm
+     - at least -25
+     - -23.52
+     - -24.20
+   * - ff_hot_1v08
+     - p1db, dBm
+     - at least -25
+     - -23.88
+     - -24.50
+   * - ss_bcs
+     - nf, dB
+     - at most 6
+     - 5.46
+     - 4.75
+
+Every one of them meets its limit. The other testbenches were not repeated at the crossings.
 
 Run times
 ---------
