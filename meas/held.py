@@ -1,10 +1,10 @@
 """Held-phase switch checks"""
 import math
-import os
 
 import numpy as np
 
 from meas import MeasurementError
+from meas.tone import read_table
 
 ON_TOLERANCE = 0.10
 OFF_LIMIT = 0.01
@@ -54,25 +54,9 @@ def node_of(switch):
 
 def read_ac(path, lo_hz):
     """Read held_ac.txt into run -> net -> complex response at each LO harmonic."""
-    if not os.path.isfile(path):
-        raise MeasurementError(f"missing AC record {path}")
-    rows = []
-    with open(path) as handle:
-        for number, line in enumerate(handle, 1):
-            fields = line.split()
-            if not fields:
-                continue
-            if len(fields) != 3 * len(AC_NETS):
-                raise MeasurementError(f"{path}:{number}: {len(fields)} columns, expected {3 * len(AC_NETS)}")
-            try:
-                rows.append([float(field) for field in fields])
-            except ValueError:
-                raise MeasurementError(f"{path}:{number}: unparsable number") from None
-    data = np.array(rows)
+    data = read_table(path, 3 * len(AC_NETS))
     if data.shape[0] != len(AC_RUNS) * HARMONICS:
         raise MeasurementError(f"{path}: {data.shape[0]} rows, expected {len(AC_RUNS) * HARMONICS}")
-    if not np.all(np.isfinite(data)):
-        raise MeasurementError(f"{path}: NaN or inf in data")
 
     # Check every sweep's frequencies, then split it by net
     wanted = lo_hz * np.arange(1, HARMONICS + 1)

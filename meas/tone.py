@@ -107,16 +107,10 @@ def coherence(t, y, freq, max_db=0.05, max_deg=0.3):
     return delta_db, delta_deg
 
 
-def read_wrdata(path, columns):
-    """Read an ngspice wrdata file with one time/value pair per vector."""
-    columns = list(columns)
-    if not columns:
-        raise MeasurementError("no vector names given")
+def read_table(path, width):
+    """Read a whitespace table of numbers with exactly `width` columns a row, blank lines skipped."""
     if not os.path.isfile(path):
-        raise MeasurementError(f"missing wrdata file {path}")
-
-    # parse rows
-    width = 2 * len(columns)
+        raise MeasurementError(f"missing record {path}")
     rows = []
     with open(path) as handle:
         for number, line in enumerate(handle, 1):
@@ -130,12 +124,20 @@ def read_wrdata(path, columns):
                 rows.append([float(field) for field in fields])
             except ValueError:
                 raise MeasurementError(f"{path}:{number}: unparsable number") from None
-    if len(rows) < MIN_WRDATA_ROWS:
-        raise MeasurementError(f"{path}: {len(rows)} rows, at least {MIN_WRDATA_ROWS} needed")
-
-    data = np.array(rows)
+    data = np.array(rows).reshape(len(rows), width)
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: NaN or inf in data")
+    return data
+
+
+def read_wrdata(path, columns):
+    """Read an ngspice wrdata file with one time/value pair per vector."""
+    columns = list(columns)
+    if not columns:
+        raise MeasurementError("no vector names given")
+    data = read_table(path, 2 * len(columns))
+    if data.shape[0] < MIN_WRDATA_ROWS:
+        raise MeasurementError(f"{path}: {data.shape[0]} rows, at least {MIN_WRDATA_ROWS} needed")
     result = {"time": data[:, 0]}
     for index, name in enumerate(columns):
         result[name] = data[:, 2 * index + 1]
