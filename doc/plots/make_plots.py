@@ -91,6 +91,14 @@ def plot_layout(spec, out):
     view = lay.LayoutView()
     view.load_layout(str(ROOT / "build/gds/mixer_core.gds"))
     view.load_layer_props(str(LYP))
+
+    # Hide the PCells' own annotation text
+    layers = view.begin_layers()
+    while not layers.at_end():
+        node = layers.current()
+        if node.source_layer == 63:
+            node.visible = False
+        layers.next()
     view.max_hier()
     view.zoom_fit()
     view.save_image(str(out / "layout.png"), 900, 640)
