@@ -6,8 +6,8 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas import MeasurementError
-from meas.held import (AC_NETS, NODES, PHASES, SWITCHES, STATES, check_held, gate_capacitance, load_resistance,
-                       node_impedance, read_ac, running_currents)
+from meas.held import (AC_NETS, NODES, PHASES, SWITCHES, STATES, GuardError, check_held, gate_capacitance,
+                       load_resistance, node_impedance, read_ac, running_currents)
 from meas.records import read_levels
 from meas.tone import read_wrdata
 
@@ -47,6 +47,19 @@ def held_guard(folder):
     print(f"held_on_error_pct = {worst_on * 100:.3g}")
     print(f"held_off_pct = {worst_off * 100:.3g}")
     print(f"held_gate_offset_mv = {worst_gate * 1e3:.3g}")
+    print("held_guard_ok = 1")
+
+
+def run_guarded(main, name):
+    """Run a held testbench's post. A failed guard prints held_guard_ok = 0 and withholds the rest."""
+    try:
+        main()
+    except GuardError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        print("held_guard_ok = 0")
+    except MeasurementError as error:
+        print(f"{name}: {error}", file=sys.stderr)
+        sys.exit(1)
 
 
 def main():
@@ -59,8 +72,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"held_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_guarded(main, "held_post")

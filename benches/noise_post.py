@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from benches.held_post import held_guard
+from benches.held_post import held_guard, run_guarded
 from meas import MeasurementError, gain, netlist, noise, tone
 
 STATES = ("ip_qp", "in_qp", "in_qn", "ip_qn")
@@ -136,8 +136,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except MeasurementError as error:
-        print(f"noise_post: {error}", file=sys.stderr)
-        sys.exit(1)
+    run_guarded(main, "noise_post")

@@ -6,9 +6,10 @@ drives one gate of a folded NMOS RF pair, whose drain nodes feed I and Q PMOS sw
 quad's IF load resistors are buffered by PMOS source followers. A constant-gm bias sets the LNA and RF
 pair, and a V/R reference sets the switch current, so the IF level follows the supply.
 
-Every figure below comes from the schematic with estimated wire loads. The mixer core is not drawn
-yet, so no figure comes from an extracted layout, and the Verilog-A model is not built, so none comes
-from the model.
+The mixer core (RF pair, both quads, their coupling and neutralizing MIMs, gate bias resistors, IF
+load resistors and IF filter MIMs) is drawn, and every figure below that a testbench of the receiver
+gives comes from transistors with the extracted core and the other blocks as schematics. The
+Verilog-A model is not built yet, so no figure comes from the model.
 
 Ports
 -----

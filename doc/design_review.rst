@@ -144,6 +144,72 @@ Statuses name the run that showed them, on the schematic.
      - startup prints static_start_ok and withholds t_start_us unless it holds, at every corner.
      - closed: static_start_ok at every corner (CI run)
 
+Review of the first landing
+---------------------------
+
+The landed receiver was read again as netlists, testbenches and waveforms before the core was drawn.
+These findings were fixed with the drawn core. R5 concerns the model's circuit fault and is taken
+with the model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 15 12
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - R1
+     - serious
+     - The held testbenches read each switch's current with device probes inside mixer_core, which
+       the extracted core renames, so noise, s11, ifflat and ring would stop or lose their guard.
+       The noise testbench had never run the guard, and with its RF tone running during the held
+       transient the old guard failed there (held current 1.10 to 1.12 of running).
+     - The guard reads only the IF nodes ahead of the followers and the labelled gate nets. Each
+       running on-current is rebuilt from its IF node's waveform, the node's impedance at 20 LO
+       harmonics and the gate-to-IF capacitance measured at three times the LO. Each held
+       on-current is the node's DC level over its load resistance. The noise testbench silences its
+       tone while the held levels are read.
+     - noise, s11, ifflat and ring print held_on_error_pct, held_off_pct and held_gate_offset_mv at
+       every corner; the planted fault held_gate_level (an off gate held at its on level) must make
+       ifflat withhold its figure at every corner.
+     - {R1}
+   * - R2
+     - moderate
+     - CI took 41 to 50 minutes against its 30-minute aim before the drawn core. The 65 gain runs
+       (174 s each at tt), p1db (771 s) and gain2m (996 s) set the time.
+     - The gain testbenches start the LO from mid-supply, hold the bias lines until 24 ns and open
+       their window at 25 ns. gain, gain2m and the core testbench use the trapezoidal rule at a
+       10 ps limit with trtol=20. p1db runs seven steps in 465 ns and still fails rather than
+       extrapolates. The drawn core keeps its fingers wide (4 um RF, 12 um switches), because the
+       extraction simulates every finger.
+     - CI wall time and each testbench's time (table below).
+     - {R2}
+   * - R3
+     - minor
+     - The IF common mode drifted by 2.7 mV between the two measured IF periods at tt. The quad
+       gates pull a net charge from vbsw when the LO starts, and vbsw recovers with a 60 ns time
+       constant.
+     - The testbenches hold vbsw and vpbuf at their operating point until 24 ns, 1 ns before the
+       window, through a switch that is open during the measurement. No circuit changed.
+     - gain and gain2m print if_cm_drift_mv.
+     - {R3}
+   * - R4
+     - minor
+     - ``make plots`` imported matplotlib, which nothing installed.
+     - matplotlib (and gdstk for the layout script) are in requirements.txt.
+     - ``make plots`` after the CI install.
+     - {R4}
+   * - R6
+     - moderate
+     - The RF pair is drawn as RF cells, which the extraction simulates cell by cell with more gate
+       capacitance, while the neutralizing MIMs equal the schematic's Cgd.
+     - The MIMs were kept at 4.4 by 4.4 um, because the ring row kept its margin on the extraction.
+     - ring at ff_cold and ss_cold on the extracted core.
+     - {R6}
+
 Testbench times
 ---------------
 

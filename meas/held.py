@@ -6,6 +6,10 @@ import numpy as np
 from meas import MeasurementError
 from meas.tone import read_table
 
+
+class GuardError(MeasurementError):
+    """A held state that does not copy the running transient."""
+
 ON_TOLERANCE = 0.10
 OFF_LIMIT = 0.01
 GATE_TOLERANCE = 0.05
@@ -196,10 +200,10 @@ def check_held(running, states, plateau, resistance):
             wanted = levels[phase][0] if phase in on else levels[phase][1]
             offset = abs(held - wanted)
             if offset > GATE_TOLERANCE * (levels[phase][1] - levels[phase][0]):
-                raise MeasurementError(f"state {state}: gate {phase} held at {held:.4f} V against its "
+                raise GuardError(f"state {state}: gate {phase} held at {held:.4f} V against its "
                                        f"{'on' if phase in on else 'off'} plateau {wanted:.4f} V")
             if phase not in on and held < off_gates[phase] - OFF_GATE_SLACK:
-                raise MeasurementError(f"state {state}: off gate {phase} sits {off_gates[phase] - held:.4f} V "
+                raise GuardError(f"state {state}: off gate {phase} sits {off_gates[phase] - held:.4f} V "
                                        "under its all-off level")
             worst_gate = max(worst_gate, offset)
 
@@ -210,7 +214,7 @@ def check_held(running, states, plateau, resistance):
             node = node_of(SWITCHES[index])
             ratio = nodes[node] / resistance[node] / running[index]
             if abs(ratio - 1.0) > ON_TOLERANCE:
-                raise MeasurementError(f"state {state}: switch {SWITCHES[index]} carries {ratio:.3f} "
+                raise GuardError(f"state {state}: switch {SWITCHES[index]} carries {ratio:.3f} "
                                        "of its running on-current")
             worst_on = max(worst_on, abs(ratio - 1.0))
 
@@ -218,7 +222,7 @@ def check_held(running, states, plateau, resistance):
     for node, level in zip(NODES, states["off"][:len(NODES)]):
         ratio = abs(level) / resistance[node] / mean_on
         if ratio >= OFF_LIMIT:
-            raise MeasurementError(f"state off: the off switches into IF node {node} carry "
+            raise GuardError(f"state off: the off switches into IF node {node} carry "
                                    f"{ratio:.2%} of the running on-current")
         worst_off = max(worst_off, ratio)
     return worst_on, worst_off, worst_gate

@@ -327,3 +327,25 @@ def test_garbled_ac_records_fail(tmp_path):
 def test_held_guard_without_records_fails(tmp_path):
     with pytest.raises(MeasurementError):
         held_guard(tmp_path)
+
+
+def test_run_guarded_reports_a_failed_guard(capsys):
+    from benches.held_post import run_guarded
+    from meas.held import GuardError
+
+    def failing():
+        raise GuardError("state ip_qp: gate in held at its on plateau")
+
+    run_guarded(failing, "test")
+    assert capsys.readouterr().out.strip() == "held_guard_ok = 0"
+
+
+def test_run_guarded_fails_on_bad_data():
+    from benches.held_post import run_guarded
+
+    def broken():
+        raise MeasurementError("missing record")
+
+    with pytest.raises(SystemExit) as stop:
+        run_guarded(broken, "test")
+    assert stop.value.code == 1
