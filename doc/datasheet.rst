@@ -70,10 +70,12 @@ VDD as an on-chip CMOS LO buffer would, and load each IF output with 2 pF.
 Performance
 -----------
 
-The table holds every row of ``signoff run signoff/indfold.toml`` from the CI run of 2026-12-20,
-on the schematic at the five corners (image rejection: 20 fixed-seed mismatch samples at each of
--40, 27 and 105 C, tt, 1.2 V). The first rows are the specification's, the later ones the
-project's own from the design review.
+The table holds every row of ``signoff run signoff/indfold.toml`` from the CI run of 2026-12-21, on
+transistors with the extracted mixer core and the other blocks as schematics, at the five corners
+(image rejection: 20 fixed-seed mismatch samples at each of -40, 27 and 105 C, tt, 1.2 V). The first
+rows are the specification's, the later ones the project's own from the design review. The core's
+own row comes from ``signoff run signoff/mixer_core.toml`` in the same CI run: 6.31 dB at ss_hot to
+7.40 dB at ff_cold against 4.8 dB.
 
 .. list-table::
    :header-rows: 1
@@ -88,76 +90,76 @@ project's own from the design review.
      - status
    * - Conversion gain at a 2 MHz IF, lower of I and Q, whole receiver at typical
      - at least 18
-     - 26.28
+     - 27.49
      - dB
      - tt
-     - 26.28
-     - 26.28
-     - met on the schematic
+     - 27.49
+     - 27.49
+     - met, extracted core
    * - Conversion gain, available source voltage to each differential IF output (lower of I and Q), 20 MHz IF
      - at least 18
-     - 25.37
+     - 26.61
      - dB
-     - ss_cold
-     - 25.37
-     - 26.32
-     - met on the schematic
+     - ff_cold
+     - 26.61
+     - 27.47
+     - met, extracted core
    * - DSB noise figure, .noise estimate with the switches held at each LO phase
      - at most 6
-     - 5.144
+     - 4.443
      - dB
      - ss_hot
-     - 4.471
-     - 5.144
-     - met on the schematic
+     - 3.775
+     - 4.443
+     - met, extracted core
    * - DSB noise figure at typical (stretch)
      - at most 4
-     - 4.56
+     - 3.929
      - dB
      - tt
-     - 4.56
-     - 4.56
-     - missed on the schematic (stretch)
+     - 3.929
+     - 3.929
+     - met, extracted core (stretch)
    * - Input reflection, worst from 2.400 to 2.4835 GHz, schematic LNA with its pad and ESD load
      - at most -10
-     - -22.338
+     - -22.485
      - dB
      - ss_hot
-     - -26.449
-     - -22.338
-     - met on the schematic
+     - -26.592
+     - -22.485
+     - met, extracted core
    * - Image rejection, worst fixed-seed mismatch sample at -40, 27 and 105 C and 1.2 V
      - at least 30
-     - 43.52
+     - 39.8
      - dB
-     - tt temp=27 sample 6
-     - 43.52
-     - 77.68
-     - met on the schematic
+     - tt temp=105 sample 8
+     - 39.8
+     - 56.72
+     - met, extracted core
    * - Input 1 dB compression point, available source power
      - at least -25
-     - -23.92
+     - -24.64
      - dBm
      - ss_hot
-     - -23.92
-     - -19.79
-     - met on the schematic
+     - -24.64
+     - -20.38
+     - met, extracted core
    * - Supply power with the LO running, at typical and 1.2 V
      - at most 20
-     - 17.08
+     - 17.66
      - mW
      - tt
-     - 17.08
-     - 17.08
-     - met on the schematic
+     - 17.66
+     - 17.66
+     - met, extracted core
    * - IF load and buffers into 2 pF: largest minus smallest gain from 2 to 20 MHz
      - at most 0.5
-     - 0.02416
+     - 0.02453
      - dB
      - ss_cold
-     - 0.00653
-     - 0.02416
-     - met on the schematic
+     - 0.0068
+     - 0.02453
+     - met, extracted core
    * - Bias start-up: time from the end of a 5 us supply ramp until the reference current stays within 2 % of its settled value, with the start-up branch off
      - at most 10
      - 0.0125
@@ -165,15 +167,15 @@ project's own from the design review.
      - ss_cold
      - 0
      - 0.0125
-     - met on the schematic
+     - met, extracted core
    * - Ringing 20 to 25 ns after a kick at the RF input, relative to its first peak, switches held at an LO phase and with all held off
      - at most -40
-     - -101.3
+     - -100.2
      - dB
      - ff_cold
-     - -106.6
-     - -101.3
-     - met on the schematic
+     - -105.4
+     - -100.2
+     - met, extracted core
    * - Verilog-A model's conversion gain against the transistors, larger of I and Q
      - at most 1
      -  
@@ -189,31 +191,31 @@ project's own from the design review.
      - ss_hot
      - 75.718
      - 78.038
-     - met on the schematic
+     - met, extracted core
    * - Lowest quad IF level, running LO
      - at least 0.31
-     - 0.2986
+     - 0.2959
      - V
      - ss_hot
-     - 0.2986
-     - 0.3897
-     - missed on the schematic
+     - 0.2959
+     - 0.3866
+     - missed, extracted core
    * - Highest quad IF level, running LO
      - at most 0.39
-     - 0.3897
+     - 0.3879
      - V
      - ff_cold
-     - 0.2986
-     - 0.3897
-     - met on the schematic
+     - 0.2969
+     - 0.3879
+     - met, extracted core
    * - Supply minus the highest mean switch gate voltage
      - at least 50
-     - 507.8
+     - 510.4
      - mV
      - ff_cold
-     - 507.8
-     - 565.3
-     - met on the schematic
+     - 510.4
+     - 567.9
+     - met, extracted core
    * - M1 current over 40 times its replica's, RF source at 0 V DC
      - at least 0.9, at most 1.1
      - 1.014
@@ -221,7 +223,7 @@ project's own from the design review.
      - ff_hot
      - 1.002
      - 1.014
-     - met on the schematic
+     - met, extracted core
    * - M1 current over 40 times its replica's in the held S11 testbench
      - at least 0.9, at most 1.1
      - 1.0132
@@ -229,42 +231,43 @@ project's own from the design review.
      - ff_hot
      - 1.0011
      - 1.0132
-     - met on the schematic
+     - met, extracted core
    * - IFQ phase minus IFI phase for RF above the LO, 20 MHz IF
      - at least 85, at most 95
-     - 90
+     - 89.78
      -  
-     - tt
-     - 90
-     - 90
-     - met on the schematic
+     - ff_hot
+     - 89.78
+     - 89.84
+     - met, extracted core
    * - IFQ phase minus IFI phase for RF above the LO, 2 MHz IF
      - at least 85, at most 95
-     - 90
+     - 89.83
      -  
      - tt
-     - 90
-     - 90
-     - met on the schematic
+     - 89.83
+     - 89.83
+     - met, extracted core
    * - Conversion gain at least 2 dB over the 18 dB floor at every corner
      - at least 20
-     - 25.37
+     - 26.61
      - dB
-     - ss_cold
-     - 25.37
-     - 26.32
-     - met on the schematic
+     - ff_cold
+     - 26.61
+     - 27.47
+     - met, extracted core
    * - DSB noise figure estimate at ss_hot
      - at most 5.5
-     - 5.144
+     - 4.443
      - dB
      - ss_hot
-     - 5.144
-     - 5.144
-     - met on the schematic
+     - 4.443
+     - 4.443
+     - met, extracted core
 
 The model row is open because the Verilog-A model is not built, and the IF level's lower bound
-is missed at ss_hot (see failures.rst). Both stand on ``signoff/pending``.
+is missed at ss_hot and ss_cold (see failures.rst). Both stand on ``signoff/pending``. The held-phase
+guard row (held_guard, 1 at every corner) is left out of the table.
 
 .. image:: plots/corners.png
 
@@ -322,7 +325,9 @@ differential IF output and is the lower of I and Q. It is fitted over the last t
 transient with the RF tone 20 MHz above the LO (121 LO cycles per IF period), once the IF load and
 followers are shown flat within 0.5 dB from 2 to 20 MHz. The 2 MHz figure (function_tt) is the same
 run with the LO 2 MHz below the tone. A figure is refused when the last two IF periods differ by more
-than 0.05 dB or 0.3 degree.
+than 0.05 dB or 0.3 degree. The LO starts from mid-supply, and the bias lines vbsw and vpbuf are held
+at their operating point for the first 24 ns through a switch that is open from then on, so the
+window opens at 25 ns with the IF common mode settled within 0.2 mV.
 
 The noise figure is an estimate from ngspice's .noise, because ngspice has no periodic noise
 analysis. The switches are held, through their gate-bias pins, at the gate levels that each of the
@@ -335,16 +340,20 @@ held at 290 K. Switch noise during LO transitions is not in the estimate. Note t
 passes its flicker noise to the IF all the time, while a running one passes it for half of each LO
 period, so the estimate is pessimistic for flicker noise.
 
-Input compression is read from one transient with the RF level stepped from -45 to -5 dBm in 5 dB
-steps, each fitted over its last IF period, and interpolated between steps where the gain first falls
-1 dB under its small-signal value. The testbench fails rather than extrapolates.
+Input compression is read from one transient with the RF level stepped through -45, -40, -25, -20,
+-15, -10 and -5 dBm, each step fitted over its last IF period, and interpolated between steps where
+the gain first falls 1 dB under its small-signal value (the mean of the first two steps). No step is
+run at -35 or -30 dBm, because a crossing there fails the -25 dBm limit whichever steps bracket it.
+The testbench fails rather than extrapolates.
 
 Image rejection is computed from the I and Q gain and phase error of one transient, with an exact
 quadrature LO, in 20 fixed-seed mismatch samples at -40, 27 and 105 C and 1.2 V.
 
-At tt the noise estimate of 4.56 dB splits into these added noise factors (noise testbench of the
-same run): pad and Lg loss 0.21, LNA devices and load 0.31, RF pair and tanks 0.16, switches 0.85,
-gate bias and the bias cell 0.09, load resistors 0.08 and followers 0.15. The switches' share is
+At tt the noise estimate of 3.93 dB splits into these added noise factors (noise testbench of the
+same run, extracted core): pad and Lg loss 0.21, LNA devices and load 0.31, RF pair and tanks 0.06,
+switches 0.63, gate bias and the bias cell 0.08, load resistors 0.06 and followers 0.11. The
+extracted core's devices are grouped by their model and nets, which the post script reads from the
+run's own netlist. The switches' share is
 mostly flicker noise, which a conducting switch passes straight into RL because the drain coils
 ground its source at the IF.
 

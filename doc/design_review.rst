@@ -4,7 +4,8 @@ Design review
 The plan was reviewed before any design work, and a second review read the plan and the
 specification again. The table keeps each finding in short form, with the fix that the design carries,
 the testbench or run that covers it, and its status. A row is closed only once its run has passed.
-Statuses name the run that showed them, on the schematic.
+Statuses name the run that showed them, and whether the mixer core was a schematic or its
+extraction.
 
 .. list-table::
    :header-rows: 1
@@ -24,10 +25,10 @@ Statuses name the run that showed them, on the schematic.
        testbenches read each gate's on and off plateau from their own transient (benches/held.ctl) and
        offset each pin from the bias cell's output by that level through the core's own 5 kohm bias
        resistor.
-     - noise, s11, ifflat and ring print every switch current in each held state (held_post.py) and
-       fail unless each on switch is within 10 % of its running plateau current and each off switch
+     - noise, s11, ifflat and ring check every held state through nets (see R1) and withhold their
+       figures unless each on switch is within 10 % of its running on-current and the off switches
        under 1 %.
-     - closed: the held guards pass in noise, s11, ifflat and ring at every corner (CI run); the largest on-current error over the corners is 3.5 %
+     - closed: the held guards pass in noise, s11, ifflat and ring at every corner on the extracted core (CI run of 2026-12-21); the largest on-current error over the corners is 5.5 %
    * - DR2
      - serious
      - The drain coils ground nodes A and B at the IF, so every conducting switch puts its whole
@@ -36,7 +37,7 @@ Statuses name the run that showed them, on the schematic.
        one bias rppd per LO phase. The switches' flicker noise, which the review did not count,
        dominated at 2 MHz and set L = 0.5 um (see failures.rst).
      - noise prints each group's added noise factor; own row nf_ss_hot (5.5 dB at ss_hot).
-     - closed on the schematic: 5.14 dB at ss_hot, 4.56 dB at tt (CI run)
+     - closed: 4.44 dB at ss_hot, 3.93 dB at tt (CI run of 2026-12-21, extracted core)
    * - DR3
      - serious
      - A replica gives the gate's mean, not its on level. The mean is VA - VSG_on + k VDD / 2, which
@@ -45,14 +46,14 @@ Statuses name the run that showed them, on the schematic.
        connected with its source at the drain node's DC level, gives the on level, and a lift of
        0.317 VDD across a resistor ratio gives the mean.
      - gain prints each gate mean; own row gate_headroom (at least 50 mV under VDD at every corner).
-     - closed: the gate means sit 508 mV or more under VDD, ff_cold the closest (CI run)
+     - closed: the gate means sit 510 mV or more under VDD, ff_cold the closest (CI run of 2026-12-21, extracted core)
    * - DR4
      - serious
      - Switch current from the constant-gm current moves VIF from 0.2 V cold to 0.5 V hot.
      - A V/R reference copies 0.29 VDD onto 14 RL units with an amplifier loop, and the replica
        carries 2.375 times that current, so VIF follows VDD.
      - gain prints VIF; own rows vif_low and vif_high (0.31 to 0.39 V at every corner).
-     - open: 0.299 V at ss_hot under the 0.31 V bound, 0.390 V at ff_cold (CI run); on signoff/pending
+     - open: 0.296 V at ss_hot and 0.309 V at ss_cold under the 0.31 V bound, 0.388 V at ff_cold (CI run of 2026-12-21, extracted core); on signoff/pending
    * - DR5
      - serious
      - A coil Q law that the specification does not give, and a high-Q LNA load that detuned at the
@@ -60,7 +61,7 @@ Statuses name the run that showed them, on the schematic.
      - Coils are Q = 10 at every temperature (circuits/coil.spice). The LNA load has a loaded Q near
        2.7 with a 245 ohm rppd, and the fold tanks take part of their capacitance from thin-oxide MOS.
      - gain at five corners; own row cg_margin (at least 20 dB at every corner).
-     - closed: 25.37 to 26.32 dB over the corners, 0.95 dB of spread (CI run)
+     - closed: 26.61 to 27.47 dB over the corners, 0.86 dB of spread (CI run of 2026-12-21, extracted core)
    * - DR6
      - moderate
      - A pessimistic compression rule, and steps that stopped at -15 dBm, above which a low-gain
@@ -68,28 +69,28 @@ Statuses name the run that showed them, on the schematic.
      - p1db steps from -45 to -5 dBm in one transient and fails rather than extrapolates
        (meas/compression.py).
      - p1db at five corners, printing last_step_compression_db.
-     - closed: -23.9 to -19.8 dBm, each run compressed by at least 13.7 dB at -5 dBm (CI run)
+     - closed: -24.64 to -20.38 dBm, each run compressed by at least 15.1 dB at -5 dBm (CI run of 2026-12-21, extracted core)
    * - DR7
      - moderate
      - With no DC block the 50 ohm source at 0 V held M1's gate near 0 V, and every gain row was dead.
      - 6 pF DC-block MIM at the LNA input, M1 biased through a 39 kohm rppd from a replica of the whole
        cascode.
      - gain and s11 print m1_bias_ratio; own rows m1_bias and m1_bias_s11 (0.9 to 1.1).
-     - closed: 1.001 to 1.014 in both testbenches (CI run)
+     - closed: 1.001 to 1.014 in both testbenches (CI run of 2026-12-21, extracted core)
    * - DR8
      - serious
      - With the switches off, tank A is unloaded and the RF pair's Miller conductance nearly cancels
        its loss at ff_cold.
      - Each RF device is neutralized by a MIM equal to its Cgd from the opposite drain node.
      - ring at every corner, held at one phase and with every switch off.
-     - closed on the schematic: -101.3 dB or less at every corner (CI run); the extracted core is not drawn yet
+     - closed on the extracted core: -100.2 dB or less at every corner (CI run of 2026-12-21)
    * - DR9
      - moderate
      - Gear with 20 to 40 ps steps damps a sustained 2.44 GHz oscillation, so the ring row reads stable.
      - The ring transients use trap integration with a 2 ps step limit.
      - ring_post.py refuses a figure unless the lone RLC tanks kicked in the same transient read
        -6.7 +- 1 dB (Q = 200) and under -40 dB (Q = 10).
-     - closed: both lone tanks read within their bounds in every ring run (CI run)
+     - closed: both lone tanks read within their bounds in every ring run (CI run of 2026-12-21, extracted core)
    * - DR10
      - serious
      - A strong-inversion constant-gm core settles at 0.46 to 0.6 of typical at ss_cold, and a stuck
@@ -98,14 +99,14 @@ Statuses name the run that showed them, on the schematic.
        vary under 1 %, the start-up branch carries under 1 % and the settled current is at least 0.3
        of typical.
      - startup at five corners, printing startup_ratio and startup_branch_pct.
-     - closed: settled current at ss_cold 0.66 of typical, start-up branch under 1e-10 of the reference (CI run)
+     - closed: settled current at ss_cold 0.66 of typical, start-up branch under 1e-10 of the reference (CI run of 2026-12-21, extracted core)
    * - DR11
      - moderate
      - The CPU table had no margin and left out checks and reruns.
      - The gain transient stops at settling plus two IF periods with a coherence guard (0.05 dB,
        0.3 degree between the last two periods).
      - CI wall time and each testbench's CPU time at tt (table below).
-     - open: CI took 43 minutes on 8 cores against the 30-minute aim (table below)
+     - open: CI took 65 minutes on 8 cores with the extracted core against the 30-minute aim (R2, table below)
    * - DR12
      - moderate
      - The model fault sat where the model's block runs could not see it.
@@ -117,7 +118,7 @@ Statuses name the run that showed them, on the schematic.
      - A minimum-width rppd RL gives 0.2 dB of I/Q gain sigma on its own.
      - RL is rppd 2 um wide, each switch has 24 um2 of gate.
      - irr, 20 mismatch samples at -40, 27 and 105 C (schematic until the core is drawn).
-     - closed on the schematic: worst sample 43.5 dB (CI run); the extracted core is not drawn yet
+     - closed on the extracted core: worst sample 39.8 dB, 105 C sample 8 (CI run of 2026-12-21)
    * - DR14
      - serious
      - A reversed Q output (swapped IFQP and IFQN, or LOQP and LOQN) passes every magnitude row and
@@ -125,7 +126,7 @@ Statuses name the run that showed them, on the schematic.
      - The wanted tone lies at LO + IF with LO Q lagging LO I, so IFQ leads IFI by 90 degrees
        (datasheet, Ports). gain_post.py refuses a gain figure unless Q minus I is +90 +- 5 degrees.
      - gain and gain2m print quad_phase_deg; own rows quadrature and quadrature_2m (85 to 95).
-     - closed: 90.0 degrees at every corner and at 2 MHz (CI run)
+     - closed: 89.8 degrees at every corner and at 2 MHz (CI run of 2026-12-21, extracted core)
    * - DR15
      - serious
      - The V/R reference that sets the switch current is a feedback amplifier whose start-up and
@@ -134,7 +135,7 @@ Statuses name the run that showed them, on the schematic.
        settle at their operating-point values, with the whole receiver loaded. vrloop measures the
        loop's phase margin and step overshoot.
      - startup at five corners; own row vr_stability (phase margin at least 60 degrees).
-     - closed: V/R current and vbsw settle at their operating points at every corner, phase margin 75.7 to 78.0 degrees (CI run)
+     - closed: V/R current and vbsw settle at their operating points at every corner, phase margin 75.7 to 78.0 degrees (CI run of 2026-12-21, extracted core)
    * - DR16
      - serious
      - A 5 us supply ramp can start the bias core through its gate-line capacitance even when the
@@ -175,7 +176,7 @@ with the model.
      - noise, s11, ifflat and ring print held_on_error_pct, held_off_pct and held_gate_offset_mv at
        every corner; the planted fault held_gate_level (an off gate held at its on level) must make
        ifflat withhold its figure at every corner.
-     - {R1}
+     - closed on the extracted core: the guard passes in all 20 held runs (worst on error 5.5 %, off 0.08 %, gate offset 10.1 mV, CI run of 2026-12-21); held_gate_level makes ifflat print held_guard_ok = 0, caught by the own row held_guard
    * - R2
      - moderate
      - CI took 41 to 50 minutes against its 30-minute aim before the drawn core. The 65 gain runs
@@ -186,7 +187,7 @@ with the model.
        extrapolates. The drawn core keeps its fingers wide (4 um RF, 12 um switches), because the
        extraction simulates every finger.
      - CI wall time and each testbench's time (table below).
-     - {R2}
+     - open: the CI run of 2026-12-21 took 65 minutes on 8 cores with the extracted core, against 41 to 50 before the speed-up on the schematic (table below)
    * - R3
      - minor
      - The IF common mode drifted by 2.7 mV between the two measured IF periods at tt. The quad
@@ -195,61 +196,92 @@ with the model.
      - The testbenches hold vbsw and vpbuf at their operating point until 24 ns, 1 ns before the
        window, through a switch that is open during the measurement. No circuit changed.
      - gain and gain2m print if_cm_drift_mv.
-     - {R3}
+     - closed: if_cm_drift_mv 0.18 at tt, 0.14 at ss_hot and 0.06 in gain2m (CI run of 2026-12-21, extracted core)
    * - R4
      - minor
      - ``make plots`` imported matplotlib, which nothing installed.
      - matplotlib (and gdstk for the layout script) are in requirements.txt.
      - ``make plots`` after the CI install.
-     - {R4}
+     - closed: ``make plots`` redrew the datasheet plots in the clean clone of the CI run of 2026-12-21
    * - R6
      - moderate
      - The RF pair is drawn as RF cells, which the extraction simulates cell by cell with more gate
        capacitance, while the neutralizing MIMs equal the schematic's Cgd.
      - The MIMs were kept at 4.4 by 4.4 um, because the ring row kept its margin on the extraction.
      - ring at ff_cold and ss_cold on the extracted core.
-     - {R6}
+     - closed on the extracted core: ring residual -100.2 dB at ff_cold and -104.0 dB at ss_cold, -105.4 to -100.2 dB over the five corners (CI run of 2026-12-21)
 
 Testbench times
 ---------------
 
-Each testbench's run time at tt in the CI run of 2026-12-20, with eight runs sharing the eight cores.
-One ngspice run is one thread, so these are close to CPU times.
+Each testbench's run time at tt, with eight runs sharing the eight cores, before (CI run of
+2026-12-20, schematic core) and after the speed-up and the drawing of the core (CI run of
+2026-12-21, extracted core). One ngspice run is one thread, so these are close to CPU times. The
+extracted core lists every finger of the RF pair and the switches as a device (68 transistors where
+the schematic has ten, and four dummy fingers), which costs about 2.5 times the schematic's time in each transient and
+takes back most of what the shorter testbenches saved.
 
 .. list-table::
    :header-rows: 1
 
    * - testbench
      - runs in CI
-     - one run at tt
+     - one run at tt, before
+     - one run at tt, after
+     - CPU minutes in the run, after
    * - gain
      - 5 corners and 60 mismatch samples
      - 174 s
+     - 312 s
+     - 224
    * - gain2m
      - 1
      - 996 s
+     - 1781 s
+     - 30
    * - p1db
      - 5
      - 771 s
+     - 914 s
+     - 76
    * - noise
      - 5
      - 238 s
+     - 756 s
+     - 58
    * - ring
      - 5
      - 72 s
+     - 277 s
+     - 25
    * - s11
      - 5, and 5 more for the planted fault
      - 53 s
+     - 176 s
+     - 14
    * - ifflat
-     - 5
+     - 5, and 5 more for the planted fault
      - 39 s
+     - 125 s
+     - 11
    * - startup
      - 5
      - 14 s
+     - 50 s
+     - 4
    * - vrloop
      - 5
      - 2 s
+     - 2 s
+     - 0
+   * - core (mixer_core.toml)
+     - 3
+     -
+     - 81 s
+     - 5
 
-The whole run took 2,453 s for the rows and 53 s for the fault, about 43 minutes of CI with the
-installs and tests. The 65 gain runs take about half of it. Shortening the gain transient's step
-limit and its settling time is the next step before CI grows further.
+The indfold configuration's rows took 3,515 s and its faults 286 s, the mixer_core configuration
+(DRC, LVS, extraction, its row and the layout fault) about 2 minutes, so CI took 65 minutes in all,
+against the 30-minute aim. The 60 mismatch samples of the irr row take a third of the CPU time, and
+p1db and gain2m set the tail. The noise testbench grew most, because its held transient and its
+.noise runs both carry the extracted core. Further cuts are open under R2.

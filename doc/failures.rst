@@ -314,3 +314,14 @@ The p1db testbench gave no figure at tt, -40 C, because its post script found a 
 p1db_if.txt. Two transient steps near 502 ns, less than 1e-17 s apart, printed with the same ten
 decimals. The deck now sets numdgt to 15 before wrdata. The gain, noise and ring decks write their waveforms the same
 way and have not shown the fault yet.
+
+Held-guard fault seen as an error
+---------------------------------
+
+The planted fault held_gate_level holds one off gate at its on level. In the first CI run with the
+extracted core the ifflat testbench refused it at every corner (the I nodes carried 1.8 mA against
+about 0.98 mA running), but its post script exited with an error, so the if_flat row had no value
+rather than a failing one, and the fault check counted no catch. A failed guard now prints
+held_guard_ok = 0 and withholds the testbench's other figures, and the own row held_guard holds
+ifflat's flag to 1, so the fault turns a passing row into a failing one. A record that cannot be
+read still stops the post script with an error.

@@ -26,39 +26,44 @@ bias: constant-gm core with start-up (LNA and RF pair), V/R reference (switch cu
 
 ## Results
 
-The figures below come from one `signoff run signoff/indfold.toml` (the CI run of 2026-12-20), on the
-schematic with estimated wire loads at the five corners of the specification. No figure comes from an
-extracted layout or from the model yet. The noise figure is a .noise estimate with the switches held at
-each LO phase (see doc/datasheet.rst).
+The figures below come from `signoff run signoff/indfold.toml` and `signoff run
+signoff/mixer_core.toml` in the CI run of 2026-12-21, on transistors with the drawn mixer core
+simulated from its extraction and the other blocks as schematics, at the five corners of the
+specification. No figure comes from the model yet. The noise figure is a .noise estimate with the
+switches held at each LO phase (see doc/datasheet.rst).
 
 | figure | limit | worst | where | range over the run | status |
 |---|---|---|---|---|---|
-| conversion gain at 2 MHz IF (function_tt) | at least 18 dB | 26.28 dB | tt | | met |
-| conversion gain at 20 MHz IF, lower of I and Q | at least 18 dB | 25.37 dB | ss_cold | 25.37 to 26.32 dB | met |
-| DSB noise figure estimate | at most 6 dB | 5.14 dB | ss_hot | 4.47 to 5.14 dB | met |
-| DSB noise figure estimate at typical (stretch) | at most 4 dB | 4.56 dB | tt | | missed (stretch) |
-| S11, 2.400 to 2.4835 GHz | at most -10 dB | -22.3 dB | ss_hot | -26.4 to -22.3 dB | met |
-| image rejection, 20 mismatch samples at -40, 27, 105 C | at least 30 dB | 43.5 dB | 27 C, sample 6 | 43.5 to 77.7 dB | met |
-| input 1 dB compression | at least -25 dBm | -23.9 dBm | ss_hot | -23.9 to -19.8 dBm | met |
-| power at 1.2 V | at most 20 mW | 17.1 mW | tt | | met |
-| IF path flatness, 2 to 20 MHz | at most 0.5 dB | 0.024 dB | ss_cold | 0.007 to 0.024 dB | met |
-| bias start-up after a 5 us ramp | at most 10 us | 0.013 us | ss_cold | 0 to 0.013 us | met |
-| ringing 20 to 25 ns after an RF kick | at most -40 dB | -101.3 dB | ff_cold | -106.6 to -101.3 dB | met |
+| conversion gain at 2 MHz IF (function_tt) | at least 18 dB | 27.49 dB | tt | | met, extracted core |
+| conversion gain at 20 MHz IF, lower of I and Q | at least 18 dB | 26.61 dB | ff_cold | 26.61 to 27.47 dB | met, extracted core |
+| DSB noise figure estimate | at most 6 dB | 4.44 dB | ss_hot | 3.78 to 4.44 dB | met, extracted core |
+| DSB noise figure estimate at typical (stretch) | at most 4 dB | 3.93 dB | tt | | met, extracted core (stretch) |
+| S11, 2.400 to 2.4835 GHz | at most -10 dB | -22.5 dB | ss_hot | -26.6 to -22.5 dB | met, extracted core |
+| image rejection, 20 mismatch samples at -40, 27, 105 C | at least 30 dB | 39.8 dB | 105 C, sample 8 | 39.8 to 56.7 dB | met, extracted core |
+| input 1 dB compression | at least -25 dBm | -24.64 dBm | ss_hot | -24.64 to -20.38 dBm | met, extracted core |
+| power at 1.2 V | at most 20 mW | 17.7 mW | tt | | met, extracted core |
+| IF path flatness, 2 to 20 MHz | at most 0.5 dB | 0.025 dB | ss_cold | 0.007 to 0.025 dB | met, extracted core |
+| bias start-up after a 5 us ramp | at most 10 us | 0.013 us | ss_cold | 0 to 0.013 us | met, extracted core |
+| ringing 20 to 25 ns after an RF kick | at most -40 dB | -100.2 dB | ff_cold | -105.4 to -100.2 dB | met, extracted core |
 | model gain against the transistors | at most 1 dB | | | | not built |
-| IF level with the LO running (own rows) | 0.31 to 0.39 V | 0.299 V | ss_hot | 0.299 to 0.390 V | missed at ss_hot, pending |
+| IF level with the LO running (own rows) | 0.31 to 0.39 V | 0.296 V | ss_hot | 0.296 to 0.388 V | missed at ss_hot and ss_cold, pending |
+| core gain from the RF pair's gate (mixer_core.toml) | at least 4.8 dB | 6.31 dB | ss_hot | 6.31 to 7.40 dB | met, extracted core |
 
-The last line of that run is `SIGNOFF OPEN`: everything that failed is on `signoff/pending`, so the
-front end is not signed off.
+The mixer core is clean in DRC and matches its schematic in LVS (`SIGNOFF PASS` for
+mixer_core.toml). The receiver's run ends in `SIGNOFF OPEN`: everything that failed is on
+`signoff/pending`, so the front end is not signed off. The crossed corners (other supply,
+temperature and resistor and capacitor pairings) are recorded in doc/corners.rst.
 
 ![IF outputs](doc/plots/if_outputs.png)
 ![Compression at each corner](doc/plots/compression.png)
+![Drawn mixer core](doc/plots/layout.png)
 
 The plots are drawn by doc/plots/make_plots.py from that run's records.
 
 ## Use
 
 Set-up, the drawn core and the main runs (the mixer core's DRC, LVS, extraction and own row, then
-every row at every corner on the extracted core, {CI_TIME} on 8 cores):
+every row at every corner on the extracted core, about 65 minutes on 8 cores):
 
     python3 -m pip install -r requirements.txt
     make layout
