@@ -50,11 +50,11 @@ def make_pcell(kind, params):
 CELLS = {}
 
 
-def place(kind, params, x, y, rotation=0.0, x_reflection=False):
+def place(kind, params, x, y):
     key = (kind, tuple(sorted(params.items())))
     if key not in CELLS:
         CELLS[key] = make_pcell(kind, params)
-    top.add(gdstk.Reference(CELLS[key], (x, y), rotation=rotation, x_reflection=x_reflection))
+    top.add(gdstk.Reference(CELLS[key], (x, y)))
     return CELLS[key]
 
 
