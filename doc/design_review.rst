@@ -187,7 +187,12 @@ with the model.
        extrapolates. The drawn core keeps its fingers wide (4 um RF, 12 um switches), because the
        extraction simulates every finger.
      - CI wall time and each testbench's time (table below).
-     - open: the CI run of 2026-12-21 took 65 minutes on 8 cores with the extracted core, against 41 to 50 before the speed-up on the schematic (table below)
+     - open: on the schematic (signoff sim, shared machine) gain fell from 175 to 66 s at tt and
+       from 141 to 66 s at ss_hot, gain2m from 972 to 556 s, p1db from 990 to 473 s at tt, with cg
+       moving by 0.003 dB or less and ip1db by 0.045 dB or less. irr moved by 0.48 dB on one sample,
+       where the old window was itself 0.37 dB off a long settled run. The extracted core then made
+       every transient about 2.5 times slower, and the CI run of 2026-12-21 took 65 minutes on 8 cores
+       (table below)
    * - R3
      - minor
      - The IF common mode drifted by 2.7 mV between the two measured IF periods at tt. The quad
