@@ -93,6 +93,7 @@ Results
 
 .. list-table::
    :header-rows: 1
+
    * - figure
      - limit
      - ss_cold_1v32
@@ -309,6 +310,7 @@ a guide. The p1db time at tt_cold includes about 9 minutes for which that run wa
 
 .. list-table::
    :header-rows: 1
+
    * - testbench
      - ss_cold_1v32
      - ff_hot_1v08
