@@ -46,9 +46,9 @@ cqn ifqn 0 2p
 * Trapezoidal integration at a 10 ps limit, as in gain.sp, keeps the 2.44 GHz tanks undamped
 .option method=trap reltol=1e-4 trtol=20
 .control
-* Settle for 20 ns, then two IF periods
+* Settle for 15 ns, then two IF periods
 save v(ifip) v(ifin) v(ifqp) v(ifqn) v(xcore.g3)
-tran 2p 70n 19n 10p
+tran 2p 65n 14n 10p
 wrdata core_if.txt v(ifip) v(ifin) v(ifqp) v(ifqn) v(xcore.g3)
 .endc
 .end

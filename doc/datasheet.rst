@@ -70,7 +70,8 @@ VDD as an on-chip CMOS LO buffer would, and load each IF output with 2 pF.
 Performance
 -----------
 
-The table holds every row of ``signoff run signoff/indfold.toml`` from the CI run of 2026-12-21, on
+The table holds every row of ``signoff run signoff/indfold.toml`` from the CI run of 2026-12-21 (the
+second that day, whose figures equal the first's), on
 transistors with the extracted mixer core and the other blocks as schematics, at the five corners
 (image rejection: 20 fixed-seed mismatch samples at each of -40, 27 and 105 C, tt, 1.2 V). The first
 rows are the specification's, the later ones the project's own from the design review. The core's

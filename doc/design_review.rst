@@ -106,7 +106,7 @@ extraction.
      - The gain transient stops at settling plus two IF periods with a coherence guard (0.05 dB,
        0.3 degree between the last two periods).
      - CI wall time and each testbench's CPU time at tt (table below).
-     - open: CI took 65 minutes on 8 cores with the extracted core against the 30-minute aim (R2, table below)
+     - open: CI took 54 minutes on 8 cores with the extracted core against the 30-minute aim (R2, table below)
    * - DR12
      - moderate
      - The model fault sat where the model's block runs could not see it.
@@ -191,8 +191,8 @@ with the model.
        from 141 to 66 s at ss_hot, gain2m from 972 to 556 s, p1db from 990 to 473 s at tt, with cg
        moving by 0.003 dB or less and ip1db by 0.045 dB or less. irr moved by 0.48 dB on one sample,
        where the old window was itself 0.37 dB off a long settled run. The extracted core then made
-       every transient about 2.5 times slower, and the CI run of 2026-12-21 took 65 minutes on 8 cores
-       (table below)
+       every transient about 2.5 times slower, and the second CI run of 2026-12-21 took 54 minutes on
+       8 cores (table below)
    * - R3
      - minor
      - The IF common mode drifted by 2.7 mV between the two measured IF periods at tt. The quad
@@ -220,7 +220,7 @@ Testbench times
 ---------------
 
 Each testbench's run time at tt, with eight runs sharing the eight cores, before (CI run of
-2026-12-20, schematic core) and after the speed-up and the drawing of the core (CI run of
+2026-12-20, schematic core) and after the speed-up and the drawing of the core (second CI run of
 2026-12-21, extracted core). One ngspice run is one thread, so these are close to CPU times. The
 extracted core lists every finger of the RF pair and the switches as a device (68 transistors where
 the schematic has ten, and four dummy fingers), which costs about 2.5 times the schematic's time in each transient and
@@ -237,42 +237,42 @@ takes back most of what the shorter testbenches saved.
    * - gain
      - 5 corners and 60 mismatch samples
      - 174 s
-     - 312 s
-     - 224
+     - 173 s
+     - 172
    * - gain2m
      - 1
      - 996 s
-     - 1781 s
-     - 30
+     - 1372 s
+     - 23
    * - p1db
      - 5
      - 771 s
-     - 914 s
-     - 76
+     - 814 s
+     - 68
    * - noise
      - 5
      - 238 s
-     - 756 s
-     - 58
+     - 519 s
+     - 45
    * - ring
      - 5
      - 72 s
-     - 277 s
-     - 25
+     - 234 s
+     - 20
    * - s11
      - 5, and 5 more for the planted fault
      - 53 s
-     - 176 s
-     - 14
+     - 128 s
+     - 11
    * - ifflat
      - 5, and 5 more for the planted fault
      - 39 s
-     - 125 s
-     - 11
+     - 134 s
+     - 12
    * - startup
      - 5
      - 14 s
-     - 50 s
+     - 46 s
      - 4
    * - vrloop
      - 5
@@ -282,11 +282,15 @@ takes back most of what the shorter testbenches saved.
    * - core (mixer_core.toml)
      - 3
      -
-     - 81 s
+     - 90 s
      - 5
 
-The indfold configuration's rows took 3,515 s and its faults 286 s, the mixer_core configuration
-(DRC, LVS, extraction, its row and the layout fault) about 2 minutes, so CI took 65 minutes in all,
-against the 30-minute aim. The 60 mismatch samples of the irr row take a third of the CPU time, and
-p1db and gain2m set the tail. The noise testbench grew most, because its held transient and its
-.noise runs both carry the extracted core. Further cuts are open under R2.
+The indfold configuration's rows took 2,799 s and its faults 263 s, and the mixer_core
+configuration (DRC, LVS, extraction, its row and the layout fault) 2.5 minutes, so CI took 54
+minutes in all, against the 30-minute aim (second CI run of 2026-12-21, 382 CPU minutes). The first
+CI run of that day shared the machine with other runs and took 65 minutes. The 60 mismatch samples
+of the irr row take 45 % of the CPU time, and p1db and gain2m set the tail. The noise testbench grew
+most, because its held transient and its .noise runs both carry the extracted core. The core
+testbench's settling was then cut from 20 to 15 ns, which moved core_cg by 0.001 dB and brought its
+runs to 89 to 108 s (``signoff run signoff/mixer_core.toml``, 117 s for the whole configuration).
+Further cuts are open under R2.

@@ -193,8 +193,8 @@ and the switches in 6 um fingers. The extraction lists every finger as a device,
 ten devices. The core testbench (40 MHz IF, 80 ns, gear at 5 ps) then took about 6 minutes at tt on
 the extracted core against 2.5 minutes on the schematic, with the eight cores shared by other runs.
 Switch fingers of 12 um alone changed the time little. The RF pair in 4 um fingers (36 RF cells in
-all), the LO started from mid-supply so that 20 ns of settling suffice, and the trapezoidal rule at a
-10 ps limit bring one core run to 91 s, including the extraction. The core's gain at tt is
+all), the LO started from mid-supply so that 15 ns of settling suffice, and the trapezoidal rule at a
+10 ps limit bring one core run to 89 to 108 s over tt, ss_hot and ff_cold. The core's gain at tt is
 7.19 dB with gear at 5 ps and 7.20 dB with the trapezoidal rule at 10 ps.
 
 IF level above its window once settled

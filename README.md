@@ -27,7 +27,8 @@ bias: constant-gm core with start-up (LNA and RF pair), V/R reference (switch cu
 ## Results
 
 The figures below come from `signoff run signoff/indfold.toml` and `signoff run
-signoff/mixer_core.toml` in the CI run of 2026-12-21, on transistors with the drawn mixer core
+signoff/mixer_core.toml` in the CI run of 2026-12-21 (the second that day, whose figures equal
+the first's), on transistors with the drawn mixer core
 simulated from its extraction and the other blocks as schematics, at the five corners of the
 specification. No figure comes from the model yet. The noise figure is a .noise estimate with the
 switches held at each LO phase (see doc/datasheet.rst).
@@ -63,7 +64,7 @@ The plots are drawn by doc/plots/make_plots.py from that run's records.
 ## Use
 
 Set-up, the drawn core and the main runs (the mixer core's DRC, LVS, extraction and own row, then
-every row at every corner on the extracted core, about 65 minutes on 8 cores):
+every row at every corner on the extracted core, about 55 minutes on 8 cores):
 
     python3 -m pip install -r requirements.txt
     make layout
