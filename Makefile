@@ -2,19 +2,25 @@
 
 PYTHON ?= python3
 
-.PHONY: all layout test signoff crossed sizing plots clean
+.PHONY: all layout model test signoff crossed sizing plots clean
 
-# The Verilog-A model is not built yet
-all: layout
+all: layout model
 
 # Draw the mixer core from the kit's PCells
 layout:
 	$(PYTHON) layout/mixer_core.py
 
+# Compile the Verilog-A model for ngspice
+model: build/model/indfold.osdi
+
+build/model/indfold.osdi: model/indfold.va
+	@mkdir -p $(@D)
+	openvaf model/indfold.va -o $@
+
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout
+signoff: layout model
 	signoff run signoff/mixer_core.toml
 	signoff run signoff/indfold.toml
 
