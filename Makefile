@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all layout model test signoff crossed sizing plots clean
+.PHONY: all layout model cards test signoff crossed sizing plots clean
 
 all: layout model
 
@@ -16,6 +16,10 @@ model: build/model/indfold.osdi
 build/model/indfold.osdi: model/indfold.va
 	@mkdir -p $(@D)
 	openvaf model/indfold.va -o $@
+
+# Copy the fitted model cards of the last signoff run into model/cards (RUN names that run)
+cards:
+	$(PYTHON) model/collect_cards.py --run "$(RUN)"
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -5,7 +5,7 @@ from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
-from meas import MeasurementError, compression, gain, tone
+from meas import MeasurementError, compression, tone
 
 # Steps of p1db.sp and the end of each. The first two set the small-signal reference. No step is
 # run at -35 or -30 dBm, because a 1 dB crossing below -25 dBm fails the limit whichever steps
@@ -17,19 +17,12 @@ IF_HZ = 20e6
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     wave = tone.read_wrdata(folder / "p1db_if.txt", ["ifip", "ifin", "ifqp", "ifqn"])
-    time = wave["time"]
-    if time[-1] < STEP_ENDS[-1] * 0.999:
-        raise MeasurementError("the transient stops before its last step")
 
     # Fit each output over the last IF period of every step
     points = {}
     for output, (plus, minus) in (("i", ("ifip", "ifin")), ("q", ("ifqp", "ifqn"))):
-        signal = wave[plus] - wave[minus]
-        gains = []
-        for level, end in zip(LEVELS_DBM, STEP_ENDS):
-            inside = time <= end * (1 + 1e-9)
-            fit = tone.fit_tone(time[inside], signal[inside], IF_HZ, periods=1)
-            gains.append(gain.conversion_gain_db(fit.amplitude, gain.dbm_to_emf_amplitude(level)))
+        gains = compression.step_gains(wave["time"], wave[plus] - wave[minus], LEVELS_DBM,
+                                       STEP_ENDS, IF_HZ)
         print(f"p1db_post: {output} gains " + " ".join(f"{value:.2f}" for value in gains), file=sys.stderr)
         points[output] = compression.input_p1db(LEVELS_DBM, gains)
 

@@ -325,3 +325,36 @@ rather than a failing one, and the fault check counted no catch. A failed guard 
 held_guard_ok = 0 and withholds the testbench's other figures, and the own row held_guard holds
 ifflat's flag to 1, so the fault turns a passing row into a failing one. A record that cannot be
 read still stops the post script with an error.
+
+Model input admittance inductive at typical
+-------------------------------------------
+
+The first model held the RF input as a resistor and a capacitor in parallel, fitted at 2.44 GHz. At
+tt the receiver's input admittance there is 20.40 mS minus 14 uS (model bench, extracted core), a
+slight inductance that no positive capacitor gives, and a negative one makes the model's input
+unstable. The input is now a series resistor, coil and capacitor to VSS, fitted to the impedance at
+2.40, 2.44 and 2.48 GHz (49.0 ohm, 7.40 nH and 575 fF at tt). It blocks DC as the receiver's input
+does and keeps the reflection's sign across the band.
+
+Quad steering invisible at DC
+-----------------------------
+
+The LO limiter's slope was first to be fitted from a DC sweep of the I quad's gate difference, read
+as the difference of the two IF nodes. Both nodes moved together to ten digits. A double-balanced quad
+sends each phase's two switch currents to opposite IF nodes, and at DC the drain coils hold A and B at
+the supply, so a gate difference steers no DC current. The sweep now repeats an AC run at 2.44 GHz
+at every gate difference from -1 to 1 V, with the RF tone driving the RF pair, and reads the steered
+RF current at the IF nodes.
+
+Model compression read at too low a level
+-----------------------------------------
+
+With the core's large level at the gate amplitude of -23 dBm at the receiver input, the model's input
+1 dB compression point at tt was -21.8 dBm, where the p1db testbench reads -23.16 dBm on transistors.
+The model's tanh compresses more gently than the switches, which cut off once the RF current's peak
+reaches their plateau current, so a fit below the 1 dB point places that point too high. The core's
+large level is now the gate amplitude of -21 dBm, just past the 1 dB point, which gives -22.5 dBm.
+A gain testbench run at -21 dBm (tt, extracted core, outside CI) compressed by 1.44 dB, against
+0.47 dB at -25 dBm in the p1db testbench, so the receiver's own 1 dB point lies near -22.8 dBm, and the
+p1db testbench's interpolation between its -25 and -20 dBm steps reads it about 0.3 dB low, on the
+safe side of the limit.

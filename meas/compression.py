@@ -1,7 +1,7 @@
 """Input-referred 1 dB compression point"""
 import numpy as np
 
-from meas import MeasurementError
+from meas import MeasurementError, gain, tone
 
 
 def input_p1db(pin_dbm, gain_db, reference_steps=2):
@@ -36,3 +36,21 @@ def input_p1db(pin_dbm, gain_db, reference_steps=2):
     fraction = (1.0 - before) / (after - before)
     p1db = pin[step - 1] + fraction * (pin[step] - pin[step - 1])
     return float(p1db), float(compression[-1])
+
+
+def step_gains(time, signal, levels_dbm, step_ends, if_hz):
+    """Conversion gain in dB at each step of a stepped-level transient.
+
+    Each step is fitted over its last IF period before its end; levels are available source powers.
+    """
+    if len(levels_dbm) != len(step_ends) or not levels_dbm:
+        raise MeasurementError(f"{len(levels_dbm)} levels but {len(step_ends)} step ends")
+    time = np.asarray(time, dtype=float)
+    if time.size == 0 or time[-1] < step_ends[-1] * 0.999:
+        raise MeasurementError("the transient stops before its last step")
+    gains = []
+    for level, end in zip(levels_dbm, step_ends):
+        inside = time <= end * (1 + 1e-9)
+        fit = tone.fit_tone(time[inside], np.asarray(signal)[inside], if_hz, periods=1)
+        gains.append(gain.conversion_gain_db(fit.amplitude, gain.dbm_to_emf_amplitude(level)))
+    return gains

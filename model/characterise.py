@@ -248,23 +248,14 @@ def write_steps(folder, levels):
 
 
 def model_compression(folder, levels):
-    """Gain of the model at every step; returns the levels and each output's gains."""
+    """Gain of the model at every step, for each output."""
     ends = write_steps(folder, levels)
     deck = write_deck("model/decks/model_steps.sp", folder, "model_steps.sp", transistors=False)
     simulate(deck, ["model_steps.txt"])
     wave = tone.read_wrdata(folder / "model_steps.txt", ["ifip", "ifin", "ifqp", "ifqn"])
-    time = wave["time"]
-    if time[-1] < ends[-1] * 0.999:
-        raise MeasurementError("the model's compression run stops before its last step")
-    curves = {}
-    for name, (plus, minus) in (("i", ("ifip", "ifin")), ("q", ("ifqp", "ifqn"))):
-        signal = wave[plus] - wave[minus]
-        gains = []
-        for level, end in zip(levels, ends):
-            inside = time <= end * (1 + 1e-9)
-            fit = tone.fit_tone(time[inside], signal[inside], GAIN_IF_HZ, periods=1)
-            gains.append(gain.conversion_gain_db(fit.amplitude, gain.dbm_to_emf_amplitude(level)))
-        curves[name] = gains
+    curves = {name: compression.step_gains(wave["time"], wave[plus] - wave[minus], levels, ends,
+                                           GAIN_IF_HZ)
+              for name, (plus, minus) in (("i", ("ifip", "ifin")), ("q", ("ifqp", "ifqn")))}
 
     # keep the curve for the datasheet's plots
     rows = [f"{level} {gain_i:.6g} {gain_q:.6g}"
