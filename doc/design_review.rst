@@ -111,8 +111,8 @@ extraction.
      - moderate
      - The model fault sat where the model's block runs could not see it.
      - The model fault is a mistyped IF load resistor in mixer_core, caught by the own row model_cg.
-     - not built: the model, its row and the fault are on signoff/pending.
-     - open
+     - replaced by R5, because the drawn core's schematic reaches no simulation.
+     - closed by R5
    * - DR13
      - moderate
      - A minimum-width rppd RL gives 0.2 dB of I/Q gain sigma on its own.
@@ -149,8 +149,8 @@ Review of the first landing
 ---------------------------
 
 The landed receiver was read again as netlists, testbenches and waveforms before the core was drawn.
-These findings were fixed with the drawn core. R5 concerns the model's circuit fault and is taken
-with the model.
+These findings were fixed with the drawn core, except R5, which concerns the model's circuit fault
+and was taken with the model.
 
 .. list-table::
    :header-rows: 1
@@ -208,6 +208,17 @@ with the model.
      - matplotlib (and gdstk for the layout script) are in requirements.txt.
      - ``make plots`` after the CI install.
      - closed: ``make plots`` redrew the datasheet plots in the clean clone of the CI run of 2026-12-21
+   * - R5
+     - moderate
+     - The model fault planned in DR12 (a mistyped IF load resistor in mixer_core) reaches no
+       simulation once the core is drawn, because every testbench simulates the extraction and LVS
+       does not compare resistor bodies.
+     - The circuit fault that must move the model sits in a block that stays schematic: the LNA's
+       load resistor Rd typed with a tenth of its length (tests/faults/lna_load.patch). The model
+       testbench reads the LNA's gain from its own block run, so the model's gain falls with it
+       (15.6 dB at tt in a ``signoff sim`` run of the patched copy).
+     - the fault lna_load in signoff/indfold.toml (fails = spec:model_cg), rerun at every corner.
+     - R5_STATUS
    * - R6
      - moderate
      - The RF pair is drawn as RF cells, which the extraction simulates cell by cell with more gate

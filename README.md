@@ -67,17 +67,21 @@ Set-up, the drawn core and the main runs (the mixer core's DRC, LVS, extraction 
 every row at every corner on the extracted core, about 55 minutes on 8 cores):
 
     python3 -m pip install -r requirements.txt
-    make layout
+    make all
     signoff run signoff/mixer_core.toml
     signoff run signoff/indfold.toml
+
+`make all` draws the core (`make layout`) and compiles the Verilog-A model with OpenVAF (`make
+model`, into build/model/indfold.osdi).
 
 Tests:
 
     make test
 
-The project needs these tools, which it does not build: ngspice (45 or later), the IHP SG13G2 PDK under
-`$PDK_ROOT`, Python 3 with numpy and pytest, KLayout's Python module (`klayout`, which draws the kit's
-PCells for the layout script), and `signoff`, the sign-off command of this workplace,
+The project needs these tools, which it does not build: ngspice (45 or later), OpenVAF (which
+compiles the model), the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3 with numpy and pytest, KLayout's
+Python module (`klayout`, which draws the kit's PCells for the layout script), and `signoff`, the
+sign-off command of this workplace,
 which runs the testbenches at every corner and holds each figure to the specification's limits. Only
 a run whose last line is `SIGNOFF PASS` is signed off. Rows that are not met yet, and parts of the
 specification that are not built, are listed with their reasons in `signoff/pending`, and a run that
@@ -102,6 +106,7 @@ doc/corners.rst):
 | meas/ | measurement code (tone fit, gain, image rejection, compression, noise figure, ringing, held-phase checks) |
 | sizing/ | gm/ID tables of the kit's devices and the sizing scripts that read them |
 | layout/ | mixer_core.py, the gdstk script that draws the mixer core from the kit's PCells into build/gds/ |
+| model/ | indfold.va (the Verilog-A model), characterise.py (the model testbench's command) with its decks, cards/ (fitted parameters per corner, copied from a run by `make cards`) |
 | signoff/ | indfold.toml, mixer_core.toml (the drawn core alone), the locked limits copy and pending |
 | doc/ | datasheet.rst, design_review.rst, failures.rst, corners.rst |
 | corners/ | crossed.toml, the sign-off configuration with the crossed resistor and capacitor corners |
