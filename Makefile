@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all layout model test signoff crossed sizing plots clean
+.PHONY: all layout model test signoff crossed sweeps sizing plots clean
 
 all: layout model
 
@@ -51,6 +51,30 @@ build/crossed/%.ok: $(CROSSED_INPUTS)
 	@rm -f $@
 	@signoff sim corners/crossed.toml $(notdir $*) $(crossing_$(*D)) --samples 0 --out build/crossed/$* > build/crossed/$*.log 2>&1 \
 		|| { echo "crossed: $(notdir $*) at $(*D) failed, see build/crossed/$*.log"; exit 1; }
+	@touch $@
+
+# Long sweeps on the Verilog-A model, outside CI
+# The model bench fits a card at each corner into build/sweeps/fit/ (3 to 4 minutes a corner, run
+# with -j2 at most), and a stamp keeps a repeat from fitting again. A failed fit leaves no stamp but
+# does not stop the other corners. model/sweeps.py then runs the compression, band and spectrum
+# sweeps on the model alone, records a corner without a card as failed and writes build/sweeps/
+# and doc/plots/model_*.png.
+SWEEP_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
+SWEEP_FITS := $(foreach corner,$(SWEEP_CORNERS),build/sweeps/fit/$(corner).ok)
+SWEEP_INPUTS := $(filter-out model/decks/model_tone.sp meas/spectrum.py,$(wildcard circuits/*.spice model/decks/*.sp \
+	benches/*.inc meas/*.py)) model/characterise.py \
+	build/model/indfold.osdi signoff/indfold.toml signoff/indfold.limits.toml layout/mixer_core.py
+
+sweeps: layout model
+	-$(MAKE) -k $(SWEEP_FITS)
+	$(PYTHON) model/sweeps.py --fits build/sweeps/fit --out build/sweeps
+
+build/sweeps/fit/%.ok: $(SWEEP_INPUTS)
+	@mkdir -p $(@D)
+	@echo "sweeps: fitting the model at $*"
+	@rm -f $@
+	@signoff sim signoff/indfold.toml model --corner $* --samples 0 --out build/sweeps/fit/$* > build/sweeps/fit/$*.log 2>&1 \
+		|| { echo "sweeps: the fit at $* failed, see build/sweeps/fit/$*.log"; exit 1; }
 	@touch $@
 
 # Regenerate the gm/ID tables and print the sizing scripts' results

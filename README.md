@@ -93,17 +93,24 @@ doc/corners.rst):
 
     make -j2 crossed
 
+The long sweeps on the Verilog-A model (compression from -60 to 0 dBm and gain across the band at
+every corner, and a 20 us IF spectrum at tt) fit the model at each corner and then run on the model
+alone (about 25 minutes on two cores, results in doc/sweeps.rst):
+
+    make -j2 sweeps
+
 ## Files
 
 | path | contents |
 |---|---|
 | circuits/ | one block a file (pad_esd, lna, fold_tanks, mixer_core, if_buffer, bias), the coil model and the top netlist indfold.spice |
 | benches/ | ngspice testbenches and their post scripts |
-| meas/ | measurement code (tone fit, gain, image rejection, compression, noise figure, ringing, held-phase checks) |
+| meas/ | measurement code (tone fit, gain, image rejection, compression, noise figure, ringing, held-phase checks, I/Q spectrum) |
+| model/ | the Verilog-A model (indfold.va), the bench that fits it (characterise.py), the long sweeps (sweeps.py) and their decks |
 | sizing/ | gm/ID tables of the kit's devices and the sizing scripts that read them |
 | layout/ | mixer_core.py, the gdstk script that draws the mixer core from the kit's PCells into build/gds/ |
 | signoff/ | indfold.toml, mixer_core.toml (the drawn core alone), the locked limits copy and pending |
-| doc/ | datasheet.rst, design_review.rst, failures.rst, corners.rst |
+| doc/ | datasheet.rst, design_review.rst, failures.rst, corners.rst, sweeps.rst |
 | corners/ | crossed.toml, the sign-off configuration with the crossed resistor and capacitor corners |
 | tests/ | pytest files, cases/ and faults/ |
 
