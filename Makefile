@@ -60,7 +60,9 @@ sizing:
 	$(PYTHON) sizing/size_mixer.py
 	$(PYTHON) sizing/size_bias.py
 
-# Redraw the datasheet plots from the last signoff run (needs matplotlib)
+# Redraw the datasheet plots from the last run of signoff/indfold.toml (needs matplotlib and klayout)
+# A missing record stops the script. Give another run's records with
+#   python3 doc/plots/make_plots.py --spec DIR/build/signoff/indfold/spec
 plots:
 	$(PYTHON) doc/plots/make_plots.py
 

@@ -14,22 +14,29 @@ LEVELS_DBM = [-45, -40, -25, -20, -15, -10, -5]
 STEP_ENDS = [75e-9, 135e-9, 195e-9, 265e-9, 345e-9, 405e-9, 465e-9]
 IF_HZ = 20e6
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    wave = tone.read_wrdata(folder / "p1db_if.txt", ["ifip", "ifin", "ifqp", "ifqn"])
+def step_gains(path):
+    """Conversion gain of each output in every step of a p1db_if.txt record, fitted over its last IF period."""
+    wave = tone.read_wrdata(path, ["ifip", "ifin", "ifqp", "ifqn"])
     time = wave["time"]
     if time[-1] < STEP_ENDS[-1] * 0.999:
-        raise MeasurementError("the transient stops before its last step")
-
-    # Fit each output over the last IF period of every step
-    points = {}
+        raise MeasurementError(f"{path}: the transient stops before its last step")
+    gains = {}
     for output, (plus, minus) in (("i", ("ifip", "ifin")), ("q", ("ifqp", "ifqn"))):
         signal = wave[plus] - wave[minus]
-        gains = []
+        gains[output] = []
         for level, end in zip(LEVELS_DBM, STEP_ENDS):
             inside = time <= end * (1 + 1e-9)
             fit = tone.fit_tone(time[inside], signal[inside], IF_HZ, periods=1)
-            gains.append(gain.conversion_gain_db(fit.amplitude, gain.dbm_to_emf_amplitude(level)))
+            gains[output].append(gain.conversion_gain_db(fit.amplitude, gain.dbm_to_emf_amplitude(level)))
+    return gains
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+    # Fit each output over the last IF period of every step
+    points = {}
+    for output, gains in step_gains(folder / "p1db_if.txt").items():
         print(f"p1db_post: {output} gains " + " ".join(f"{value:.2f}" for value in gains), file=sys.stderr)
         points[output] = compression.input_p1db(LEVELS_DBM, gains)
 

@@ -9,6 +9,7 @@ import numpy as np
 import pytest
 
 from benches import p1db_post
+from meas import MeasurementError
 from meas.gain import dbm_to_emf_amplitude
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -115,3 +116,16 @@ def test_garbled_record_fails(tmp_path):
 def test_missing_record_fails(tmp_path):
     code, figures = run_post(tmp_path)
     assert code != 0 and "ip1db_dbm" not in figures
+
+
+def test_step_gains_known_answer(tmp_path):
+    write_record(tmp_path / "p1db_if.txt", GAINS_EARLY, GAINS_LATE)
+    gains = p1db_post.step_gains(tmp_path / "p1db_if.txt")
+    print(f"p1db step gains: I {gains['i']}, Q {gains['q']}")
+    assert gains["i"] == pytest.approx(GAINS_EARLY, abs=0.01)
+    assert gains["q"] == pytest.approx(GAINS_LATE, abs=0.01)
+
+
+def test_step_gains_missing_record_fails(tmp_path):
+    with pytest.raises(MeasurementError):
+        p1db_post.step_gains(tmp_path / "p1db_if.txt")
