@@ -118,7 +118,7 @@ def plot_corners(spec, out):
     positions = list(range(len(CORNERS)))
     figure, (left, right) = plt.subplots(1, 2, figsize=(8, 3.2), gridspec_kw={"width_ratios": [3, 2]})
 
-    # Gain from the gain testbench and from the model
+    # Plot the gain from the gain testbench and from the model
     left.plot([p - 0.1 for p in positions], core_gain, "o", label=f"{core_source(spec, 'gain', CORNERS)}, gain testbench")
     left.plot([p + 0.1 for p in positions], model_gain, "x", markersize=8, label="Verilog-A model, model testbench")
     left.axhline(CG_FLOOR_DB, color="black", linestyle=":", label=f"{CG_FLOOR_DB} dB floor")
@@ -127,7 +127,7 @@ def plot_corners(spec, out):
     left.set_title("Conversion gain, 20 MHz IF, lower of I and Q", fontsize=10)
     left.legend(fontsize=7, loc="center right")
 
-    # Noise figure estimate
+    # Plot the noise figure estimate
     right.plot(positions, noise_figure, "o", color="C2")
     right.axhline(NF_LIMIT_DB, color="black", linestyle=":", label=f"{NF_LIMIT_DB} dB limit")
     right.set_ylim(0, NF_LIMIT_DB + 1.5)
