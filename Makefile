@@ -62,7 +62,7 @@ sizing:
 
 # Redraw the datasheet plots from the last run of signoff/indfold.toml (needs matplotlib and klayout)
 # A missing record stops the script. Give another run's records with
-#   python3 doc/plots/make_plots.py --spec DIR/build/signoff/indfold/spec
+#   python3 doc/plots/make_plots.py --spec DIR/build/signoff/indfold/spec --gds DIR/build/gds/mixer_core.gds
 plots:
 	$(PYTHON) doc/plots/make_plots.py
 

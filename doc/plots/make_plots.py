@@ -67,9 +67,9 @@ def corner_values(values, row):
     return [values[(row, corner)] for corner in CORNERS]
 
 
-def save(figure, out, name):
+def save(figure, out, name, spec):
     figure.tight_layout()
-    figure.savefig(out / name, dpi=DPI)
+    figure.savefig(out / name, dpi=DPI, metadata={"Software": "doc/plots/make_plots.py", "Source": str(spec)})
     plt.close(figure)
     log(f"wrote {out / name} ({(out / name).stat().st_size // 1024} kB)")
 
@@ -86,7 +86,7 @@ def plot_if_outputs(spec, out):
     axes.set_ylabel("differential IF (mV)")
     axes.set_title(f"IF outputs, -40 dBm at LO + 20 MHz, tt ({core_source(spec, 'gain', ['tt'])})", fontsize=10)
     axes.legend(loc="upper right")
-    save(figure, out, "if_outputs.png")
+    save(figure, out, "if_outputs.png", spec)
 
 
 def plot_compression(spec, out):
@@ -106,7 +106,7 @@ def plot_compression(spec, out):
         axes.set_xlabel("available input power (dBm)")
         axes.grid(alpha=0.3)
     right.legend(fontsize=8)
-    save(figure, out, "compression.png")
+    save(figure, out, "compression.png", spec)
 
 
 def plot_corners(spec, out):
@@ -138,7 +138,7 @@ def plot_corners(spec, out):
         axes.set_xticks(positions, CORNERS, fontsize=8)
         axes.set_xlim(-0.5, len(CORNERS) - 0.5)
         axes.grid(axis="y", alpha=0.3)
-    save(figure, out, "corners.png")
+    save(figure, out, "corners.png", spec)
 
 
 def plot_noise(spec, out):
@@ -169,14 +169,13 @@ def plot_noise(spec, out):
     axes.set_xlabel("added noise factor (source = 1)")
     axes.set_title(f"Added noise factor by device group, I output, tt ({core_source(spec, 'noise', ['tt'])})\n"
                    f"DSB NF estimate {total:.2f} dB, .noise with the switches held at each LO phase", fontsize=9)
-    save(figure, out, "noise.png")
+    save(figure, out, "noise.png", spec)
 
 
-def plot_layout(spec, out):
-    """Drawn mixer core from build/gds/mixer_core.gds"""
+def plot_layout(gds, out):
+    """Drawn mixer core"""
     import klayout.lay as lay
 
-    gds = ROOT / "build/gds/mixer_core.gds"
     if not gds.is_file():
         raise MeasurementError(f"{gds} is missing; run make layout")
     view = lay.LayoutView()
@@ -199,16 +198,19 @@ def plot_layout(spec, out):
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--spec", default=str(ROOT / "build/signoff/indfold/spec"))
+    parser.add_argument("--gds", default=str(ROOT / "build/gds/mixer_core.gds"))
     parser.add_argument("--out", default=str(Path(__file__).resolve().parent))
     args = parser.parse_args()
     spec = Path(args.spec)
     out = Path(args.out)
     if not spec.is_dir():
         sys.exit(f"make_plots: {spec} is not a sign-off run's spec folder")
-    for step in (plot_if_outputs, plot_compression, plot_corners, plot_noise, plot_layout):
-        log(f"{step.__doc__} from {spec}")
+    steps = [(plot_if_outputs, spec), (plot_compression, spec), (plot_corners, spec), (plot_noise, spec),
+             (plot_layout, Path(args.gds))]
+    for step, source in steps:
+        log(f"{step.__doc__} from {source}")
         try:
-            step(spec, out)
+            step(source, out)
         except MeasurementError as failure:
             sys.exit(f"make_plots: {failure}")
 
