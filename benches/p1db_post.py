@@ -14,15 +14,24 @@ LEVELS_DBM = [-45, -40, -25, -20, -15, -10, -5]
 STEP_ENDS = [75e-9, 135e-9, 195e-9, 265e-9, 345e-9, 405e-9, 465e-9]
 IF_HZ = 20e6
 
+
+def step_gains(path):
+    """Conversion gain of each output in every step of a p1db_if.txt record."""
+    wave = tone.read_wrdata(path, ["ifip", "ifin", "ifqp", "ifqn"])
+    try:
+        return {output: compression.step_gains(wave["time"], wave[plus] - wave[minus], LEVELS_DBM,
+                                               STEP_ENDS, IF_HZ)
+                for output, (plus, minus) in (("i", ("ifip", "ifin")), ("q", ("ifqp", "ifqn")))}
+    except MeasurementError as error:
+        raise MeasurementError(f"{path}: {error}") from None
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    wave = tone.read_wrdata(folder / "p1db_if.txt", ["ifip", "ifin", "ifqp", "ifqn"])
 
     # Fit each output over the last IF period of every step
     points = {}
-    for output, (plus, minus) in (("i", ("ifip", "ifin")), ("q", ("ifqp", "ifqn"))):
-        gains = compression.step_gains(wave["time"], wave[plus] - wave[minus], LEVELS_DBM,
-                                       STEP_ENDS, IF_HZ)
+    for output, gains in step_gains(folder / "p1db_if.txt").items():
         print(f"p1db_post: {output} gains " + " ".join(f"{value:.2f}" for value in gains), file=sys.stderr)
         points[output] = compression.input_p1db(LEVELS_DBM, gains)
 
@@ -32,6 +41,7 @@ def main():
     print(f"ip1db_q_dbm = {points['q'][0]:.4g}")
     print(f"last_step_compression_db = {points[output][1]:.4g}")
     print(f"ip1db_dbm = {points[output][0]:.4g}")
+
 
 if __name__ == "__main__":
     try:
