@@ -8,8 +8,9 @@ pair, and a V/R reference sets the switch current, so the IF level follows the s
 
 The mixer core (RF pair, both quads, their coupling and neutralizing MIMs, gate bias resistors, IF
 load resistors and IF filter MIMs) is drawn, and every figure below that a testbench of the receiver
-gives comes from transistors with the extracted core and the other blocks as schematics. The
-Verilog-A model is not built yet, so no figure comes from the model.
+gives comes from transistors with the extracted core and the other blocks as schematics. A Verilog-A
+model of the whole receiver, fitted at each corner from block runs on the same netlists, is given for
+system simulations. The figures that come from it are marked as the model's.
 
 Ports
 -----
@@ -70,13 +71,13 @@ VDD as an on-chip CMOS LO buffer would, and load each IF output with 2 pF.
 Performance
 -----------
 
-The table holds every row of ``signoff run signoff/indfold.toml`` from the CI run of 2026-12-21 (the
-second that day, whose figures equal the first's), on
+The table holds every row of ``signoff run signoff/indfold.toml`` from the CI run of 2026-12-21 on commit 89b1483, on
 transistors with the extracted mixer core and the other blocks as schematics, at the five corners
-(image rejection: 20 fixed-seed mismatch samples at each of -40, 27 and 105 C, tt, 1.2 V). The first
+(image rejection: 20 fixed-seed mismatch samples at each of -40, 27 and 105 C, tt, 1.2 V). The two
+model rows compare the Verilog-A model, fitted at each corner, with the same transistors. The first
 rows are the specification's, the later ones the project's own from the design review. The core's
 own row comes from ``signoff run signoff/mixer_core.toml`` in the same CI run: 6.31 dB at ss_hot to
-7.40 dB at ff_cold against 4.8 dB.
+7.40 dB at ff_cold against 4.8 dB. No trim is used, so every figure is untrimmed.
 
 .. list-table::
    :header-rows: 1
@@ -179,12 +180,12 @@ own row comes from ``signoff run signoff/mixer_core.toml`` in the same CI run: 6
      - met, extracted core
    * - Verilog-A model's conversion gain against the transistors, larger of I and Q
      - at most 1
-     -  
+     - 0.124
      - dB
-     -  
-     -  
-     -  
-     - not measured
+     - ss_hot
+     - 0.054
+     - 0.124
+     - met, model against extracted core
    * - Phase margin of the V/R reference amplifier loop
      - at least 60
      - 75.718
@@ -265,16 +266,34 @@ own row comes from ``signoff run signoff/mixer_core.toml`` in the same CI run: 6
      - 4.443
      - 4.443
      - met, extracted core
+   * - Verilog-A model's conversion gain with the gain testbench's stimulus, lower of I and Q
+     - at least 18
+     - 26.67
+     - dB
+     - ff_cold
+     - 26.67
+     - 27.56
+     - met, model
+   * - Held-phase guard of the ifflat testbench, 1 when every held gate and switch copies the running transient
+     - at least 1
+     - 1
+     -  
+     - every corner
+     - 1
+     - 1
+     - met, extracted core
 
-The model row is open because the Verilog-A model is not built, and the IF level's lower bound
-is missed at ss_hot and ss_cold (see failures.rst). Both stand on ``signoff/pending``. The held-phase
-guard row (held_guard, 1 at every corner) is left out of the table.
+The IF level's lower bound (an own row) is missed at ss_hot and ss_cold and stands on
+``signoff/pending`` with its three recorded attempts (see failures.rst). Every other row is met. The
+receiver is therefore not signed off: the run ends in ``SIGNOFF OPEN``.
 
 .. image:: plots/corners.png
 
 .. image:: plots/compression.png
 
-The plots are drawn by ``doc/plots/make_plots.py`` from the same run.
+.. image:: plots/noise.png
+
+The plots are drawn by ``make plots`` (``doc/plots/make_plots.py``) from the records of the same run.
 
 Drawn mixer core
 ----------------
@@ -345,7 +364,9 @@ Input compression is read from one transient with the RF level stepped through -
 -15, -10 and -5 dBm, each step fitted over its last IF period, and interpolated between steps where
 the gain first falls 1 dB under its small-signal value (the mean of the first two steps). No step is
 run at -35 or -30 dBm, because a crossing there fails the -25 dBm limit whichever steps bracket it.
-The testbench fails rather than extrapolates.
+The testbench fails rather than extrapolates. Between -25 and -20 dBm the interpolation reads the
+point low: at tt the gain testbench at -21 dBm compressed by 1.44 dB, which puts the 1 dB point
+near -22.8 dBm where the row reads -23.16 dBm (see failures.rst).
 
 Image rejection is computed from the I and Q gain and phase error of one transient, with an exact
 quadrature LO, in 20 fixed-seed mismatch samples at -40, 27 and 105 C and 1.2 V.
@@ -358,4 +379,162 @@ run's own netlist. The switches' share is
 mostly flicker noise, which a conducting switch passes straight into RL because the drain coils
 ground its source at the IF.
 
-No trim is used, so every figure is untrimmed.
+Behavioural model
+-----------------
+
+``model/indfold.va`` is a Verilog-A model of the whole receiver, with the IP's own pins (RFIN, LOIP,
+LOIN, LOQP, LOQN, IFIP, IFIN, IFQP, IFQN, VDD, VSS), for system simulations in which the transistors
+would be too slow. ``make model`` compiles it with OpenVAF into ``build/model/indfold.osdi``. It has
+no events (no cross, timer, transition, idtmod or absdelay), only smooth functions and time
+derivatives, so ngspice's transient integrates it like any other device.
+
+The signal path is the receiver's, block by block:
+
+.. list-table::
+   :header-rows: 1
+
+   * - stage
+     - model
+     - parameters
+   * - RF input
+     - rin, lin and cin in series from RFIN to VSS
+     - rin, lin, cin
+   * - LNA
+     - vsat_lna tanh(V(RFIN) / vsat_lna) through a second-order band-pass of peak gain a_lna,
+       centre f_lna and quality q_lna, giving the RF pair's gate voltage
+     - vsat_lna, a_lna, f_lna, q_lna
+   * - RF pair
+     - vsat tanh(gate / vsat)
+     - vsat
+   * - LO
+     - tanh((V(LOIP) - V(LOIN)) / vlo) for I and the same for Q, and clo from each LO pin to VSS
+     - vlo, clo
+   * - mixer and IF load
+     - g_mix times the RF pair's output times the limited LO, through a one-pole low-pass at f_if
+     - g_mix, f_if
+   * - followers
+     - IFIP = vcm + IF / 2 and IFIN = vcm - IF / 2 (likewise Q), each behind rout
+     - vcm, rout
+   * - supply
+     - idd from VDD to VSS
+     - idd
+
+Every parameter is fitted at each corner by the model testbench (``model`` in
+``signoff/indfold.toml``, command ``model/characterise.py``) from block runs on transistors, with
+the mixer core from the sign-off netlist (its extraction) and the other blocks as schematics:
+
+.. list-table::
+   :header-rows: 1
+
+   * - block run
+     - what it gives
+   * - the receiver in small signal, the quad gates held at the bias cell's level
+       (``model/decks/blocks.sp``)
+     - the input impedance at 2.40, 2.44 and 2.48 GHz (rin, lin, cin); the LNA's gain from RFIN to the
+       RF pair's gate at the same frequencies (a_lna, f_lna, q_lna); the LO pins' admittance and
+       coupling ratio at 2.42 GHz (clo); the IF node's impedance at 20 MHz (f_if); the followers'
+       output resistance at 1 MHz (rout); the I quad's steering of the RF current against its gate
+       difference at 2.44 GHz, referred to the LO pins through the coupling ratio (vlo); the LNA's
+       current
+   * - the receiver held as above, an RF transient at -40 and -23 dBm (same deck)
+     - the LNA's compression (vsat_lna)
+   * - the mixer core with its tanks, followers and bias cell, LO at 2.40 GHz, the RF tone at the gate
+       amplitudes that -40 and -21 dBm give at RFIN (``model/decks/core_steps.sp``)
+     - the core's gain from the gate to the IF outputs at 40 MHz (g_mix, once the limiter's mixing
+       coefficient for the testbench's LO, the IF pole and the output pole are divided out), its
+       compression (vsat), the output level (vcm) and, with the LNA's current, idd
+
+The testbench then runs the model with the gain testbench's stimulus (``benches/gain_sources.inc``,
+-40 dBm 20 MHz above a 2.42 GHz LO through 50 ohm, 2 pF loads) and in steps from -45 to 0 dBm, runs
+``benches/gain.sp`` itself on the receiver, and prints ``model.cg_db``, ``model.ip1db_dbm``,
+``model.transistor_cg_db`` and ``model.cg_error_db`` (the larger of the I and Q differences). It
+refuses a model whose IFQ does not lead IFI by 90 degrees.
+
+At every corner the model's gain lies within 0.13 dB of the transistors' (model testbench of the CI
+run of 2026-12-21 on commit 89b1483). Its compression point lies within 0.7 dB of the p1db row,
+pessimistic at ss_hot and optimistic at tt and ff_hot, because the model's tanh compresses more gently
+than the switches, which cut off once the RF current's peak reaches their plateau current. The
+compression point is printed by the model testbench and held by no row.
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - model gain (dB)
+     - transistor gain (dB)
+     - difference, larger of I and Q (dB)
+     - model input P1dB (dBm)
+     - p1db row, transistors (dBm)
+   * - tt
+     - 27.56
+     - 27.47
+     - 0.090
+     - -22.5
+     - -23.16
+   * - ss_cold
+     - 26.88
+     - 26.76
+     - 0.121
+     - -23.86
+     - -23.83
+   * - ss_hot
+     - 27.17
+     - 27.04
+     - 0.124
+     - -25.2
+     - -24.64
+   * - ff_cold
+     - 26.67
+     - 26.61
+     - 0.054
+     - -19.93
+     - -20.38
+   * - ff_hot
+     - 27.45
+     - 27.35
+     - 0.098
+     - -22.7
+     - -23.34
+
+The fitted parameters at tt are rin 49.0 ohm, lin 7.40 nH, cin 575 fF, a_lna 10.5 (peak) at f_lna
+2.390 GHz with q_lna 3.22 (20.36 dB to the gate at 2.44 GHz), vsat_lna 0.186 V, vsat 0.346 V, vlo
+0.739 V, clo 254 fF, g_mix 4.03, f_if 304 MHz, rout 229 ohm, vcm 0.775 V and idd 14.6 mA. The model
+testbench takes about four minutes a corner in CI. The records too long for CI (the whole compression
+curve, the gain across the band and a long IF spectrum) run on the model and are kept in
+doc/sweeps.rst.
+
+Using the model in a system simulation
+--------------------------------------
+
+``model/cards/`` holds one fitted parameter set a corner, copied by ``make cards`` from the model
+testbench of a sign-off run (each card names its run). Load the compiled model before the netlist is
+read, include the card of the corner you want, and place the receiver as an N device:
+
+.. code-block:: spice
+
+   * receiver model at typical
+   .include model/cards/tt.spice
+   nrx rfin loip loin loqp loqn ifip ifin ifqp ifqn vdd 0 indfold_model
+
+   .control
+   pre_osdi build/model/indfold.osdi
+   tran 2p 1u
+   .endc
+
+Drive it as you would drive the IP: the RF source through 50 ohm at 0 V DC (the input's series
+capacitor blocks DC), the quadrature LO as square waves from 0 to VDD through 50 ohm, and each IF
+output into its load (the card's rout is the followers' output resistance). For a tone above the LO,
+IFQ leads IFI by 90 degrees, as on the IP. The model draws idd from VDD, but its parameters do not
+follow the supply or temperature within a card: take the card of the corner you need.
+
+The model holds the gain, its band shape and compression, the input match near the band, the LO
+drive's limiting and the IF pole. It leaves out these, so take them from the datasheet's rows:
+
+- noise (use the noise figure estimate),
+- I/Q mismatch and image rejection (the model's quadrature is exact),
+- DC offsets, LO feedthrough and the IF level's spread over the corners beyond the fitted vcm,
+- the RF and IF frequency response outside the band where the LNA's band-pass and the IF pole were
+  fitted (2.40 to 2.48 GHz, and up to 40 MHz at the IF).
+
+A transient with the gain testbench's stimulus runs in about half a second on the model, against one
+to three minutes on transistors with the extracted core.

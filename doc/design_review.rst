@@ -216,9 +216,9 @@ and was taken with the model.
      - The circuit fault that must move the model sits in a block that stays schematic: the LNA's
        load resistor Rd typed with a tenth of its length (tests/faults/lna_load.patch). The model
        testbench reads the LNA's gain from its own block run, so the model's gain falls with it
-       (15.6 dB at tt in a ``signoff sim`` run of the patched copy).
+       with it.
      - the fault lna_load in signoff/indfold.toml (fails = spec:model_cg), rerun at every corner.
-     - R5_STATUS
+     - closed: lna_load makes model_cg read 14.62 to 15.61 dB at the five corners, so the row fails and the fault is caught (CI run of 2026-12-21 on commit 89b1483)
    * - R6
      - moderate
      - The RF pair is drawn as RF cells, which the extraction simulates cell by cell with more gate

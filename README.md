@@ -27,11 +27,11 @@ bias: constant-gm core with start-up (LNA and RF pair), V/R reference (switch cu
 ## Results
 
 The figures below come from `signoff run signoff/indfold.toml` and `signoff run
-signoff/mixer_core.toml` in the CI run of 2026-12-21 (the second that day, whose figures equal
-the first's), on transistors with the drawn mixer core
-simulated from its extraction and the other blocks as schematics, at the five corners of the
-specification. No figure comes from the model yet. The noise figure is a .noise estimate with the
-switches held at each LO phase (see doc/datasheet.rst).
+signoff/mixer_core.toml` in the CI run of 2026-12-21 on commit 89b1483, on transistors with the drawn
+mixer core simulated from its extraction and the other blocks as schematics, at the five corners of
+the specification. The model rows compare the Verilog-A model, fitted at each corner from block runs,
+with the same transistors. The noise figure is a .noise estimate with the switches held at each LO
+phase (see doc/datasheet.rst). No trim is used, so every figure is untrimmed.
 
 | figure | limit | worst | where | range over the run | status |
 |---|---|---|---|---|---|
@@ -46,7 +46,8 @@ switches held at each LO phase (see doc/datasheet.rst).
 | IF path flatness, 2 to 20 MHz | at most 0.5 dB | 0.025 dB | ss_cold | 0.007 to 0.025 dB | met, extracted core |
 | bias start-up after a 5 us ramp | at most 10 us | 0.013 us | ss_cold | 0 to 0.013 us | met, extracted core |
 | ringing 20 to 25 ns after an RF kick | at most -40 dB | -100.2 dB | ff_cold | -105.4 to -100.2 dB | met, extracted core |
-| model gain against the transistors | at most 1 dB | | | | not built |
+| model gain against the transistors, larger of I and Q | at most 1 dB | 0.124 dB | ss_hot | 0.054 to 0.124 dB | met, model against extracted core |
+| model gain (own row model_cg) | at least 18 dB | 26.67 dB | ff_cold | 26.67 to 27.56 dB | met, model |
 | IF level with the LO running (own rows) | 0.31 to 0.39 V | 0.296 V | ss_hot | 0.296 to 0.388 V | missed at ss_hot and ss_cold, pending |
 | core gain from the RF pair's gate (mixer_core.toml) | at least 4.8 dB | 6.31 dB | ss_hot | 6.31 to 7.40 dB | met, extracted core |
 
@@ -55,11 +56,15 @@ mixer_core.toml). The receiver's run ends in `SIGNOFF OPEN`: everything that fai
 `signoff/pending`, so the front end is not signed off. The crossed corners (other supply,
 temperature and resistor and capacitor pairings) are recorded in doc/corners.rst.
 
-![IF outputs](doc/plots/if_outputs.png)
+![Gain and noise at each corner](doc/plots/corners.png)
 ![Compression at each corner](doc/plots/compression.png)
+![Noise contributions at tt](doc/plots/noise.png)
+![IF outputs](doc/plots/if_outputs.png)
 ![Drawn mixer core](doc/plots/layout.png)
 
-The plots are drawn by doc/plots/make_plots.py from that run's records.
+The plots are drawn by `make plots` (doc/plots/make_plots.py) from that run's records. The
+Verilog-A model (model/indfold.va, cards per corner in model/cards/) and its use in a system
+simulation are described in doc/datasheet.rst, and the long sweeps on it in doc/sweeps.rst.
 
 ## Use
 
