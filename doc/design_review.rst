@@ -215,8 +215,7 @@ and was taken with the model.
        does not compare resistor bodies.
      - The circuit fault that must move the model sits in a block that stays schematic: the LNA's
        load resistor Rd typed with a tenth of its length (tests/faults/lna_load.patch). The model
-       testbench reads the LNA's gain from its own block run, so the model's gain falls with it
-       with it.
+       testbench reads the LNA's gain from its own block run, so the model's gain falls with it.
      - the fault lna_load in signoff/indfold.toml (fails = spec:model_cg), rerun at every corner.
      - closed: lna_load makes model_cg read 14.62 to 15.61 dB at the five corners, so the row fails and the fault is caught (CI run of 2026-12-21 on commit 89b1483)
    * - R6
