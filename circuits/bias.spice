@@ -35,8 +35,8 @@ xrdb vdiv vss vss rppd w=1u l=104.3u ; 27 kohm
 xmpt ntail vpg vdd vdd sg13_lv_pmos w=10u l=1u ng=1 ; one core unit, 10 uA tail
 xmpi1 no1 vdiv ntail vdd sg13_lv_pmos w=2u l=2u ng=1 ; narrow for a large VSG, leaves room for the pass gate
 xmpi2 ng nfb ntail vdd sg13_lv_pmos w=2u l=2u ng=1 ; matched to xmpi1
-xmnl1 no1 no1 vss vss sg13_lv_nmos w=1u l=6u ng=1 ; 5 uA load, long for gain and a diode level near the output
-xmnl2 ng no1 vss vss sg13_lv_nmos w=1u l=6u ng=1 ; matched to xmnl1
+xmnl1 no1 no1 vss vss sg13_lv_nmos w=2u l=6u ng=1 ; 5 uA load, long for gain, wide for a low VGS that keeps gain at 1.08 V
+xmnl2 ng no1 vss vss sg13_lv_nmos w=2u l=6u ng=1 ; matched to xmnl1
 xccc ng vss cap_cmim w=26u l=26u ; 1 pF dominant pole
 xrfb nref nfb vss rppd w=1u l=8u ; 2 kohm in the feedback path, loop gain is probed across it
 
