@@ -60,7 +60,7 @@ xrref15 nrr14 vss vss rppd w=2u l=2.8u ; RL unit
 
 * Reference mirrors, Iref = 0.274 VDD / (15 RL)
 xmpa npa npa vdd vdd sg13_lv_pmos w=160u l=2u ng=8 ; 0.3 uA/um, the lift source must saturate 0.2 V under vdd
-xmpl vbsw npa vdd vdd sg13_lv_pmos w=140u l=2u ng=7 ; lift current 7/8 Iref, low enough an output resistance that vbsw settles in 20 ns
+xmpl vbsw npa vdd vdd sg13_lv_pmos w=100u l=2u ng=5 ; lift current 5/8 Iref, low enough an output resistance that vbsw settles in 20 ns
 xmpm nsm npa vdd vdd sg13_lv_pmos w=40u l=2u ng=2 ; Iref/4 into the sink master
 xmnm nsm nsm nsd vss sg13_lv_nmos w=20u l=2u ng=2 ; sink master, L = 2 um keeps DIBL out of the 13:1 ratio
 xrnm nsd vss vss rppd w=2u l=13.6u ; 1.8 kohm, 25 mV of degeneration against the sink's VDS swing
@@ -75,10 +75,43 @@ xrns nss vss vss rppd w=2u l=0.8u ; 1/13 of xrnm with the heads
 * and the gates' own slew take about 28 % off a switch's mean current, so the plateau sits that
 * much above VIF / RL.
 xrsrc vdd nrs vss rppd w=4u l=3.2u ; 225 ohm, the drain coil's 31 mV drop at the replica current
-xmr nrg nrg nrs vdd sg13_lv_pmos w=6u l=0.5u ng=1 ; carries 3.25 Iref - 7/8 Iref, Ion/8 on the plateau
+xmr nrg nrg nrs vdd sg13_lv_pmos w=6u l=0.5u ng=1 ; carries 3.25 Iref less the lift current, Ion/8 on the plateau
 
-* Lift ratio: Rlift = (0.317 / 0.274) * 15 * 8 / 7 RL, gives vbsw = VG_on + k VDD / 2
-xrlift vbsw nrg vss rppd w=1u l=30.2u ; LIFT RATIO RESISTOR, 0.317 VDD for the coupling ratio k = 0.634 that the quads show
+* Lift: 19.75 RL units carrying 5/8 Iref and the supply share, gives vbsw = VG_on + k VDD / 2 at tt
+* Rlift is built from RL units, like Rref, so the lift follows Iref over temperature and the
+* resistor corners. A single long rppd drifted 1.3 % against the short units from -40 to 105 C.
+xrlift1 vbsw nrl1 vss rppd w=2u l=2.8u ; LIFT RATIO RESISTOR, 0.317 VDD at tt for the coupling ratio k = 0.634 that the quads show
+xrlift2 nrl1 nrl2 vss rppd w=2u l=2.8u
+xrlift3 nrl2 nrl3 vss rppd w=2u l=2.8u
+xrlift4 nrl3 nrl4 vss rppd w=2u l=2.8u
+xrlift5 nrl4 nrl5 vss rppd w=2u l=2.8u
+xrlift6 nrl5 nrl6 vss rppd w=2u l=2.8u
+xrlift7 nrl6 nrl7 vss rppd w=2u l=2.8u
+xrlift8 nrl7 nrl8 vss rppd w=2u l=2.8u
+xrlift9 nrl8 nrl9 vss rppd w=2u l=2.8u
+xrlift10 nrl9 nrl10 vss rppd w=2u l=2.8u
+xrlift11 nrl10 nrl11 vss rppd w=2u l=2.8u
+xrlift12 nrl11 nrl12 vss rppd w=2u l=2.8u
+xrlift13 nrl12 nrl13 vss rppd w=2u l=2.8u
+xrlift14 nrl13 nrl14 vss rppd w=2u l=2.8u
+xrlift15 nrl14 nrl15 vss rppd w=2u l=2.8u
+xrlift16 nrl15 nrl16 vss rppd w=2u l=2.8u
+xrlift17 nrl16 nrl17 vss rppd w=2u l=2.8u
+xrlift18 nrl17 nrl18 vss rppd w=2u l=2.8u
+xrlift19 nrl18 nrl19 vss rppd w=2u l=2.8u
+xrlift20 nrl19 nrg vss rppd w=2u l=2.8u ; xrlift20 across xrlift21 to 23 is 3/4 of a unit
+xrlift21 nrl19 nrl20 vss rppd w=2u l=2.8u
+xrlift22 nrl20 nrl21 vss rppd w=2u l=2.8u
+xrlift23 nrl21 nrg vss rppd w=2u l=2.8u
 xcsw vbsw vss cap_cmim w=40u l=40u ; 2.4 pF
+
+* Supply share of the lift, (VDD - VSG) / xry, 2/8 Iref at tt
+* VIF rises faster than the supply, and faster with fast PMOS, than the replica alone gives. This share
+* grows with VDD - VSG, so the lift grows with the supply and at the fast corners and takes the switch
+* current back down there. Its current comes out of the replica's, and the lift mirror's cut from 7/8
+* to 5/8 Iref returns it at tt, so the replica keeps 19/8 Iref there.
+xmpy ny ny vdd vdd sg13_lv_pmos w=10u l=1u ng=1
+xry ny vss vss rppd w=1u l=188u ; 49 kohm, 14 uA at tt
+xmpz vbsw ny vdd vdd sg13_lv_pmos w=10u l=1u ng=1
 
 .ends bias

@@ -11,7 +11,9 @@ The table under Results comes from the schematic with estimated wire loads, run 
 before the mixer core was drawn. The cases closest to a specification limit were then run again with
 the extracted core (see With the extracted core). corners/crossed.toml includes
 signoff/indfold.toml, so ``make crossed`` now simulates the extracted core everywhere, but it has not
-been run whole on it.
+been run whole on it. The bias cell has changed since (wider V/R amplifier loads and a new lift, see
+doc/failures.rst). The V/R phase margin row and the IF level runs under With the extracted core come
+from the changed cell, and the other rows were not run again.
 
 Crossings
 ---------
@@ -160,12 +162,12 @@ Results
      - -104.5
    * - V/R loop phase margin (deg)
      - at least 60
-     - 78.709
-     - none, loop gain 19.1 dB (missed)
-     - 75.152
-     - 78.822
-     - 77.883
-     - 76.239
+     - 78.443
+     - 75.191
+     - 75.033
+     - 78.574
+     - 77.62
+     - 75.45
    * - conversion gain margin, own row (dB)
      - at least 20
      - 27.03
@@ -253,13 +255,17 @@ judged here. Note that the power at tt_hot (20.06 mW) is over 20 mW, so a typica
 draws more than the specification's typical figure, and that gain run fails the target. Every held-phase guard and the gain testbench's coherence guard passed wherever a figure is
 shown.
 
-The V/R reference gives no phase margin at ff_hot_1v08, because its loop gain (19.1 dB) is under
-the vrloop testbench's 20 dB guard, so the row vr_stability fails there. Every other limit of the
-specification and of the rows that this page lists holds at every crossing, except the own IF level
-rows, which are missed at four crossings: 0.427 V at ss_cold_1v32 and 0.449 V at ff_wcs against 0.39 V, and 0.287 V at
-ff_hot_1v08 and 0.253 V at ss_bcs against 0.31 V. Each of those gain runs therefore fails the
-target. The causes of both failures, and a mend of the V/R amplifier that was tried, are in
-doc/failures.rst. Both cases stand on signoff/pending. The closest
+The V/R phase margins above come from the bias cell with the 2/6 um amplifier loads and the supply
+share of the lift (see doc/failures.rst), rerun with the vrloop testbench at each crossing. The
+earlier cell gave no phase margin at ff_hot_1v08, because its loop gain (19.1 dB) was under the
+testbench's 20 dB guard. The loop gain is now 21.0 dB there and 21.8 to 24.8 dB at the other
+crossings. Every other limit of the specification and of the rows that this page lists holds at
+every crossing, except the own IF level rows, which are missed at four crossings: 0.427 V at
+ss_cold_1v32 and 0.449 V at ff_wcs against 0.39 V, and 0.287 V at ff_hot_1v08 and 0.253 V at
+ss_bcs against 0.31 V (schematic). Each of those gain runs therefore fails the target. The same
+crossings on the extracted core, before and after the changes to the bias cell, are under With the
+extracted core. The cause and the three attempts on the bias cell are in doc/failures.rst, and the
+case stands on signoff/pending. The closest
 specification figure is the noise figure at ss_bcs (5.46 dB against 6 dB), which also comes within
 0.04 dB of the 5.5 dB budget that the own row nf_ss_hot sets at ss_hot.
 
@@ -300,7 +306,41 @@ conversion gain than the schematic had, so compression comes earlier.
      - 5.46
      - 4.75
 
-Every one of them meets its limit. The other testbenches were not repeated at the crossings.
+Every one of them meets its limit.
+
+The gain testbench was then run on the extracted core at the four crossings where the IF level is
+missed, first with the bias cell as it stood and then with the 2/6 um V/R loads and the supply share
+of the lift (``signoff sim corners/crossed.toml gain`` with each crossing's options and
+``--samples 0``). The table gives the lowest VIF at the low crossings and the highest at the high
+ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - limit
+     - earlier bias cell
+     - 2/6 um loads and supply share
+   * - ss_bcs
+     - at least 0.31 V
+     - 0.2494
+     - 0.2607
+   * - ff_hot_1v08
+     - at least 0.31 V
+     - 0.2835
+     - 0.2819
+   * - ss_cold_1v32
+     - at most 0.39 V
+     - 0.4285
+     - 0.4292
+   * - ff_wcs
+     - at most 0.39 V
+     - 0.4515
+     - 0.4304
+
+Conversion gain, gate headroom, the M1 bias ratio and the quadrature phase of those runs hold their
+rows. The compression and noise runs above were not repeated with the changed bias cell, and the
+other testbenches were not repeated at the crossings.
 
 Run times
 ---------

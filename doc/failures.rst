@@ -208,8 +208,9 @@ settled level at ff_cold is 0.3932 V, over the 0.39 V bound of the own row vif_h
 extracted core it is 0.3879 V there (signoff sim, gain testbench), so vif_high holds, while the low
 side reads 0.2959 V at ss_hot and 0.3087 V at ss_cold against 0.31 V. The spread over the corners
 (about 90 mV) is wider than the 80 mV window, so no shift of the level would meet both rows with
-margin. The cause is the one recorded under "IF level tracking over the corners", the remedy is the
-same IF common-mode loop, and vif_low stays on signoff/pending.
+margin. The cause is the one recorded under "IF level tracking over the corners". A share of the lift
+that grows with VDD - VSG (third attempt under the next entry) narrows the spread to 51 mV, with
+0.3113 V at ss_hot and 0.3622 V at ff_cold on the extracted core, so vif_low is off signoff/pending.
 
 IF level outside its window at the crossed corners
 --------------------------------------------------
@@ -269,10 +270,50 @@ current is 13 % high, so the replica's own tracking of the running switch at -40
 falls short. The RL values behind the third column are estimated from the rppd corner and its
 temperature coefficient, not probed.
 
-No mend was made. A lift that follows the coupling ratio needs a capacitive replica of the quad's
-gate, and the IF common-mode loop named under the vif_low row corrects every term at once. Neither
-is cheap or safe to add before the core is drawn. The cases stand on signoff/pending with their
-figures.
+On the extracted core, with the bias cell as it was before the attempts below, the gain testbench
+gives 0.2494 V at ss_bcs, 0.2835 V at ff_hot_1v08, 0.4285 V at ss_cold_1v32 and 0.4515 V at ff_wcs
+(``signoff sim corners/crossed.toml gain`` with each crossing's options and ``--samples 0``). The
+attempts below change only the lift (vbsw less the replica's on level). It is the strongest lever
+that the gain runs show, since 1 mV more lift lowers VIF by about 0.3 %. They start from the
+V/R amplifier with 2/6 um loads (next entry), except the first, which was run on the earlier cell,
+and every figure comes from the extracted core. The crossings are given as the lowest VIF at the two low crossings and the highest at the two high
+ones.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - change
+     - VIF at ss_bcs, ff_hot_1v08, ss_cold_1v32, ff_wcs
+     - VIF at the five corners, other effects
+   * - 1
+     - 59 % of the lift resistor in rhigh and rsil in series, whose mix has the temperature
+       coefficient of rppd and twice its corner spread, so the lift follows the resistor and
+       capacitor corner as k does
+     - 0.2643, not run, not run, 0.4199 V
+     - 0.2793 V at ss_hot, 0.4206 V at ff_cold. The locked corners pair slow transistors with wcs
+       and fast ones with bcs, so they lose what the crossings gain. Not kept.
+   * - 2
+     - lift resistor built from 19.75 RL units (w=2u l=2.8u, like Rref) in place of one rppd of
+       w=1u l=30.2u, whose heads give it another temperature coefficient and corner spread
+     - 0.2521, 0.2864, 0.4312, 0.4542 V
+     - 0.3027 V (ss_hot) to 0.3820 V (ff_cold), tt 0.3454 V. The crossings stay within 3 mV of
+       the earlier cell's. Kept.
+   * - 3
+     - lift current from the reference mirror cut from 7/8 to 5/8 Iref, and a share of (VDD - VSG)
+       over an rppd, 2/8 Iref at tt, added from a PMOS diode's mirror
+     - 0.2607, 0.2819, 0.4292, 0.4304 V
+     - 0.3113 V (ss_hot) to 0.3622 V (ff_cold), tt 0.3435 V, so vif_low and vif_high hold at every
+       corner. Gate headroom 488 mV or more, start-up and V/R loop unchanged, compression -24.82 dBm
+       at ss_hot (-24.64 dBm in the CI run) and -24.04 dBm at ss_cold. Kept.
+
+The third attempt makes the lift grow faster than the supply and grow at the fast corners, where VIF
+ran high, and it narrows the spread over the five corners from 92 mV to 51 mV. It cannot close the
+crossings. They pair the transistor corner with the other resistor and capacitor corner, and the
+lift would have to follow that corner as in the first attempt, which the locked corners do not
+allow. A lift that follows the coupling ratio itself needs a capacitive replica of the quad's gate,
+and the IF common-mode loop corrects every term at once. The case stands on signoff/pending with
+the third attempt's figures.
 
 V/R loop gain short at fast transistors, 105 C, 1.08 V
 ------------------------------------------------------
@@ -301,19 +342,44 @@ low supply.
      - 22.1 to 24.0 dB at the five corners and 21.8 to 24.8 dB at the other crossings, 75.1 to
        78.6 degrees, start-up unchanged, but VIF rose to 0.3915 V at ff_cold (over 0.39 V) and to
        0.301 V at ss_hot
+   * - 3
+     - 2/6 um loads with the supply fraction 0.5 % lower (xrdb 103.6 um), extracted core
+     - 21.0 dB, 75.2 degrees
+     - VIF 0.3904 V at ff_cold (over 0.39 V), 0.2992 V at ss_hot, 0.3111 V at ss_cold
+   * - 4
+     - 2/6 um loads alone, extracted core
+     - 21.0 dB, 75.2 degrees
+     - 22.1 to 24.0 dB and 75.1 to 77.9 degrees at the five corners, start-up 0 to 0.0125 us, VIF
+       0.2985 V at ss_hot, 0.3104 V at ss_cold, 0.3896 V at ff_cold
+   * - 5
+     - 2/6 um loads with the supply fraction 0.5 % higher (xrdb 105.0 um), extracted core
+     - 21.1 dB, 75.3 degrees
+     - VIF 0.2979 V at ss_hot and 0.3888 V at ff_cold, but the gain testbench gave no figure at
+       ss_cold (a repeated time in gain_if.txt)
 
-The second attempt moves the amplifier's offset and with it the reference current, by up to 4 % at
-the crossing. It is not in circuits/bias.spice, because it breaks the row vif_high at ff_cold. Taken
-together with a supply fraction about 0.5 % lower, and rerun in the gain testbench at the five
-corners, it is the likely mend. The case stands on signoff/pending.
+The wider loads move the amplifier's offset by 3 to 11 mV, so the reference current and the lift
+fall by 1 to 4 %. The third attempt followed the earlier reading that a lower supply fraction would
+bring VIF back down, but VIF rose instead. The lift carries the same fraction as the reference
+current, and its effect on the switch's on level outweighs the smaller replica current, so a lower
+supply fraction raises VIF (about 0.4 % for each 1 % of fraction at ss_hot and ff_cold).
+
+The fourth attempt is in circuits/bias.spice. Every row of the gain, vrloop and startup testbenches
+that passed before still passes at the five corners (``signoff sim signoff/indfold.toml BENCH
+--corner CORNER --samples 0``), vif_low improves at both corners where it is missed, and vif_high
+keeps 0.4 mV at ff_cold. The lift changes of the previous entry then moved those levels again. At
+ff_hot_1v08 (``signoff sim corners/crossed.toml vrloop --corner ff_hot --at vdd=1.08 --samples 0``)
+the loop gain is 21.0 dB with 75.2 degrees of phase margin, so the row vr_stability holds there and
+the case is off signoff/pending. The fifth attempt was not kept because its gain run at ss_cold
+printed no figure (see the p1db entry below).
 
 p1db testbench void at typical, -40 C
 -------------------------------------
 
 The p1db testbench gave no figure at tt, -40 C, because its post script found a repeated time in
 p1db_if.txt. Two transient steps near 502 ns, less than 1e-17 s apart, printed with the same ten
-decimals. The deck now sets numdgt to 15 before wrdata. The gain, noise and ring decks write their waveforms the same
-way and have not shown the fault yet.
+decimals. The deck now sets numdgt to 15 before wrdata. The gain, noise and ring decks write their
+waveforms the same way. The gain deck has shown the same fault once, at ss_cold with the bias cell
+of the fifth V/R attempt (a repeated time at 112.19 ns), and still writes ten decimals.
 
 Held-guard fault seen as an error
 ---------------------------------
