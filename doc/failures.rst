@@ -307,6 +307,12 @@ ones.
        corner. Gate headroom 488 mV or more, start-up and V/R loop unchanged, compression -24.82 dBm
        at ss_hot (-24.64 dBm in the CI run) and -24.04 dBm at ss_cold. Kept.
 
+With the kept cell the specification's other testbenches were run at the five corners as well
+(``signoff sim signoff/indfold.toml BENCH --corner CORNER --samples 0``). The noise figure is 3.78
+to 4.51 dB (4.51 dB at ss_hot against the 5.5 dB budget, 4.44 dB in the CI run), S11 -22.5 dB or
+lower, IF flatness 0.025 dB or less with every held guard passing, and ringing -100.3 dB or lower.
+Compression was run only at ss_hot and ss_cold, and the 2 MHz gain testbench (gain2m) was not run.
+
 The third attempt makes the lift grow faster than the supply and grow at the fast corners, where VIF
 ran high, and it narrows the spread over the five corners from 92 mV to 51 mV. It cannot close the
 crossings. They pair the transistor corner with the other resistor and capacitor corner, and the
