@@ -56,6 +56,8 @@ echo "vdd $&m_vdd" >> gain_dc.txt
 echo "vif $&m_vif1 $&m_vif2 $&m_vif3 $&m_vif4" >> gain_dc.txt
 echo "gate $&m_vg1 $&m_vg2 $&m_vg3 $&m_vg4" >> gain_dc.txt
 echo "m1 $&m_im1 $&m_irep" >> gain_dc.txt
+* Write 15 digits, so two close time steps never print as one time
+set numdgt=15
 wrdata gain_if.txt v(ifip) v(ifin) v(ifqp) v(ifqn)
 .endc
 .end

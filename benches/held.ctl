@@ -16,6 +16,8 @@ meas tran on_qn avg v(xdut.xcore.gqn) from=58.0165n to=58.1529n
 meas tran off_qn avg v(xdut.xcore.gqn) from=58.2231n to=58.3595n
 echo "plateau $&on_ip $&off_ip $&on_in $&off_in $&on_qp $&off_qp $&on_qn $&off_qn" > held.txt
 echo "windows 58.1198e-9 58.2562e-9 57.9132e-9 58.0496e-9 58.2231e-9 58.3595e-9 58.0165e-9 58.1529e-9" >> held.txt
+* Write 15 digits, so two close time steps never print as one time
+set numdgt=15
 wrdata held_wave.txt v(xdut.iflip) v(xdut.iflin) v(xdut.iflqp) v(xdut.iflqn) v(xdut.xcore.gip) v(xdut.xcore.gin) v(xdut.xcore.gqp) v(xdut.xcore.gqn)
 
 * Keep the gate-bias offsets as variables, because each analysis opens a new plot

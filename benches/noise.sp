@@ -33,6 +33,8 @@ alter vhqn dc = 0
 delete all
 save v(ifip) v(ifin) v(ifqp) v(ifqn)
 tran 2p 180n 0 5p
+* Write 15 digits, so two close time steps never print as one time
+set numdgt=15
 wrdata noise_if_tone.txt v(ifip) v(ifin) v(ifqp) v(ifqn)
 
 * Clear the save list, which would also cut the per-device noise out of the plots

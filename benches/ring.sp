@@ -35,6 +35,8 @@ alter vhin dc = $hold_off_in
 alter vhqp dc = $hold_on_qp
 alter vhqn dc = $hold_off_qn
 tran 1p 26n 0 2p
+* Write 15 digits, so two close time steps never print as one time
+set numdgt=15
 wrdata ring_held.txt v(xdut.rflna) v(xdut.a) v(xdut.b) v(tank200) v(tank10)
 
 * Kick with every switch held off

@@ -86,7 +86,7 @@ def main():
         r_unit = rppd_ohms(2, 2.8)
         print(f"rppd unit w=2u l=2.8u = {r_unit:.0f} ohm")
 
-        # V/R reference: sink 13/4 Iref, lift 7/8 Iref, replica 19/8 Iref = plateau Ion/8
+        # V/R reference: sink 13/4 Iref, lift 7/8 Iref at tt, replica 19/8 Iref = plateau Ion/8
         i_ref = ALPHA * VDD / (REF_UNITS * r_unit)
         plateau = N_FINGERS * 19 / 8 * i_ref
         vif = (1 - TRANSITION_LOSS) * plateau * r_unit
@@ -94,7 +94,14 @@ def main():
         print(f"Rref = {REF_UNITS} units, Iref = {i_ref * 1e6:.1f} uA, plateau Ion = {plateau * 1e3:.3f} mA, "
               f"VIF = {vif:.3f} V with {TRANSITION_LOSS:.0%} lost to the LO edges")
         print(f"Ilift = {7 / 8 * i_ref * 1e6:.2f} uA, Rlift = {r_lift / 1e3:.2f} kohm "
-              f"(w=1u l={(r_lift - 70) / 257:.2f}u)")
+              f"= {r_lift / r_unit:.2f} RL units")
+
+        # Lift split: 5/8 Iref from the mirror, 2/8 Iref as (VDD - VSG) over xry
+        share = table("pmos", 1.0)
+        vsg_share = share.at_density("vgs", 2 / 8 * i_ref / 10)
+        r_share = (VDD - vsg_share) / (2 / 8 * i_ref)
+        print(f"supply share 2/8 Iref: 10u/1u diode VSG = {vsg_share:.3f} V, xry = {r_share / 1e3:.1f} kohm "
+              f"(w=1u l={(r_share - 70) / 257:.0f}u)")
         r_total = 100e3
         print(f"divider {r_total / 1e3:.0f} kohm: bottom l={(ALPHA * r_total - 70) / 257:.1f}u, "
               f"top l={((1 - ALPHA) * r_total - 70) / 257:.1f}u at w=1u")
