@@ -383,9 +383,10 @@ p1db testbench void at typical, -40 C
 
 The p1db testbench gave no figure at tt, -40 C, because its post script found a repeated time in
 p1db_if.txt. Two transient steps near 502 ns, less than 1e-17 s apart, printed with the same ten
-decimals. The deck now sets numdgt to 15 before wrdata. The gain, noise and ring decks write their
-waveforms the same way. The gain deck has shown the same fault once, at ss_cold with the bias cell
-of the fifth V/R attempt (a repeated time at 112.19 ns), and still writes ten decimals.
+decimals. The deck now sets numdgt to 15 before wrdata. The gain deck then showed the same fault
+once, at ss_cold with the bias cell of the fifth V/R attempt (a repeated time at 112.19 ns), so
+every deck that writes a transient record (gain, core, noise, ring, the held-phase control file and
+the model testbench's decks) now sets numdgt to 15 before wrdata.
 
 Held-guard fault seen as an error
 ---------------------------------
