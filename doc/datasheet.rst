@@ -29,7 +29,7 @@ Ports
      - quadrature LO, square waves from 0 to VDD at 50 % duty, Q lags I by 90 degrees
    * - IFIP, IFIN, IFQP, IFQN
      - output
-     - buffered IF outputs, each for a 2 pF load, DC level about 0.78 V at tt
+     - buffered IF outputs, each for a 2 pF load, DC level about 0.77 V at tt
    * - VDD, VSS
      - supply
      - 1.08 to 1.32 V
@@ -71,13 +71,13 @@ VDD as an on-chip CMOS LO buffer would, and load each IF output with 2 pF.
 Performance
 -----------
 
-The table holds every row of ``signoff run signoff/indfold.toml`` from the CI run of 2026-12-21 on commit 89b1483, on
+The table holds every row of ``signoff run signoff/indfold.toml`` from the CI run of 2026-12-21 on commit ed960a4, on
 transistors with the extracted mixer core and the other blocks as schematics, at the five corners
 (image rejection: 20 fixed-seed mismatch samples at each of -40, 27 and 105 C, tt, 1.2 V). The two
 model rows compare the Verilog-A model, fitted at each corner, with the same transistors. The first
 rows are the specification's, the later ones the project's own from the design review. The core's
-own row comes from ``signoff run signoff/mixer_core.toml`` in the same CI run: 6.31 dB at ss_hot to
-7.40 dB at ff_cold against 4.8 dB. No trim is used, so every figure is untrimmed.
+own row comes from ``signoff run signoff/mixer_core.toml`` in the same CI run: 6.28 dB at ss_hot to
+7.42 dB at ff_cold against 4.8 dB. No trim is used, so every figure is untrimmed.
 
 .. list-table::
    :header-rows: 1
@@ -100,35 +100,35 @@ own row comes from ``signoff run signoff/mixer_core.toml`` in the same CI run: 6
      - met, extracted core
    * - Conversion gain, available source voltage to each differential IF output (lower of I and Q), 20 MHz IF
      - at least 18
-     - 26.61
+     - 26.63
      - dB
      - ff_cold
-     - 26.61
+     - 26.63
      - 27.47
      - met, extracted core
    * - DSB noise figure, .noise estimate with the switches held at each LO phase
      - at most 6
-     - 4.443
+     - 4.505
      - dB
      - ss_hot
-     - 3.775
-     - 4.443
+     - 3.776
+     - 4.505
      - met, extracted core
    * - DSB noise figure at typical (stretch)
      - at most 4
-     - 3.929
+     - 3.926
      - dB
      - tt
-     - 3.929
-     - 3.929
+     - 3.926
+     - 3.926
      - met, extracted core (stretch)
    * - Input reflection, worst from 2.400 to 2.4835 GHz, schematic LNA with its pad and ESD load
      - at most -10
-     - -22.485
+     - -22.489
      - dB
      - ss_hot
      - -26.592
-     - -22.485
+     - -22.489
      - met, extracted core
    * - Image rejection, worst fixed-seed mismatch sample at -40, 27 and 105 C and 1.2 V
      - at least 30
@@ -136,31 +136,31 @@ own row comes from ``signoff run signoff/mixer_core.toml`` in the same CI run: 6
      - dB
      - tt temp=105 sample 8
      - 39.8
-     - 56.72
+     - 56.77
      - met, extracted core
    * - Input 1 dB compression point, available source power
      - at least -25
-     - -24.64
+     - -24.82
      - dBm
      - ss_hot
-     - -24.64
-     - -20.38
+     - -24.82
+     - -20.23
      - met, extracted core
    * - Supply power with the LO running, at typical and 1.2 V
      - at most 20
-     - 17.66
+     - 17.67
      - mW
      - tt
-     - 17.66
-     - 17.66
+     - 17.67
+     - 17.67
      - met, extracted core
    * - IF load and buffers into 2 pF: largest minus smallest gain from 2 to 20 MHz
      - at most 0.5
-     - 0.02453
+     - 0.02479
      - dB
      - ss_cold
-     - 0.0068
-     - 0.02453
+     - 0.00676
+     - 0.02479
      - met, extracted core
    * - Bias start-up: time from the end of a 5 us supply ramp until the reference current stays within 2 % of its settled value, with the start-up branch off
      - at most 10
@@ -172,51 +172,51 @@ own row comes from ``signoff run signoff/mixer_core.toml`` in the same CI run: 6
      - met, extracted core
    * - Ringing 20 to 25 ns after a kick at the RF input, relative to its first peak, switches held at an LO phase and with all held off
      - at most -40
-     - -100.2
+     - -100.3
      - dB
      - ff_cold
-     - -105.4
-     - -100.2
+     - -105.3
+     - -100.3
      - met, extracted core
    * - Verilog-A model's conversion gain against the transistors, larger of I and Q
      - at most 1
-     - 0.124
+     - 0.133
      - dB
      - ss_hot
-     - 0.054
-     - 0.124
+     - 0.04505
+     - 0.133
      - met, model against extracted core
    * - Phase margin of the V/R reference amplifier loop
      - at least 60
-     - 75.718
+     - 75.092
      - deg
-     - ss_hot
-     - 75.718
-     - 78.038
+     - ff_hot
+     - 75.092
+     - 77.88
      - met, extracted core
    * - Lowest quad IF level, running LO
      - at least 0.31
-     - 0.2959
+     - 0.3113
      - V
      - ss_hot
-     - 0.2959
-     - 0.3866
-     - missed, extracted core
+     - 0.3113
+     - 0.3609
+     - met, extracted core
    * - Highest quad IF level, running LO
      - at most 0.39
-     - 0.3879
+     - 0.3622
      - V
      - ff_cold
-     - 0.2969
-     - 0.3879
+     - 0.3123
+     - 0.3622
      - met, extracted core
    * - Supply minus the highest mean switch gate voltage
      - at least 50
-     - 510.4
+     - 488.4
      - mV
      - ff_cold
-     - 510.4
-     - 567.9
+     - 488.4
+     - 583.7
      - met, extracted core
    * - M1 current over 40 times its replica's, RF source at 0 V DC
      - at least 0.9, at most 1.1
@@ -236,10 +236,10 @@ own row comes from ``signoff run signoff/mixer_core.toml`` in the same CI run: 6
      - met, extracted core
    * - IFQ phase minus IFI phase for RF above the LO, 20 MHz IF
      - at least 85, at most 95
-     - 89.78
+     - 89.79
      -  
      - ff_hot
-     - 89.78
+     - 89.79
      - 89.84
      - met, extracted core
    * - IFQ phase minus IFI phase for RF above the LO, 2 MHz IF
@@ -252,26 +252,26 @@ own row comes from ``signoff run signoff/mixer_core.toml`` in the same CI run: 6
      - met, extracted core
    * - Conversion gain at least 2 dB over the 18 dB floor at every corner
      - at least 20
-     - 26.61
+     - 26.63
      - dB
      - ff_cold
-     - 26.61
+     - 26.63
      - 27.47
      - met, extracted core
    * - DSB noise figure estimate at ss_hot
      - at most 5.5
-     - 4.443
+     - 4.505
      - dB
      - ss_hot
-     - 4.443
-     - 4.443
+     - 4.505
+     - 4.505
      - met, extracted core
    * - Verilog-A model's conversion gain with the gain testbench's stimulus, lower of I and Q
      - at least 18
-     - 26.67
+     - 26.68
      - dB
      - ff_cold
-     - 26.67
+     - 26.68
      - 27.56
      - met, model
    * - Held-phase guard of the ifflat testbench, 1 when every held gate and switch copies the running transient
@@ -283,9 +283,9 @@ own row comes from ``signoff run signoff/mixer_core.toml`` in the same CI run: 6
      - 1
      - met, extracted core
 
-The IF level's lower bound (an own row) is missed at ss_hot and ss_cold and stands on
-``signoff/pending`` with its three recorded attempts (see failures.rst). Every other row is met. The
-receiver is therefore not signed off: the run ends in ``SIGNOFF OPEN``.
+Every row is met. The receiver's run ends in ``SIGNOFF PASS`` with its three planted faults caught.
+The own IF level rows are met at the five corners but missed at four crossed corners, which stand on
+``signoff/pending`` with three recorded attempts (doc/corners.rst and failures.rst).
 
 .. image:: plots/corners.png
 
@@ -373,7 +373,7 @@ quadrature LO, in 20 fixed-seed mismatch samples at -40, 27 and 105 C and 1.2 V.
 
 At tt the noise estimate of 3.93 dB splits into these added noise factors (noise testbench of the
 same run, extracted core): pad and Lg loss 0.21, LNA devices and load 0.31, RF pair and tanks 0.06,
-switches 0.63, gate bias and the bias cell 0.08, load resistors 0.06 and followers 0.11. The
+switches 0.62, gate bias and the bias cell 0.08, load resistors 0.06 and followers 0.11. The
 extracted core's devices are grouped by their model and nets, which the post script reads from the
 run's own netlist. The switches' share is
 mostly flicker noise, which a conducting switch passes straight into RL because the drain coils
@@ -450,8 +450,8 @@ The testbench then runs the model with the gain testbench's stimulus (``benches/
 ``model.transistor_cg_db`` and ``model.cg_error_db`` (the larger of the I and Q differences). It
 refuses a model whose IFQ does not lead IFI by 90 degrees.
 
-At every corner the model's gain lies within 0.13 dB of the transistors' (model testbench of the CI
-run of 2026-12-21 on commit 89b1483). Its compression point lies within 0.7 dB of the p1db row,
+At every corner the model's gain lies within 0.14 dB of the transistors' (model testbench of the CI
+run of 2026-12-21 on commit ed960a4). Its compression point lies within 0.7 dB of the p1db row,
 pessimistic at ss_hot and optimistic at tt and ff_hot, because the model's tanh compresses more gently
 than the switches, which cut off once the RF current's peak reaches their plateau current. The
 compression point is printed by the model testbench and held by no row.
@@ -468,37 +468,37 @@ compression point is printed by the model testbench and held by no row.
    * - tt
      - 27.56
      - 27.47
-     - 0.090
-     - -22.5
+     - 0.089
+     - -22.49
      - -23.16
    * - ss_cold
-     - 26.88
-     - 26.76
-     - 0.121
-     - -23.86
-     - -23.83
+     - 26.86
+     - 26.74
+     - 0.119
+     - -24.19
+     - -24.04
    * - ss_hot
-     - 27.17
-     - 27.04
-     - 0.124
-     - -25.2
-     - -24.64
+     - 27.14
+     - 27.00
+     - 0.133
+     - -25.49
+     - -24.82
    * - ff_cold
-     - 26.67
-     - 26.61
-     - 0.054
-     - -19.93
-     - -20.38
+     - 26.68
+     - 26.63
+     - 0.045
+     - -19.86
+     - -20.23
    * - ff_hot
-     - 27.45
-     - 27.35
-     - 0.098
-     - -22.7
-     - -23.34
+     - 27.48
+     - 27.40
+     - 0.088
+     - -22.49
+     - -23.15
 
 The fitted parameters at tt are rin 49.0 ohm, lin 7.40 nH, cin 575 fF, a_lna 10.5 (peak) at f_lna
-2.390 GHz with q_lna 3.22 (20.36 dB to the gate at 2.44 GHz), vsat_lna 0.186 V, vsat 0.346 V, vlo
-0.739 V, clo 254 fF, g_mix 4.03, f_if 304 MHz, rout 229 ohm, vcm 0.775 V and idd 14.6 mA. The model
+2.390 GHz with q_lna 3.22 (20.36 dB to the gate at 2.44 GHz), vsat_lna 0.186 V, vsat 0.347 V, vlo
+0.738 V, clo 254 fF, g_mix 4.03, f_if 304 MHz, rout 229 ohm, vcm 0.774 V and idd 14.6 mA. The model
 testbench takes about four minutes a corner in CI. The records too long for CI (the whole compression
 curve, the gain across the band and a long IF spectrum) run on the model and are kept in
 doc/sweeps.rst.

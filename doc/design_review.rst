@@ -28,7 +28,7 @@ extraction.
      - noise, s11, ifflat and ring check every held state through nets (see R1) and withhold their
        figures unless each on switch is within 10 % of its running on-current and the off switches
        under 1 %.
-     - closed: the held guards pass in noise, s11, ifflat and ring at every corner on the extracted core (CI run of 2026-12-21); the largest on-current error over the corners is 5.5 %
+     - closed: the held guards pass in noise, s11, ifflat and ring at every corner on the extracted core (CI run of 2026-12-21 on commit ed960a4); the largest on-current error over the corners is 5.2 %
    * - DR2
      - serious
      - The drain coils ground nodes A and B at the IF, so every conducting switch puts its whole
@@ -37,23 +37,24 @@ extraction.
        one bias rppd per LO phase. The switches' flicker noise, which the review did not count,
        dominated at 2 MHz and set L = 0.5 um (see failures.rst).
      - noise prints each group's added noise factor; own row nf_ss_hot (5.5 dB at ss_hot).
-     - closed: 4.44 dB at ss_hot, 3.93 dB at tt (CI run of 2026-12-21, extracted core)
+     - closed: 4.51 dB at ss_hot, 3.93 dB at tt (CI run of 2026-12-21 on commit ed960a4, extracted core)
    * - DR3
      - serious
      - A replica gives the gate's mean, not its on level. The mean is VA - VSG_on + k VDD / 2, which
        exceeds VDD at ff_hot for k above 0.81.
      - k = 0.64 (310 fF MIM against the switch gate). The bias cell's replica switch, diode
        connected with its source at the drain node's DC level, gives the on level, and a lift of
-       0.317 VDD across a resistor ratio gives the mean.
+       0.317 VDD at tt across 19.75 RL units gives the mean. A share of the lift current grows with
+       VDD - VSG, so the lift follows the supply and the fast corners.
      - gain prints each gate mean; own row gate_headroom (at least 50 mV under VDD at every corner).
-     - closed: the gate means sit 510 mV or more under VDD, ff_cold the closest (CI run of 2026-12-21, extracted core)
+     - closed: the gate means sit 488 mV or more under VDD, ff_cold the closest (CI run of 2026-12-21 on commit ed960a4, extracted core)
    * - DR4
      - serious
      - Switch current from the constant-gm current moves VIF from 0.2 V cold to 0.5 V hot.
      - A V/R reference copies 0.29 VDD onto 14 RL units with an amplifier loop, and the replica
        carries 2.375 times that current, so VIF follows VDD.
      - gain prints VIF; own rows vif_low and vif_high (0.31 to 0.39 V at every corner).
-     - open: 0.296 V at ss_hot and 0.309 V at ss_cold under the 0.31 V bound, 0.388 V at ff_cold (CI run of 2026-12-21, extracted core); on signoff/pending
+     - closed at the five corners: 0.311 V at ss_hot to 0.362 V at ff_cold (CI run of 2026-12-21 on commit ed960a4, extracted core), after the lift took a share that grows with VDD - VSG (failures.rst); missed at four crossed corners, which stand on signoff/pending
    * - DR5
      - serious
      - A coil Q law that the specification does not give, and a high-Q LNA load that detuned at the
@@ -61,7 +62,7 @@ extraction.
      - Coils are Q = 10 at every temperature (circuits/coil.spice). The LNA load has a loaded Q near
        2.7 with a 245 ohm rppd, and the fold tanks take part of their capacitance from thin-oxide MOS.
      - gain at five corners; own row cg_margin (at least 20 dB at every corner).
-     - closed: 26.61 to 27.47 dB over the corners, 0.86 dB of spread (CI run of 2026-12-21, extracted core)
+     - closed: 26.63 to 27.47 dB over the corners, 0.84 dB of spread (CI run of 2026-12-21 on commit ed960a4, extracted core)
    * - DR6
      - moderate
      - A pessimistic compression rule, and steps that stopped at -15 dBm, above which a low-gain
@@ -69,28 +70,28 @@ extraction.
      - p1db steps from -45 to -5 dBm in one transient and fails rather than extrapolates
        (meas/compression.py).
      - p1db at five corners, printing last_step_compression_db.
-     - closed: -24.64 to -20.38 dBm, each run compressed by at least 15.1 dB at -5 dBm (CI run of 2026-12-21, extracted core)
+     - closed: -24.82 to -20.23 dBm, each run compressed by at least 14.9 dB at -5 dBm (CI run of 2026-12-21 on commit ed960a4, extracted core)
    * - DR7
      - moderate
      - With no DC block the 50 ohm source at 0 V held M1's gate near 0 V, and every gain row was dead.
      - 6 pF DC-block MIM at the LNA input, M1 biased through a 39 kohm rppd from a replica of the whole
        cascode.
      - gain and s11 print m1_bias_ratio; own rows m1_bias and m1_bias_s11 (0.9 to 1.1).
-     - closed: 1.001 to 1.014 in both testbenches (CI run of 2026-12-21, extracted core)
+     - closed: 1.001 to 1.014 in both testbenches (CI run of 2026-12-21 on commit ed960a4, extracted core)
    * - DR8
      - serious
      - With the switches off, tank A is unloaded and the RF pair's Miller conductance nearly cancels
        its loss at ff_cold.
      - Each RF device is neutralized by a MIM equal to its Cgd from the opposite drain node.
      - ring at every corner, held at one phase and with every switch off.
-     - closed on the extracted core: -100.2 dB or less at every corner (CI run of 2026-12-21)
+     - closed on the extracted core: -100.3 dB or less at every corner (CI run of 2026-12-21 on commit ed960a4)
    * - DR9
      - moderate
      - Gear with 20 to 40 ps steps damps a sustained 2.44 GHz oscillation, so the ring row reads stable.
      - The ring transients use trap integration with a 2 ps step limit.
      - ring_post.py refuses a figure unless the lone RLC tanks kicked in the same transient read
        -6.7 +- 1 dB (Q = 200) and under -40 dB (Q = 10).
-     - closed: both lone tanks read within their bounds in every ring run (CI run of 2026-12-21, extracted core)
+     - closed: both lone tanks read within their bounds in every ring run (CI run of 2026-12-21 on commit ed960a4, extracted core)
    * - DR10
      - serious
      - A strong-inversion constant-gm core settles at 0.46 to 0.6 of typical at ss_cold, and a stuck
@@ -99,14 +100,14 @@ extraction.
        vary under 1 %, the start-up branch carries under 1 % and the settled current is at least 0.3
        of typical.
      - startup at five corners, printing startup_ratio and startup_branch_pct.
-     - closed: settled current at ss_cold 0.66 of typical, start-up branch under 1e-10 of the reference (CI run of 2026-12-21, extracted core)
+     - closed: settled current at ss_cold 0.66 of typical, start-up branch under 1e-10 of the reference (CI run of 2026-12-21 on commit ed960a4, extracted core)
    * - DR11
      - moderate
      - The CPU table had no margin and left out checks and reruns.
      - The gain transient stops at settling plus two IF periods with a coherence guard (0.05 dB,
        0.3 degree between the last two periods).
      - CI wall time and each testbench's CPU time at tt (table below).
-     - open: CI took 54 minutes on 8 cores with the extracted core against the 30-minute aim (R2, table below)
+     - open: CI took 60 minutes on 8 cores with the extracted core and the model against the 30-minute aim (CI run of 2026-12-21 on commit ed960a4; R2, table below)
    * - DR12
      - moderate
      - The model fault sat where the model's block runs could not see it.
@@ -118,7 +119,7 @@ extraction.
      - A minimum-width rppd RL gives 0.2 dB of I/Q gain sigma on its own.
      - RL is rppd 2 um wide, each switch has 24 um2 of gate.
      - irr, 20 mismatch samples at -40, 27 and 105 C (schematic until the core is drawn).
-     - closed on the extracted core: worst sample 39.8 dB, 105 C sample 8 (CI run of 2026-12-21)
+     - closed on the extracted core: worst sample 39.8 dB, 105 C sample 8 (CI run of 2026-12-21 on commit ed960a4)
    * - DR14
      - serious
      - A reversed Q output (swapped IFQP and IFQN, or LOQP and LOQN) passes every magnitude row and
@@ -126,7 +127,7 @@ extraction.
      - The wanted tone lies at LO + IF with LO Q lagging LO I, so IFQ leads IFI by 90 degrees
        (datasheet, Ports). gain_post.py refuses a gain figure unless Q minus I is +90 +- 5 degrees.
      - gain and gain2m print quad_phase_deg; own rows quadrature and quadrature_2m (85 to 95).
-     - closed: 89.8 degrees at every corner and at 2 MHz (CI run of 2026-12-21, extracted core)
+     - closed: 89.8 degrees at every corner and at 2 MHz (CI run of 2026-12-21 on commit ed960a4, extracted core)
    * - DR15
      - serious
      - The V/R reference that sets the switch current is a feedback amplifier whose start-up and
@@ -135,7 +136,7 @@ extraction.
        settle at their operating-point values, with the whole receiver loaded. vrloop measures the
        loop's phase margin and step overshoot.
      - startup at five corners; own row vr_stability (phase margin at least 60 degrees).
-     - closed: V/R current and vbsw settle at their operating points at every corner, phase margin 75.7 to 78.0 degrees (CI run of 2026-12-21, extracted core)
+     - closed: V/R current and vbsw settle at their operating points at every corner, phase margin 75.1 to 77.9 degrees (CI run of 2026-12-21 on commit ed960a4, extracted core), and 75.0 degrees or more at the six crossings (doc/corners.rst)
    * - DR16
      - serious
      - A 5 us supply ramp can start the bias core through its gate-line capacitance even when the
@@ -143,7 +144,7 @@ extraction.
      - startup holds a second receiver on a steady supply with the core's gate lines initialised to
        the zero-current state (no uic, so no supply edge), and requires the same settled current.
      - startup prints static_start_ok and withholds t_start_us unless it holds, at every corner.
-     - closed: static_start_ok at every corner (CI run)
+     - closed: static_start_ok at every corner (CI run of 2026-12-21 on commit ed960a4)
 
 Review of the first landing
 ---------------------------
@@ -176,7 +177,7 @@ and was taken with the model.
      - noise, s11, ifflat and ring print held_on_error_pct, held_off_pct and held_gate_offset_mv at
        every corner; the planted fault held_gate_level (an off gate held at its on level) must make
        ifflat withhold its figure at every corner.
-     - closed on the extracted core: the guard passes in all 20 held runs (worst on error 5.5 %, off 0.08 %, gate offset 10.1 mV, CI run of 2026-12-21); held_gate_level makes ifflat print held_guard_ok = 0, caught by the own row held_guard
+     - closed on the extracted core: the guard passes in all 20 held runs (worst on error 5.2 %, off 0.07 %, gate offset 9.9 mV, CI run of 2026-12-21 on commit ed960a4); held_gate_level makes ifflat print held_guard_ok = 0, caught by the own row held_guard
    * - R2
      - moderate
      - CI took 41 to 50 minutes against its 30-minute aim before the drawn core. The 65 gain runs
@@ -192,7 +193,8 @@ and was taken with the model.
        moving by 0.003 dB or less and ip1db by 0.045 dB or less. irr moved by 0.48 dB on one sample,
        where the old window was itself 0.37 dB off a long settled run. The extracted core then made
        every transient about 2.5 times slower, and the second CI run of 2026-12-21 took 54 minutes on
-       8 cores (table below)
+       8 cores. With the model testbench and its fault the CI run on commit ed960a4 took 60 minutes
+       (table below)
    * - R3
      - minor
      - The IF common mode drifted by 2.7 mV between the two measured IF periods at tt. The quad
@@ -201,7 +203,7 @@ and was taken with the model.
      - The testbenches hold vbsw and vpbuf at their operating point until 24 ns, 1 ns before the
        window, through a switch that is open during the measurement. No circuit changed.
      - gain and gain2m print if_cm_drift_mv.
-     - closed: if_cm_drift_mv 0.18 at tt, 0.14 at ss_hot and 0.06 in gain2m (CI run of 2026-12-21, extracted core)
+     - closed: if_cm_drift_mv 0.18 at tt, 0.14 at ss_hot and 0.06 in gain2m (CI run of 2026-12-21 on commit ed960a4, extracted core)
    * - R4
      - minor
      - ``make plots`` imported matplotlib, which nothing installed.
@@ -217,90 +219,106 @@ and was taken with the model.
        load resistor Rd typed with a tenth of its length (tests/faults/lna_load.patch). The model
        testbench reads the LNA's gain from its own block run, so the model's gain falls with it.
      - the fault lna_load in signoff/indfold.toml (fails = spec:model_cg), rerun at every corner.
-     - closed: lna_load makes model_cg read 14.62 to 15.61 dB at the five corners, so the row fails and the fault is caught (CI run of 2026-12-21 on commit 89b1483)
+     - closed: lna_load makes model_cg read 14.60 to 15.64 dB at the five corners, so the row fails and the fault is caught (CI run of 2026-12-21 on commit ed960a4)
    * - R6
      - moderate
      - The RF pair is drawn as RF cells, which the extraction simulates cell by cell with more gate
        capacitance, while the neutralizing MIMs equal the schematic's Cgd.
      - The MIMs were kept at 4.4 by 4.4 um, because the ring row kept its margin on the extraction.
      - ring at ff_cold and ss_cold on the extracted core.
-     - closed on the extracted core: ring residual -100.2 dB at ff_cold and -104.0 dB at ss_cold, -105.4 to -100.2 dB over the five corners (CI run of 2026-12-21)
+     - closed on the extracted core: ring residual -100.3 dB at ff_cold and -103.9 dB at ss_cold, -105.3 to -100.3 dB over the five corners (CI run of 2026-12-21 on commit ed960a4)
 
 Testbench times
 ---------------
 
-Each testbench's run time at tt, with eight runs sharing the eight cores, before (CI run of
-2026-12-20, schematic core) and after the speed-up and the drawing of the core (second CI run of
-2026-12-21, extracted core). One ngspice run is one thread, so these are close to CPU times. The
+Each testbench's run time at tt, with eight runs sharing the eight cores, in three CI runs: the
+CI run of 2026-12-20 (schematic core), the second CI run of 2026-12-21 (extracted core, before the
+model) and the CI run of 2026-12-21 on commit ed960a4 (extracted core, with the model testbench and
+its fault). The last one shared the machine with a ``make -j2 sweeps`` for most of its hour, so its
+times run a little high. One ngspice run is one thread, so these are close to CPU times. The
 extracted core lists every finger of the RF pair and the switches as a device (68 transistors where
-the schematic has ten, and four dummy fingers), which costs about 2.5 times the schematic's time in each transient and
-takes back most of what the shorter testbenches saved.
+the schematic has ten, and four dummy fingers), which costs about 2.5 times the schematic's time in
+each transient and takes back most of what the shorter testbenches saved.
 
 .. list-table::
    :header-rows: 1
 
    * - testbench
      - runs in CI
-     - one run at tt, before
-     - one run at tt, after
-     - CPU minutes in the run, after
+     - one run at tt, 2026-12-20
+     - one run at tt, before the model
+     - one run at tt, ed960a4
+     - CPU minutes in the run, ed960a4
    * - gain
      - 5 corners and 60 mismatch samples
      - 174 s
      - 173 s
-     - 172
+     - 150 s
+     - 179
    * - gain2m
      - 1
      - 996 s
      - 1372 s
-     - 23
+     - 1210 s
+     - 20
    * - p1db
      - 5
      - 771 s
      - 814 s
-     - 68
+     - 881 s
+     - 74
    * - noise
      - 5
      - 238 s
      - 519 s
-     - 45
+     - 504 s
+     - 43
+   * - model
+     - 5, and 5 more for the planted fault lna_load
+     -
+     -
+     - 216 s (274 s at most)
+     - 19, and about 19 for the fault
    * - ring
      - 5
      - 72 s
      - 234 s
-     - 20
+     - 312 s
+     - 22
    * - s11
      - 5, and 5 more for the planted fault
      - 53 s
      - 128 s
-     - 11
+     - 133 s
+     - 10
    * - ifflat
      - 5, and 5 more for the planted fault
      - 39 s
      - 134 s
-     - 12
+     - 148 s
+     - 13
    * - startup
      - 5
      - 14 s
      - 46 s
+     - 50 s
      - 4
    * - vrloop
      - 5
      - 2 s
      - 2 s
+     - 1 s
      - 0
    * - core (mixer_core.toml)
      - 3
      -
      - 90 s
-     - 5
+     - 68 s for the three
+     - 3
 
-The indfold configuration's rows took 2,799 s and its faults 263 s, and the mixer_core
-configuration (DRC, LVS, extraction, its row and the layout fault) 2.5 minutes, so CI took 54
-minutes in all, against the 30-minute aim (second CI run of 2026-12-21, 382 CPU minutes). The first
-CI run of that day shared the machine with other runs and took 65 minutes. The 60 mismatch samples
-of the irr row take 45 % of the CPU time, and p1db and gain2m set the tail. The noise testbench grew
-most, because its held transient and its .noise runs both carry the extracted core. The core
-testbench's settling was then cut from 20 to 15 ns, which moved core_cg by 0.001 dB and brought its
-runs to 89 to 108 s (``signoff run signoff/mixer_core.toml``, 117 s for the whole configuration).
-Further cuts are open under R2.
+In the CI run on commit ed960a4 the indfold configuration's rows took 3,009 s and its three faults
+508 s, and the mixer_core configuration (DRC, LVS, extraction, its row and the layout fault) about a
+minute, so CI took 60 minutes in all, against the 30-minute aim (384 CPU minutes in the rows). The
+model testbench, whose fault reruns it at every corner, adds about 38 CPU minutes and stays under
+five minutes a run. The 60 mismatch samples of the irr row still take close to half of the CPU
+time, and p1db and gain2m set the tail. Further cuts are open under R2.

@@ -56,9 +56,9 @@ these records by the same script.
 Results
 -------
 
-The figures below come from one ``make -j2 sweeps`` from an empty build/sweeps on 2026-12-21. It
-took 25 minutes on two cores (10 minutes of fits and 15 of sweeps) on a machine shared with other
-runs. No fit or run failed.
+The figures below come from one ``make -j2 sweeps`` from an empty build/sweeps on 2026-12-21, on
+commit a70d4c9 (the circuits of the CI run on commit ed960a4). It took about 50 minutes on two cores
+while a CI run shared the machine. No fit or run failed.
 
 Each corner's fit, as the model bench printed it, compares the model with the receiver on
 transistors under the gain testbench's stimulus (-40 dBm, LO at 2.42 GHz, RF 20 MHz above, lower of
@@ -79,24 +79,24 @@ I and Q). This is the only point at which the model is held to the transistors.
      - 0.09
    * - ss_cold
      - 1.08 V, -40 C
-     - 26.88
-     - 26.76
+     - 26.86
+     - 26.74
      - 0.12
    * - ss_hot
      - 1.08 V, 105 C
-     - 27.17
-     - 27.04
-     - 0.12
+     - 27.14
+     - 27.00
+     - 0.13
    * - ff_cold
      - 1.32 V, -40 C
-     - 26.67
-     - 26.61
+     - 26.68
+     - 26.63
      - 0.05
    * - ff_hot
      - 1.32 V, 105 C
-     - 27.45
-     - 27.35
-     - 0.10
+     - 27.48
+     - 27.40
+     - 0.09
 
 Compression
 -----------
@@ -117,29 +117,29 @@ gives one value.
      - gain at 0 dBm (dB)
    * - tt
      - 27.58
-     - -22.56
-     - 19.66
-     - 10.10
+     - -22.55
+     - 19.67
+     - 10.11
    * - ss_cold
-     - 26.91
-     - -23.94
-     - 17.78
-     - 8.11
+     - 26.89
+     - -24.29
+     - 17.45
+     - 7.74
    * - ss_hot
-     - 27.20
-     - -25.31
-     - 16.74
-     - 6.95
+     - 27.17
+     - -25.59
+     - 16.45
+     - 6.65
    * - ff_cold
-     - 26.68
-     - -19.96
-     - 20.93
-     - 11.83
+     - 26.69
+     - -19.89
+     - 21.00
+     - 11.92
    * - ff_hot
-     - 27.47
-     - -22.76
-     - 19.36
-     - 9.76
+     - 27.50
+     - -22.54
+     - 19.58
+     - 10.02
 
 .. image:: plots/model_compression.png
 
@@ -150,11 +150,10 @@ the tanh's own extrapolation. The model has no ESD clamp, no bias shift with lev
 limit in the followers, whose outputs stay linear. The gains at -10 and 0 dBm are therefore not
 figures of the receiver.
 
-At ss_hot the model's input P1dB is -25.31 dBm, below the specification's -25 dBm. The receiver
-itself meets the limit at that corner (-24.64 dBm from the p1db testbench on transistors, see
-doc/datasheet.rst). The model is 0.7 dB pessimistic there, so its compression must not be used to
-judge the limit. At ff_cold the model gives -19.96 dBm where the transistors give at most
--20.38 dBm at any corner.
+At ss_hot the model's input P1dB is -25.59 dBm, below the specification's -25 dBm. The receiver
+itself meets the limit at that corner (-24.82 dBm from the p1db testbench on transistors, see
+doc/datasheet.rst). The model is 0.8 dB pessimistic there, so its compression must not be used to
+judge the limit. At ff_cold the model gives -19.89 dBm where the transistors give -20.23 dBm.
 
 Gain across the band
 --------------------
@@ -175,27 +174,27 @@ within 0.001 dB. At every corner the gain falls steadily from the lowest LO to t
    * - tt
      - 27.69
      - 27.59
-     - 27.42
+     - 27.43
      - 0.26
    * - ss_cold
-     - 27.05
-     - 26.92
-     - 26.72
+     - 27.03
+     - 26.90
+     - 26.69
      - 0.34
    * - ss_hot
-     - 27.37
-     - 27.20
-     - 26.94
-     - 0.43
+     - 27.34
+     - 27.16
+     - 26.91
+     - 0.44
    * - ff_cold
-     - 26.74
-     - 26.68
-     - 26.59
+     - 26.75
+     - 26.69
+     - 26.61
      - 0.14
    * - ff_hot
-     - 27.55
-     - 27.47
-     - 27.34
+     - 27.58
+     - 27.50
+     - 27.37
      - 0.21
 
 .. image:: plots/model_band.png
@@ -229,25 +228,25 @@ below).
      - 27.58 dB conversion gain
    * - image side
      - +2 MHz
-     - -128.2 dBc
+     - -124.5 dBc
    * - DC
      - 0
-     - -125.6 dBc
+     - -128.2 dBc
    * - second harmonic
      - -4 and +4 MHz
-     - -125.6 and -127.8 dBc
+     - -123.1 and -126.7 dBc
    * - third harmonic
      - +6 MHz (-6 MHz)
-     - -81.4 dBc (-127.0 dBc)
+     - -81.4 dBc (-125.5 dBc)
    * - fourth harmonic
      - -8 and +8 MHz
-     - -128.4 and -124.8 dBc
+     - -127.9 and -125.4 dBc
    * - fifth harmonic, largest spur from 0 to 20 MHz
      - -10 MHz (+10 MHz)
-     - -81.1 dBc (-125.5 dBc)
+     - -81.0 dBc (-131.0 dBc)
    * - largest line that is neither DC nor a multiple of the IF
-     - -7.53 MHz
-     - -120.4 dBc
+     - -9.53 MHz
+     - -122.3 dBc
 
 .. image:: plots/model_spectrum.png
 
@@ -260,7 +259,7 @@ these lines is probably left by the simulator at the LO edges. Take them as an u
 model's own spurs.
 
 The model's quadrature is ideal: the I and Q paths are equal and the testbench's LO phases are
-exact. Its image at -128 dBc is therefore a numerical floor and not a figure of the receiver, whose
+exact. Its image at -124.5 dBc is therefore a numerical floor and not a figure of the receiver, whose
 image rejection is at least 39.8 dB over 20 mismatch samples on transistors. Nor does the model hold
 noise, flicker noise, DC offset, even-order distortion or LO leakage, so the floor, the DC line and
 the even harmonics say nothing about the receiver.

@@ -27,7 +27,7 @@ bias: constant-gm core with start-up (LNA and RF pair), V/R reference (switch cu
 ## Results
 
 The figures below come from `signoff run signoff/indfold.toml` and `signoff run
-signoff/mixer_core.toml` in the CI run of 2026-12-21 on commit 89b1483, on transistors with the drawn
+signoff/mixer_core.toml` in the CI run of 2026-12-21 on commit ed960a4, on transistors with the drawn
 mixer core simulated from its extraction and the other blocks as schematics, at the five corners of
 the specification. The model rows compare the Verilog-A model, fitted at each corner from block runs,
 with the same transistors. The noise figure is a .noise estimate with the switches held at each LO
@@ -36,25 +36,26 @@ phase (see doc/datasheet.rst). No trim is used, so every figure is untrimmed.
 | figure | limit | worst | where | range over the run | status |
 |---|---|---|---|---|---|
 | conversion gain at 2 MHz IF (function_tt) | at least 18 dB | 27.49 dB | tt | | met, extracted core |
-| conversion gain at 20 MHz IF, lower of I and Q | at least 18 dB | 26.61 dB | ff_cold | 26.61 to 27.47 dB | met, extracted core |
-| DSB noise figure estimate | at most 6 dB | 4.44 dB | ss_hot | 3.78 to 4.44 dB | met, extracted core |
+| conversion gain at 20 MHz IF, lower of I and Q | at least 18 dB | 26.63 dB | ff_cold | 26.63 to 27.47 dB | met, extracted core |
+| DSB noise figure estimate | at most 6 dB | 4.51 dB | ss_hot | 3.78 to 4.51 dB | met, extracted core |
 | DSB noise figure estimate at typical (stretch) | at most 4 dB | 3.93 dB | tt | | met, extracted core (stretch) |
 | S11, 2.400 to 2.4835 GHz | at most -10 dB | -22.5 dB | ss_hot | -26.6 to -22.5 dB | met, extracted core |
-| image rejection, 20 mismatch samples at -40, 27, 105 C | at least 30 dB | 39.8 dB | 105 C, sample 8 | 39.8 to 56.7 dB | met, extracted core |
-| input 1 dB compression | at least -25 dBm | -24.64 dBm | ss_hot | -24.64 to -20.38 dBm | met, extracted core |
+| image rejection, 20 mismatch samples at -40, 27, 105 C | at least 30 dB | 39.8 dB | 105 C, sample 8 | 39.8 to 56.8 dB | met, extracted core |
+| input 1 dB compression | at least -25 dBm | -24.82 dBm | ss_hot | -24.82 to -20.23 dBm | met, extracted core |
 | power at 1.2 V | at most 20 mW | 17.7 mW | tt | | met, extracted core |
 | IF path flatness, 2 to 20 MHz | at most 0.5 dB | 0.025 dB | ss_cold | 0.007 to 0.025 dB | met, extracted core |
 | bias start-up after a 5 us ramp | at most 10 us | 0.013 us | ss_cold | 0 to 0.013 us | met, extracted core |
-| ringing 20 to 25 ns after an RF kick | at most -40 dB | -100.2 dB | ff_cold | -105.4 to -100.2 dB | met, extracted core |
-| model gain against the transistors, larger of I and Q | at most 1 dB | 0.124 dB | ss_hot | 0.054 to 0.124 dB | met, model against extracted core |
-| model gain (own row model_cg) | at least 18 dB | 26.67 dB | ff_cold | 26.67 to 27.56 dB | met, model |
-| IF level with the LO running (own rows) | 0.31 to 0.39 V | 0.296 V | ss_hot | 0.296 to 0.388 V | missed at ss_hot and ss_cold, pending |
-| core gain from the RF pair's gate (mixer_core.toml) | at least 4.8 dB | 6.31 dB | ss_hot | 6.31 to 7.40 dB | met, extracted core |
+| ringing 20 to 25 ns after an RF kick | at most -40 dB | -100.3 dB | ff_cold | -105.3 to -100.3 dB | met, extracted core |
+| model gain against the transistors, larger of I and Q | at most 1 dB | 0.133 dB | ss_hot | 0.045 to 0.133 dB | met, model against extracted core |
+| model gain (own row model_cg) | at least 18 dB | 26.68 dB | ff_cold | 26.68 to 27.56 dB | met, model |
+| IF level with the LO running (own rows) | 0.31 to 0.39 V | 0.311 V | ss_hot | 0.311 to 0.362 V | met; missed at four crossed corners, pending |
+| core gain from the RF pair's gate (mixer_core.toml) | at least 4.8 dB | 6.28 dB | ss_hot | 6.28 to 7.42 dB | met, extracted core |
 
-The mixer core is clean in DRC and matches its schematic in LVS (`SIGNOFF PASS` for
-mixer_core.toml). The receiver's run ends in `SIGNOFF OPEN`: everything that failed is on
-`signoff/pending`, so the front end is not signed off. The crossed corners (other supply,
-temperature and resistor and capacitor pairings) are recorded in doc/corners.rst.
+The mixer core is clean in DRC and matches its schematic in LVS. Both configurations end in
+`SIGNOFF PASS`, with every row met at every corner and every planted fault caught. The crossed
+corners (other supply, temperature and resistor and capacitor pairings) are recorded in
+doc/corners.rst. There the own IF level rows are missed at four crossings, which stand on
+`signoff/pending` with three recorded attempts.
 
 ![Gain and noise at each corner](doc/plots/corners.png)
 ![Compression at each corner](doc/plots/compression.png)
@@ -69,7 +70,7 @@ simulation are described in doc/datasheet.rst, and the long sweeps on it in doc/
 ## Use
 
 Set-up, the drawn core and the main runs (the mixer core's DRC, LVS, extraction and own row, then
-every row at every corner on the extracted core, about 55 minutes on 8 cores):
+every row at every corner on the extracted core, about 60 minutes on 8 cores):
 
     python3 -m pip install -r requirements.txt
     make all
@@ -107,6 +108,12 @@ every corner, and a 20 us IF spectrum at tt) fit the model at each corner and th
 alone (about 25 minutes on two cores, results in doc/sweeps.rst):
 
     make -j2 sweeps
+
+After a sign-off run, redraw the datasheet's plots from its records and copy its fitted model cards
+into model/cards/, naming the run:
+
+    make plots
+    make cards RUN="the CI run of <date> on commit <hash>"
 
 ## Files
 
