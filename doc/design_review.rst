@@ -107,7 +107,7 @@ extraction.
      - The gain transient stops at settling plus two IF periods with a coherence guard (0.05 dB,
        0.3 degree between the last two periods).
      - CI wall time and each testbench's CPU time at tt (table below).
-     - open: CI took 60 minutes on 8 cores with the extracted core and the model against the 30-minute aim (CI run of 2026-12-21 on commit ed960a4; R2, table below)
+     - open: CI took 60 minutes on 8 cores with the extracted core and the model against the 30-minute aim (CI run of 2026-12-21 on commit ed960a4, shared with a sweep), and 50 minutes alone on commit ffd371f (R2, table below)
    * - DR12
      - moderate
      - The model fault sat where the model's block runs could not see it.
@@ -321,4 +321,7 @@ In the CI run on commit ed960a4 the indfold configuration's rows took 3,009 s an
 minute, so CI took 60 minutes in all, against the 30-minute aim (384 CPU minutes in the rows). The
 model testbench, whose fault reruns it at every corner, adds about 38 CPU minutes and stays under
 five minutes a run. The 60 mismatch samples of the irr row still take close to half of the CPU
-time, and p1db and gain2m set the tail. Further cuts are open under R2.
+time, and p1db and gain2m set the tail. A repeat on commit ffd371f, which changed only documents,
+plots and model cards, had the machine to itself. It gave the same figure for every row and took 50
+minutes (rows 2,314 s, faults 581 s, model testbench 185 to 232 s a corner). Further cuts are open
+under R2.

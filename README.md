@@ -70,7 +70,7 @@ simulation are described in doc/datasheet.rst, and the long sweeps on it in doc/
 ## Use
 
 Set-up, the drawn core and the main runs (the mixer core's DRC, LVS, extraction and own row, then
-every row at every corner on the extracted core, about 60 minutes on 8 cores):
+every row at every corner on the extracted core, about 50 minutes on 8 cores):
 
     python3 -m pip install -r requirements.txt
     make all
