@@ -334,7 +334,7 @@ The layout cell measures 20,206 um2. Its matching is drawn as follows.
 
 The labelled inner nets (a, b, t, g3, g4, gip, gin, gqp, gqn) are the ones the testbenches read.
 The extraction adds 416 fF of wiring capacitance (``mixer_core.wiring_fF`` of the mixer_core
-sign-off run), most of it on the tail node (57 fF), the drain nodes A and B (50 fF each), the IF nodes
+sign-off run in the CI run of 2026-12-21 on commit ffd371f), most of it on the tail node (57 fF), the drain nodes A and B (50 fF each), the IF nodes
 (39 to 45 fF) and the switch gate lines (34 to 38 fF each).
 
 How the figures are measured

@@ -1,5 +1,4 @@
 """indfold model bench: block runs, parameter fit and comparison with the transistors"""
-import argparse
 import math
 import os
 import subprocess
@@ -271,10 +270,6 @@ def gains_db(fits, p_dbm):
 
 
 def main():
-    parser = argparse.ArgumentParser()
-    parser.add_argument("--no-compare", action="store_true",
-                        help="fit and write the model card only, without the receiver run")
-    args = parser.parse_args()
     folder = Path(environment("SIGNOFF_DIR"))
     vdd = float(environment("SIGNOFF_VDD"))
     if not (ROOT / "build/model/indfold.osdi").is_file():
@@ -328,8 +323,6 @@ def main():
     curves = model_compression(folder, STEP_LEVELS_DBM)
     ip1db = min(compression.input_p1db(STEP_LEVELS_DBM, curves[name])[0] for name in curves)
     print(f"ip1db_dbm = {ip1db:.4g}")
-    if args.no_compare:
-        return
 
     # Whole receiver on transistors, the gain testbench itself
     log("running the receiver on transistors with the gain testbench")
