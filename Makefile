@@ -2,13 +2,18 @@
 
 PYTHON ?= python3
 
-.PHONY: all layout model cards test signoff crossed sweeps sizing plots clean
+.PHONY: all layout extracted model cards test signoff crossed sweeps sizing plots clean
 
-all: layout model
+all: layout extracted model
 
 # Draw the mixer core from the kit's PCells
 layout:
 	$(PYTHON) layout/mixer_core.py
+
+# Extract the core with Magic and merge each device's fingers for the testbenches
+extracted: layout
+	signoff extract signoff/mixer_core.toml mixer_core
+	$(PYTHON) layout/merge_fingers.py build/extracted/mixer_core.spice build/extracted/mixer_core_merged.spice
 
 # Compile the Verilog-A model for ngspice
 model: build/model/indfold.osdi
@@ -24,7 +29,7 @@ cards:
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: layout model
+signoff: layout extracted model
 	signoff run signoff/mixer_core.toml
 	signoff run signoff/indfold.toml
 
@@ -36,7 +41,7 @@ CROSSINGS := ss_cold_1v32 ff_hot_1v08 ss_bcs ff_wcs tt_cold tt_hot
 CROSSED_BENCHES := p1db gain noise s11 ifflat ring startup vrloop
 CROSSED_STAMPS := $(foreach bench,$(CROSSED_BENCHES),$(foreach crossing,$(CROSSINGS),build/crossed/$(crossing)/$(bench).ok))
 CROSSED_INPUTS := $(wildcard circuits/*.spice benches/*.sp benches/*.inc benches/*.ctl benches/*.py meas/*.py) \
-	signoff/indfold.toml signoff/indfold.limits.toml corners/crossed.toml layout/mixer_core.py
+	signoff/indfold.toml signoff/indfold.limits.toml corners/crossed.toml layout/mixer_core.py layout/merge_fingers.py
 
 crossing_ss_cold_1v32 := --corner ss_cold --at vdd=1.32
 crossing_ff_hot_1v08 := --corner ff_hot --at vdd=1.08
@@ -45,7 +50,7 @@ crossing_ff_wcs := --corner ff_wcs
 crossing_tt_cold := --corner tt --at temp=-40
 crossing_tt_hot := --corner tt --at temp=105
 
-crossed: layout
+crossed: layout extracted
 	$(MAKE) -k $(CROSSED_STAMPS)
 	@echo "crossed: all runs passed, logs in build/crossed/"
 
@@ -67,9 +72,9 @@ SWEEP_CORNERS := tt ss_cold ss_hot ff_cold ff_hot
 SWEEP_FITS := $(foreach corner,$(SWEEP_CORNERS),build/sweeps/fit/$(corner).ok)
 SWEEP_INPUTS := $(filter-out model/decks/model_tone.sp meas/spectrum.py,$(wildcard circuits/*.spice model/decks/*.sp \
 	benches/*.inc meas/*.py)) model/characterise.py \
-	build/model/indfold.osdi signoff/indfold.toml signoff/indfold.limits.toml layout/mixer_core.py
+	build/model/indfold.osdi signoff/indfold.toml signoff/indfold.limits.toml layout/mixer_core.py layout/merge_fingers.py
 
-sweeps: layout model
+sweeps: layout extracted model
 	-$(MAKE) -k $(SWEEP_FITS)
 	$(PYTHON) model/sweeps.py --fits build/sweeps/fit --out build/sweeps
 
