@@ -13,6 +13,7 @@ rsrc rfs rfin 50
 * Settle for 15 ns, then two IF periods
 save v(ifip) v(ifin) v(ifqp) v(ifqn) v(xcore.g3)
 tran 2p 65n 14n 10p
+echo "tstop 65e-9" > core_stop.txt
 * Write 15 digits, so two close time steps never print as one time
 set numdgt=15
 wrdata core_if.txt v(ifip) v(ifin) v(ifqp) v(ifqn) v(xcore.g3)

@@ -7,6 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas import MeasurementError, gain, tone
+from meas.records import read_stop
 
 RF_HZ = 2.44e9
 
@@ -21,6 +22,7 @@ def main():
     print("core_post: fitting the gate and IF tones", file=sys.stderr)
     wave = tone.read_wrdata(folder / "core_if.txt", ["ifip", "ifin", "ifqp", "ifqn", "g3"])
     time = wave["time"]
+    tone.require_stop(time, read_stop(folder / "core_stop.txt"))
     window = 2.0 / args.if_hz
     rf_periods = round(window * RF_HZ)
     gate = tone.fit_tone(time, wave["g3"], RF_HZ, periods=rf_periods)

@@ -34,6 +34,7 @@ save v(xdut.xrx.iflip) v(xdut.xrx.iflin) v(xdut.xrx.iflqp) v(xdut.xrx.iflqn)
 save v(xdut.xrx.xcore.gip) v(xdut.xrx.xcore.gin) v(xdut.xrx.xcore.gqp) v(xdut.xrx.xcore.gqn)
 save @n.xdut.xrx.xlna.xm1.nsg13_lv_nmos[ids] @n.xdut.xrx.xlna.xmbias.nsg13_lv_nmos[ids]
 tran 2p 125n 0 10p
+echo "tstop 125e-9" > gain_stop.txt
 
 * DC levels over the last two IF periods
 meas tran m_idd avg i(vdd) from=25n to=125n

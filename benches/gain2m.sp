@@ -53,6 +53,7 @@ save v(xdut.xrx.iflip) v(xdut.xrx.iflin) v(xdut.xrx.iflqp) v(xdut.xrx.iflqn)
 save v(xdut.xrx.xcore.gip) v(xdut.xrx.xcore.gin) v(xdut.xrx.xcore.gqp) v(xdut.xrx.xcore.gqn)
 save @n.xdut.xrx.xlna.xm1.nsg13_lv_nmos[ids] @n.xdut.xrx.xlna.xmbias.nsg13_lv_nmos[ids]
 tran 50p 1025n 0 10p
+echo "tstop 1025e-9" > gain_stop.txt
 
 * DC levels over the last two IF periods
 meas tran m_idd avg i(vdd) from=25n to=1025n
@@ -75,6 +76,10 @@ echo "vdd $&m_vdd" >> gain_dc.txt
 echo "vif $&m_vif1 $&m_vif2 $&m_vif3 $&m_vif4" >> gain_dc.txt
 echo "gate $&m_vg1 $&m_vg2 $&m_vg3 $&m_vg4" >> gain_dc.txt
 echo "m1 $&m_im1 $&m_irep" >> gain_dc.txt
+* Write the run's own last time, because linearize fills its grid up to the stop time even after a
+* run that ended early
+let tran_end = vecmax(time)
+echo "tran_end $&tran_end" >> gain_stop.txt
 * Resample on the 50 ps print grid to keep the record small
 linearize v(ifip) v(ifin) v(ifqp) v(ifqn)
 wrdata gain_if.txt v(ifip) v(ifin) v(ifqp) v(ifqn)

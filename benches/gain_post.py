@@ -7,7 +7,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas import MeasurementError, gain, image, tone
-from meas.records import read_levels
+from meas.records import read_levels, read_stop
 
 
 def main():
@@ -17,6 +17,11 @@ def main():
     parser.add_argument("--lna-ratio", type=float, required=True)
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+
+    # Check that the IF record reaches the deck's stop time
+    print("gain_post: reading the IF record", file=sys.stderr)
+    wave = tone.read_wrdata(folder / "gain_if.txt", ["ifip", "ifin", "ifqp", "ifqn"])
+    tone.require_stop(wave["time"], read_stop(folder / "gain_stop.txt"))
 
     # DC levels
     print("gain_post: reading DC levels", file=sys.stderr)
@@ -34,7 +39,6 @@ def main():
 
     # IF tones over the last two IF periods
     print("gain_post: fitting the IF tones", file=sys.stderr)
-    wave = tone.read_wrdata(folder / "gain_if.txt", ["ifip", "ifin", "ifqp", "ifqn"])
     time = wave["time"]
     in_phase = wave["ifip"] - wave["ifin"]
     quadrature = wave["ifqp"] - wave["ifqn"]

@@ -7,6 +7,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from benches.held_post import held_guard, run_guarded
 from meas import MeasurementError, gain, netlist, noise, tone
+from meas.records import read_stop
 
 STATES = ("ip_qp", "in_qp", "in_qn", "ip_qn")
 SOURCE = "rsrc"
@@ -78,6 +79,20 @@ def figure_name(device):
     return "share_" + "_".join(parts)
 
 
+def conversion_gains(folder, prf_dbm, if_hz):
+    """Conversion gain in dB of each output from the running transient, over its last two IF periods."""
+    print("noise_post: fitting the IF tones", file=sys.stderr)
+    wave = tone.read_wrdata(folder / "noise_if_tone.txt", ["ifip", "ifin", "ifqp", "ifqn"])
+    tone.require_stop(wave["time"], read_stop(folder / "noise_stop.txt"))
+    emf = gain.dbm_to_emf_amplitude(prf_dbm)
+    cg = {}
+    for output, (plus, minus) in (("i", ("ifip", "ifin")), ("q", ("ifqp", "ifqn"))):
+        signal = wave[plus] - wave[minus]
+        tone.coherence(wave["time"], signal, if_hz)
+        cg[output] = gain.conversion_gain_db(tone.fit_tone(wave["time"], signal, if_hz, periods=2).amplitude, emf)
+    return cg
+
+
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
     prf_dbm = float(sys.argv[1])
@@ -86,14 +101,7 @@ def main():
     core = netlist.subckt_instances(folder / "run.sp", "mixer_core")
 
     # Conversion gain of each output from the running transient
-    print("noise_post: fitting the IF tones", file=sys.stderr)
-    wave = tone.read_wrdata(folder / "noise_if_tone.txt", ["ifip", "ifin", "ifqp", "ifqn"])
-    emf = gain.dbm_to_emf_amplitude(prf_dbm)
-    cg = {}
-    for output, (plus, minus) in (("i", ("ifip", "ifin")), ("q", ("ifqp", "ifqn"))):
-        signal = wave[plus] - wave[minus]
-        tone.coherence(wave["time"], signal, if_hz)
-        cg[output] = gain.conversion_gain_db(tone.fit_tone(wave["time"], signal, if_hz, periods=2).amplitude, emf)
+    cg = conversion_gains(folder, prf_dbm, if_hz)
 
     # RF side: each device's noise over the source's on the drain nodes, averaged over the states
     rf_added = {}

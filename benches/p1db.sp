@@ -52,6 +52,7 @@ vrelease release 0 pwl(0 1 24n 1 24.1n 0)
 * Run the seven steps, each fitted over its last IF period
 save v(ifip) v(ifin) v(ifqp) v(ifqn)
 tran 2p 465n 0 10p
+echo "tstop 465e-9" > p1db_stop.txt
 
 * Write 15 digits, because two time steps can lie closer than the default digits resolve, which
 * repeats a time and voids the fit (seen at tt, -40 C)

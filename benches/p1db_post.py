@@ -6,6 +6,7 @@ from pathlib import Path
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 
 from meas import MeasurementError, compression, tone
+from meas.records import read_stop
 
 # Steps of p1db.sp and the end of each. The first two set the small-signal reference. No step is
 # run at -35 or -30 dBm, because a 1 dB crossing below -25 dBm fails the limit whichever steps
@@ -16,9 +17,13 @@ IF_HZ = 20e6
 
 
 def step_gains(path):
-    """Conversion gain of each output in every step of a p1db_if.txt record."""
+    """Conversion gain of each output in every step of a p1db_if.txt record.
+
+    The record must reach the stop time in the p1db_stop.txt beside it.
+    """
     wave = tone.read_wrdata(path, ["ifip", "ifin", "ifqp", "ifqn"])
     try:
+        tone.require_stop(wave["time"], read_stop(Path(path).with_name("p1db_stop.txt")))
         return {output: compression.step_gains(wave["time"], wave[plus] - wave[minus], LEVELS_DBM,
                                                STEP_ENDS, IF_HZ)
                 for output, (plus, minus) in (("i", ("ifip", "ifin")), ("q", ("ifqp", "ifqn")))}

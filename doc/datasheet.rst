@@ -345,7 +345,8 @@ differential IF output and is the lower of I and Q. It is fitted over the last t
 transient with the RF tone 20 MHz above the LO (121 LO cycles per IF period), once the IF load and
 followers are shown flat within 0.5 dB from 2 to 20 MHz. The 2 MHz figure (function_tt) is the same
 run with the LO 2 MHz below the tone. A figure is refused when the last two IF periods differ by more
-than 0.05 dB or 0.3 degree. The LO starts from mid-supply, and the bias lines vbsw and vpbuf are held
+than 0.05 dB or 0.3 degree, or when the IF record ends before the stop time that the testbench
+writes beside it. The LO starts from mid-supply, and the bias lines vbsw and vpbuf are held
 at their operating point for the first 24 ns through a switch that is open from then on, so the
 window opens at 25 ns with the IF common mode settled within 0.2 mV.
 

@@ -5,6 +5,7 @@ import re
 from pathlib import Path
 
 from meas import MeasurementError
+from meas.tone import require_stop
 
 
 def read_levels(path, names):
@@ -30,6 +31,29 @@ def read_levels(path, names):
     if missing:
         raise MeasurementError(f"{path}: missing {', '.join(missing)}")
     return levels
+
+
+def read_stop(path):
+    """Stop time in seconds of a testbench's transient, from the 'tstop' line of its stop file.
+
+    A deck that resamples its record onto a grid up to the stop time also writes the last time that
+    its run reached (tran_end), which must then lie at the stop time as well.
+    """
+    levels = read_levels(path, ["tstop"])
+    unknown = sorted(set(levels) - {"tstop", "tran_end"})
+    if unknown:
+        raise MeasurementError(f"{path}: unknown line '{unknown[0]}'")
+    if any(len(values) != 1 for values in levels.values()):
+        raise MeasurementError(f"{path}: each line holds one time")
+    stop = levels["tstop"][0]
+    if not stop > 0:
+        raise MeasurementError(f"{path}: stop time {stop:g} s is not positive")
+    if "tran_end" in levels:
+        try:
+            require_stop(levels["tran_end"], stop)
+        except MeasurementError as error:
+            raise MeasurementError(f"{path}: before resampling, {error}") from None
+    return stop
 
 
 def read_values(path):

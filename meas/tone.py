@@ -10,6 +10,7 @@ from meas import MeasurementError
 MIN_POINTS_PER_PERIOD = 64
 MIN_SAMPLES_PER_PERIOD = 8
 MIN_WRDATA_ROWS = 10
+STOP_TOLERANCE_S = 1e-12
 
 
 class Tone(NamedTuple):
@@ -94,6 +95,22 @@ def period_fits(t, y, freq, count):
     period = 1.0 / freq
     return [_fit_window(t, y, freq, t[-1] - index * period, 1)
             for index in range(count - 1, -1, -1)]
+
+
+def require_stop(time, stop_s):
+    """Fail unless a record's last sample lies at its transient's stop time.
+
+    A fit over the last periods of a record is anchored at its last sample. A run that ended early
+    would otherwise be fitted over an earlier window without any other sign.
+    """
+    time = np.asarray(time, dtype=float)
+    if time.ndim != 1 or time.size == 0 or not math.isfinite(time[-1]):
+        raise MeasurementError("the record has no final time")
+    if not (math.isfinite(stop_s) and stop_s > 0):
+        raise MeasurementError(f"stop time must be positive, got {stop_s}")
+    if abs(time[-1] - stop_s) > STOP_TOLERANCE_S:
+        raise MeasurementError(
+            f"the record ends at {time[-1] * 1e9:.4f} ns, the transient stops at {stop_s * 1e9:.4f} ns")
 
 
 def coherence(t, y, freq, max_db=0.05, max_deg=0.3):

@@ -11,7 +11,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from meas import MeasurementError, compression, gain, image, model_fit, tone
-from meas.records import read_levels
+from meas.records import read_levels, read_stop
 
 # Blocks that stay schematic; the mixer core comes from the sign-off netlist
 SCHEMATICS = ["coil", "pad_esd", "lna", "fold_tanks", "if_buffer", "bias"]
@@ -41,6 +41,8 @@ CORE_LARGE_END_S = 71e-9
 STEP_LEVELS_DBM = [-45, -40] + list(range(-34, -14)) + list(range(-14, 1, 2))
 STEP_SETTLE_S = 30e-9
 STEP_LENGTH_S = 55e-9
+
+IF_COLUMNS = ["ifip", "ifin", "ifqp", "ifqn"]
 
 CARD_ORDER = ["rin", "lin", "cin", "a_lna", "f_lna", "q_lna", "vsat_lna", "vsat", "vlo", "clo",
               "g_mix", "f_if", "rout", "vcm", "idd"]
@@ -95,6 +97,13 @@ def simulate(deck, outputs):
             raise MeasurementError(f"{deck.name} wrote no {output}")
 
 
+def read_record(folder, name, columns, stop_name):
+    """A transient record of a run, refused unless it reaches the stop time that its deck wrote."""
+    wave = tone.read_wrdata(folder / name, columns)
+    tone.require_stop(wave["time"], read_stop(folder / stop_name))
+    return wave
+
+
 def read_blocks(folder):
     levels = read_levels(folder / "blocks.txt", ["op", "zin", "gate", "lo", "ifnode", "ifout"])
     for key, count in (("op", 3), ("zin", 6), ("gate", 3), ("lo", 3), ("ifnode", 2), ("ifout", 2)):
@@ -117,7 +126,7 @@ def fit_steering(folder, swing):
 
 def lna_compression(folder):
     """Pin amplitudes and the LNA's gain ratio between the two levels of the held transient."""
-    wave = tone.read_wrdata(folder / "blocks_lna.txt", ["rfin", "g3"])
+    wave = read_record(folder, "blocks_lna.txt", ["rfin", "g3"], "blocks_stop.txt")
     time = wave["time"]
     if time[-1] < LNA_ENDS_S[-1] * 0.999:
         raise MeasurementError("the LNA transient stops before its large level")
@@ -131,16 +140,15 @@ def lna_compression(folder):
     return pins[0], pins[1], gains[1] / gains[0]
 
 
-def if_tones(path, freq, periods):
+def if_tones(wave, freq, periods):
     """Fit the I and Q differential tones over the last periods of a record."""
-    wave = tone.read_wrdata(path, ["ifip", "ifin", "ifqp", "ifqn"])
     return {name: tone.fit_tone(wave["time"], wave[plus] - wave[minus], freq, periods=periods)
             for name, (plus, minus) in (("i", ("ifip", "ifin")), ("q", ("ifqp", "ifqn")))}
 
 
 def core_gains(folder):
     """Core gain from the gate at both levels, with the gate amplitudes and the output level."""
-    wave = tone.read_wrdata(folder / "core_steps.txt", ["ifip", "ifin", "ifqp", "ifqn", "g3"])
+    wave = read_record(folder, "core_steps.txt", IF_COLUMNS + ["g3"], "core_steps_stop.txt")
     time = wave["time"]
     if time[-1] < CORE_LARGE_END_S * 0.999:
         raise MeasurementError("the core run stops before its large level")
@@ -252,6 +260,7 @@ def model_compression(folder, levels):
     deck = write_deck("model/decks/model_steps.sp", folder, "model_steps.sp", transistors=False)
     simulate(deck, ["model_steps.txt"])
     wave = tone.read_wrdata(folder / "model_steps.txt", ["ifip", "ifin", "ifqp", "ifqn"])
+    tone.require_stop(wave["time"], ends[-1])
     curves = {name: compression.step_gains(wave["time"], wave[plus] - wave[minus], levels, ends,
                                            GAIN_IF_HZ)
               for name, (plus, minus) in (("i", ("ifip", "ifin")), ("q", ("ifqp", "ifqn")))}
@@ -280,7 +289,7 @@ def main():
     lna_levels = {"emf_small": gain.dbm_to_emf_amplitude(LNA_SMALL_DBM),
                   "emf_large": gain.dbm_to_emf_amplitude(LNA_LARGE_DBM)}
     simulate(write_deck("model/decks/blocks.sp", folder, "blocks.sp", lna_levels),
-             ["blocks.txt", "blocks_steer.txt", "blocks_lna.txt"])
+             ["blocks.txt", "blocks_steer.txt", "blocks_lna.txt", "blocks_stop.txt"])
     params = fit_parameters(folder, vdd)
 
     # Core at the gate levels that -40 and -21 dBm give at the receiver input
@@ -290,7 +299,7 @@ def main():
     # The coupling MIM and the gate form a divider of about 0.9
     deck = write_deck("model/decks/core_steps.sp", folder, "core_steps.sp",
                       {"emf_small": small_target / 0.9, "emf_large": large_target / 0.9})
-    simulate(deck, ["core_steps.txt", "core_dc.txt"])
+    simulate(deck, ["core_steps.txt", "core_dc.txt", "core_steps_stop.txt"])
     levels, vcm = core_gains(folder)
     (small, gains_small), (large, gains_large) = levels
     core_small = min(gains_small.values())
@@ -308,8 +317,9 @@ def main():
     # Model with the gain testbench's stimulus, then stepped for its compression
     log("running the model with the gain testbench's stimulus")
     simulate(write_deck("model/decks/model_gain.sp", folder, "model_gain.sp", transistors=False),
-             ["model_if.txt"])
-    model_tones = if_tones(folder / "model_if.txt", GAIN_IF_HZ, 2)
+             ["model_if.txt", "model_gain_stop.txt"])
+    model_wave = read_record(folder, "model_if.txt", IF_COLUMNS, "model_gain_stop.txt")
+    model_tones = if_tones(model_wave, GAIN_IF_HZ, 2)
     model_gains = gains_db(model_tones, GAIN_PRF_DBM)
     quadrature = image.image_rejection(model_tones["i"].amplitude, model_tones["i"].phase_deg,
                                        model_tones["q"].amplitude, model_tones["q"].phase_deg)
@@ -326,8 +336,10 @@ def main():
 
     # Whole receiver on transistors, the gain testbench itself
     log("running the receiver on transistors with the gain testbench")
-    simulate(write_deck("benches/gain.sp", folder, "receiver.sp"), ["gain_if.txt", "gain_dc.txt"])
-    receiver_gains = gains_db(if_tones(folder / "gain_if.txt", GAIN_IF_HZ, 2), GAIN_PRF_DBM)
+    simulate(write_deck("benches/gain.sp", folder, "receiver.sp"),
+             ["gain_if.txt", "gain_dc.txt", "gain_stop.txt"])
+    receiver_wave = read_record(folder, "gain_if.txt", IF_COLUMNS, "gain_stop.txt")
+    receiver_gains = gains_db(if_tones(receiver_wave, GAIN_IF_HZ, 2), GAIN_PRF_DBM)
     for name in ("i", "q"):
         log(f"{name}: model {model_gains[name]:.3f} dB, transistors {receiver_gains[name]:.3f} dB")
     error = model_fit.gain_error_db(model_gains, receiver_gains)

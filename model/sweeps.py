@@ -98,9 +98,9 @@ def run_band_point(corner, card, vdd, out, lo_hz):
     folder = out / "band" / corner / f"{lo_hz / 1e6:.1f}"
     prepare(folder, card, vdd)
     stop = BAND_SETTLE_S + 1 / BAND_IF_HZ
-    tone_run(folder, lo_hz, lo_hz + BAND_IF_HZ, BAND_PRF_DBM, BAND_SETTLE_S / 2, stop, BAND_STEP_S,
-             BAND_RELTOL)
-    fits = characterise.if_tones(folder / "model_tone.txt", BAND_IF_HZ, 1)
+    wave = tone_run(folder, lo_hz, lo_hz + BAND_IF_HZ, BAND_PRF_DBM, BAND_SETTLE_S / 2, stop,
+                    BAND_STEP_S, BAND_RELTOL)
+    fits = characterise.if_tones(wave, BAND_IF_HZ, 1)
 
     # drop the record, every point's gains are kept in band.txt
     (folder / "model_tone.txt").unlink()

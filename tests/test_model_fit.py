@@ -7,6 +7,8 @@ import pytest
 from meas import MeasurementError
 from meas.model_fit import (VSAT_RANGE, bandpass, bandpass_gain, fit_vsat, gain_error_db, input_series, lo_wave,
                             mixing_coefficient, pole_gain, pole_hz, steering_slope, tanh_gain)
+from model import characterise
+from test_tone import write_wrdata
 
 
 def test_tanh_gain_small_and_large():
@@ -160,3 +162,41 @@ def test_bandpass_refuses_a_dip():
         bandpass([2.40e9, 2.44e9, 2.48e9], [10.0, float("nan"), 10.0])
     with pytest.raises(MeasurementError):
         bandpass([2.40e9, 2.44e9], [10.0, 10.0])
+
+
+def lna_run(folder, end=12e-9):
+    """The block runs' LNA transient: 10 mV then 50 mV on the pin, 12 dB then 11 dB to the gate."""
+    time = np.arange(0.0, end + 1e-15, 5e-12)
+    carrier = np.cos(2 * np.pi * 2.44e9 * time)
+    pin = np.where(time <= 6.1e-9, 0.01, 0.05) * carrier
+    gate = np.where(time <= 6.1e-9, 10 ** (12 / 20), 10 ** (11 / 20)) * pin
+    write_wrdata(folder / "blocks_lna.txt", np.column_stack([time, pin, time, gate]))
+    (folder / "blocks_stop.txt").write_text("tstop 12e-9\n")
+
+
+def test_lna_compression_known_answer(tmp_path):
+    lna_run(tmp_path)
+    small, large, ratio = characterise.lna_compression(tmp_path)
+    print(f"LNA run: pin {small * 1e3:.3f} and {large * 1e3:.3f} mV, {20 * math.log10(ratio):.4f} dB")
+    assert small == pytest.approx(0.01, rel=1e-3)
+    assert large == pytest.approx(0.05, rel=1e-3)
+    assert 20 * math.log10(ratio) == pytest.approx(-1.0, abs=1e-3)
+
+
+def test_lna_run_short_of_its_stop_time_fails(tmp_path):
+    # 11.995 ns passes the schedule's own check of its last level
+    lna_run(tmp_path, end=11.995e-9)
+    with pytest.raises(MeasurementError, match="ends at 11.9950 ns, the transient stops at 12.0000 ns"):
+        characterise.lna_compression(tmp_path)
+
+
+@pytest.mark.parametrize("text", [None, "tstop 12n\n", "tstop 12e-9\ntstop 12e-9\n"])
+def test_lna_run_without_a_stop_time_fails(tmp_path, text):
+    lna_run(tmp_path)
+    stop = tmp_path / "blocks_stop.txt"
+    if text is None:
+        stop.unlink()
+    else:
+        stop.write_text(text)
+    with pytest.raises(MeasurementError, match="blocks_stop.txt"):
+        characterise.lna_compression(tmp_path)

@@ -20,12 +20,16 @@ def deck_schedule():
     deck = (ROOT / "benches" / "p1db.sp").read_text()
     pwl = re.search(r"^vemf emf 0 pwl\(([^)]*)\)", deck, re.MULTILINE).group(1).split()
     stop = re.search(r"^tran \S+ (\S+)n ", deck, re.MULTILINE).group(1)
+    written = re.search(r'^echo "tstop (\S+)" > p1db_stop.txt$', deck, re.MULTILINE).group(1)
     points = [(float(pwl[k].rstrip("n")) * (1e-9 if pwl[k].endswith("n") else 1), float(pwl[k + 1]))
               for k in range(0, len(pwl), 2)]
-    return points, float(stop) * 1e-9
+    return points, float(stop) * 1e-9, float(written)
 
 
 def write_record(path, gains_i, gains_q, stop=None):
+    # Write the deck's stop time beside the record
+    path.with_name("p1db_stop.txt").write_text(f"tstop {p1db_post.STEP_ENDS[-1]:.6g}\n")
+
     # Build the four IF outputs with a known gain in every step
     time = np.arange(0.0, (stop or p1db_post.STEP_ENDS[-1]) + 1e-12, 20e-12)
     amplitude = {"i": np.zeros_like(time), "q": np.zeros_like(time)}
@@ -44,10 +48,11 @@ def write_record(path, gains_i, gains_q, stop=None):
             handle.write(" ".join(f"{time[row]:.6e} {column[row]:.9e}" for column in columns) + "\n")
 
 
-def run_post(folder):
+def run_post(folder, script="p1db_post.py", arguments=()):
     environment = dict(os.environ, SIGNOFF_DIR=str(folder))
-    result = subprocess.run([sys.executable, str(ROOT / "benches" / "p1db_post.py")], env=environment,
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / script), *arguments], env=environment,
                             capture_output=True, text=True, cwd=ROOT)
+    print(result.stderr)
     figures = dict(re.findall(r"^(\w+) = (\S+)$", result.stdout, re.MULTILINE))
     return result.returncode, {name: float(value) for name, value in figures.items()}
 
@@ -57,8 +62,8 @@ GAINS_LATE = [26.0, 26.0, 25.8, 24.8, 21.0, 15.0, 9.0]
 
 
 def test_deck_steps_match_post():
-    points, stop = deck_schedule()
-    print(f"p1db deck: {len(points)} PWL points, stop {stop * 1e9:.0f} ns")
+    points, stop, written = deck_schedule()
+    print(f"p1db deck: {len(points)} PWL points, stop {stop * 1e9:.0f} ns, writes {written * 1e9:.0f} ns")
     levels, ends = p1db_post.LEVELS_DBM, p1db_post.STEP_ENDS
     assert points[0] == (0.0, pytest.approx(dbm_to_emf_amplitude(levels[0]), rel=1e-5))
     for step in range(len(levels) - 1):
@@ -69,6 +74,7 @@ def test_deck_steps_match_post():
         assert ramp[1] == pytest.approx(dbm_to_emf_amplitude(levels[step + 1]), rel=1e-5)
     assert len(points) == 2 * len(levels) - 1
     assert stop == pytest.approx(ends[-1])
+    assert written == pytest.approx(stop, rel=1e-12)
 
 
 def test_steps_leave_a_settled_period():
@@ -95,6 +101,30 @@ def test_short_record_fails(tmp_path):
     write_record(tmp_path / "p1db_if.txt", GAINS_EARLY, GAINS_LATE, stop=p1db_post.STEP_ENDS[-2])
     code, figures = run_post(tmp_path)
     assert code != 0 and "ip1db_dbm" not in figures
+
+
+def test_record_short_of_the_stop_time_fails(tmp_path):
+    # 0.1 ns short passes the step schedule's own check but not the deck's stop time
+    write_record(tmp_path / "p1db_if.txt", GAINS_EARLY, GAINS_LATE, stop=p1db_post.STEP_ENDS[-1] - 0.1e-9)
+    code, figures = run_post(tmp_path)
+    assert code != 0 and "ip1db_dbm" not in figures
+    with pytest.raises(MeasurementError, match="ends at 464.9000 ns, the transient stops at 465.0000 ns"):
+        p1db_post.step_gains(tmp_path / "p1db_if.txt")
+
+
+@pytest.mark.parametrize("text", [None, "tstop 465n\n", "tstop\n", "tstop 4.65e-07 4.65e-07\n",
+                                  "tstop 4.6e-07\n"])
+def test_missing_garbled_or_other_stop_time_fails(tmp_path, text):
+    write_record(tmp_path / "p1db_if.txt", GAINS_EARLY, GAINS_LATE)
+    stop = tmp_path / "p1db_stop.txt"
+    if text is None:
+        stop.unlink()
+    else:
+        stop.write_text(text)
+    code, figures = run_post(tmp_path)
+    assert code != 0 and "ip1db_dbm" not in figures
+    with pytest.raises(MeasurementError, match="p1db_stop.txt|460.0000 ns"):
+        p1db_post.step_gains(tmp_path / "p1db_if.txt")
 
 
 def test_no_compression_fails(tmp_path):

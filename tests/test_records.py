@@ -1,8 +1,12 @@
 """Level record tests"""
+from pathlib import Path
+
 import pytest
 
 from meas import MeasurementError
-from meas.records import read_levels
+from meas.records import read_levels, read_stop
+
+CASES = Path(__file__).parent / "cases" / "stop"
 
 
 def write(tmp_path, text):
@@ -32,3 +36,38 @@ def test_missing_name_fails(tmp_path):
 def test_garbled_line_fails(tmp_path, text):
     with pytest.raises(MeasurementError):
         read_levels(write(tmp_path, text), ["vif"])
+
+
+def test_stop_time_known_answers():
+    print("reading the stop files of the gain and gain2m testbenches")
+    assert read_stop(CASES / "gain.txt") == 125e-9
+    assert read_stop(CASES / "gain2m.txt") == 1025e-9
+
+
+def test_resampled_run_that_ended_early_fails():
+    with pytest.raises(MeasurementError, match="before resampling, the record ends at 871.3200 ns"):
+        read_stop(CASES / "gain2m_cut.txt")
+
+
+def test_missing_stop_time_fails(tmp_path):
+    with pytest.raises(MeasurementError, match="no such record"):
+        read_stop(tmp_path / "gain_stop.txt")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    "tstop\n",
+    "tstop 125n\n",
+    "tstop abc\n",
+    "tstop nan\n",
+    "tstop 0\n",
+    "tstop -125e-9\n",
+    "tstop 125e-9 125e-9\n",
+    "tstop 125e-9\ntstop 125e-9\n",
+    "tstop 125e-9\nwindow 25e-9\n",
+    "tran_end 125e-9\n",
+    "tstop 125e-9\ntran_end\n",
+])
+def test_garbled_stop_time_fails(tmp_path, text):
+    with pytest.raises(MeasurementError):
+        read_stop(write(tmp_path, text))

@@ -1,4 +1,5 @@
 """Sign-off run record tests"""
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -24,6 +25,19 @@ nf_db = 3.93
 nf_added_lna = 0.31
 nf_added_switches = 0.63
 """
+
+# Decks and the stop file that each writes below its transient
+STOP_FILES = [
+    ("benches/gain.sp", "gain_stop.txt"),
+    ("benches/gain2m.sp", "gain_stop.txt"),
+    ("benches/core.sp", "core_stop.txt"),
+    ("benches/noise.sp", "noise_stop.txt"),
+    ("benches/p1db.sp", "p1db_stop.txt"),
+    ("model/decks/blocks.sp", "blocks_stop.txt"),
+    ("model/decks/core_steps.sp", "core_steps_stop.txt"),
+    ("model/decks/model_gain.sp", "model_gain_stop.txt"),
+]
+SPICE_SCALE = {"": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 CURVE = """* input dBm, model gain I dB, model gain Q dB
 -45 27.58 27.57
@@ -108,6 +122,29 @@ def test_garbled_curve_fails(tmp_path, text):
 def test_missing_curve_fails(tmp_path):
     with pytest.raises(MeasurementError):
         read_curve(tmp_path / "model_compression.txt", 3)
+
+
+def spice_seconds(word):
+    number, scale = re.fullmatch(r"([0-9.]+(?:e[-+]?[0-9]+)?)([munpf]?)", word.lower()).groups()
+    return float(number) * SPICE_SCALE[scale]
+
+
+@pytest.mark.parametrize("deck, name", STOP_FILES)
+def test_deck_writes_its_stop_time(deck, name):
+    lines = (ROOT / deck).read_text().splitlines()
+    writes = [index for index, line in enumerate(lines) if line.startswith('echo "tstop ') and name in line]
+    assert len(writes) == 1
+    stop = re.fullmatch(rf'echo "tstop (\S+)" > {name}', lines[writes[0]])
+    tran = re.fullmatch(r"tran (\S+) (\S+)(?: .*)?", lines[writes[0] - 1])
+    print(f"{deck}: '{lines[writes[0] - 1]}', then '{lines[writes[0]]}'")
+    assert stop and tran
+    assert float(stop[1]) == pytest.approx(spice_seconds(tran[2]), rel=1e-12)
+
+    # A resampled record needs the run's own end, written before linearize
+    resampled = [index for index, line in enumerate(lines) if line.startswith("linearize")]
+    if resampled:
+        ends = [index for index, line in enumerate(lines) if line == f'echo "tran_end $&tran_end" >> {name}']
+        assert len(ends) == 1 and writes[0] < ends[0] < resampled[0]
 
 
 def test_extracted_cells(tmp_path):

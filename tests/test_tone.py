@@ -4,7 +4,7 @@ import numpy as np
 import pytest
 
 from meas import MeasurementError
-from meas.tone import coherence, fit_tone, period_fits, read_wrdata, wrap_deg
+from meas.tone import coherence, fit_tone, period_fits, read_wrdata, require_stop, wrap_deg
 
 FREQ = 20e6
 PERIOD = 1.0 / FREQ
@@ -104,6 +104,36 @@ def test_coherence():
     drifting = tone(t, 1.0, 30.0 + 0.5 * t / PERIOD)
     with pytest.raises(MeasurementError, match="not settled"):
         coherence(t, drifting, FREQ)
+
+
+def test_record_reaching_the_stop_time():
+    # A 20 MHz record of a 125 ns run, and the same record cut after 2.2 IF periods
+    t = np.linspace(0.0, 125e-9, 6251)
+    y = tone(t, 0.25, 30.0)
+    cut = t <= 110e-9 + 1e-15
+    print(f"full record ends at {t[-1] * 1e9:.3f} ns, cut record at {t[cut][-1] * 1e9:.3f} ns")
+    require_stop(t, 125e-9)
+    require_stop(t, 125e-9 + 0.9e-12)
+    require_stop(t, 125e-9 - 0.9e-12)
+
+    # the fit alone accepts the cut record, over 10 to 110 ns
+    assert fit_tone(t[cut], y[cut], FREQ, periods=2).amplitude == pytest.approx(0.25, rel=1e-3)
+    with pytest.raises(MeasurementError, match="ends at 110.0000 ns, the transient stops at 125.0000 ns"):
+        require_stop(t[cut], 125e-9)
+
+
+@pytest.mark.parametrize("time, stop", [
+    (np.linspace(0.0, 125e-9, 6251), 125e-9 + 1.1e-12),
+    (np.linspace(0.0, 125e-9, 6251), 124e-9),
+    (np.linspace(0.0, 125e-9, 6251), float("nan")),
+    (np.linspace(0.0, 125e-9, 6251), 0.0),
+    (np.linspace(0.0, 125e-9, 6251), -125e-9),
+    (np.array([0.0, np.nan]), 125e-9),
+    (np.array([]), 125e-9),
+])
+def test_record_off_the_stop_time_fails(time, stop):
+    with pytest.raises(MeasurementError):
+        require_stop(time, stop)
 
 
 def test_wrap_deg():

@@ -111,6 +111,7 @@ end
 
 * LNA compression, held receiver, RF tone at two levels
 tran 2p 12n 0 10p
+echo "tstop 12e-9" > blocks_stop.txt
 * Write 15 digits, so two close time steps never print as one time
 set numdgt=15
 wrdata blocks_lna.txt v(rfin) v(xdut.xcore.g3)

@@ -15,6 +15,7 @@ rsrc rfs rfin 50
 .control
 save v(ifip) v(ifin) v(ifqp) v(ifqn) v(xcore.g3) i(vdd)
 tran 2p 71n 14n 10p
+echo "tstop 71e-9" > core_steps_stop.txt
 meas tran core_idd avg i(vdd) from=15n to=40n
 echo "idd $&core_idd" > core_dc.txt
 set numdgt=15

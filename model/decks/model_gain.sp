@@ -14,6 +14,7 @@ nrx rfin loip loin loqp loqn ifip ifin ifqp ifqn vdd 0 indfold_model
 .control
 pre_osdi $ROOT/build/model/indfold.osdi
 tran 2p 125n 0 10p
+echo "tstop 125e-9" > model_gain_stop.txt
 set numdgt=15
 wrdata model_if.txt v(ifip) v(ifin) v(ifqp) v(ifqn)
 .endc
