@@ -36,45 +36,25 @@ cin ifin 0 2p
 cqp ifqp 0 2p
 cqn ifqn 0 2p
 
-* bias line hold, as in gain.sp
-cvbswhold vbswhold 0 1n
-svbswhold xdut.vbsw vbswhold release 0 hold
-cvpbufhold vpbufhold 0 1n
-svpbufhold xdut.xrx.vpbuf vpbufhold release 0 hold
-vrelease release 0 pwl(0 1 24n 1 24.1n 0)
-.model hold sw(vt=0.5 vh=0.1 ron=1 roff=1e12)
-
-* step control as in gain.sp
+* trapezoidal rule at a 10 ps limit as in gain.sp, at reltol=1e-4
 .option method=trap reltol=1e-4 trtol=20
 .control
-* Settle for 25 ns, then two IF periods of 1219 LO cycles each
+* Settle for 25 ns, then one IF period of 1219 LO cycles
 save v(ifip) v(ifin) v(ifqp) v(ifqn) v(vdd) i(vdd)
-save v(xdut.xrx.iflip) v(xdut.xrx.iflin) v(xdut.xrx.iflqp) v(xdut.xrx.iflqn)
-save v(xdut.xrx.xcore.gip) v(xdut.xrx.xcore.gin) v(xdut.xrx.xcore.gqp) v(xdut.xrx.xcore.gqn)
 save @n.xdut.xrx.xlna.xm1.nsg13_lv_nmos[ids] @n.xdut.xrx.xlna.xmbias.nsg13_lv_nmos[ids]
-tran 50p 1025n 0 10p
-echo "tstop 1025e-9" > gain_stop.txt
+tran 50p 525n 0 10p
+echo "tstop 525e-9" > gain_stop.txt
 
-* DC levels over the last two IF periods
-meas tran m_idd avg i(vdd) from=25n to=1025n
-meas tran m_vif1 avg v(xdut.xrx.iflip) from=25n to=1025n
-meas tran m_vif2 avg v(xdut.xrx.iflin) from=25n to=1025n
-meas tran m_vif3 avg v(xdut.xrx.iflqp) from=25n to=1025n
-meas tran m_vif4 avg v(xdut.xrx.iflqn) from=25n to=1025n
-meas tran m_vg1 avg v(xdut.xrx.xcore.gip) from=25n to=1025n
-meas tran m_vg2 avg v(xdut.xrx.xcore.gin) from=25n to=1025n
-meas tran m_vg3 avg v(xdut.xrx.xcore.gqp) from=25n to=1025n
-meas tran m_vg4 avg v(xdut.xrx.xcore.gqn) from=25n to=1025n
-meas tran m_im1 avg @n.xdut.xrx.xlna.xm1.nsg13_lv_nmos[ids] from=25n to=1025n
-meas tran m_irep avg @n.xdut.xrx.xlna.xmbias.nsg13_lv_nmos[ids] from=25n to=1025n
+* DC levels over the IF period
+meas tran m_idd avg i(vdd) from=25n to=525n
+meas tran m_im1 avg @n.xdut.xrx.xlna.xm1.nsg13_lv_nmos[ids] from=25n to=525n
+meas tran m_irep avg @n.xdut.xrx.xlna.xmbias.nsg13_lv_nmos[ids] from=25n to=525n
 
 * Write the DC levels and the IF waveforms for gain_post.py
-meas tran m_vdd avg v(vdd) from=25n to=1025n
+meas tran m_vdd avg v(vdd) from=25n to=525n
 let m_power = -m_idd*m_vdd*1e3
 echo "power_mw $&m_power" > gain_dc.txt
 echo "vdd $&m_vdd" >> gain_dc.txt
-echo "vif $&m_vif1 $&m_vif2 $&m_vif3 $&m_vif4" >> gain_dc.txt
-echo "gate $&m_vg1 $&m_vg2 $&m_vg3 $&m_vg4" >> gain_dc.txt
 echo "m1 $&m_im1 $&m_irep" >> gain_dc.txt
 * Write the run's own last time, because linearize fills its grid up to the stop time even after a
 * run that ended early

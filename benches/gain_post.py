@@ -15,6 +15,7 @@ def main():
     parser.add_argument("--if-hz", type=float, required=True)
     parser.add_argument("--prf-dbm", type=float, required=True)
     parser.add_argument("--lna-ratio", type=float, required=True)
+    parser.add_argument("--periods", type=int, choices=(1, 2), default=2)
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
 
@@ -23,34 +24,28 @@ def main():
     wave = tone.read_wrdata(folder / "gain_if.txt", ["ifip", "ifin", "ifqp", "ifqn"])
     tone.require_stop(wave["time"], read_stop(folder / "gain_stop.txt"))
 
-    # DC levels
+    # Power and the LNA bias
     print("gain_post: reading DC levels", file=sys.stderr)
-    levels = read_levels(folder / "gain_dc.txt", ["power_mw", "vdd", "vif", "gate", "m1"])
-    vif = levels["vif"]
-    gates = levels["gate"]
+    levels = read_levels(folder / "gain_dc.txt", ["power_mw", "m1"])
     current_m1, current_replica = levels["m1"]
-    if len(vif) != 4 or len(gates) != 4:
-        raise MeasurementError("expected four IF levels and four gate means")
     print(f"power_mw = {levels['power_mw'][0]:.4g}")
-    print(f"vif_lo_v = {min(vif):.4g}")
-    print(f"vif_hi_v = {max(vif):.4g}")
-    print(f"gate_headroom_mv = {(levels['vdd'][0] - max(gates)) * 1e3:.4g}")
     print(f"m1_bias_ratio = {current_m1 / (args.lna_ratio * current_replica):.4g}")
 
-    # IF tones over the last two IF periods
+    # IF tones over the last IF periods, each half of the window checked against the other
     print("gain_post: fitting the IF tones", file=sys.stderr)
+    segment = args.periods / 2
     time = wave["time"]
     in_phase = wave["ifip"] - wave["ifin"]
     quadrature = wave["ifqp"] - wave["ifqn"]
     for name, signal in (("I", in_phase), ("Q", quadrature)):
-        delta_db, delta_deg = tone.coherence(time, signal, args.if_hz)
-        print(f"gain_post: {name} last two periods differ by {delta_db:.4f} dB, {delta_deg:.4f} deg",
+        delta_db, delta_deg = tone.coherence(time, signal, args.if_hz, segment=segment)
+        print(f"gain_post: {name} halves of the window differ by {delta_db:.4f} dB, {delta_deg:.4f} deg",
               file=sys.stderr)
     common = (wave["ifip"] + wave["ifin"] + wave["ifqp"] + wave["ifqn"]) / 4
-    previous, last = tone.period_fits(time, common, args.if_hz, 2)
+    previous, last = tone.period_fits(time, common, args.if_hz, 2, segment)
     print(f"if_cm_drift_mv = {(last.offset - previous.offset) * 1e3:.4g}")
-    tone_i = tone.fit_tone(time, in_phase, args.if_hz, periods=2)
-    tone_q = tone.fit_tone(time, quadrature, args.if_hz, periods=2)
+    tone_i = tone.fit_tone(time, in_phase, args.if_hz, periods=args.periods)
+    tone_q = tone.fit_tone(time, quadrature, args.if_hz, periods=args.periods)
 
     # Gain and image rejection, refused unless IFQ leads IFI
     emf = gain.dbm_to_emf_amplitude(args.prf_dbm)

@@ -4,7 +4,11 @@
 * gate coupling (about 7 ns) has settled from the operating point's LO levels
 save v(xdut.xcore.gip) v(xdut.xcore.gin) v(xdut.xcore.gqp) v(xdut.xcore.gqn) v(vbsw)
 save v(xdut.iflip) v(xdut.iflin) v(xdut.iflqp) v(xdut.iflqn)
-tran 2p 60n 0 5p
+* Trapezoidal rule at a 10 ps limit, as the gain testbench. Against gear at 5 ps it moved the held
+* levels by 0.1 mV and no figure of noise, s11, ifflat or ring by more than 0.006 dB, in a third
+* less time.
+option method=trap
+tran 2p 60n 0 10p
 meas tran bias_sw avg v(vbsw) from=50n to=60n
 meas tran on_ip avg v(xdut.xcore.gip) from=58.1198n to=58.2562n
 meas tran off_ip avg v(xdut.xcore.gip) from=57.9132n to=58.0496n

@@ -32,8 +32,8 @@ alter vhqp dc = 0
 alter vhqn dc = 0
 delete all
 save v(ifip) v(ifin) v(ifqp) v(ifqn)
-tran 2p 180n 0 5p
-echo "tstop 180e-9" > noise_stop.txt
+tran 2p 125n 0 10p
+echo "tstop 125e-9" > noise_stop.txt
 * Write 15 digits, so two close time steps never print as one time
 set numdgt=15
 wrdata noise_if_tone.txt v(ifip) v(ifin) v(ifqp) v(ifqn)

@@ -37,16 +37,8 @@ cin ifin 0 2p
 cqp ifqp 0 2p
 cqn ifqn 0 2p
 
-* bias line hold, as in gain.sp
-cvbswhold vbswhold 0 1n
-svbswhold xdut.vbsw vbswhold release 0 hold
-cvpbufhold vpbufhold 0 1n
-svpbufhold xdut.xrx.vpbuf vpbufhold release 0 hold
-vrelease release 0 pwl(0 1 24n 1 24.1n 0)
-.model hold sw(vt=0.5 vh=0.1 ron=1 roff=1e12)
-
-* step control as in gain.sp, whose trapezoidal rule at 10 ps read the ss_hot point within 0.01 dB
-* of gear at 5 ps
+* Trapezoidal integration at a 10 ps limit, which read the ss_hot point within 0.01 dB of gear at
+* 5 ps
 .option method=trap reltol=1e-4 trtol=20
 .control
 * Run the seven steps, each fitted over its last IF period

@@ -77,10 +77,10 @@ xrns nss vss vss rppd w=2u l=0.8u ; 1/13 of xrnm with the heads
 xrsrc vdd nrs vss rppd w=4u l=3.2u ; 225 ohm, the drain coil's 31 mV drop at the replica current
 xmr nrg nrg nrs vdd sg13_lv_pmos w=6u l=0.5u ng=1 ; carries 3.25 Iref less the lift current, Ion/8 on the plateau
 
-* Lift: 19.75 RL units carrying 5/8 Iref and the supply share, gives vbsw = VG_on + k VDD / 2 at tt
+* Lift: 19.5 RL units carrying 5/8 Iref and the supply share, gives vbsw = VG_on + k VDD / 2 at tt
 * Rlift is built from RL units, like Rref, so the lift follows Iref over temperature and the
 * resistor corners. A single long rppd drifted 1.3 % against the short units from -40 to 105 C.
-xrlift1 vbsw nrl1 vss rppd w=2u l=2.8u ; LIFT RATIO RESISTOR, 0.317 VDD at tt for the coupling ratio k = 0.634 that the quads show
+xrlift1 vbsw nrl1 vss rppd w=2u l=2.8u ; LIFT RATIO RESISTOR, 0.313 VDD at tt for the coupling ratio k = 0.634 that the quads show
 xrlift2 nrl1 nrl2 vss rppd w=2u l=2.8u
 xrlift3 nrl2 nrl3 vss rppd w=2u l=2.8u
 xrlift4 nrl3 nrl4 vss rppd w=2u l=2.8u
@@ -99,10 +99,8 @@ xrlift16 nrl15 nrl16 vss rppd w=2u l=2.8u
 xrlift17 nrl16 nrl17 vss rppd w=2u l=2.8u
 xrlift18 nrl17 nrl18 vss rppd w=2u l=2.8u
 xrlift19 nrl18 nrl19 vss rppd w=2u l=2.8u
-xrlift20 nrl19 nrg vss rppd w=2u l=2.8u ; xrlift20 across xrlift21 to 23 is 3/4 of a unit
-xrlift21 nrl19 nrl20 vss rppd w=2u l=2.8u
-xrlift22 nrl20 nrl21 vss rppd w=2u l=2.8u
-xrlift23 nrl21 nrg vss rppd w=2u l=2.8u
+xrlift20 nrl19 nrg vss rppd w=2u l=2.8u ; xrlift20 across xrlift21 is half a unit, which puts the settled VIF 5 mV or more over its floor at ss_hot
+xrlift21 nrl19 nrg vss rppd w=2u l=2.8u
 xcsw vbsw vss cap_cmim w=40u l=40u ; 2.4 pF
 
 * Supply share of the lift, (VDD - VSG) / xry, 2/8 Iref at tt

@@ -346,9 +346,18 @@ transient with the RF tone 20 MHz above the LO (121 LO cycles per IF period), on
 followers are shown flat within 0.5 dB from 2 to 20 MHz. The 2 MHz figure (function_tt) is the same
 run with the LO 2 MHz below the tone. A figure is refused when the last two IF periods differ by more
 than 0.05 dB or 0.3 degree, or when the IF record ends before the stop time that the testbench
-writes beside it. The LO starts from mid-supply, and the bias lines vbsw and vpbuf are held
-at their operating point for the first 24 ns through a switch that is open from then on, so the
-window opens at 25 ns with the IF common mode settled within 0.2 mV.
+writes beside it. The 2 MHz run is fitted over one IF period, whose two halves are held to the same
+bounds. The LO starts from mid-supply and nothing else is held, so the window opens at 25 ns while
+the IF common mode is still settling. The gain and image rejection barely see it, because they are
+differential: the 20 MHz window from 25 ns read cg within 0.011 dB of a window 400 ns later (tt and
+ss_cold, extracted core). The IF level, the gate bias and the settled power are read by the level
+testbench, 300 to 350 ns after the LO starts.
+
+After the LO starts, the IF common mode settles within 1 mV of its final level in about 215 ns at tt
+and 245 ns at ss_cold (level testbench, extracted core, figure if_settle_ns). The LO's start pushes
+charge from the quad gates into the gate-bias line vbsw, which recovers with a time constant of about
+65 ns, set by the lift resistor and the gate networks. Allow for it when the receiver is switched on
+from an idle LO.
 
 The noise figure is an estimate from ngspice's .noise, because ngspice has no periodic noise
 analysis. The switches are held, through their gate-bias pins, at the gate levels that each of the

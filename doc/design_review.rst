@@ -228,6 +228,142 @@ and was taken with the model.
      - ring at ff_cold and ss_cold on the extracted core.
      - closed on the extracted core: ring residual -100.3 dB at ff_cold and -103.9 dB at ss_cold, -105.3 to -100.3 dB over the five corners (CI run of 2026-12-21 on commit ed960a4)
 
+Review after the drawn core and the model
+-----------------------------------------
+
+The signed-off receiver was read again as netlists, testbenches and measurement code, with short
+operating-point runs of the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 15 12
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - R7
+     - serious
+     - gain, gain2m and p1db held vbsw and vpbuf through ideal switches and a 1 nF store until 24 ns,
+       on nets between blocks of the IP, and the time that the IF level needs after the LO starts
+       appeared nowhere.
+     - The hold is gone. The three testbenches start the LO from mid-supply and settle on their own.
+       Their differential figures read within 0.011 dB of a settled window, so the gain window still
+       opens at 25 ns. The IF level, the gate bias and the settled power come from the level
+       testbench, averaged 300 to 350 ns after the LO starts, which also prints the settling time.
+       Read settled, the IF level at ss_hot fell under its floor, and the lift lost a quarter unit
+       (failures.rst). The sources that stay on IP nets are the specification's methods: the held
+       gate-bias sources of the held-phase testbenches (DR1), the idle IF test currents of the held
+       guard (R1), the AC currents of ifflat, the loop probe of vrloop (R8) and the initial
+       condition of the static start (DR16).
+     - level at every corner (if_settle_ns, if_cm_drift_mv, own rows vif_low, vif_high,
+       gate_headroom, power_settled); gain prints if_cm_drift_mv over its window; the settling time in
+       the datasheet.
+     - STATUS_R7
+   * - R8
+     - moderate
+     - vrloop injects current into the amplifier input, so it reads a loop gain 2.5 dB low, and at
+       ff, 105 C, 1.08 V it hid the phase margin.
+     - A series voltage injection in the loop testbench, with the IF level loop that takes over from
+       the V/R reference.
+     - the loop testbench at every corner and crossing.
+     - open
+   * - R9
+     - moderate
+     - The follower current is set by drain-voltage dependence rather than by the mirror ratio, so
+       each follower runs 162 to 464 uA over the corners.
+     - Match the mirror's VDS and size by geometry.
+     - gain prints each follower's current at every corner.
+     - open
+   * - R10
+     - moderate
+     - The RF pair's bias replica is commented as one finger of 36 but is a 2 um device against 4 um
+       fingers, runs at VDS = VGS, and the pair's current spreads from 1.99 to 4.12 mA.
+     - Correct the comment and match the replica's VDS, or justify the spread.
+     - gain prints the RF pair's current at every corner.
+     - open
+   * - R11
+     - moderate
+     - The post scripts anchored their window at the record's last sample, so a record cut at 110 ns
+       of 125 ns was fitted partly before the window.
+     - Each testbench whose record is fitted at its end writes its stop time below its tran line,
+       and every post script and the model testbench refuse a record whose last sample is more
+       than 1 ps from it (tone.require_stop). gain2m also writes the run's own last time before it
+       resamples.
+     - tests/test_gain.py: a 20 MHz record cut at 110 ns (2.2 IF periods) must fail, and so must a
+       missing or garbled stop file; likewise for core, p1db, noise, level and the model.
+     - STATUS_R11
+   * - R12
+     - moderate
+     - p1db reads -24.82 dBm at ss_hot, 0.18 dB over its limit.
+     - Trade conversion gain for compression.
+     - own row p1db_margin (-24 dBm at every corner).
+     - open
+
+Review of the second-phase plan
+-------------------------------
+
+The second phase (sign-off cost, IF level loop, LO divider, complex channel filter, budgets) was
+read by hand arithmetic against the specification. Each finding stays open until the block that
+covers it is built.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 15 12
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - S1
+     - serious
+     - A filter input noise of 15 nV/rtHz would add 1.5 dB to the front end's 4.5 dB at ss_hot and
+       leave the chain at 5.96 dB.
+     - The row is the chain's noise figure estimate (at most 6 dB at every corner) and the filter's
+       design target is 12 nV/rtHz, with the gain in its first section.
+     - the filter's noise testbench with the front end's figures, at every corner.
+     - open
+   * - S2
+     - serious
+     - A transistor transient of the whole chain takes hours of CPU, more than any CI budget.
+     - CI holds each block's rows with its real neighbours, and one chain run at tt is a make target
+       outside CI, recorded whatever its result.
+     - make chain; the divider's receiver rows at every corner.
+     - open
+   * - S3
+     - serious
+     - An inverter transconductor has about 0.1 V of overdrive at ss_cold on 1.08 V, under the front
+       end's IF swing at its P1dB, and its gm cannot be raised by the supply.
+     - Linear range from rppd degeneration, tuned by a triode MOS or a bias current.
+     - the filter's rows and its compression row at ss_cold.
+     - open
+   * - S4
+     - moderate
+     - After the LO starts, vbsw must rise about 0.32 V into four gate networks, which an amplifier
+       sized only for its bandwidth slews in 60 to 170 ns.
+     - Keep the lift as a feed-forward path with the loop trimming around it, or give the loop
+       amplifier 50 uA of output current, and budget the gain window from the measured settling.
+     - the settling time after the LO's start; the CPU table.
+     - open for the loop; the settling without it is measured by the level testbench (R7)
+   * - S5
+     - moderate
+     - At ss_cold on 1.08 V the follower's headroom bounds the IF level at 0.38 V, and a 0.29 VDD
+       target sits only 3 mV inside the window.
+     - State the headroom bound and count the loop's offset against the window.
+     - vif_low and vif_high at every corner and crossing.
+     - open
+   * - S6
+     - moderate
+     - The front end with the divider and the filter draws about 26 mW at tt, over 20 mW, which no row
+       sees because the 50 ohm sources drive the LO.
+     - An own row for the chain's power at its budget and a stretch row at 20 mW.
+     - the chain's power rows at tt.
+     - open
+
 Testbench times
 ---------------
 

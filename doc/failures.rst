@@ -431,3 +431,33 @@ A gain testbench run at -21 dBm (tt, extracted core, outside CI) compressed by 1
 0.47 dB at -25 dBm in the p1db testbench, so the receiver's own 1 dB point lies near -22.8 dBm, and the
 p1db testbench's interpolation between its -25 and -20 dBm steps reads it about 0.3 dB low, on the
 safe side of the limit.
+
+Finger merge with ng moved the IF level
+---------------------------------------
+
+The first merge of Magic's netlist joined each switch's four 12 um fingers into one device with
+ng = 4 and the widths, areas and perimeters summed. It ran the gain testbench at tt 2.3 times faster,
+but the IF level read 6.5 mV higher. The kit's PSP cards divide the outer fringe capacitance (cfrw)
+by ng, so one ng = 4 device carries a quarter of the fringe of four single fingers. An operating
+point of one switch (0.2 V on the gate, 0.3 V and 0.7 V on its ends) gave 13.5 fF of gate-drain
+capacitance with ng = 4 against 17.1 fF finger by finger, and the smaller gate capacitance raised
+the LO's coupling ratio and the on current. layout/merge_fingers.py now writes every merged device
+as m copies of one finger with the areas and perimeters shared out, which gave the same currents
+and capacitances as the fingers to six digits. A switch merged with m keeps one mismatch draw
+whose sigma follows its whole gate area, as the schematic's ng = 4 device does.
+
+IF level under its floor once read settled
+------------------------------------------
+
+With the bias-line hold taken out of the gain testbenches, the IF level is read by the level
+testbench once it has settled (350 ns after the LO starts). It read 0.3099 V at ss_hot, under the
+0.31 V floor of the own row vif_low, where the held gain testbench had read 0.3113 V. The hold kept
+vbsw at its operating point, about 1.4 mV of IF level above where it settles with the LO running.
+
+- Attempt 1: the supply divider's fraction rose from 0.274 to 0.279. The IF level moved by 0.2 mV at
+  tt and fell by 0.4 mV at ss_hot (0.3095 V), because a larger Iref raises the lift as much as it
+  deepens the replica. The divider went back to 0.274.
+- Attempt 2: the lift was cut from 19.75 to 19.5 RL units (xrlift20 across one unit in place of
+  three). The settled IF level rose by 4.5 mV to 0.314 V at ss_hot, and reads 0.331 V at ss_cold,
+  0.347 V at tt, 0.362 V at ff_hot and 0.367 V at ff_cold (level testbench, extracted core, signoff
+  sim of the five corners). This is the fix kept.

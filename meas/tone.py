@@ -60,8 +60,8 @@ def _fit_window(t, y, freq, stop, periods):
     if inside < MIN_SAMPLES_PER_PERIOD * periods:
         raise MeasurementError(f"only {inside} samples in {periods} periods")
 
-    # resample onto a uniform grid over whole periods
-    points = max(MIN_POINTS_PER_PERIOD * periods, 4 * inside)
+    # resample onto a uniform grid over the window
+    points = int(math.ceil(max(MIN_POINTS_PER_PERIOD * periods, 4 * inside)))
     grid = np.linspace(start, stop, points, endpoint=False)
     values = np.interp(grid, t, y)
 
@@ -87,13 +87,15 @@ def fit_tone(t, y, freq, periods=None):
     return _fit_window(t, y, freq, t[-1], int(periods))
 
 
-def period_fits(t, y, freq, count):
-    """Fit each of the last count whole periods, oldest first."""
+def period_fits(t, y, freq, count, segment=1):
+    """Fit each of the last count segments of `segment` periods (1 or 1/2), oldest first."""
     t, y = _check_record(t, y, freq)
-    if count < 1 or count > _whole_periods(t, freq):
-        raise MeasurementError(f"record too short for {count} periods")
-    period = 1.0 / freq
-    return [_fit_window(t, y, freq, t[-1] - index * period, 1)
+    if segment not in (1, 0.5):
+        raise MeasurementError(f"segments of {segment} periods are not supported")
+    if count < 1 or count * segment > _whole_periods(t, freq):
+        raise MeasurementError(f"record too short for {count} segments of {segment} periods")
+    length = segment / freq
+    return [_fit_window(t, y, freq, t[-1] - index * length, segment)
             for index in range(count - 1, -1, -1)]
 
 
@@ -113,14 +115,15 @@ def require_stop(time, stop_s):
             f"the record ends at {time[-1] * 1e9:.4f} ns, the transient stops at {stop_s * 1e9:.4f} ns")
 
 
-def coherence(t, y, freq, max_db=0.05, max_deg=0.3):
-    """Return the amplitude (dB) and phase (deg) change over the last two periods."""
-    previous, last = period_fits(t, y, freq, 2)
+def coherence(t, y, freq, max_db=0.05, max_deg=0.3, segment=1):
+    """Return the amplitude (dB) and phase (deg) change over the last two segments of `segment`
+    periods."""
+    previous, last = period_fits(t, y, freq, 2, segment)
     delta_db = 20.0 * math.log10(last.amplitude / previous.amplitude)
     delta_deg = wrap_deg(last.phase_deg - previous.phase_deg)
     if abs(delta_db) > max_db or abs(delta_deg) > max_deg:
         raise MeasurementError(
-            f"not settled: {delta_db:+.3f} dB, {delta_deg:+.3f} deg over the last period")
+            f"not settled: {delta_db:+.3f} dB, {delta_deg:+.3f} deg over the last {segment:g} period")
     return delta_db, delta_deg
 
 

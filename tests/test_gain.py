@@ -102,13 +102,14 @@ def gain_run(folder, if_hz=20e6, end=125e-9, stop_case="gain.txt"):
 
 
 def run_gain_post(folder, if_hz=20e6):
-    code, figures = run_post(folder, "gain_post.py",
-                             ["--if-hz", f"{if_hz:g}", "--prf-dbm", "-40", "--lna-ratio", "40"])
+    periods = "2" if if_hz > 10e6 else "1"
+    code, figures = run_post(folder, "gain_post.py", ["--if-hz", f"{if_hz:g}", "--prf-dbm", "-40",
+                                                      "--lna-ratio", "40", "--periods", periods])
     print(f"gain_post: exit {code}, {figures}")
     return code, figures
 
 
-@pytest.mark.parametrize("if_hz, end, stop_case", [(20e6, 125e-9, "gain.txt"), (2e6, 1025e-9, "gain2m.txt")])
+@pytest.mark.parametrize("if_hz, end, stop_case", [(20e6, 125e-9, "gain.txt"), (2e6, 525e-9, "gain2m.txt")])
 def test_gain_post_known_answer(tmp_path, if_hz, end, stop_case):
     gain_run(tmp_path, if_hz, end, stop_case)
     code, figures = run_gain_post(tmp_path, if_hz)
@@ -123,7 +124,7 @@ def test_gain_post_known_answer(tmp_path, if_hz, end, stop_case):
 @pytest.mark.parametrize("if_hz, end, stop_case, reason", [
     (20e6, 110e-9, "gain.txt", "the record ends at 110.0000 ns, the transient stops at 125.0000 ns"),
     (20e6, 125e-9, None, "gain_stop.txt: no such record"),
-    (2e6, 1025e-9, "gain2m_cut.txt", "before resampling, the record ends at 871.3200 ns"),
+    (2e6, 525e-9, "gain2m_cut.txt", "before resampling, the record ends at 371.3200 ns"),
 ])
 def test_gain_post_refuses_a_run_short_of_its_stop_time(tmp_path, capsys, if_hz, end, stop_case, reason):
     # 110 ns of 20 MHz still holds the two IF periods that the fit takes

@@ -41,11 +41,11 @@ def test_garbled_line_fails(tmp_path, text):
 def test_stop_time_known_answers():
     print("reading the stop files of the gain and gain2m testbenches")
     assert read_stop(CASES / "gain.txt") == 125e-9
-    assert read_stop(CASES / "gain2m.txt") == 1025e-9
+    assert read_stop(CASES / "gain2m.txt") == 525e-9
 
 
 def test_resampled_run_that_ended_early_fails():
-    with pytest.raises(MeasurementError, match="before resampling, the record ends at 871.3200 ns"):
+    with pytest.raises(MeasurementError, match="before resampling, the record ends at 371.3200 ns"):
         read_stop(CASES / "gain2m_cut.txt")
 
 

@@ -33,6 +33,7 @@ STOP_FILES = [
     ("benches/core.sp", "core_stop.txt"),
     ("benches/noise.sp", "noise_stop.txt"),
     ("benches/p1db.sp", "p1db_stop.txt"),
+    ("benches/level.sp", "level_stop.txt"),
     ("model/decks/blocks.sp", "blocks_stop.txt"),
     ("model/decks/core_steps.sp", "core_steps_stop.txt"),
     ("model/decks/model_gain.sp", "model_gain_stop.txt"),

@@ -1,4 +1,5 @@
 """Tone fit tests"""
+import math
 
 import numpy as np
 import pytest
@@ -181,3 +182,32 @@ def test_read_wrdata_failures(tmp_path):
 
     with pytest.raises(MeasurementError, match="rows"):
         read_wrdata(write_wrdata(tmp_path / "few.txt", rows[:9]), ["ifi", "ifq"])
+
+
+def test_half_period_coherence_on_a_steady_tone():
+    time = np.linspace(0.0, 525e-9, 10501)
+    signal = 0.2 + 0.5 * np.cos(2 * np.pi * 2e6 * time + 0.3)
+    delta_db, delta_deg = coherence(time, signal, 2e6, segment=0.5)
+    assert abs(delta_db) < 1e-6 and abs(delta_deg) < 1e-4
+    previous, last = period_fits(time, signal, 2e6, 2, 0.5)
+    assert last.amplitude == pytest.approx(0.5, rel=1e-6)
+    assert last.offset == pytest.approx(0.2, abs=1e-6)
+
+
+def test_half_period_coherence_sees_a_growing_tone():
+    # 1 % growth over the period reads about 0.043 dB between the halves, and 2 % fails the guard
+    time = np.linspace(0.0, 525e-9, 10501)
+    for growth, fails in ((0.01, False), (0.03, True)):
+        signal = (1 + growth * time / 500e-9) * np.cos(2 * np.pi * 2e6 * time)
+        if fails:
+            with pytest.raises(MeasurementError):
+                coherence(time, signal, 2e6, segment=0.5)
+        else:
+            delta_db, _ = coherence(time, signal, 2e6, segment=0.5)
+            assert delta_db == pytest.approx(20 * math.log10(1 + growth / 2), rel=0.2)
+
+
+def test_other_segments_fail():
+    time = np.linspace(0.0, 525e-9, 10501)
+    with pytest.raises(MeasurementError):
+        coherence(time, np.cos(2 * np.pi * 2e6 * time), 2e6, segment=0.25)
