@@ -1,4 +1,4 @@
-indfold input 1 dB compression, RF level in steps from -45 to -5 dBm
+indfold input 1 dB compression, RF level in steps from -40 to -5 dBm
 
 .include $ROOT/circuits/indfold.spice
 .param flo=2.42e9 frf=2.44e9 tlo={1/flo} tedge=50p
@@ -7,9 +7,9 @@ indfold input 1 dB compression, RF level in steps from -45 to -5 dBm
 vdd vdd 0 {vdd}
 
 * RF source, 50 ohm at 0 V DC
-* Available power -45, -40, -25, -20, -15, -10 and -5 dBm (EMF peak = sqrt(8 x 50 ohm x P)) with
+* Available power -40, -25, -20, -15, -10 and -5 dBm (EMF peak = sqrt(8 x 50 ohm x P)) with
 * 1 ns ramps. The step ends must match STEP_ENDS in p1db_post.py.
-vemf emf 0 pwl(0 0.00355656 75n 0.00355656 76n 0.00632456 135n 0.00632456 136n 0.0355656 195n 0.0355656 196n 0.0632456 265n 0.0632456 266n 0.112468 345n 0.112468 346n 0.2 405n 0.2 406n 0.355656)
+vemf emf 0 pwl(0 0.00632456 75n 0.00632456 76n 0.0355656 135n 0.0355656 136n 0.0632456 205n 0.0632456 206n 0.112468 285n 0.112468 286n 0.2 345n 0.2 346n 0.355656)
 remf emf 0 1meg
 brf rfs 0 v = v(emf) * sin(2 * pi * frf * time)
 rsrc rfs rfin 50
@@ -41,10 +41,10 @@ cqn ifqn 0 2p
 * 5 ps
 .option method=trap reltol=1e-4 trtol=20
 .control
-* Run the seven steps, each fitted over its last IF period
+* Run the six steps, each fitted over its last IF period
 save v(ifip) v(ifin) v(ifqp) v(ifqn)
-tran 2p 465n 0 10p
-echo "tstop 465e-9" > p1db_stop.txt
+tran 2p 405n 0 10p
+echo "tstop 405e-9" > p1db_stop.txt
 
 * Write 15 digits, because two time steps can lie closer than the default digits resolve, which
 * repeats a time and voids the fit (seen at tt, -40 C)

@@ -8,11 +8,12 @@ sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
 from meas import MeasurementError, compression, tone
 from meas.records import read_stop
 
-# Steps of p1db.sp and the end of each. The first two set the small-signal reference. No step is
-# run at -35 or -30 dBm, because a 1 dB crossing below -25 dBm fails the limit whichever steps
-# bracket it.
-LEVELS_DBM = [-45, -40, -25, -20, -15, -10, -5]
-STEP_ENDS = [75e-9, 135e-9, 195e-9, 265e-9, 345e-9, 405e-9, 465e-9]
+# Steps of p1db.sp and the end of each. The first sets the small-signal reference, at the gain
+# testbench's level. No step is run at -35 or -30 dBm, because a 1 dB crossing below -25 dBm fails
+# the limit whichever steps bracket it.
+LEVELS_DBM = [-40, -25, -20, -15, -10, -5]
+STEP_ENDS = [75e-9, 135e-9, 205e-9, 285e-9, 345e-9, 405e-9]
+REFERENCE_STEPS = 1
 IF_HZ = 20e6
 
 
@@ -38,7 +39,7 @@ def main():
     points = {}
     for output, gains in step_gains(folder / "p1db_if.txt").items():
         print(f"p1db_post: {output} gains " + " ".join(f"{value:.2f}" for value in gains), file=sys.stderr)
-        points[output] = compression.input_p1db(LEVELS_DBM, gains)
+        points[output] = compression.input_p1db(LEVELS_DBM, gains, REFERENCE_STEPS)
 
     # Report the output that compresses first
     output = min(points, key=lambda name: points[name][0])

@@ -370,9 +370,9 @@ held at 290 K. Switch noise during LO transitions is not in the estimate. Note t
 passes its flicker noise to the IF all the time, while a running one passes it for half of each LO
 period, so the estimate is pessimistic for flicker noise.
 
-Input compression is read from one transient with the RF level stepped through -45, -40, -25, -20,
--15, -10 and -5 dBm, each step fitted over its last IF period, and interpolated between steps where
-the gain first falls 1 dB under its small-signal value (the mean of the first two steps). No step is
+Input compression is read from one transient with the RF level stepped through -40, -25, -20, -15,
+-10 and -5 dBm, each step fitted over its last IF period, and interpolated between steps where the
+gain first falls 1 dB under its small-signal value (the -40 dBm step, the gain testbench's level). No step is
 run at -35 or -30 dBm, because a crossing there fails the -25 dBm limit whichever steps bracket it.
 The testbench fails rather than extrapolates. Between -25 and -20 dBm the interpolation reads the
 point low: at tt the gain testbench at -21 dBm compressed by 1.44 dB, which puts the 1 dB point

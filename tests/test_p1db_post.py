@@ -57,8 +57,8 @@ def run_post(folder, script="p1db_post.py", arguments=()):
     return result.returncode, {name: float(value) for name, value in figures.items()}
 
 
-GAINS_EARLY = [26.0, 26.0, 25.5, 24.0, 21.0, 15.0, 9.0]
-GAINS_LATE = [26.0, 26.0, 25.8, 24.8, 21.0, 15.0, 9.0]
+GAINS_EARLY = [26.0, 25.5, 24.0, 21.0, 15.0, 9.0]
+GAINS_LATE = [26.0, 25.8, 24.8, 21.0, 15.0, 9.0]
 
 
 def test_deck_steps_match_post():
@@ -108,12 +108,12 @@ def test_record_short_of_the_stop_time_fails(tmp_path):
     write_record(tmp_path / "p1db_if.txt", GAINS_EARLY, GAINS_LATE, stop=p1db_post.STEP_ENDS[-1] - 0.1e-9)
     code, figures = run_post(tmp_path)
     assert code != 0 and "ip1db_dbm" not in figures
-    with pytest.raises(MeasurementError, match="ends at 464.9000 ns, the transient stops at 465.0000 ns"):
+    with pytest.raises(MeasurementError, match="ends at 404.9000 ns, the transient stops at 405.0000 ns"):
         p1db_post.step_gains(tmp_path / "p1db_if.txt")
 
 
-@pytest.mark.parametrize("text", [None, "tstop 465n\n", "tstop\n", "tstop 4.65e-07 4.65e-07\n",
-                                  "tstop 4.6e-07\n"])
+@pytest.mark.parametrize("text", [None, "tstop 405n\n", "tstop\n", "tstop 4.05e-07 4.05e-07\n",
+                                  "tstop 4.0e-07\n"])
 def test_missing_garbled_or_other_stop_time_fails(tmp_path, text):
     write_record(tmp_path / "p1db_if.txt", GAINS_EARLY, GAINS_LATE)
     stop = tmp_path / "p1db_stop.txt"
@@ -123,12 +123,12 @@ def test_missing_garbled_or_other_stop_time_fails(tmp_path, text):
         stop.write_text(text)
     code, figures = run_post(tmp_path)
     assert code != 0 and "ip1db_dbm" not in figures
-    with pytest.raises(MeasurementError, match="p1db_stop.txt|460.0000 ns"):
+    with pytest.raises(MeasurementError, match="p1db_stop.txt|400.0000 ns"):
         p1db_post.step_gains(tmp_path / "p1db_if.txt")
 
 
 def test_no_compression_fails(tmp_path):
-    write_record(tmp_path / "p1db_if.txt", [26.0] * 7, [26.0] * 7)
+    write_record(tmp_path / "p1db_if.txt", [26.0] * 6, [26.0] * 6)
     code, figures = run_post(tmp_path)
     assert code != 0 and "ip1db_dbm" not in figures
 

@@ -77,8 +77,10 @@ every row at every corner on the extracted core, about 50 minutes on 8 cores):
     signoff run signoff/mixer_core.toml
     signoff run signoff/indfold.toml
 
-`make all` draws the core (`make layout`) and compiles the Verilog-A model with OpenVAF (`make
-model`, into build/model/indfold.osdi).
+`make all` draws the core (`make layout`), extracts it with Magic through `signoff extract` and merges
+each device's fingers into m copies of one finger (`make extracted`, into
+build/extracted/mixer_core_merged.spice, which signoff/indfold.toml signs off on), and compiles the
+Verilog-A model with OpenVAF (`make model`, into build/model/indfold.osdi).
 
 Tests:
 
@@ -123,7 +125,7 @@ into model/cards/, naming the run:
 | benches/ | ngspice testbenches and their post scripts |
 | meas/ | measurement code (tone fit, gain, image rejection, compression, noise figure, ringing, held-phase checks, I/Q spectrum) |
 | sizing/ | gm/ID tables of the kit's devices and the sizing scripts that read them |
-| layout/ | mixer_core.py, the gdstk script that draws the mixer core from the kit's PCells into build/gds/ |
+| layout/ | mixer_core.py, the gdstk script that draws the mixer core from the kit's PCells into build/gds/, and merge_fingers.py, which merges the fingers of Magic's extraction into the netlist that the testbenches simulate |
 | model/ | indfold.va (the Verilog-A model), characterise.py (the model testbench's command) with its decks, sweeps.py (the long sweeps), cards/ (fitted parameters per corner, copied from a run by `make cards`) |
 | signoff/ | indfold.toml, mixer_core.toml (the drawn core alone), the locked limits copy and pending |
 | doc/ | datasheet.rst, design_review.rst, failures.rst, corners.rst, sweeps.rst |
