@@ -11,23 +11,7 @@ vdd vdd 0 {vdd}
 vrf rfs 0 dc 0 sin(0 {emf} {frf})
 rsrc rfs rfin 50
 
-* LO through 50 ohm, 40 ps 10-90 % edges, Q lags I by a quarter period
-vlip lip0 0 pulse(0 {vdd} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlin lin0 0 pulse({vdd} 0 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlqp lqp0 0 pulse(0 {vdd} {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlqn lqn0 0 pulse({vdd} 0 {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
-rlip lip loip 50
-rlin lin loin 50
-rlqp lqp loqp 50
-rlqn lqn loqn 50
-
-* LO start from mid-supply
-* The operating point then charges each gate's coupling MIM to its running mean, so the I and Q
-* gates need not settle from a quarter volt apart through their bias resistors.
-vsip lip lip0 pwl(0 {vdd/2} {tedge} 0)
-vsin lin lin0 pwl(0 {-vdd/2} {tedge} 0)
-vsqp lqp lqp0 pwl(0 {vdd/2} {tedge} 0)
-vsqn lqn lqn0 pwl(0 {-vdd/2} {tedge} 0)
+.include $ROOT/benches/lo_sources.inc
 
 * receiver and its IF loads
 xdut rfin loip loin loqp loqn ifip ifin ifqp ifqn vdd 0 indfold
@@ -36,8 +20,8 @@ cin ifin 0 2p
 cqp ifqp 0 2p
 cqn ifqn 0 2p
 
-* trapezoidal rule at a 10 ps limit as in gain.sp, at reltol=1e-4
-.option method=trap reltol=1e-4 trtol=20
+* step control as in gain.sp
+.option method=trap reltol=1e-3 trtol=20
 .control
 * Settle for 25 ns, then one IF period of 1219 LO cycles
 save v(ifip) v(ifin) v(ifqp) v(ifqn) v(vdd) i(vdd)

@@ -32,6 +32,8 @@ alter vhqp dc = 0
 alter vhqn dc = 0
 delete all
 save v(ifip) v(ifin) v(ifqp) v(ifqn)
+* tolerance as in gain.sp for the conversion gain, and back to 1e-4 for the noise runs
+option reltol=1e-3
 tran 2p 125n 0 10p
 echo "tstop 125e-9" > noise_stop.txt
 * Write 15 digits, so two close time steps never print as one time
@@ -40,6 +42,7 @@ wrdata noise_if_tone.txt v(ifip) v(ifin) v(ifqp) v(ifqn)
 
 * Clear the save list, which would also cut the per-device noise out of the plots
 delete all
+option reltol=1e-4
 
 * Hold state ip_qp, noise at RF on the drain nodes and at 2 MHz on each IF output
 alter vhip dc = $hold_on_ip

@@ -14,21 +14,7 @@ remf emf 0 1meg
 brf rfs 0 v = v(emf) * sin(2 * pi * frf * time)
 rsrc rfs rfin 50
 
-* LO through 50 ohm, 40 ps 10-90 % edges, Q lags I by a quarter period
-vlip lip0 0 pulse(0 {vdd} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlin lin0 0 pulse({vdd} 0 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlqp lqp0 0 pulse(0 {vdd} {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlqn lqn0 0 pulse({vdd} 0 {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
-rlip lip loip 50
-rlin lin loin 50
-rlqp lqp loqp 50
-rlqn lqn loqn 50
-
-* LO start from mid-supply
-vsip lip lip0 pwl(0 {vdd/2} {tedge} 0)
-vsin lin lin0 pwl(0 {-vdd/2} {tedge} 0)
-vsqp lqp lqp0 pwl(0 {vdd/2} {tedge} 0)
-vsqn lqn lqn0 pwl(0 {-vdd/2} {tedge} 0)
+.include $ROOT/benches/lo_sources.inc
 
 * receiver and its IF loads
 xdut rfin loip loin loqp loqn ifip ifin ifqp ifqn vdd 0 indfold
