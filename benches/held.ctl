@@ -1,7 +1,7 @@
 * Held-phase levels for the receiver testbenches
 .control
 * Run the LO for 60 ns and read the plateaus of the cycle after 140 LO periods, once the
-* gate coupling (about 7 ns) has settled from the operating point's LO levels
+* gate coupling (about 7 ns) has settled
 save v(xdut.xcore.gip) v(xdut.xcore.gin) v(xdut.xcore.gqp) v(xdut.xcore.gqn) v(vbsw)
 save v(xdut.iflip) v(xdut.iflin) v(xdut.iflqp) v(xdut.iflqn)
 * Trapezoidal rule at a 10 ps limit, as the gain testbench. Against gear at 5 ps it moved the held

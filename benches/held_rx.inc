@@ -6,15 +6,7 @@
 * supply
 vdd vdd 0 {vdd}
 
-* LO through 50 ohm, 40 ps 10-90 % edges, Q lags I by a quarter period
-vlip lip 0 pulse(0 {vdd} 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlin lin 0 pulse({vdd} 0 0 {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlqp lqp 0 pulse(0 {vdd} {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
-vlqn lqn 0 pulse({vdd} 0 {tlo/4} {tedge} {tedge} {tlo/2-tedge} {tlo})
-rlip lip loip 50
-rlin lin loin 50
-rlqp lqp loqp 50
-rlqn lqn loqn 50
+.include $ROOT/benches/lo_sources.inc
 
 * receiver, each gate-bias pin offset from the bias cell's output by its held level
 xdut rfin loip loin loqp loqn ifip ifin ifqp ifqn vbip vbin vbqp vbqn vbsw vdd 0 indfold_core

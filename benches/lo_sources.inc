@@ -8,10 +8,12 @@
 .func lo_shape(t) {min(1, max(0, min(lo_phase(t)/tedge, (tlo/2 + tedge - lo_phase(t))/tedge)))}
 
 * LO through 50 ohm, 40 ps 10-90 % edges, Q lags I by a quarter period
-blip lip0 0 v = vdd*lo_shape(time)
-blin lin0 0 v = vdd*(1 - lo_shape(time))
-blqp lqp0 0 v = vdd*lo_shape(time - tlo/4)
-blqn lqn0 0 v = vdd*(1 - lo_shape(time - tlo/4))
+* loen at 0 V holds every LO pin low.
+vloen loen 0 dc 1
+blip lip0 0 v = vdd*v(loen)*lo_shape(time)
+blin lin0 0 v = vdd*v(loen)*(1 - lo_shape(time))
+blqp lqp0 0 v = vdd*v(loen)*lo_shape(time - tlo/4)
+blqn lqn0 0 v = vdd*v(loen)*(1 - lo_shape(time - tlo/4))
 rlip lip loip 50
 rlin lin loin 50
 rlqp lqp loqp 50

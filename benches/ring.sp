@@ -22,10 +22,11 @@ rtank10 tank10 0 690
 .include $ROOT/benches/held.ctl
 .control
 * Hold the LO pins low, so only the held gate levels act
-alter @vlip[pulse] = [ 0 0 0 50p 50p 1n 2n ]
-alter @vlin[pulse] = [ 0 0 0 50p 50p 1n 2n ]
-alter @vlqp[pulse] = [ 0 0 0 50p 50p 1n 2n ]
-alter @vlqn[pulse] = [ 0 0 0 50p 50p 1n 2n ]
+alter vloen dc = 0
+alter @vsip[pwl] = [ 0 0 50p 0 ]
+alter @vsin[pwl] = [ 0 0 50p 0 ]
+alter @vsqp[pwl] = [ 0 0 50p 0 ]
+alter @vsqn[pwl] = [ 0 0 50p 0 ]
 option method=trap
 save v(xdut.rflna) v(xdut.a) v(xdut.b) v(tank200) v(tank10)
 

@@ -342,6 +342,54 @@ Conversion gain, gate headroom, the M1 bias ratio and the quadrature phase of th
 rows. The compression and noise runs above were not repeated with the changed bias cell, and the
 other testbenches were not repeated at the crossings.
 
+The IF level rows now read the level testbench, which averages the IF level 300 to 350 ns after the
+LO starts, with no bias line held, and the lift is 19.5 RL units. The level testbench alone was run
+at the six crossings on commit ca93b38 (``make build/crossed/CROSSING/level.ok``, extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - crossing
+     - lowest VIF
+     - highest VIF
+     - settled within 1 mV
+     - power
+   * - ss_cold_1v32
+     - 0.4325
+     - 0.4343
+     - refused (0.21 mV drift over the final window)
+     - 
+   * - ff_hot_1v08
+     - 0.2835
+     - 0.2842
+     - 146 ns
+     - 19.26 mW
+   * - ss_bcs
+     - 0.2621
+     - 0.2630
+     - 128 ns
+     - 17.23 mW
+   * - ff_wcs
+     - 0.4338
+     - 0.4357
+     - refused (0.21 mV drift over the final window)
+     - 
+   * - tt_cold
+     - 0.3529
+     - 0.3542
+     - 221 ns
+     - 15.22 mW
+   * - tt_hot
+     - 0.3436
+     - 0.3446
+     - 175 ns
+     - 20.70 mW
+
+At ss_cold_1v32 and ff_wcs the level was still moving when the run ended, so the testbench refused
+its figures, and the levels above are read from its record. The IF level misses its window at the
+same four crossings as before. The settled power at tt, 105 C is over 20 mW, where the
+specification sets no power limit.
+
 Run times
 ---------
 
