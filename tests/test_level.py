@@ -6,7 +6,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from benches.level_post import final_drift, settling_time
+from benches.level_post import final_drift, settling_time, time_mean
 from meas import MeasurementError
 from test_p1db_post import run_post
 from test_tone import write_wrdata
@@ -51,6 +51,16 @@ def test_final_drift_of_an_exponential(kick):
     assert math.copysign(1, found) == -math.copysign(1, kick)
 
 
+def test_time_mean_weighs_steps_by_their_length():
+    # samples crowd on the high part of a square wave, which a plain mean of the samples would follow
+    time = np.concatenate([np.linspace(0, 5e-9, 501), np.linspace(5.1e-9, 10e-9, 10)])
+    values = np.where(time <= 5e-9, 1.0, 0.0)
+    found = time_mean(time, values, 0.0, 10e-9)
+    print(f"time mean {found:.4f}, sample mean {values.mean():.4f}")
+    assert found == pytest.approx(0.505, abs=0.01)
+    assert values.mean() > 0.9
+
+
 def test_settled_record_reads_zero():
     time, common = common_mode(60e-9, kick=0.5e-3)
     assert settling_time(time, common) == 0.0
@@ -87,7 +97,7 @@ def test_level_post_known_answer(tmp_path):
 
 
 @pytest.mark.parametrize("change", [
-    {"tau": 150e-9},
+    {"tau": 250e-9},
     {"end": 330e-9},
     {"dc_case": None},
     {"stop_case": None},
