@@ -71,12 +71,12 @@ VDD as an on-chip CMOS LO buffer would, and load each IF output with 2 pF.
 Performance
 -----------
 
-The table holds every row of ``signoff run signoff/indfold.toml`` from the CI run of 2026-12-21 on commit ed960a4, on
+The table holds every row of ``signoff run signoff/indfold.toml`` from the CI run of 2026-12-21 on commit 09a7b70, on
 transistors with the extracted mixer core and the other blocks as schematics, at the five corners
 (image rejection: 20 fixed-seed mismatch samples at each of -40, 27 and 105 C, tt, 1.2 V). The two
 model rows compare the Verilog-A model, fitted at each corner, with the same transistors. The first
 rows are the specification's, the later ones the project's own from the design review. The core's
-own row comes from ``signoff run signoff/mixer_core.toml`` in the same CI run: 6.28 dB at ss_hot to
+own row comes from ``signoff run signoff/mixer_core.toml`` in the same CI run: 6.27 dB at ss_hot to
 7.42 dB at ff_cold against 4.8 dB. No trim is used, so every figure is untrimmed.
 
 .. list-table::
@@ -100,67 +100,67 @@ own row comes from ``signoff run signoff/mixer_core.toml`` in the same CI run: 6
      - met, extracted core
    * - Conversion gain, available source voltage to each differential IF output (lower of I and Q), 20 MHz IF
      - at least 18
-     - 26.63
+     - 26.65
      - dB
      - ff_cold
-     - 26.63
-     - 27.47
+     - 26.65
+     - 27.48
      - met, extracted core
    * - DSB noise figure, .noise estimate with the switches held at each LO phase
      - at most 6
-     - 4.505
+     - 4.514
      - dB
      - ss_hot
-     - 3.776
-     - 4.505
+     - 3.798
+     - 4.514
      - met, extracted core
    * - DSB noise figure at typical (stretch)
      - at most 4
-     - 3.926
+     - 3.945
      - dB
      - tt
-     - 3.926
-     - 3.926
+     - 3.945
+     - 3.945
      - met, extracted core (stretch)
    * - Input reflection, worst from 2.400 to 2.4835 GHz, schematic LNA with its pad and ESD load
      - at most -10
      - -22.489
      - dB
      - ss_hot
-     - -26.592
+     - -26.593
      - -22.489
      - met, extracted core
    * - Image rejection, worst fixed-seed mismatch sample at -40, 27 and 105 C and 1.2 V
      - at least 30
-     - 39.8
+     - 42.72
      - dB
-     - tt temp=105 sample 8
-     - 39.8
-     - 56.77
+     - tt temp=105 sample 18
+     - 42.72
+     - 57.11
      - met, extracted core
    * - Input 1 dB compression point, available source power
      - at least -25
-     - -24.82
+     - -24.85
      - dBm
      - ss_hot
-     - -24.82
-     - -20.23
+     - -24.85
+     - -20.28
      - met, extracted core
    * - Supply power with the LO running, at typical and 1.2 V
      - at most 20
-     - 17.67
+     - 17.63
      - mW
      - tt
-     - 17.67
-     - 17.67
+     - 17.63
+     - 17.63
      - met, extracted core
    * - IF load and buffers into 2 pF: largest minus smallest gain from 2 to 20 MHz
      - at most 0.5
-     - 0.02479
+     - 0.02487
      - dB
      - ss_cold
-     - 0.00676
-     - 0.02479
+     - 0.00678
+     - 0.02487
      - met, extracted core
    * - Bias start-up: time from the end of a 5 us supply ramp until the reference current stays within 2 % of its settled value, with the start-up branch off
      - at most 10
@@ -180,11 +180,11 @@ own row comes from ``signoff run signoff/mixer_core.toml`` in the same CI run: 6
      - met, extracted core
    * - Verilog-A model's conversion gain against the transistors, larger of I and Q
      - at most 1
-     - 0.133
+     - 0.1136
      - dB
      - ss_hot
-     - 0.04505
-     - 0.133
+     - 0.03559
+     - 0.1136
      - met, model against extracted core
    * - Phase margin of the V/R reference amplifier loop
      - at least 60
@@ -194,29 +194,37 @@ own row comes from ``signoff run signoff/mixer_core.toml`` in the same CI run: 6
      - 75.092
      - 77.88
      - met, extracted core
-   * - Lowest quad IF level, running LO
+   * - Lowest quad IF level, running LO, settled
      - at least 0.31
-     - 0.3113
+     - 0.3132
      - V
      - ss_hot
-     - 0.3113
-     - 0.3609
+     - 0.3132
+     - 0.3651
      - met, extracted core
-   * - Highest quad IF level, running LO
+   * - Highest quad IF level, running LO, settled
      - at most 0.39
-     - 0.3622
+     - 0.3665
      - V
      - ff_cold
-     - 0.3123
-     - 0.3622
+     - 0.3142
+     - 0.3665
+     - met, extracted core
+   * - Supply power once the IF level has settled, at typical and 1.2 V
+     - at most 20
+     - 17.69
+     - mW
+     - tt
+     - 17.69
+     - 17.69
      - met, extracted core
    * - Supply minus the highest mean switch gate voltage
      - at least 50
-     - 488.4
+     - 493.6
      - mV
      - ff_cold
-     - 488.4
-     - 583.7
+     - 493.6
+     - 587.8
      - met, extracted core
    * - M1 current over 40 times its replica's, RF source at 0 V DC
      - at least 0.9, at most 1.1
@@ -236,35 +244,35 @@ own row comes from ``signoff run signoff/mixer_core.toml`` in the same CI run: 6
      - met, extracted core
    * - IFQ phase minus IFI phase for RF above the LO, 20 MHz IF
      - at least 85, at most 95
-     - 89.79
+     - 89.78
      -  
      - ff_hot
-     - 89.79
+     - 89.78
      - 89.84
      - met, extracted core
    * - IFQ phase minus IFI phase for RF above the LO, 2 MHz IF
      - at least 85, at most 95
-     - 89.83
+     - 89.81
      -  
      - tt
-     - 89.83
-     - 89.83
+     - 89.81
+     - 89.81
      - met, extracted core
    * - Conversion gain at least 2 dB over the 18 dB floor at every corner
      - at least 20
-     - 26.63
+     - 26.65
      - dB
      - ff_cold
-     - 26.63
-     - 27.47
+     - 26.65
+     - 27.48
      - met, extracted core
    * - DSB noise figure estimate at ss_hot
      - at most 5.5
-     - 4.505
+     - 4.514
      - dB
      - ss_hot
-     - 4.505
-     - 4.505
+     - 4.514
+     - 4.514
      - met, extracted core
    * - Verilog-A model's conversion gain with the gain testbench's stimulus, lower of I and Q
      - at least 18
@@ -349,12 +357,13 @@ than 0.05 dB or 0.3 degree, or when the IF record ends before the stop time that
 writes beside it. The 2 MHz run is fitted over one IF period, whose two halves are held to the same
 bounds. The LO starts from mid-supply and nothing else is held, so the window opens at 25 ns while
 the IF common mode is still settling. The gain and image rejection barely see it, because they are
-differential: the 20 MHz window from 25 ns read cg within 0.011 dB of a window 400 ns later (tt and
-ss_cold, extracted core). The IF level, the gate bias and the settled power are read by the level
-testbench, 300 to 350 ns after the LO starts.
+differential: in a 600 ns run of the gain stimulus outside CI (tt and ss_cold, extracted core) the
+20 MHz window from 25 ns read cg within 0.011 dB of a window 400 ns later. The IF level, the gate
+bias and the settled power are read by the level testbench, 300 to 350 ns after the LO starts.
 
-After the LO starts, the IF common mode settles within 1 mV of its final level in about 215 ns at tt
-and 245 ns at ss_cold (level testbench, extracted core, figure if_settle_ns). The LO's start pushes
+After the LO starts, the IF common mode settles within 1 mV of its final level in 209 ns at tt and
+246 ns at ss_cold, and in 178 to 246 ns over the five corners (figure if_settle_ns of the level
+testbench, CI run of 2026-12-21 on commit 09a7b70, extracted core). The LO's start pushes
 charge from the quad gates into the gate-bias line vbsw, which recovers with a time constant of about
 65 ns, set by the lift resistor and the gate networks. Allow for it when the receiver is switched on
 from an idle LO.
@@ -376,14 +385,14 @@ gain first falls 1 dB under its small-signal value (the -40 dBm step, the gain t
 run at -35 or -30 dBm, because a crossing there fails the -25 dBm limit whichever steps bracket it.
 The testbench fails rather than extrapolates. Between -25 and -20 dBm the interpolation reads the
 point low: at tt the gain testbench at -21 dBm compressed by 1.44 dB, which puts the 1 dB point
-near -22.8 dBm where the row reads -23.16 dBm (see failures.rst).
+near -22.8 dBm where the row read -23.16 dBm (see failures.rst; the row now reads -23.20 dBm there).
 
 Image rejection is computed from the I and Q gain and phase error of one transient, with an exact
 quadrature LO, in 20 fixed-seed mismatch samples at -40, 27 and 105 C and 1.2 V.
 
-At tt the noise estimate of 3.93 dB splits into these added noise factors (noise testbench of the
+At tt the noise estimate of 3.95 dB splits into these added noise factors (noise testbench of the
 same run, extracted core): pad and Lg loss 0.21, LNA devices and load 0.31, RF pair and tanks 0.06,
-switches 0.62, gate bias and the bias cell 0.08, load resistors 0.06 and followers 0.11. The
+switches 0.63, gate bias and the bias cell 0.08, load resistors 0.06 and followers 0.11. The
 extracted core's devices are grouped by their model and nets, which the post script reads from the
 run's own netlist. The switches' share is
 mostly flicker noise, which a conducting switch passes straight into RL because the drain coils
@@ -460,8 +469,8 @@ The testbench then runs the model with the gain testbench's stimulus (``benches/
 ``model.transistor_cg_db`` and ``model.cg_error_db`` (the larger of the I and Q differences). It
 refuses a model whose IFQ does not lead IFI by 90 degrees.
 
-At every corner the model's gain lies within 0.14 dB of the transistors' (model testbench of the CI
-run of 2026-12-21 on commit ed960a4). Its compression point lies within 0.7 dB of the p1db row,
+At every corner the model's gain lies within 0.12 dB of the transistors' (model testbench of the CI
+run of 2026-12-21 on commit 09a7b70). Its compression point lies within 0.8 dB of the p1db row,
 pessimistic at ss_hot and optimistic at tt and ff_hot, because the model's tanh compresses more gently
 than the switches, which cut off once the RF current's peak reaches their plateau current. The
 compression point is printed by the model testbench and held by no row.
@@ -477,39 +486,39 @@ compression point is printed by the model testbench and held by no row.
      - p1db row, transistors (dBm)
    * - tt
      - 27.56
-     - 27.47
-     - 0.089
-     - -22.49
-     - -23.16
+     - 27.48
+     - 0.081
+     - -22.60
+     - -23.20
    * - ss_cold
      - 26.86
-     - 26.74
-     - 0.119
-     - -24.19
-     - -24.04
+     - 26.76
+     - 0.102
+     - -24.29
+     - -24.03
    * - ss_hot
-     - 27.14
-     - 27.00
-     - 0.133
-     - -25.49
-     - -24.82
+     - 27.12
+     - 27.01
+     - 0.114
+     - -25.56
+     - -24.85
    * - ff_cold
      - 26.68
-     - 26.63
-     - 0.045
-     - -19.86
-     - -20.23
+     - 26.65
+     - 0.036
+     - -19.89
+     - -20.28
    * - ff_hot
      - 27.48
      - 27.40
-     - 0.088
-     - -22.49
-     - -23.15
+     - 0.079
+     - -22.58
+     - -23.24
 
 The fitted parameters at tt are rin 49.0 ohm, lin 7.40 nH, cin 575 fF, a_lna 10.5 (peak) at f_lna
-2.390 GHz with q_lna 3.22 (20.36 dB to the gate at 2.44 GHz), vsat_lna 0.186 V, vsat 0.347 V, vlo
-0.738 V, clo 254 fF, g_mix 4.03, f_if 304 MHz, rout 229 ohm, vcm 0.774 V and idd 14.6 mA. The model
-testbench takes about four minutes a corner in CI. The records too long for CI (the whole compression
+2.390 GHz with q_lna 3.22 (20.36 dB to the gate at 2.44 GHz), vsat_lna 0.187 V, vsat 0.342 V, vlo
+0.745 V, clo 254 fF, g_mix 4.04, f_if 304 MHz, rout 229 ohm, vcm 0.778 V and idd 14.6 mA (cards
+from the CI run on commit 09a7b70). The model testbench takes about two minutes a corner in CI. The records too long for CI (the whole compression
 curve, the gain across the band and a long IF spectrum) run on the model and are kept in
 doc/sweeps.rst.
 

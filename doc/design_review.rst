@@ -107,7 +107,10 @@ extraction.
      - The gain transient stops at settling plus two IF periods with a coherence guard (0.05 dB,
        0.3 degree between the last two periods).
      - CI wall time and each testbench's CPU time at tt (table below).
-     - open: CI took 60 minutes on 8 cores with the extracted core and the model against the 30-minute aim (CI run of 2026-12-21 on commit ed960a4, shared with a sweep), and 50 minutes alone on commit ffd371f (R2, table below)
+     - open: the indfold rows took 127, 132 and 155 CPU minutes in the last three CI runs of 2026-12-21
+       (commits ca93b38, d226363, 09a7b70), against the 130 of the plan, because the same runs take up
+       to a fifth longer from one CI run to the next; CI took 27 to 32 minutes on 8 cores (testbench
+       times below)
    * - DR12
      - moderate
      - The model fault sat where the model's block runs could not see it.
@@ -182,28 +185,28 @@ and was taken with the model.
      - moderate
      - CI took 41 to 50 minutes against its 30-minute aim before the drawn core. The 65 gain runs
        (174 s each at tt), p1db (771 s) and gain2m (996 s) set the time.
-     - The gain testbenches start the LO from mid-supply, hold the bias lines until 24 ns and open
-       their window at 25 ns. gain, gain2m and the core testbench use the trapezoidal rule at a
-       10 ps limit with trtol=20. p1db runs seven steps in 465 ns and still fails rather than
-       extrapolates. The drawn core keeps its fingers wide (4 um RF, 12 um switches), because the
-       extraction simulates every finger.
+     - The gain testbenches start the LO from mid-supply and open their window at 25 ns. They use
+       the trapezoidal rule at a 10 ps limit with trtol=20, gain and gain2m at reltol=1e-3, and an LO
+       computed from time, whose waveform is the pulse's without its breakpoints. gain2m fits one IF
+       period and checks its halves against each other. p1db runs six steps in 375 ns and still
+       fails rather than extrapolates. The testbenches simulate the extraction with each device's
+       fingers merged (layout/merge_fingers.py).
      - CI wall time and each testbench's time (table below).
-     - open: on the schematic (signoff sim, shared machine) gain fell from 175 to 66 s at tt and
-       from 141 to 66 s at ss_hot, gain2m from 972 to 556 s, p1db from 990 to 473 s at tt, with cg
-       moving by 0.003 dB or less and ip1db by 0.045 dB or less. irr moved by 0.48 dB on one sample,
-       where the old window was itself 0.37 dB off a long settled run. The extracted core then made
-       every transient about 2.5 times slower, and the second CI run of 2026-12-21 took 54 minutes on
-       8 cores. With the model testbench and its fault the CI run on commit ed960a4 took 60 minutes
-       (table below)
+     - closed: at tt gain runs in 45 s against 150 s, gain2m in 190 s against 1,210 s and p1db in
+       405 s against 881 s (CI run of 2026-12-21 on commit 09a7b70 against the one on commit ed960a4, both with eight runs on eight
+       cores). Each step moved cg by 0.012 dB or less and ip1db by 0.02 dB or less. irr moved by
+       0.02 and 0.06 dB on the two compared mismatch samples near 45 dB when gain went to
+       reltol=1e-3, and by 0.02 dB or less for the other steps
    * - R3
      - minor
      - The IF common mode drifted by 2.7 mV between the two measured IF periods at tt. The quad
        gates pull a net charge from vbsw when the LO starts, and vbsw recovers with a 60 ns time
        constant.
-     - The testbenches hold vbsw and vpbuf at their operating point until 24 ns, 1 ns before the
-       window, through a switch that is open during the measurement. No circuit changed.
-     - gain and gain2m print if_cm_drift_mv.
-     - closed: if_cm_drift_mv 0.18 at tt, 0.14 at ss_hot and 0.06 in gain2m (CI run of 2026-12-21 on commit ed960a4, extracted core)
+     - First a hold of vbsw and vpbuf until 24 ns, which R7 took out again. The IF level is now read
+       by the level testbench once settled, and the gain window keeps its 25 ns start, because the
+       drift moves the differential figures by 0.011 dB or less.
+     - gain and gain2m print if_cm_drift_mv; level prints if_settle_ns and if_cm_drift_mv.
+     - closed by R7: level's final window drifts by 0.21 mV or less at every corner (CI run of 2026-12-21 on commit 09a7b70, extracted core)
    * - R4
      - minor
      - ``make plots`` imported matplotlib, which nothing installed.
@@ -261,7 +264,9 @@ operating-point runs of the schematic.
      - level at every corner (if_settle_ns, if_cm_drift_mv, own rows vif_low, vif_high,
        gate_headroom, power_settled); gain prints if_cm_drift_mv over its window; the settling time in
        the datasheet.
-     - STATUS_R7
+     - closed: no testbench holds a net of the IP; the level testbench read the settled IF level at
+       0.313 to 0.367 V and its settling within 1 mV at 178 to 246 ns over the five corners, and the
+       gain testbench's common mode moved 4 to 9 mV over its window (CI run of 2026-12-21 on commit 09a7b70, extracted core)
    * - R8
      - moderate
      - vrloop injects current into the amplifier input, so it reads a loop gain 2.5 dB low, and at
@@ -294,7 +299,7 @@ operating-point runs of the schematic.
        resamples.
      - tests/test_gain.py: a 20 MHz record cut at 110 ns (2.2 IF periods) must fail, and so must a
        missing or garbled stop file; likewise for core, p1db, noise, level and the model.
-     - STATUS_R11
+     - closed: the tests pass and every testbench wrote its stop time in the CI run of 2026-12-21 on commit 09a7b70
    * - R12
      - moderate
      - p1db reads -24.82 dBm at ss_hot, 0.18 dB over its limit.
@@ -367,97 +372,159 @@ covers it is built.
 Testbench times
 ---------------
 
-Each testbench's run time at tt, with eight runs sharing the eight cores, in three CI runs: the
-CI run of 2026-12-20 (schematic core), the second CI run of 2026-12-21 (extracted core, before the
-model) and the CI run of 2026-12-21 on commit ed960a4 (extracted core, with the model testbench and
-its fault). The last one shared the machine with a ``make -j2 sweeps`` for most of its hour, so its
-times run a little high. One ngspice run is one thread, so these are close to CPU times. The
-extracted core lists every finger of the RF pair and the switches as a device (68 transistors where
-the schematic has ten, and four dummy fingers), which costs about 2.5 times the schematic's time in
-each transient and takes back most of what the shorter testbenches saved.
+Each testbench's run time at tt and its CPU minutes, the sum of every run's time with eight runs
+sharing the eight cores, in the CI run of 2026-12-21 on commit ed960a4 (Magic's netlist finger by
+finger, bias lines held) and in the CI run of 2026-12-21 on commit 09a7b70 (merged extraction, no
+hold, the changes of R2). One ngspice run is one thread. The budget is the plan's.
 
 .. list-table::
    :header-rows: 1
 
    * - testbench
      - runs in CI
-     - one run at tt, 2026-12-20
-     - one run at tt, before the model
      - one run at tt, ed960a4
-     - CPU minutes in the run, ed960a4
+     - CPU minutes, ed960a4
+     - one run at tt, 09a7b70
+     - CPU minutes, 09a7b70
+     - budget
    * - gain
      - 5 corners and 60 mismatch samples
-     - 174 s
-     - 173 s
      - 150 s
      - 179
-   * - gain2m
-     - 1
-     - 996 s
-     - 1372 s
-     - 1210 s
-     - 20
+     - 45 s
+     - 55.4
+     - 60
    * - p1db
      - 5
-     - 771 s
-     - 814 s
      - 881 s
      - 74
+     - 405 s
+     - 32.7
+     - 22
    * - noise
      - 5
-     - 238 s
-     - 519 s
      - 504 s
      - 43
-   * - model
-     - 5, and 5 more for the planted fault lna_load
+     - 108 s
+     - 9.6
+     - 14
+   * - model, and its fault lna_load
+     - 5 and 5
+     - 216 s
+     - 38
+     - 137 s
+     - 12.0 and 11.5
+     - 14
+   * - level
+     - 5
      -
      -
-     - 216 s (274 s at most)
-     - 19, and about 19 for the fault
-   * - ring
-     - 5
-     - 72 s
-     - 234 s
-     - 312 s
-     - 22
-   * - s11
-     - 5, and 5 more for the planted fault
-     - 53 s
-     - 128 s
-     - 133 s
-     - 10
-   * - ifflat
-     - 5, and 5 more for the planted fault
-     - 39 s
-     - 134 s
-     - 148 s
-     - 13
-   * - startup
-     - 5
-     - 14 s
-     - 46 s
-     - 50 s
-     - 4
-   * - vrloop
-     - 5
-     - 2 s
-     - 2 s
-     - 1 s
-     - 0
+     - 198 s
+     - 18.4
+     -
+   * - ring, s11, ifflat, startup, vrloop, and the faults of s11 and ifflat
+     - 25 and 10
+     - 312, 133, 148, 50, 1 s
+     - 49
+     - 124, 62, 67, 23, 4 s
+     - 23.8 and 12.2
+     - 12
+   * - gain2m
+     - 1
+     - 1210 s
+     - 20
+     - 190 s
+     - 3.2
+     - 6
    * - core (mixer_core.toml)
      - 3
-     -
-     - 90 s
      - 68 s for the three
      - 3
+     - 101 s
+     - 5.7
+     - 2
 
-In the CI run on commit ed960a4 the indfold configuration's rows took 3,009 s and its three faults
-508 s, and the mixer_core configuration (DRC, LVS, extraction, its row and the layout fault) about a
-minute, so CI took 60 minutes in all, against the 30-minute aim (384 CPU minutes in the rows). The
-model testbench, whose fault reruns it at every corner, adds about 38 CPU minutes and stays under
-five minutes a run. The 60 mismatch samples of the irr row still take close to half of the CPU
-time, and p1db and gain2m set the tail. A repeat on commit ffd371f, which changed only documents,
-plots and model cards, had the machine to itself. It gave the same figure for every row and took 50
-minutes (rows 2,314 s, faults 581 s, model testbench 185 to 232 s a corner). Further cuts are open
-under R2.
+In the CI run on commit 09a7b70 the indfold rows took 155 CPU minutes and 1,292 s on the eight
+cores, its three faults 24 CPU minutes and 409 s, and the mixer_core configuration (DRC, LVS,
+extraction, its row on Magic's netlist and the layout fault) 6 CPU minutes and about 3 minutes. CI
+took 32 minutes in all. No run took over 8 minutes (p1db at ss_cold, 426 s, the longest).
+
+The same testbenches take different times from one CI run to the next on this machine. The indfold
+rows took 127 CPU minutes on commit ca93b38 and 132 on commit d226363, whose testbenches differ
+from the last run's only in the held-phase LO and in p1db's longer steps (both changes take time
+away), and 155 on commit 09a7b70.
+The plan's 130 CPU minutes are therefore met in some runs and not in others, and DR11 stays open.
+The level testbench, which R7 added, is the largest item outside the plan's table, and p1db is the
+largest over its line.
+
+Merged extraction against Magic's
+---------------------------------
+
+Every indfold testbench simulates build/extracted/mixer_core_merged.spice, which
+layout/merge_fingers.py makes from Magic's netlist by joining the fingers that share all four nets
+and every size into m copies of one finger (72 fingers into 11 devices, every capacitor and resistor
+kept). The two netlists were compared once, with the testbenches of commit 9b0f2d6 (bias-line hold
+still in place), at the same corners and seeds, through ``signoff sim`` with ``-D core_netlist=""``
+for Magic's netlist. Every figure is from the extracted core.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - corner
+     - Magic's netlist
+     - merged
+     - difference
+   * - cg_i, cg_q (gain)
+     - tt
+     - 27.4766, 27.4738 dB
+     - 27.4779, 27.4753 dB
+     - +0.0015 dB
+   * - cg_i, cg_q (gain)
+     - ss_hot
+     - 27.0104, 27.0033 dB
+     - 27.0115, 27.0043 dB
+     - +0.0011 dB
+   * - irr, no mismatch (gain)
+     - tt, ss_hot
+     - 56.32, 54.78 dB
+     - 56.17, 55.08 dB
+     - -0.15, +0.30 dB
+   * - IF level, lowest and highest (gain)
+     - tt
+     - 0.3435, 0.3446 V
+     - 0.3432, 0.3444 V
+     - -0.3, -0.2 mV
+   * - IF level, lowest and highest (gain)
+     - ss_hot
+     - 0.3113, 0.3123 V
+     - 0.3113, 0.3122 V
+     - 0, -0.1 mV
+   * - ip1db (p1db)
+     - tt, ss_hot
+     - -23.16, -24.82 dBm
+     - -23.17, -24.82 dBm
+     - -0.01, 0 dB
+   * - nf (noise)
+     - ss_hot
+     - 4.505 dB
+     - 4.501 dB
+     - -0.004 dB
+   * - ring residual (ring)
+     - ss_hot
+     - -105.3 dB
+     - -105.3 dB
+     - 0
+   * - irr, 20 mismatch samples at 27 C (gain)
+     - tt
+     - worst 39.99 dB, median 49.51 dB
+     - worst 43.30 dB, median 52.03 dB
+     - +3.3, +2.5 dB
+
+Every nominal figure stays well inside the bounds set for the comparison (0.1 dB of cg or nf,
+0.2 dB of ip1db, 2 mV of IF level, 3 dB of ring). The mismatch samples differ one by one, because
+Magic's netlist draws every finger of a switch on its own and the merged netlist draws each switch
+once, with the sigma of its whole gate area, as the schematic does. Both give the same spread of
+I/Q error in law. With 20 samples the worst and the median carry an uncertainty of a few dB, which
+covers these differences; no larger run was made to tell a bias of the merge from sampling. The gain testbench at tt took
+54.5 s on the merged netlist and 127.5 s on Magic's, each run alone on the machine.

@@ -27,29 +27,32 @@ bias: constant-gm core with start-up (LNA and RF pair), V/R reference (switch cu
 ## Results
 
 The figures below come from `signoff run signoff/indfold.toml` and `signoff run
-signoff/mixer_core.toml` in the CI run of 2026-12-21 on commit ed960a4, on transistors with the drawn
+signoff/mixer_core.toml` in the CI run of 2026-12-21 on commit 09a7b70, on transistors with the drawn
 mixer core simulated from its extraction and the other blocks as schematics, at the five corners of
-the specification. The model rows compare the Verilog-A model, fitted at each corner from block runs,
-with the same transistors. The noise figure is a .noise estimate with the switches held at each LO
-phase (see doc/datasheet.rst). No trim is used, so every figure is untrimmed.
+the specification. The testbenches simulate Magic's extraction with each device's fingers merged
+(layout/merge_fingers.py), and mixer_core.toml simulates Magic's netlist finger by finger. The model
+rows compare the Verilog-A model, fitted at each corner from block runs, with the same transistors.
+The noise figure is a .noise estimate with the switches held at each LO phase (see
+doc/datasheet.rst). No trim is used, so every figure is untrimmed.
 
 | figure | limit | worst | where | range over the run | status |
 |---|---|---|---|---|---|
 | conversion gain at 2 MHz IF (function_tt) | at least 18 dB | 27.49 dB | tt | | met, extracted core |
-| conversion gain at 20 MHz IF, lower of I and Q | at least 18 dB | 26.63 dB | ff_cold | 26.63 to 27.47 dB | met, extracted core |
-| DSB noise figure estimate | at most 6 dB | 4.51 dB | ss_hot | 3.78 to 4.51 dB | met, extracted core |
-| DSB noise figure estimate at typical (stretch) | at most 4 dB | 3.93 dB | tt | | met, extracted core (stretch) |
+| conversion gain at 20 MHz IF, lower of I and Q | at least 18 dB | 26.65 dB | ff_cold | 26.65 to 27.48 dB | met, extracted core |
+| DSB noise figure estimate | at most 6 dB | 4.51 dB | ss_hot | 3.80 to 4.51 dB | met, extracted core |
+| DSB noise figure estimate at typical (stretch) | at most 4 dB | 3.95 dB | tt | | met, extracted core (stretch) |
 | S11, 2.400 to 2.4835 GHz | at most -10 dB | -22.5 dB | ss_hot | -26.6 to -22.5 dB | met, extracted core |
-| image rejection, 20 mismatch samples at -40, 27, 105 C | at least 30 dB | 39.8 dB | 105 C, sample 8 | 39.8 to 56.8 dB | met, extracted core |
-| input 1 dB compression | at least -25 dBm | -24.82 dBm | ss_hot | -24.82 to -20.23 dBm | met, extracted core |
-| power at 1.2 V | at most 20 mW | 17.7 mW | tt | | met, extracted core |
+| image rejection, 20 mismatch samples at -40, 27, 105 C | at least 30 dB | 42.7 dB | 105 C, sample 18 | 42.7 to 57.1 dB | met, extracted core |
+| input 1 dB compression | at least -25 dBm | -24.85 dBm | ss_hot | -24.85 to -20.28 dBm | met, extracted core |
+| power at 1.2 V | at most 20 mW | 17.6 mW | tt | | met, extracted core |
 | IF path flatness, 2 to 20 MHz | at most 0.5 dB | 0.025 dB | ss_cold | 0.007 to 0.025 dB | met, extracted core |
 | bias start-up after a 5 us ramp | at most 10 us | 0.013 us | ss_cold | 0 to 0.013 us | met, extracted core |
 | ringing 20 to 25 ns after an RF kick | at most -40 dB | -100.3 dB | ff_cold | -105.3 to -100.3 dB | met, extracted core |
-| model gain against the transistors, larger of I and Q | at most 1 dB | 0.133 dB | ss_hot | 0.045 to 0.133 dB | met, model against extracted core |
+| model gain against the transistors, larger of I and Q | at most 1 dB | 0.114 dB | ss_hot | 0.036 to 0.114 dB | met, model against extracted core |
 | model gain (own row model_cg) | at least 18 dB | 26.68 dB | ff_cold | 26.68 to 27.56 dB | met, model |
-| IF level with the LO running (own rows) | 0.31 to 0.39 V | 0.311 V | ss_hot | 0.311 to 0.362 V | met; missed at four crossed corners, pending |
-| core gain from the RF pair's gate (mixer_core.toml) | at least 4.8 dB | 6.28 dB | ss_hot | 6.28 to 7.42 dB | met, extracted core |
+| IF level with the LO running, settled (own rows) | 0.31 to 0.39 V | 0.313 V | ss_hot | 0.313 to 0.367 V | met; missed at four crossed corners, pending |
+| IF level settling within 1 mV after the LO starts | | 246 ns | ss_cold | 178 to 246 ns | printed, no limit |
+| core gain from the RF pair's gate (mixer_core.toml) | at least 4.8 dB | 6.27 dB | ss_hot | 6.27 to 7.42 dB | met, extracted core |
 
 The mixer core is clean in DRC and matches its schematic in LVS. Both configurations end in
 `SIGNOFF PASS`, with every row met at every corner and every planted fault caught. The crossed
@@ -70,7 +73,7 @@ simulation are described in doc/datasheet.rst, and the long sweeps on it in doc/
 ## Use
 
 Set-up, the drawn core and the main runs (the mixer core's DRC, LVS, extraction and own row, then
-every row at every corner on the extracted core, about 50 minutes on 8 cores):
+every row at every corner on the extracted core, 27 to 32 minutes on 8 cores in the last CI runs):
 
     python3 -m pip install -r requirements.txt
     make all
