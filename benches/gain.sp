@@ -34,7 +34,6 @@ meas tran m_irep avg @n.xdut.xrx.xlna.xmbias.nsg13_lv_nmos[ids] from=25n to=125n
 meas tran m_vdd avg v(vdd) from=25n to=125n
 let m_power = -m_idd*m_vdd*1e3
 echo "power_mw $&m_power" > gain_dc.txt
-echo "vdd $&m_vdd" >> gain_dc.txt
 echo "m1 $&m_im1 $&m_irep" >> gain_dc.txt
 * Write 15 digits, so two close time steps never print as one time
 set numdgt=15

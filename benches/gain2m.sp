@@ -38,7 +38,6 @@ meas tran m_irep avg @n.xdut.xrx.xlna.xmbias.nsg13_lv_nmos[ids] from=25n to=525n
 meas tran m_vdd avg v(vdd) from=25n to=525n
 let m_power = -m_idd*m_vdd*1e3
 echo "power_mw $&m_power" > gain_dc.txt
-echo "vdd $&m_vdd" >> gain_dc.txt
 echo "m1 $&m_im1 $&m_irep" >> gain_dc.txt
 * Write the run's own last time, because linearize fills its grid up to the stop time even after a
 * run that ended early
