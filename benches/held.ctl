@@ -2,14 +2,13 @@
 .control
 * Run the LO for 60 ns and read the plateaus of the cycle after 140 LO periods, once the
 * gate coupling (about 7 ns) has settled
-save v(xdut.xcore.gip) v(xdut.xcore.gin) v(xdut.xcore.gqp) v(xdut.xcore.gqn) v(vbsw)
+save v(xdut.xcore.gip) v(xdut.xcore.gin) v(xdut.xcore.gqp) v(xdut.xcore.gqn)
 save v(xdut.iflip) v(xdut.iflin) v(xdut.iflqp) v(xdut.iflqn)
 * Trapezoidal rule at a 10 ps limit, as the gain testbench. Against gear at 5 ps it moved the held
 * levels by 0.1 mV and no figure of noise, s11, ifflat or ring by more than 0.006 dB, in a third
 * less time.
 option method=trap
 tran 2p 60n 0 10p
-meas tran bias_sw avg v(vbsw) from=50n to=60n
 meas tran on_ip avg v(xdut.xcore.gip) from=58.1198n to=58.2562n
 meas tran off_ip avg v(xdut.xcore.gip) from=57.9132n to=58.0496n
 meas tran on_in avg v(xdut.xcore.gin) from=57.9132n to=58.0496n
@@ -24,23 +23,25 @@ echo "windows 58.1198e-9 58.2562e-9 57.9132e-9 58.0496e-9 58.2231e-9 58.3595e-9 
 set numdgt=15
 wrdata held_wave.txt v(xdut.iflip) v(xdut.iflin) v(xdut.iflqp) v(xdut.iflqn) v(xdut.xcore.gip) v(xdut.xcore.gin) v(xdut.xcore.gqp) v(xdut.xcore.gqn)
 
-* Keep the gate-bias offsets as variables, because each analysis opens a new plot
-let hold = on_ip - bias_sw
-set hold_on_ip = "$&hold"
-let hold = off_ip - bias_sw
-set hold_off_ip = "$&hold"
-let hold = on_in - bias_sw
-set hold_on_in = "$&hold"
-let hold = off_in - bias_sw
-set hold_off_in = "$&hold"
-let hold = on_qp - bias_sw
-set hold_on_qp = "$&hold"
-let hold = off_qp - bias_sw
-set hold_off_qp = "$&hold"
-let hold = on_qn - bias_sw
-set hold_on_qn = "$&hold"
-let hold = off_qn - bias_sw
-set hold_off_qn = "$&hold"
+* Keep the held gate levels as variables, because each analysis opens a new plot
+set hold_on_ip = "$&on_ip"
+set hold_off_ip = "$&off_ip"
+set hold_on_in = "$&on_in"
+set hold_off_in = "$&off_in"
+set hold_on_qp = "$&on_qp"
+set hold_off_qp = "$&off_qp"
+set hold_on_qn = "$&on_qn"
+set hold_off_qn = "$&off_qn"
+
+* Cut the pins from the loop's output and drive them from their own sources
+alter rtieip = 1e12
+alter rtiein = 1e12
+alter rtieqp = 1e12
+alter rtieqn = 1e12
+alter rholdip = 1m
+alter rholdin = 1m
+alter rholdqp = 1m
+alter rholdqn = 1m
 
 * Hold state off and record the IF and gate levels
 alter vhip dc = $hold_off_ip

@@ -19,8 +19,10 @@ GROUPS = (
     ("rf_pair", "rf", ("xdut.xcore.xm", "xdut.xcore.xrg", "xdut.xcore.xcrf", "xdut.xcore.xcn",
                        "xdut.xcore.xcgnd", "xdut.xtanks.")),
     ("switches", "if", ("xdut.xcore.xs",)),
-    ("gate_bias", "if", ("xdut.xcore.xrb", "xdut.xcore.xcc", "xdut.xbias.", "rlip", "rlin", "rlqp", "rlqn")),
+    ("gate_bias", "if", ("xdut.xcore.xrb", "xdut.xcore.xcc", "xdut.xbias.", "rlip", "rlin", "rlqp", "rlqn",
+                         "rtie", "rhold")),
     ("loads", "if", ("xdut.xcore.xrl", "xdut.xcore.xcf")),
+    ("if_loop", "if", ("xdut.xloop.",)),
     ("followers", "if", ("xdut.xbuf",)),
     ("dummies_wiring", "rf", ()),
 )

@@ -1,4 +1,4 @@
-indfold bias start-up, whole receiver with the LO pins at 0
+indfold bias and IF level loop start-up, whole receiver with the LO pins at 0
 
 .include $ROOT/circuits/indfold.spice
 
@@ -23,10 +23,10 @@ cipb ifipb 0 2p
 cinb ifinb 0 2p
 cqpb ifqpb 0 2p
 cqnb ifqnb 0 2p
-.ic v(xb.xrx.xbias.vpg)={vdd} v(xb.xrx.xbias.vng)=0
+.ic v(xb.xrx.vpg)={vdd} v(xb.xrx.xbias.vng)=0
 
 * Wanted state for the expected operating point
-.nodeset v(xb.xrx.xbias.vpg)={vdd-0.5} v(xb.xrx.xbias.vng)=0.21
+.nodeset v(xb.xrx.vpg)={vdd-0.5} v(xb.xrx.xbias.vng)=0.21
 
 .control
 * Typical core current from the tt run, 10.00 uA
@@ -34,34 +34,33 @@ let ityp = 10.00e-6
 
 * Expected operating point
 op
-let exp_iref = @n.xb.xrx.xbias.xmnp.nsg13_lv_nmos[ids]
+let exp_ifcm = (v(xb.xrx.iflip) + v(xb.xrx.iflin) + v(xb.xrx.iflqp) + v(xb.xrx.iflqn))/4
 let exp_vbsw = v(xb.vbsw)
 let exp_vbrf = v(xb.xrx.vbrf)
 let exp_ilna = @n.xb.xrx.xlna.xmbias.nsg13_lv_nmos[ids]
-let exp_iref_ua = 1e6*exp_iref
-echo "startup_expected_vr_ua = $&exp_iref_ua"
+echo "startup_expected_if_v = $&exp_ifcm"
 echo "startup_expected_vbsw_v = $&exp_vbsw"
-set exp_iref = $&exp_iref
+set exp_ifcm = $&exp_ifcm
 set exp_vbsw = $&exp_vbsw
 set exp_vbrf = $&exp_vbrf
 set exp_ilna = $&exp_ilna
 
 * Both runs in one transient
-save @n.xa.xrx.xbias.xmn1.nsg13_lv_nmos[ids] @n.xa.xrx.xbias.xmsu.nsg13_lv_nmos[ids] @n.xa.xrx.xbias.xmnp.nsg13_lv_nmos[ids] @n.xa.xrx.xlna.xmbias.nsg13_lv_nmos[ids] v(xa.vbsw) v(xa.xrx.vbrf)
-save @n.xb.xrx.xbias.xmn1.nsg13_lv_nmos[ids] @n.xb.xrx.xbias.xmsu.nsg13_lv_nmos[ids] @n.xb.xrx.xbias.xmnp.nsg13_lv_nmos[ids] @n.xb.xrx.xlna.xmbias.nsg13_lv_nmos[ids] v(xb.vbsw) v(xb.xrx.vbrf)
+save @n.xa.xrx.xbias.xmn1.nsg13_lv_nmos[ids] @n.xa.xrx.xbias.xmsu.nsg13_lv_nmos[ids] v(xa.xrx.iflip) v(xa.xrx.iflin) v(xa.xrx.iflqp) v(xa.xrx.iflqn) @n.xa.xrx.xlna.xmbias.nsg13_lv_nmos[ids] v(xa.vbsw) v(xa.xrx.vbrf)
+save @n.xb.xrx.xbias.xmn1.nsg13_lv_nmos[ids] @n.xb.xrx.xbias.xmsu.nsg13_lv_nmos[ids] v(xb.xrx.iflip) v(xb.xrx.iflin) v(xb.xrx.iflqp) v(xb.xrx.iflqn) @n.xb.xrx.xlna.xmbias.nsg13_lv_nmos[ids] v(xb.vbsw) v(xb.xrx.vbrf)
 tran 5n 20u
 
-let exp_iref = $exp_iref
+let exp_ifcm = $exp_ifcm
 let exp_vbsw = $exp_vbsw
 let exp_vbrf = $exp_vbrf
 let exp_ilna = $exp_ilna
 let corea = @n.xa.xrx.xbias.xmn1.nsg13_lv_nmos[ids]
 let sua = @n.xa.xrx.xbias.xmsu.nsg13_lv_nmos[ids]
-let vra = @n.xa.xrx.xbias.xmnp.nsg13_lv_nmos[ids]
+let ifa = (v(xa.xrx.iflip) + v(xa.xrx.iflin) + v(xa.xrx.iflqp) + v(xa.xrx.iflqn))/4
 let lnaa = @n.xa.xrx.xlna.xmbias.nsg13_lv_nmos[ids]
 let coreb = @n.xb.xrx.xbias.xmn1.nsg13_lv_nmos[ids]
 let sub = @n.xb.xrx.xbias.xmsu.nsg13_lv_nmos[ids]
-let vrb = @n.xb.xrx.xbias.xmnp.nsg13_lv_nmos[ids]
+let ifb = (v(xb.xrx.iflip) + v(xb.xrx.iflin) + v(xb.xrx.iflqp) + v(xb.xrx.iflqn))/4
 let lnab = @n.xb.xrx.xlna.xmbias.nsg13_lv_nmos[ids]
 
 * Settled values over the last 5 us
@@ -69,8 +68,8 @@ let seta = -1
 let maxa = -1
 let mina = -1
 let setb = -1
-let vr_a = -1
-let vr_b = -1
+let if_a = -1
+let if_b = -1
 let lna_a = -1
 let lna_b = -1
 let sw_a = -1
@@ -81,8 +80,8 @@ meas tran seta avg corea from=15u to=20u
 meas tran maxa max corea from=15u to=20u
 meas tran mina min corea from=15u to=20u
 meas tran setb avg coreb from=15u to=20u
-meas tran vr_a avg vra from=15u to=20u
-meas tran vr_b avg vrb from=15u to=20u
+meas tran if_a avg ifa from=15u to=20u
+meas tran if_b avg ifb from=15u to=20u
 meas tran lna_a avg lnaa from=15u to=20u
 meas tran lna_b avg lnab from=15u to=20u
 meas tran sw_a avg v(xa.vbsw) from=15u to=20u
@@ -111,9 +110,9 @@ let var_pct = 100*(maxa - mina)/seta
 let su_pct = 100*su_end/seta
 let ratio = seta/ityp
 let static_ratio = setb/seta
-let vr_err = 100*abs(vr_a/exp_iref - 1)
-if 100*abs(vr_b/exp_iref - 1) > vr_err
-  let vr_err = 100*abs(vr_b/exp_iref - 1)
+let if_err = 1e3*abs(if_a - exp_ifcm)
+if 1e3*abs(if_b - exp_ifcm) > if_err
+  let if_err = 1e3*abs(if_b - exp_ifcm)
 end
 let lna_err = 100*abs(lna_a/exp_ilna - 1)
 if 100*abs(lna_b/exp_ilna - 1) > lna_err
@@ -128,10 +127,9 @@ if 1e3*abs(rf_b - exp_vbrf) > rf_err
   let rf_err = 1e3*abs(rf_b - exp_vbrf)
 end
 let seta_ua = 1e6*seta
-let vr_ua = 1e6*vr_a
 let lna_ua = 1e6*lna_a
 echo "startup_core_ua = $&seta_ua"
-echo "startup_vr_ua = $&vr_ua"
+echo "startup_if_v = $&if_a"
 echo "startup_ilna_ua = $&lna_ua"
 echo "startup_vbsw_v = $&sw_a"
 echo "startup_vbrf_v = $&rf_a"
@@ -139,7 +137,7 @@ echo "startup_variation_pct = $&var_pct"
 echo "startup_branch_pct = $&su_pct"
 echo "startup_ratio = $&ratio"
 echo "startup_static_ratio = $&static_ratio"
-echo "startup_vr_err_pct = $&vr_err"
+echo "startup_if_err_mv = $&if_err"
 echo "startup_ilna_err_pct = $&lna_err"
 echo "startup_vbsw_err_mv = $&sw_err"
 echo "startup_vbrf_err_mv = $&rf_err"
@@ -152,7 +150,7 @@ end
 if ratio < 0.3
   let ok = 0
 end
-if vr_err >= 2
+if if_err >= 2
   let ok = 0
 end
 if lna_err >= 2

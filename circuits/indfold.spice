@@ -1,7 +1,8 @@
 * indfold receiver front end
 
-* Receiver with the gate-bias pins brought out, for the held-phase testbenches
-.subckt indfold_core rfin loip loin loqp loqn ifip ifin ifqp ifqn vbip vbin vbqp vbqn vbsw vdd vss
+* Receiver with the gate-bias pins and the loop's input brought out, for the held-phase and loop
+* testbenches
+.subckt indfold_core rfin loip loin loqp loqn ifip ifin ifqp ifqn vbip vbin vbqp vbqn vbsw vsense vamp vdd vss
 xpad rfin vdd vss pad_esd
 xlna rfin rflna ilna vdd vss lna
 xcore rflna a b t vbrf loip loin loqp loqn vbip vbin vbqp vbqn iflip iflin iflqp iflqn vdd vss mixer_core
@@ -10,7 +11,8 @@ xbufip iflip ifip vpbuf vdd vss if_buffer
 xbufin iflin ifin vpbuf vdd vss if_buffer
 xbufqp iflqp ifqp vpbuf vdd vss if_buffer
 xbufqn iflqn ifqn vpbuf vdd vss if_buffer
-xbias vdd vss ilna vbrf vpbuf vbsw bias
+xbias vdd vss ilna vbrf vpbuf vpg bias
+xloop iflip iflin iflqp iflqn vsense vamp vbsw vpg vdd vss if_loop
 
 * estimated LO wire loads from the pins to the quads
 xwlip loip vss cparasitic c=30f
@@ -19,7 +21,7 @@ xwlqp loqp vss cparasitic c=30f
 xwlqn loqn vss cparasitic c=30f
 .ends indfold_core
 
-* Receiver as placed: every LO phase takes its gate bias from the bias cell
+* Receiver as placed: every LO phase takes its gate bias from the IF level loop
 .subckt indfold rfin loip loin loqp loqn ifip ifin ifqp ifqn vdd vss
-xrx rfin loip loin loqp loqn ifip ifin ifqp ifqn vbsw vbsw vbsw vbsw vbsw vdd vss indfold_core
+xrx rfin loip loin loqp loqn ifip ifin ifqp ifqn vbsw vbsw vbsw vbsw vbsw vsense vsense vdd vss indfold_core
 .ends indfold

@@ -492,3 +492,25 @@ their enable input. The means were plain means of the samples, which weigh the L
 steps crowd, and the common mode's 25 ns means still move by up to 0.2 mV from run to run with the
 time steps. The means are now taken over time, and the final window may drift by 0.5 mV, half the
 1 mV in which the level must have settled before the window opens.
+
+IF level loop, first cuts
+-------------------------
+
+The IF level loop replaced the lift and the V/R reference. Its first cuts missed in settling and in
+offset (level testbench and a longer copy of it that also wrote vbsw, tt, extracted core):
+
+- Attempt 1: a 4 pF MIM on vbsw beside the four gate networks (about 1 pF each) and 10 kohm between
+  the input pair's sources. vbsw slewed at 3.5 V/us against the 10 V/us expected, and the IF common
+  mode took about 150 ns to come within 1 mV after the LO started, with a time constant near 38 ns.
+  The gate networks alone hold about 4 pF, twice the estimate, and the pair's gm was lower than its
+  weak-inversion estimate. The MIM went, and the source resistor fell to 5 kohm. The common mode then
+  settled in about 60 ns.
+- Attempt 2: with the 5 kohm source resistor the loop held the IF level 2.0 mV over its target, and
+  1.1 mV under it at the operating point with the LO pins at mid-supply. The offset followed vbsw: the
+  output sink's VDS (vbsw, 0.64 V) sat 0.25 V over its diode's, and the degenerated pair's low gm
+  refers that current error to the input four times larger than a plain pair would.
+- Attempt 3: a cascode on the output sink, its gate from two stacked diodes at the mirror's current
+  density. The offset swung to -6.7 mV, because the uncascoded mirror xmnc (drain at pd, about 0.7 V)
+  had been cancelling part of the sink's error.
+- Attempt 4: the same cascode on xmnc. The IF level now sits 0.4 mV over its target at tt, and
+  0.3 to 1.7 mV over it at the five corners. This is the fix kept.

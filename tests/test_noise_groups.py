@@ -26,6 +26,8 @@ CORE = {
     ("xdut.xcore.rfloat0", "dummies_wiring", "rf"),
     ("xdut.xcore.xsip1.nsg13_lv_pmos", "switches", "if"),
     ("xdut.xlna.xm1.nsg13_lv_nmos", "lna", "rf"),
+    ("xdut.xloop.xrsip.nr1", "if_loop", "if"),
+    ("rtieip", "gate_bias", "if"),
     ("rsrc", "source", "rf"),
 ])
 def test_groups(path, group, side):

@@ -28,6 +28,7 @@ GROUP_LABELS = {
     "switches": "switches",
     "gate_bias": "gate bias, bias cell",
     "loads": "load resistors",
+    "if_loop": "IF level loop sense",
     "followers": "followers",
     "dummies_wiring": "dummies and wiring",
 }
