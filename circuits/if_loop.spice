@@ -40,32 +40,30 @@ xrb7 nb6 vss vss rppd w=1u l=38.5u
 xct vtgt vss cap_cmim w=40u l=40u
 
 * input pair, PMOS for the 0.31 V input level
-* Each side has its own 30 uA tail, three core units, and 5 kohm between the sources cuts the
-* pair's gm to a third. The output current then reaches the whole 60 uA for a 0.2 V error, so
-* vbsw slews the 0.3 V that the LO's start asks for in about 30 ns.
-xmta sa vpcore vdd vdd sg13_lv_pmos w=30u l=1u ng=3
-xmtb sb vpcore vdd vdd sg13_lv_pmos w=30u l=1u ng=3
-xrdeg sa sb vss rppd w=1u l=9.6u
-xmia da vamp sa vdd sg13_lv_pmos w=40u l=1u ng=4 ; 40 um2 for a 0.5 mV pair offset
-xmib db vtgt sb vdd sg13_lv_pmos w=40u l=1u ng=4
+* 60 uA of tail, six core units, gives vbsw the 50 uA or more that it needs to slew the 0.15 to
+* 0.2 V step that the LO's start asks for. Wide devices near weak inversion give the pair a high gm
+* against the mirrors', so their mismatch adds little offset.
+xmt ntail vpcore vdd vdd sg13_lv_pmos w=60u l=1u ng=6
+xmia da vamp ntail vdd sg13_lv_pmos w=80u l=0.5u ng=8
+xmib db vtgt ntail vdd sg13_lv_pmos w=80u l=0.5u ng=8
 
 * current mirrors to the output, 1:1
-* 0.2 V of overdrive keeps the mirror diodes under the input pair's drain limit at ss_cold and
-* their gm low against the degenerated pair, so their mismatch adds little offset.
-xmna da da vss vss sg13_lv_nmos w=10u l=2u ng=2
-xmno nso da vss vss sg13_lv_nmos w=10u l=2u ng=2
-xmnoc vbsw ncg nso vss sg13_lv_nmos w=10u l=2u ng=2
-
-* sink cascode bias
-* Two stacked diodes at the mirrors' own current density hold both NMOS mirror outputs at their
-* diodes' VDS. Uncascoded, the larger VDS at vbsw and at pd gave the loop up to 7 mV of offset.
-xmpcb ncg vpcore vdd vdd sg13_lv_pmos w=30u l=1u ng=3
-xmncb ncg ncg ncm vss sg13_lv_nmos w=10u l=2u ng=2
-xmncm ncm ncm vss vss sg13_lv_nmos w=10u l=2u ng=2
-xmnb db db vss vss sg13_lv_nmos w=10u l=2u ng=2
-xmnc nsc db vss vss sg13_lv_nmos w=10u l=2u ng=2
-xmncc pd ncg nsc vss sg13_lv_nmos w=10u l=2u ng=2
+* 2.5 kohm of source degeneration lowers each NMOS mirror's gm against the pair's, so its mismatch
+* adds little offset, and raises its output resistance, so that the output's VDS, which follows vbsw,
+* costs little. More would leave the input pair's drain too little room at 60 uA and 1.08 V.
+xmna da da nra vss sg13_lv_nmos w=20u l=1u ng=2
+xrna nra vss vss rppd w=2u l=19u
+xmno vbsw da nro vss sg13_lv_nmos w=20u l=1u ng=2
+xrno nro vss vss rppd w=2u l=19u
+xmnb db db nrb vss sg13_lv_nmos w=20u l=1u ng=2
+xrnb nrb vss vss rppd w=2u l=19u
+xmnc pd db nrc vss sg13_lv_nmos w=20u l=1u ng=2
+xrnc nrc vss vss rppd w=2u l=19u
 xmpd pd pd vdd vdd sg13_lv_pmos w=20u l=2u ng=2
 xmpo vbsw pd vdd vdd sg13_lv_pmos w=20u l=2u ng=2
+
+* dominant pole, with a zero near 25 MHz for phase at the crossover
+xcl ncl vss cap_cmim w=51.6u l=51.6u
+xrz vbsw ncl vss rppd w=2u l=12.3u
 
 .ends if_loop

@@ -14,7 +14,7 @@ from meas import MeasurementError, compression, gain, image, model_fit, tone
 from meas.records import read_levels, read_stop
 
 # Blocks that stay schematic; the mixer core comes from the sign-off netlist
-SCHEMATICS = ["coil", "pad_esd", "lna", "fold_tanks", "if_buffer", "bias"]
+SCHEMATICS = ["coil", "pad_esd", "lna", "fold_tanks", "if_buffer", "bias", "if_loop"]
 
 RF_HZ = 2.44e9
 INPUT_HZ = [2.40e9, 2.44e9, 2.48e9]
