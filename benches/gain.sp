@@ -22,6 +22,9 @@ xdut rfin loip loin loqp loqn ifip ifin ifqp ifqn vdd 0 indfold
 * Settle for 25 ns, then two IF periods of 121 LO cycles each
 save v(ifip) v(ifin) v(ifqp) v(ifqn) v(vdd) i(vdd)
 save @n.xdut.xrx.xlna.xm1.nsg13_lv_nmos[ids] @n.xdut.xrx.xlna.xmbias.nsg13_lv_nmos[ids]
+save @n.xdut.xrx.xbufip.xmf.nsg13_lv_pmos[ids] @n.xdut.xrx.xbufin.xmf.nsg13_lv_pmos[ids]
+save @n.xdut.xrx.xbufqp.xmf.nsg13_lv_pmos[ids] @n.xdut.xrx.xbufqn.xmf.nsg13_lv_pmos[ids]
+save l.xdut.xrx.xtanks.xlt.lcoil#branch
 tran 2p 125n 0 10p
 echo "tstop 125e-9" > gain_stop.txt
 
@@ -30,11 +33,21 @@ meas tran m_idd avg i(vdd) from=25n to=125n
 meas tran m_im1 avg @n.xdut.xrx.xlna.xm1.nsg13_lv_nmos[ids] from=25n to=125n
 meas tran m_irep avg @n.xdut.xrx.xlna.xmbias.nsg13_lv_nmos[ids] from=25n to=125n
 
+* Follower currents, and the RF pair's from the tail coil, because the extracted core has no
+* device probes
+meas tran m_ifip avg @n.xdut.xrx.xbufip.xmf.nsg13_lv_pmos[ids] from=25n to=125n
+meas tran m_ifin avg @n.xdut.xrx.xbufin.xmf.nsg13_lv_pmos[ids] from=25n to=125n
+meas tran m_ifqp avg @n.xdut.xrx.xbufqp.xmf.nsg13_lv_pmos[ids] from=25n to=125n
+meas tran m_ifqn avg @n.xdut.xrx.xbufqn.xmf.nsg13_lv_pmos[ids] from=25n to=125n
+meas tran m_irf avg l.xdut.xrx.xtanks.xlt.lcoil#branch from=25n to=125n
+
 * Write the DC levels and the IF waveforms for gain_post.py
 meas tran m_vdd avg v(vdd) from=25n to=125n
 let m_power = -m_idd*m_vdd*1e3
 echo "power_mw $&m_power" > gain_dc.txt
 echo "m1 $&m_im1 $&m_irep" >> gain_dc.txt
+echo "followers $&m_ifip $&m_ifin $&m_ifqp $&m_ifqn" >> gain_dc.txt
+echo "rf_pair $&m_irf" >> gain_dc.txt
 * Write 15 digits, so two close time steps never print as one time
 set numdgt=15
 wrdata gain_if.txt v(ifip) v(ifin) v(ifqp) v(ifqn)

@@ -24,12 +24,18 @@ def main():
     wave = tone.read_wrdata(folder / "gain_if.txt", ["ifip", "ifin", "ifqp", "ifqn"])
     tone.require_stop(wave["time"], read_stop(folder / "gain_stop.txt"))
 
-    # Power and the LNA bias
+    # Power and the bias currents
     print("gain_post: reading DC levels", file=sys.stderr)
-    levels = read_levels(folder / "gain_dc.txt", ["power_mw", "m1"])
+    levels = read_levels(folder / "gain_dc.txt", ["power_mw", "m1", "followers", "rf_pair"])
+    followers = levels["followers"]
+    if len(followers) != 4 or len(levels["rf_pair"]) != 1:
+        raise MeasurementError("gain_dc.txt: needs four follower currents and one RF pair current")
     current_m1, current_replica = levels["m1"]
     print(f"power_mw = {levels['power_mw'][0]:.4g}")
     print(f"m1_bias_ratio = {current_m1 / (args.lna_ratio * current_replica):.4g}")
+    print(f"follower_ua_max = {max(followers) * 1e6:.4g}")
+    print(f"follower_ua_min = {min(followers) * 1e6:.4g}")
+    print(f"rf_pair_ma = {levels['rf_pair'][0] * 1e3:.4g}")
 
     # IF tones over the last IF periods, each half of the window checked against the other
     print("gain_post: fitting the IF tones", file=sys.stderr)

@@ -118,7 +118,27 @@ def test_gain_post_known_answer(tmp_path, if_hz, end, stop_case):
     assert figures["quad_phase_deg"] == pytest.approx(91.0, abs=0.01)
     assert figures["irr_db"] == pytest.approx(20 * math.log10(1 / math.tan(math.radians(0.5))), abs=0.01)
     assert figures["m1_bias_ratio"] == pytest.approx(1.0)
+    assert figures["follower_ua_max"] == pytest.approx(251.0)
+    assert figures["follower_ua_min"] == pytest.approx(249.0)
+    assert figures["rf_pair_ma"] == pytest.approx(5.8)
     assert figures["if_cm_drift_mv"] == pytest.approx(0.0, abs=1e-3)
+
+
+@pytest.mark.parametrize("name, line, reason", [
+    ("followers", None, "gain_dc.txt: missing followers"),
+    ("rf_pair", None, "gain_dc.txt: missing rf_pair"),
+    ("followers", "followers 0.00025 0.000251 0.000249\n", "four follower currents"),
+    ("rf_pair", "rf_pair 0.0058 0.0058\n", "one RF pair current"),
+])
+def test_gain_post_refuses_missing_bias_currents(tmp_path, capsys, name, line, reason):
+    gain_run(tmp_path)
+    record = tmp_path / "gain_dc.txt"
+    kept = [entry for entry in record.read_text().splitlines(keepends=True) if not entry.startswith(name + " ")]
+    record.write_text("".join(kept) + (line or ""))
+    code, figures = run_gain_post(tmp_path)
+    assert code != 0
+    assert not figures
+    assert reason in capsys.readouterr().out
 
 
 @pytest.mark.parametrize("if_hz, end, stop_case, reason", [

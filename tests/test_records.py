@@ -38,6 +38,14 @@ def test_garbled_line_fails(tmp_path, text):
         read_levels(write(tmp_path, text), ["vif"])
 
 
+def test_gain_levels_case_holds_the_bias_currents():
+    print("reading the gain testbench's DC level case")
+    levels = read_levels(Path(__file__).parent / "cases" / "gain_dc.txt",
+                         ["power_mw", "m1", "followers", "rf_pair"])
+    assert len(levels["followers"]) == 4
+    assert levels["rf_pair"] == [0.0058]
+
+
 def test_stop_time_known_answers():
     print("reading the stop files of the gain and gain2m testbenches")
     assert read_stop(CASES / "gain.txt") == 125e-9
