@@ -492,3 +492,110 @@ their enable input. The means were plain means of the samples, which weigh the L
 steps crowd, and the common mode's 25 ns means still move by up to 0.2 mV from run to run with the
 time steps. The means are now taken over time, and the final window may drift by 0.5 mV, half the
 1 mV in which the level must have settled before the window opens.
+
+Follower current set by drain voltage
+-------------------------------------
+
+Each follower's current source is ten units of the bias cell's diode xmppb, which took its current
+from xmnpb, drawn as twice the core's diode xmn1. In the operating point of the whole receiver (LO
+pins at mid-supply) xmnpb ran 2.47 (ss_cold), 2.82 (tt) and 3.07 (ff_hot) times xmn1, and the gain
+testbench read 150 to 454 uA per follower over the five corners. xmn1 runs at its own VGS (0.13 to
+0.29 V) and xmnpb's drain sat at vpbuf (0.5 to 0.8 V), which at L = 1 um in weak inversion is worth
+up to 50 % of current.
+
+xmnpb now sits under a cascode (xmnpc) whose gate is one cascode VGS above a diode copy of vng, so
+both devices run at the same VDS to within 17 mV. xmnpb is 2.5 times xmn1 for the 25 uA that the
+followers were sized for, and runs 2.47 to 2.56 times xmn1 at the five corners. The followers read
+151 to 379 uA (gain testbench, five corners), and what spread remains is the core current's own.
+
+RF pair current off its replica's geometry
+------------------------------------------
+
+The replica xmnrf was described as one of the RF pair's 36 fingers, but it was a single 2 um finger
+against the pair's 4 um fingers. It ran as a diode at VDS = VGS (0.68 V at tt) while the pair's
+drains sit within 40 mV of vdd and its sources 40 mV over vss on the tail coil. The pair carried 31.7
+to 35.1 times the current of a 4 um finger at the replica's density, against 36 by geometry, and
+the ratio moved with the corner.
+
+- Attempt 1: a 4 um replica whose drain a small loop holds near vdd, with a source resistor for the
+  tail coil's drop. The resistor was tied to node nrs, which is already the switch replica's source
+  node, and the operating point put vbrf at 1.16 V and 29 mA into the RF pair at tt. The new nodes
+  were given names of their own.
+- Attempt 2: 17 units of the core mirror into the replica gave 6.04 mA at tt, 3.5 % over the
+  5.83 mA that the gain, noise and compression rows were met with (operating point as above).
+- Attempt 3: 16 units. The pair runs 37.0 to 39.0 times its replica over the five corners, within
+  8 % of the geometry. What remains is the replica's drain, which stays 0.15 to 0.4 V under the
+  pair's so that the PMOS source feeding it keeps its saturation. The noise figure at tt rose from
+  3.945 to 4.101 dB (noise testbench), over the 4 dB stretch row, with the gate bias's share of the
+  added noise factor up from 0.080 to 0.140. Most of it was the core's own noise (xmp4 and xrs),
+  which 16 units of xmprf carry onto the pair's gates at the 2 MHz IF.
+- Attempt 4, kept: xmprf's gate takes vpg through 100 kohm with 2.4 pF to vdd. The gate bias's
+  share fell to 0.035, and the noise figure reads 3.921 dB at tt and 4.372 dB at ss_hot (4.514 dB
+  in the CI run on commit 09a7b70).
+
+The pair's own current still follows the constant-gm core and reads 3.62 mA at ss_cold to 8.48 mA
+at ff_hot (5.69 mA at tt), against 3.98 to 8.24 mA before. The cold corners lost about 9 %, because
+the replica's source runs with only 0.16 V of VSD at -40 C, and the conversion gain fell by 0.5 dB
+there. The table gives the gain testbench's figures (signoff sim, extracted core) for commit
+25b8839 with the new current probes and for the final circuit. The compression point at ss_hot, the
+corner closest to its row, reads -24.88 dBm against -24.85 dBm before (p1db testbench, attempt 3).
+The loop that holds the replica's drain has 82 to 96 degrees of phase margin over the five corners
+(loop broken at the replica's gate in an AC run of the operating point).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - follower before (uA)
+     - follower after (uA)
+     - RF pair before (mA)
+     - RF pair after (mA)
+     - cg before (dB)
+     - cg after (dB)
+     - power before (mW)
+     - power after (mW)
+   * - tt
+     - 274.8
+     - 245.0
+     - 5.834
+     - 5.694
+     - 27.48
+     - 27.36
+     - 17.63
+     - 17.44
+   * - ss_cold
+     - 150.5
+     - 150.7
+     - 3.984
+     - 3.623
+     - 26.76
+     - 26.26
+     - 11.21
+     - 10.91
+   * - ss_hot
+     - 260.6
+     - 253.5
+     - 6.015
+     - 6.218
+     - 27.01
+     - 27.17
+     - 15.15
+     - 15.44
+   * - ff_cold
+     - 292.9
+     - 236.9
+     - 5.603
+     - 5.087
+     - 26.65
+     - 26.12
+     - 19.71
+     - 18.88
+   * - ff_hot
+     - 454.4
+     - 379.3
+     - 8.240
+     - 8.476
+     - 27.40
+     - 27.54
+     - 26.97
+     - 27.05
