@@ -11,7 +11,7 @@ xbufip iflip ifip vpbuf vdd vss if_buffer
 xbufin iflin ifin vpbuf vdd vss if_buffer
 xbufqp iflqp ifqp vpbuf vdd vss if_buffer
 xbufqn iflqn ifqn vpbuf vdd vss if_buffer
-xbias vdd vss ilna vbrf vpbuf vpg bias
+xbias vdd vss ilna vbrf vbrf vpbuf vpg bias
 xloop iflip iflin iflqp iflqn vsense vamp vbsw vpg vdd vss if_loop
 
 * estimated LO wire loads from the pins to the quads
