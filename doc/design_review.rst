@@ -305,7 +305,7 @@ operating-point runs of the schematic.
      - p1db reads -24.82 dBm at ss_hot, 0.18 dB over its limit.
      - Trade conversion gain for compression.
      - own row p1db_margin (-24 dBm at every corner).
-     - open
+     - closed: Rd at 178 ohm gives -23.73 dBm at ss_hot, the worst corner, with cg_margin at 24.97 dB and nf_ss_hot at 5.33 dB (signoff sim of each corner on commit 37aa7a5, extracted core). The stretch row nf_stretch is lost at tt (4.72 dB), see failures.rst
 
 Review of the second-phase plan
 -------------------------------

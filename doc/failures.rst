@@ -492,3 +492,65 @@ their enable input. The means were plain means of the samples, which weigh the L
 steps crowd, and the common mode's 25 ns means still move by up to 0.2 mV from run to run with the
 time steps. The means are now taken over time, and the final window may drift by 0.5 mV, half the
 1 mV in which the level must have settled before the window opens.
+
+Compression margin at ss_hot
+----------------------------
+
+The own row p1db_margin holds the input 1 dB compression point at -24 dBm or more at every corner,
+and -23.8 dBm was the aim at the worst corner. With the 245 ohm Rd the p1db testbench read -24.85 dBm
+at ss_hot in the CI run on commit 09a7b70. Rd was shortened to trade the LNA's gain for compression.
+Each attempt below changed only Rd's length (w = 4 um), and every figure comes from ``signoff sim``
+at ss_hot with the extracted core (gain, p1db and noise testbenches, ``--samples 0``).
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - Rd
+     - cg_db
+     - ip1db_dbm
+     - nf_db
+   * - 0
+     - 245 ohm (l = 3.5 um), as before
+     - 27.01
+     - -24.85 (CI run)
+     - 4.51
+   * - 1
+     - 205 ohm (l = 2.89 um)
+     - 26.07
+     - -24.30
+     - not run
+   * - 2
+     - 195 ohm (l = 2.735 um)
+     - 25.79
+     - -24.11
+     - not run
+   * - 3
+     - 185 ohm (l = 2.58 um)
+     - 25.52 (the p1db testbench's -40 dBm step)
+     - -23.89
+     - 5.22
+   * - 4
+     - 178 ohm (l = 2.47 um)
+     - 25.27
+     - -23.73
+     - 5.33
+
+The first two attempts miss the row, and the third meets it by 0.11 dB but falls short of the aim.
+The compression point moves by only about 0.65 dB for each dB of LNA gain, because the stages after
+the LNA clip at a nearly fixed IF level. The gain at the -20 dBm step hardly moves (23.50, 23.38 and
+23.24 dB in the first three attempts), so the 1 dB point that the testbench interpolates between its
+-25 and -20 dBm steps lags the small-signal gain. The noise of the RF pair, switches, loads and
+followers is referred to the input through the LNA's gain, so it grows by the full dB. At ss_hot
+their added noise factor rose from 1.15 to 1.71 in the fourth attempt.
+
+The fourth attempt is kept. Every corner then meets p1db_margin, cg_margin keeps 24.97 dB at
+ff_cold, the noise estimate at ss_hot is 5.33 dB against the 5.5 dB of nf_ss_hot, and S11 is
+-20.2 dB or lower. The stretch row nf_stretch is lost, because the estimate at tt rose from 3.95 to
+4.72 dB.
+
+The lower loaded Q (about 2.1 at tt, from 2.4) also moves the LNA's gain peak from 2.443 to 2.411
+GHz at tt, while the gain at 2.44 GHz stays within 0.01 dB of the peak (lna_noise testbench with an
+AC sweep added, run from a scratch copy). A smaller tuning MIM of 18.5 um and 18.3 um moved the peak
+to 2.427 and 2.437 GHz but lowered the gain at 2.44 GHz by 0.05 and 0.08 dB and raised S11 by 0.4
+and 0.6 dB at tt, so xctune stays at 18.9 um.
