@@ -19,30 +19,31 @@ xdut rfin loip loin loqp loqn ifip ifin ifqp ifqn vdd 0 indfold
 * the tighter tolerance, is read by the level testbench.
 .option method=trap reltol=1e-3 trtol=20
 .control
-* Settle for 25 ns, then two IF periods of 121 LO cycles each
+* Settle for 65 ns, which the IF level loop needs after the LO starts, then one IF period of 121
+* LO cycles, whose halves gain_post.py checks against each other
 save v(ifip) v(ifin) v(ifqp) v(ifqn) v(vdd) i(vdd)
 save @n.xdut.xrx.xlna.xm1.nsg13_lv_nmos[ids] @n.xdut.xrx.xlna.xmbias.nsg13_lv_nmos[ids]
 save @n.xdut.xrx.xbufip.xmf.nsg13_lv_pmos[ids] @n.xdut.xrx.xbufin.xmf.nsg13_lv_pmos[ids]
 save @n.xdut.xrx.xbufqp.xmf.nsg13_lv_pmos[ids] @n.xdut.xrx.xbufqn.xmf.nsg13_lv_pmos[ids]
 save l.xdut.xrx.xtanks.xlt.lcoil#branch
-tran 2p 125n 0 10p
-echo "tstop 125e-9" > gain_stop.txt
+tran 2p 115n 0 10p
+echo "tstop 115e-9" > gain_stop.txt
 
-* DC levels over the last two IF periods
-meas tran m_idd avg i(vdd) from=25n to=125n
-meas tran m_im1 avg @n.xdut.xrx.xlna.xm1.nsg13_lv_nmos[ids] from=25n to=125n
-meas tran m_irep avg @n.xdut.xrx.xlna.xmbias.nsg13_lv_nmos[ids] from=25n to=125n
+* DC levels over the IF period
+meas tran m_idd avg i(vdd) from=65n to=115n
+meas tran m_im1 avg @n.xdut.xrx.xlna.xm1.nsg13_lv_nmos[ids] from=65n to=115n
+meas tran m_irep avg @n.xdut.xrx.xlna.xmbias.nsg13_lv_nmos[ids] from=65n to=115n
 
 * Follower currents, and the RF pair's from the tail coil, because the extracted core has no
 * device probes
-meas tran m_ifip avg @n.xdut.xrx.xbufip.xmf.nsg13_lv_pmos[ids] from=25n to=125n
-meas tran m_ifin avg @n.xdut.xrx.xbufin.xmf.nsg13_lv_pmos[ids] from=25n to=125n
-meas tran m_ifqp avg @n.xdut.xrx.xbufqp.xmf.nsg13_lv_pmos[ids] from=25n to=125n
-meas tran m_ifqn avg @n.xdut.xrx.xbufqn.xmf.nsg13_lv_pmos[ids] from=25n to=125n
-meas tran m_irf avg l.xdut.xrx.xtanks.xlt.lcoil#branch from=25n to=125n
+meas tran m_ifip avg @n.xdut.xrx.xbufip.xmf.nsg13_lv_pmos[ids] from=65n to=115n
+meas tran m_ifin avg @n.xdut.xrx.xbufin.xmf.nsg13_lv_pmos[ids] from=65n to=115n
+meas tran m_ifqp avg @n.xdut.xrx.xbufqp.xmf.nsg13_lv_pmos[ids] from=65n to=115n
+meas tran m_ifqn avg @n.xdut.xrx.xbufqn.xmf.nsg13_lv_pmos[ids] from=65n to=115n
+meas tran m_irf avg l.xdut.xrx.xtanks.xlt.lcoil#branch from=65n to=115n
 
 * Write the DC levels and the IF waveforms for gain_post.py
-meas tran m_vdd avg v(vdd) from=25n to=125n
+meas tran m_vdd avg v(vdd) from=65n to=115n
 let m_power = -m_idd*m_vdd*1e3
 echo "power_mw $&m_power" > gain_dc.txt
 echo "m1 $&m_im1 $&m_irep" >> gain_dc.txt

@@ -38,8 +38,8 @@ delete all
 save v(ifip) v(ifin) v(ifqp) v(ifqn)
 * tolerance as in gain.sp for the conversion gain, and back to 1e-4 for the noise runs
 option reltol=1e-3
-tran 2p 125n 0 10p
-echo "tstop 125e-9" > noise_stop.txt
+tran 2p 115n 0 10p
+echo "tstop 115e-9" > noise_stop.txt
 * Write 15 digits, so two close time steps never print as one time
 set numdgt=15
 wrdata noise_if_tone.txt v(ifip) v(ifin) v(ifqp) v(ifqn)

@@ -82,7 +82,7 @@ def figure_name(device):
 
 
 def conversion_gains(folder, prf_dbm, if_hz):
-    """Conversion gain in dB of each output from the running transient, over its last two IF periods."""
+    """Conversion gain in dB of each output from the running transient, over its last IF period."""
     print("noise_post: fitting the IF tones", file=sys.stderr)
     wave = tone.read_wrdata(folder / "noise_if_tone.txt", ["ifip", "ifin", "ifqp", "ifqn"])
     tone.require_stop(wave["time"], read_stop(folder / "noise_stop.txt"))
@@ -90,8 +90,8 @@ def conversion_gains(folder, prf_dbm, if_hz):
     cg = {}
     for output, (plus, minus) in (("i", ("ifip", "ifin")), ("q", ("ifqp", "ifqn"))):
         signal = wave[plus] - wave[minus]
-        tone.coherence(wave["time"], signal, if_hz)
-        cg[output] = gain.conversion_gain_db(tone.fit_tone(wave["time"], signal, if_hz, periods=2).amplitude, emf)
+        tone.coherence(wave["time"], signal, if_hz, segment=0.5)
+        cg[output] = gain.conversion_gain_db(tone.fit_tone(wave["time"], signal, if_hz, periods=1).amplitude, emf)
     return cg
 
 

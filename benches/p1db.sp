@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 * RF source, 50 ohm at 0 V DC
 * Available power -40, -25, -20, -15, -10 and -5 dBm (EMF peak = sqrt(8 x 50 ohm x P)) with
 * 1 ns ramps. The step ends must match STEP_ENDS in p1db_post.py.
-vemf emf 0 pwl(0 0.00632456 75n 0.00632456 76n 0.0355656 135n 0.0355656 136n 0.0632456 195n 0.0632456 196n 0.112468 255n 0.112468 256n 0.2 315n 0.2 316n 0.355656)
+vemf emf 0 pwl(0 0.00632456 115n 0.00632456 116n 0.0355656 175n 0.0355656 176n 0.0632456 235n 0.0632456 236n 0.112468 295n 0.112468 296n 0.2 355n 0.2 356n 0.355656)
 remf emf 0 1meg
 brf rfs 0 v = v(emf) * sin(2 * pi * frf * time)
 rsrc rfs rfin 50
@@ -29,8 +29,8 @@ cqn ifqn 0 2p
 .control
 * Run the six steps, each fitted over its last IF period
 save v(ifip) v(ifin) v(ifqp) v(ifqn)
-tran 2p 375n 0 10p
-echo "tstop 375e-9" > p1db_stop.txt
+tran 2p 415n 0 10p
+echo "tstop 415e-9" > p1db_stop.txt
 
 * Write 15 digits, because two time steps can lie closer than the default digits resolve, which
 * repeats a time and voids the fit (seen at tt, -40 C)

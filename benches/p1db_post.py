@@ -12,7 +12,7 @@ from meas.records import read_stop
 # testbench's level. No step is run at -35 or -30 dBm, because a 1 dB crossing below -25 dBm fails
 # the limit whichever steps bracket it.
 LEVELS_DBM = [-40, -25, -20, -15, -10, -5]
-STEP_ENDS = [75e-9, 135e-9, 195e-9, 255e-9, 315e-9, 375e-9]
+STEP_ENDS = [115e-9, 175e-9, 235e-9, 295e-9, 355e-9, 415e-9]
 REFERENCE_STEPS = 1
 IF_HZ = 20e6
 

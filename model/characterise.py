@@ -34,8 +34,8 @@ LNA_PERIODS = 5
 # Core run levels, as the receiver input powers whose gate amplitudes they copy, and their windows
 CORE_SMALL_DBM = GAIN_PRF_DBM
 CORE_LARGE_DBM = -21
-CORE_SMALL_END_S = 40e-9
-CORE_LARGE_END_S = 71e-9
+CORE_SMALL_END_S = 90e-9
+CORE_LARGE_END_S = 121e-9
 
 # Model compression steps: two references, 1 dB steps about the 1 dB point, then 2 dB steps to 0 dBm
 STEP_LEVELS_DBM = [-45, -40] + list(range(-34, -14)) + list(range(-14, 1, 2))
@@ -339,7 +339,7 @@ def main():
     simulate(write_deck("benches/gain.sp", folder, "receiver.sp"),
              ["gain_if.txt", "gain_dc.txt", "gain_stop.txt"])
     receiver_wave = read_record(folder, "gain_if.txt", IF_COLUMNS, "gain_stop.txt")
-    receiver_gains = gains_db(if_tones(receiver_wave, GAIN_IF_HZ, 2), GAIN_PRF_DBM)
+    receiver_gains = gains_db(if_tones(receiver_wave, GAIN_IF_HZ, 1), GAIN_PRF_DBM)
     for name in ("i", "q"):
         log(f"{name}: model {model_gains[name]:.3f} dB, transistors {receiver_gains[name]:.3f} dB")
     error = model_fit.gain_error_db(model_gains, receiver_gains)

@@ -108,11 +108,11 @@ def test_record_short_of_the_stop_time_fails(tmp_path):
     write_record(tmp_path / "p1db_if.txt", GAINS_EARLY, GAINS_LATE, stop=p1db_post.STEP_ENDS[-1] - 0.1e-9)
     code, figures = run_post(tmp_path)
     assert code != 0 and "ip1db_dbm" not in figures
-    with pytest.raises(MeasurementError, match="ends at 374.9000 ns, the transient stops at 375.0000 ns"):
+    with pytest.raises(MeasurementError, match="ends at 414.9000 ns, the transient stops at 415.0000 ns"):
         p1db_post.step_gains(tmp_path / "p1db_if.txt")
 
 
-@pytest.mark.parametrize("text", [None, "tstop 375n\n", "tstop\n", "tstop 3.75e-07 3.75e-07\n",
+@pytest.mark.parametrize("text", [None, "tstop 415n\n", "tstop\n", "tstop 4.15e-07 4.15e-07\n",
                                   "tstop 3.7e-07\n"])
 def test_missing_garbled_or_other_stop_time_fails(tmp_path, text):
     write_record(tmp_path / "p1db_if.txt", GAINS_EARLY, GAINS_LATE)
