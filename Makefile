@@ -38,7 +38,7 @@ signoff: layout extracted model
 # with -j2 at most. A run that stops with an error leaves no stamp, so the target fails after
 # every other run has finished, and the next call repeats only the failed runs.
 CROSSINGS := ss_cold_1v32 ff_hot_1v08 ss_bcs ff_wcs tt_cold tt_hot
-CROSSED_BENCHES := p1db gain level noise s11 ifflat ring startup ifloop
+CROSSED_BENCHES := p1db gain level noise s11 ifflat ring startup ifloop rfloop
 CROSSED_STAMPS := $(foreach bench,$(CROSSED_BENCHES),$(foreach crossing,$(CROSSINGS),build/crossed/$(crossing)/$(bench).ok))
 CROSSED_INPUTS := $(wildcard circuits/*.spice benches/*.sp benches/*.inc benches/*.ctl benches/*.py meas/*.py) \
 	signoff/indfold.toml signoff/indfold.limits.toml corners/crossed.toml layout/mixer_core.py layout/merge_fingers.py

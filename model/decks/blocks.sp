@@ -32,8 +32,11 @@ ehin vbin vbsw steer 0 0.5
 vhqp vbqp vbsw dc 0
 vhqn vbqn vbsw dc 0
 
-* test currents into the I quad's IF node and the I output, idle until their run
+* test currents into the I quad's IF nodes and the I output, idle until their run
+* The IF node current enters iflip and leaves iflin, so that the IF level loop, which senses the
+* common mode, does not answer it.
 iifnode 0 xdut.iflip dc 0 ac 0
+iifreturn xdut.iflin 0 dc 0 ac 0
 iifout 0 ifip dc 0 ac 0
 
 * IF loads
@@ -81,16 +84,19 @@ let ylo_im = imag(ylo)
 let coupling_mag = mag(coupling)
 echo "lo $&ylo_re $&ylo_im $&coupling_mag" >> blocks.txt
 
-* IF node impedance at 20 MHz
+* IF node impedance at 20 MHz, half the differential one
 alter @vlip[acmag] = 0
 alter @iifnode[acmag] = 1
+alter @iifreturn[acmag] = 1
 ac lin 1 20e6 20e6
-let zif_re = real(v(xdut.iflip))
-let zif_im = imag(v(xdut.iflip))
+let zif = (v(xdut.iflip) - v(xdut.iflin)) / 2
+let zif_re = real(zif)
+let zif_im = imag(zif)
 echo "ifnode $&zif_re $&zif_im" >> blocks.txt
 
 * Follower output impedance at 1 MHz
 alter @iifnode[acmag] = 0
+alter @iifreturn[acmag] = 0
 alter @iifout[acmag] = 1
 ac lin 1 1e6 1e6
 let zout_re = real(v(ifip))
