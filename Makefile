@@ -34,9 +34,10 @@ signoff: layout extracted model
 	signoff run signoff/indfold.toml
 
 # Crossed corners, every bench once at each crossing, outside CI
-# corners/crossed.toml is signoff/indfold.toml with two more corners and longer time-outs. Run
-# with -j2 at most. A run that stops with an error leaves no stamp, so the target fails after
-# every other run has finished, and the next call repeats only the failed runs.
+# corners/crossed.toml is signoff/indfold.toml with two more corners and longer time-outs. Each
+# run is one ngspice thread, so -j may go up to the number of cores. A run that stops with an error
+# leaves no stamp, so the target fails after every other run has finished, and the next call
+# repeats only the failed runs.
 CROSSINGS := ss_cold_1v32 ff_hot_1v08 ss_bcs ff_wcs tt_cold tt_hot
 CROSSED_BENCHES := p1db gain level noise s11 ifflat ring startup ifloop rfloop
 CROSSED_STAMPS := $(foreach bench,$(CROSSED_BENCHES),$(foreach crossing,$(CROSSINGS),build/crossed/$(crossing)/$(bench).ok))

@@ -20,14 +20,14 @@ xmpln ilna vpg vdd vdd sg13_lv_pmos w=100u l=1u ng=10 ; 10 units, 100 uA
 * RF pair gate bias
 * The replica's drain is held 0.15 to 0.4 V under vdd, near the pair's drains, because at
 * L = 0.13 um the current rises by about a third per volt of VDS. xmpcg passes whatever the replica
-* does not take into vbrf, where xmnbs sinks one unit, so the replica carries the other 16 units and
+* does not take into vbrf, where xmnbs sinks one unit, so the replica carries the other 13 units and
 * the loop sets vbrf. xmpcg's gate sits one VSG of xmpgd and the drop across xrgp under vdd.
-* xmprf's gate is filtered to keep the core's noise, 16 units of it, off the pair's gates at the
+* xmprf's gate is filtered to keep the core's noise, 13 units of it, off the pair's gates at the
 * 2 MHz IF, where it added 0.16 dB to the noise figure at tt. The replica's gate is the pin vbrep,
 * which the receiver joins to vbrf and the loop testbench drives through its injection source.
 xrfg vpg rfgate vss rppd w=0.5u l=190u ; 100 kohm
 xcfg vdd rfgate cap_cmim w=40u l=40u ; 2.4 pF, 0.7 MHz corner
-xmprf rfdrain rfgate vdd vdd sg13_lv_pmos w=170u l=1u ng=17 ; 16 units for the replica, one for xmpcg
+xmprf rfdrain rfgate vdd vdd sg13_lv_pmos w=140u l=1u ng=14 ; 13 units for the replica, one for xmpcg
 xmnrf rfdrain vbrep rfsource vss sg13_lv_nmos w=4u l=0.13u ng=1 rfmode=1 ; one of the pair's 36 fingers of 4 um
 xrrs rfsource vss vss rppd w=4u l=3.6u ; 250 ohm, 36 times the tail coil's 6.9 ohm
 xmpcg vbrf rfcasgate rfdrain rfdrain sg13_lv_pmos w=10u l=1u ng=1 ; one unit's current, bulk on its source to match xmpgd

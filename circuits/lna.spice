@@ -28,8 +28,8 @@ xccas ilna vss cap_cmim w=37u l=37u ; 2 pF, AC ground for the cascode gate
 xrbias nrepg ngate vss rppd w=0.5u l=77u ; 39 kohm feed, far above the gate node impedance
 
 * tuned load
-xld vdd rfout vss coil l=4.2n ; loaded Q near 2.2 with Rd, the coil loss and the RF pair
-xrd vdd rfout vss rppd w=4u l=2.96u ; 210 ohm, 19 dB from the source to the RF pair gate, a dB traded for compression at ss_hot
+xld vdd rfout vss coil l=4.2n ; loaded Q near 3 with Rd, the coil loss and the RF pair
+xrd vdd rfout vss rppd w=4u l=3.5u ; 245 ohm, sets 20 dB from the source to the RF pair gate
 xctune vdd rfout cap_cmim w=18.9u l=18.9u ; 536 fF, tunes the tank to 2.44 GHz with the drain and load capacitance
 
 * wire loads

@@ -3,7 +3,7 @@
 .subckt mixer_core rfin a b t vbrf loip loin loqp loqn vbip vbin vbqp vbqn ifip ifin ifqp ifqn vdd vss
 
 * RF pair
-* 3 mA each at 0.25 V overdrive, gm 24 mS, L min for fT, 4 um fingers
+* about 2.3 mA each at tt from the bias cell's replica, L min for fT, 4 um fingers
 xm3 a g3 t vss sg13_lv_nmos w=72u l=0.13u ng=18 rfmode=1
 xm4 b g4 t vss sg13_lv_nmos w=72u l=0.13u ng=18 rfmode=1
 * coupling 10x the pair's gate capacitance, under 1 dB of divider loss
@@ -34,15 +34,16 @@ xsqp2 ifqn gqp b vdd sg13_lv_pmos w=48u l=0.5u ng=4
 xsqn2 ifqp gqn b vdd sg13_lv_pmos w=48u l=0.5u ng=4
 
 * LO coupling, one MIM per gate
-* 310 fF against the gate's 175 fF sets k near 0.64
-xccip1 loip gip cap_cmim w=14.4u l=14.4u
-xccip2 loip gip cap_cmim w=14.4u l=14.4u
-xccin1 loin gin cap_cmim w=14.4u l=14.4u
-xccin2 loin gin cap_cmim w=14.4u l=14.4u
-xccqp1 loqp gqp cap_cmim w=14.4u l=14.4u
-xccqp2 loqp gqp cap_cmim w=14.4u l=14.4u
-xccqn1 loqn gqn cap_cmim w=14.4u l=14.4u
-xccqn2 loqn gqn cap_cmim w=14.4u l=14.4u
+* 400 fF against the gate's and the wiring's capacitance sets k near 0.68, so that the off switches
+* stay under 1 % of the on current at slow, hot corners with best-case MIMs
+xccip1 loip gip cap_cmim w=14.4u l=18.4u
+xccip2 loip gip cap_cmim w=14.4u l=18.4u
+xccin1 loin gin cap_cmim w=14.4u l=18.4u
+xccin2 loin gin cap_cmim w=14.4u l=18.4u
+xccqp1 loqp gqp cap_cmim w=14.4u l=18.4u
+xccqp2 loqp gqp cap_cmim w=14.4u l=18.4u
+xccqn1 loqn gqn cap_cmim w=14.4u l=18.4u
+xccqn2 loqn gqn cap_cmim w=14.4u l=18.4u
 
 * gate bias, one rppd per LO phase
 * 5 kohm puts the coupling corner near 30 MHz, under LO/20, and settles the gates in 5 ns

@@ -674,13 +674,50 @@ the LNA clip at a nearly fixed IF level. The gain at the -20 dBm step hardly mov
 followers is referred to the input through the LNA's gain, so it grows by the full dB. At ss_hot
 their added noise factor rose from 1.15 to 1.71 in the fourth attempt.
 
-The fourth attempt is kept. Every corner then meets p1db_margin, cg_margin keeps 24.97 dB at
-ff_cold, the noise estimate at ss_hot is 5.33 dB against the 5.5 dB of nf_ss_hot, and S11 is
--20.2 dB or lower. The stretch row nf_stretch is lost, because the estimate at tt rose from 3.95 to
-4.72 dB.
+The fourth attempt met every corner's p1db_margin, with cg_margin at 24.97 dB at ff_cold and the
+noise estimate at 5.33 dB at ss_hot against the 5.5 dB of nf_ss_hot, but lost the stretch row
+nf_stretch (4.72 dB at tt against 3.95 dB). The attempts below came after the IF level loop, which
+holds the switch current at its target under a large RF signal (p1db at ss_hot, signoff sim,
+extracted core):
+
+- Attempt 5 (scratch copies of commit cf4be76 with Rd changed): 245 ohm gave -24.12 dBm and 205 ohm
+  -23.30 dBm, with the noise estimate at tt at 3.95 and 4.34 dB. 210 ohm was taken.
+- Attempt 6, kept: Rd back at 245 ohm, the coupling MIMs taller (coupling ratio 0.68, see Off
+  switches at slow, hot crossings) and the RF pair at 13 replica units (see Power at typical,
+  105 C). The p1db testbench reads -23.44 dBm at ss_hot, and the noise estimate 4.74 dB at ss_hot
+  and 4.33 dB at tt. The stretch row stays lost, because the lower pair current refers the IF-side
+  noise through 0.5 dB less gain.
 
 The lower loaded Q (about 2.1 at tt, from 2.4) also moves the LNA's gain peak from 2.443 to 2.411
 GHz at tt, while the gain at 2.44 GHz stays within 0.01 dB of the peak (lna_noise testbench with an
 AC sweep added, run from a scratch copy). A smaller tuning MIM of 18.5 um and 18.3 um moved the peak
 to 2.427 and 2.437 GHz but lowered the gain at 2.44 GHz by 0.05 and 0.08 dB and raised S11 by 0.4
 and 0.6 dB at tt, so xctune stays at 18.9 um.
+
+Off switches at slow, hot crossings
+-----------------------------------
+
+``make crossed`` on commit 531d09a refused the held-phase testbenches at ss_bcs, because the off
+switches into IF node ip carried 1.07 % of the running on-current, over the held guard's 1 %.
+ff_hot_1v08 read 0.95 %. The IF level loop now holds the IF level at its target there, where the
+lift had left it 30 to 50 mV low, so the gates sit about 40 mV lower. The best-case MIMs of ss_bcs
+also cut the coupling ratio to 0.59, so the off gate rose only 0.32 V over the on gate's source
+level. The coupling MIMs grew from 14.4 to 18.4 um tall (coupling ratio near 0.68), which reads
+0.28 % at ss_bcs and 0.23 % at ff_hot_1v08 (ifflat testbench, signoff sim).
+
+Power at typical, 105 C
+-----------------------
+
+The same ``make crossed`` read 20.9 mW at tt_hot (typical transistors, 1.2 V, 105 C), where the
+previous circuit read 20.06 mW. The constant-gm core raises every current that it sets by about a
+quarter from 27 to 105 C to hold gm, and the matched RF pair replica gives the pair 0.2 mA more at the
+hot corners than the old diode did. The specification sets power at typical and 27 C, but the
+crossing is a typical part in its own temperature range. Both attempts were run from scratch copies
+of commit 531d09a with the taller coupling MIMs (gain and noise testbenches, signoff sim):
+
+- Attempt 1: 14 replica units and Rd at 210 ohm. tt_hot read 19.82 mW, 0.2 mW under the limit, and
+  the noise estimate 4.97 dB at ss_hot.
+- Attempt 2, kept: 13 replica units, which lower the pair's current to 4.66 mA at tt, and Rd back at
+  245 ohm. tt_hot reads 19.27 mW and tt 16.09 mW, the conversion gain 24.96 dB at ff_cold, the
+  lowest, and the noise estimate 4.74 dB at ss_hot.
+

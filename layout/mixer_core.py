@@ -183,15 +183,16 @@ for net, y in GATE_TRACK.items():
 
 # LO coupling and gate bias
 # Four alike columns, one per LO phase: two MIMs in parallel with the bias resistor beside them.
+# The MIMs are 18.4 um tall for a coupling ratio near 0.68.
 COLUMNS = [("gip", "loip", "vbip"), ("gqp", "loqp", "vbqp"), ("gin", "loin", "vbin"), ("gqn", "loqn", "vbqn")]
 COL_Y = 24.0
 for column, (gate, lo, bias) in enumerate(COLUMNS):
     xc = -1.0 + column * COL_PITCH
-    for y_mim in (COL_Y + 0.6, COL_Y + 17.2):
-        place("cmim", {"w": "14.4u", "l": "14.4u"}, xc + 0.6, y_mim)
-    box(METAL[5], xc, COL_Y, xc + 15.6, COL_Y + 32.8)
-    box(METAL[6], xc + 0.87, COL_Y + 0.87, xc + 14.73, COL_Y + 35.0)
-    label(6, lo, xc + 7.8, COL_Y + 34.5)
+    for y_mim in (COL_Y + 0.6, COL_Y + 21.2):
+        place("cmim", {"w": "14.4u", "l": "18.4u"}, xc + 0.6, y_mim)
+    box(METAL[5], xc, COL_Y, xc + 15.6, COL_Y + 40.8)
+    box(METAL[6], xc + 0.87, COL_Y + 0.87, xc + 14.73, COL_Y + 43.0)
+    label(6, lo, xc + 7.8, COL_Y + 42.5)
 
     # bottom plates down to the gate track
     box(METAL[5], xc + 2.0, COL_Y - 1.7, xc + 4.0, COL_Y)
@@ -206,8 +207,8 @@ for column, (gate, lo, bias) in enumerate(COLUMNS):
     vwire(4, xr + 0.5, GATE_TRACK[gate] - 0.3, COL_Y + 1.72, 0.6)
     via(xr + 0.5, GATE_TRACK[gate], 3, 4, 2, 1)
     via(xr + 0.5, COL_Y + 21.48, 1, 2, 2, 1)
-    vwire(2, xr + 0.5, COL_Y + 21.48, COL_Y + 35.0)
-    label(2, bias, xr + 0.5, COL_Y + 34.5)
+    vwire(2, xr + 0.5, COL_Y + 21.48, COL_Y + 43.0)
+    label(2, bias, xr + 0.5, COL_Y + 42.5)
 
 # IF load resistors
 # One row, I and Q interleaved about the centre, with a dummy at each end.

@@ -10,14 +10,14 @@ import lookup
 
 # Project figures used below
 VDD = 1.2
+VDD_ENDS = (1.08, 1.32)
 I_CORE = 10e-6
-ION = 0.85e-3
-N_FINGERS = 8
-SWITCH_FINGER = 6.0
-ALPHA = 0.274
-LIFT = 0.313
-TRANSITION_LOSS = 0.28
-REF_UNITS = 15
+TARGET_UNITS = (7, 24)
+WINDOW = (0.31, 0.39)
+LOOP_TAIL = 60e-6
+PLANT_GAIN = 1.35
+LOOP_LOAD = 8e-12
+MIRROR_DEGENERATION = 2.5e3
 
 
 def table(kind, length):
@@ -77,43 +77,32 @@ def main():
             print(f"  ID/W = {density * 1e6:5.2f} uA/um  VSG = {mirror.at_density('vgs', density):.3f} V"
                   f"  gm/ID = {mirror.at_density('gm_id', density):5.1f} /V")
 
-        # Switch replica and its source resistor
-        switch = table("pmos", 0.5)
-        density = ION / N_FINGERS / SWITCH_FINGER
-        print(f"switch finger {SWITCH_FINGER:g}u/0.5u at {ION / N_FINGERS * 1e6:.1f} uA: "
-              f"VSG = {switch.at_density('vgs', density):.3f} V, "
-              f"gm/ID = {switch.at_density('gm_id', density):.1f} /V")
-        r_unit = rppd_ohms(2, 2.8)
-        print(f"rppd unit w=2u l=2.8u = {r_unit:.0f} ohm")
-
-        # V/R reference: sink 13/4 Iref, lift 7/8 Iref at tt, replica 19/8 Iref = plateau Ion/8
-        i_ref = ALPHA * VDD / (REF_UNITS * r_unit)
-        plateau = N_FINGERS * 19 / 8 * i_ref
-        vif = (1 - TRANSITION_LOSS) * plateau * r_unit
-        r_lift = LIFT * VDD / (7 / 8 * i_ref)
-        print(f"Rref = {REF_UNITS} units, Iref = {i_ref * 1e6:.1f} uA, plateau Ion = {plateau * 1e3:.3f} mA, "
-              f"VIF = {vif:.3f} V with {TRANSITION_LOSS:.0%} lost to the LO edges")
-        print(f"Ilift = {7 / 8 * i_ref * 1e6:.2f} uA, Rlift = {r_lift / 1e3:.2f} kohm "
-              f"= {r_lift / r_unit:.2f} RL units")
-
-        # Lift split: 5/8 Iref from the mirror, 2/8 Iref as (VDD - VSG) over xry
-        share = table("pmos", 1.0)
-        vsg_share = share.at_density("vgs", 2 / 8 * i_ref / 10)
-        r_share = (VDD - vsg_share) / (2 / 8 * i_ref)
-        print(f"supply share 2/8 Iref: 10u/1u diode VSG = {vsg_share:.3f} V, xry = {r_share / 1e3:.1f} kohm "
-              f"(w=1u l={(r_share - 70) / 257:.0f}u)")
-        r_total = 100e3
-        print(f"divider {r_total / 1e3:.0f} kohm: bottom l={(ALPHA * r_total - 70) / 257:.1f}u, "
-              f"top l={((1 - ALPHA) * r_total - 70) / 257:.1f}u at w=1u")
-        print(f"replica source resistor for 25 mV = {0.025 / (plateau / N_FINGERS):.0f} ohm")
+        # IF level loop: target, input pair and mirrors
+        bottom, total = TARGET_UNITS
+        for vdd in VDD_ENDS:
+            target = bottom / total * vdd
+            print(f"target {bottom}/{total} VDD at {vdd:.2f} V = {target:.4f} V, "
+                  f"{(target - WINDOW[0]) * 1e3:.1f} mV over the floor, {(WINDOW[1] - target) * 1e3:.1f} mV under the ceiling")
+        pair = table("pmos", 0.5)
+        side = LOOP_TAIL / 2
+        gm_pair = pair.at_density("gm_id", side / 80) * side
+        print(f"input pair 80u/0.5u at {side * 1e6:.0f} uA: VSG = {pair.at_density('vgs', side / 80):.3f} V, "
+              f"gm = {gm_pair * 1e3:.3f} mS")
+        mirror_n = table("nmos", 1)
+        gm_mirror = mirror_n.at_density("gm_id", side / 20) * side
+        print(f"NMOS mirror 20u/1u at {side * 1e6:.0f} uA: VGS = {mirror_n.at_density('vgs', side / 20):.3f} V, "
+              f"gm = {gm_mirror * 1e3:.3f} mS, with {MIRROR_DEGENERATION / 1e3:.1f} kohm "
+              f"{gm_mirror / (1 + gm_mirror * MIRROR_DEGENERATION) * 1e3:.3f} mS")
+        crossover = gm_pair * PLANT_GAIN / (2 * np.pi * LOOP_LOAD)
+        print(f"loop crossover about {crossover / 1e6:.1f} MHz into {LOOP_LOAD * 1e12:.0f} pF, "
+              f"slew {LOOP_TAIL / LOOP_LOAD * 1e-6:.1f} V/us")
 
         # Output mirrors from the core current
-        print(f"vbrf replica mirror 9:1 -> {9 * I_CORE * 1e6:.0f} uA, "
-              f"ilna 10:1 -> {10 * I_CORE * 1e6:.0f} uA, vpbuf sink 2:1 -> {2 * I_CORE * 1e6:.0f} uA "
-              "(DIBL adds about a quarter)")
+        print(f"ilna 10:1 -> {10 * I_CORE * 1e6:.0f} uA, follower sink 2.5:1 -> {2.5 * I_CORE * 1e6:.0f} uA, "
+              f"RF replica 16 units -> {16 * I_CORE * 1e6:.0f} uA")
         replica = table("nmos", 0.13)
-        print(f"vbrf replica 2u/0.13u at {9 * I_CORE * 1e6:.0f} uA: "
-              f"VGS = {replica.at_density('vgs', 9 * I_CORE / 2):.3f} V")
+        print(f"RF pair replica 4u/0.13u at {16 * I_CORE * 1e6:.0f} uA: "
+              f"VGS = {replica.at_density('vgs', 16 * I_CORE / 4):.3f} V")
     except (lookup.TableError, gmid.SimulationError) as error:
         print(f"size_bias.py: {error}", file=sys.stderr)
         return 1

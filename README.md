@@ -21,7 +21,8 @@ RFIN -pad-Cdc-Lg-M1/M2 cascode --Cc--> M3  x  M4 <-- AC ground   (neutralized by
 
 A, B --> PMOS quad I (LOIP, LOIN) --> RL to VSS --> PMOS follower --> IFIP, IFIN
 A, B --> PMOS quad Q (LOQP, LOQN) --> RL to VSS --> PMOS follower --> IFQP, IFQN
-bias: constant-gm core with start-up (LNA and RF pair), V/R reference (switch current), gate bias
+bias: constant-gm core with start-up, LNA bias, RF pair bias loop, follower bias
+IF level loop: senses the four IF nodes, holds their mean at 7/24 VDD through the quad gate bias vbsw
 ```
 
 ## Results

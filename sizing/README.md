@@ -22,7 +22,7 @@ exits with a non-zero status.
 | `gmid.py` | gm/ID peak, current density, fT and Cgg at gm/ID = 10/V for every table written |
 | `size_lna.py` | the L = 0.13 um device curve, the M1 width scan, M1 and M2 cells, Ld, Rd, Ls, Lg and the replica resistor |
 | `size_mixer.py` | the RF pair, switches, LO coupling MIM, IF load, follower and its current source, then a table of script size, drawn size and the figure that set each |
-| `size_bias.py` | the bias core in weak inversion (with a corner sweep of the core NMOS), the mirrors, the switch replica and the V/R reference resistors |
+| `size_bias.py` | the bias core in weak inversion (with a corner sweep of the core NMOS), the mirrors, and the IF level loop's target, input pair, mirrors, crossover and slew |
 
 Where `size_mixer.py` differs from the drawn size by more than 20 %, it marks the row and names the
 testbench on which the drawn size was trimmed.
