@@ -14,7 +14,7 @@ eplant if 0 vol='0.35 - 1.35*(v(vbsw) - 0.64)'
 
 .control
 op
-let offset_mv = 1e3*(v(if) - 7/24*v(vdd))
+let offset_mv = 1e3*(v(if) - 7/24.0638*v(vdd))
 let vbsw_v = v(vbsw)
 echo "loopoffset_vbsw_v = $&vbsw_v"
 echo "offset_mv = $&offset_mv"

@@ -10,10 +10,12 @@ xrsin ifin vsense vss rppd w=1u l=93u
 xrsqp ifqp vsense vss rppd w=1u l=93u
 xrsqn ifqn vsense vss rppd w=1u l=93u
 
-* target, 7/24 of VDD
-* The ratio centres the target in the 0.31 to 0.39 V window at both supply ends (0.315 V at 1.08 V,
-* 0.385 V at 1.32 V). Equal 10 kohm units track over the resistor corners and temperature.
-xrt1 vdd nt1 vss rppd w=1u l=38.5u
+* target, 7/24.06 of VDD
+* Equal 10 kohm units track over the resistor corners and temperature. The ratio puts the target
+* 4 mV over the 0.31 V floor at 1.08 V and 6 mV under the 0.39 V ceiling at 1.32 V, because the
+* loop's own offset and the I and Q nodes' spread lift the highest IF node 1 to 3 mV over it.
+xrt0 vdd nt0 vss rppd w=1u l=2.2u ; 635 ohm, 0.06 unit
+xrt1 nt0 nt1 vss rppd w=1u l=38.5u
 xrt2 nt1 nt2 vss rppd w=1u l=38.5u
 xrt3 nt2 nt3 vss rppd w=1u l=38.5u
 xrt4 nt3 nt4 vss rppd w=1u l=38.5u

@@ -12,7 +12,7 @@ import lookup
 VDD = 1.2
 VDD_ENDS = (1.08, 1.32)
 I_CORE = 10e-6
-TARGET_UNITS = (7, 24)
+TARGET_UNITS = (7, 24.0638)
 WINDOW = (0.31, 0.39)
 LOOP_TAIL = 60e-6
 PLANT_GAIN = 1.35
