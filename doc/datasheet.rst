@@ -3,8 +3,9 @@ indfold datasheet
 
 indfold is a 2.4 GHz low-IF receiver front end for IHP SG13G2. An inductively degenerated cascode LNA
 drives one gate of a folded NMOS RF pair, whose drain nodes feed I and Q PMOS switching quads. Each
-quad's IF load resistors are buffered by PMOS source followers. A constant-gm bias sets the LNA and RF
-pair, and a V/R reference sets the switch current, so the IF level follows the supply.
+quad's IF load resistors are buffered by PMOS source followers. A constant-gm bias sets the LNA, the RF
+pair and the followers, and a common-mode loop holds the IF level at 7/24.06 of VDD through the
+quads' gate bias, so the switch current follows the supply and the load resistors' corner.
 
 The mixer core (RF pair, both quads, their coupling and neutralizing MIMs, gate bias resistors, IF
 load resistors and IF filter MIMs) is drawn, and every figure below that a testbench of the receiver
@@ -68,16 +69,64 @@ Operating conditions
 The testbenches drive each LO pin through 50 ohm with 40 ps edges (10 to 90 %), swinging from 0 to
 VDD as an on-chip CMOS LO buffer would, and load each IF output with 2 pF.
 
+Bias and IF level
+-----------------
+
+The constant-gm core (10 uA per unit at tt) sets three currents by mirror ratio: the LNA's 100 uA
+reference, which its replica cascode multiplies by 40, the followers' 25 uA reference, which their
+current sources multiply by 10, and the RF pair's 130 uA replica, one 4 um finger of the pair's 36.
+Each mirror runs at its reference's VDS. The followers' sink is cascoded to the core diode's VDS, and
+a small loop holds the RF pair replica's drain within 0.15 to 0.4 V of the pair's drains, near VDD,
+because at L = 0.13 um the current rises by about a third per volt of VDS. The gain testbench prints
+each follower's current and the RF pair's current at every corner (follower_ua_max,
+follower_ua_min, rf_pair_ma).
+
+The IF level loop (circuits/if_loop.spice) holds the mean of the four IF nodes, ahead of the
+followers, at a target of 7/24.06 of VDD: 0.314 V at 1.08 V and 0.384 V at 1.32 V. Four 24 kohm
+rppd sense the IF nodes (0.14 dB of gain) and a PMOS-input amplifier drives the quad gate-bias line
+vbsw, which reaches each gate through its 5 kohm bias resistor. The target is a divider of 10 kohm
+rppd units, so it tracks the load resistors over their corner and temperature. The window of the own
+rows vif_low and vif_high is 0.31 to 0.39 V at both supply ends, and at ss_cold on 1.08 V the
+follower's headroom bounds the level at 0.38 V (IF swing at the compression point 0.16 V, follower
+VSG 0.47 V, current source 0.07 V). The target sits 4 mV over the floor at 1.08 V and 6 mV under
+the ceiling at 1.32 V, because the amplifier's own offset and the spread between the I and Q nodes
+put the highest IF node 1 to 3 mV over the target.
+
+.. list-table::
+   :header-rows: 1
+
+   * - loop property
+     - value
+   * - amplifier
+     - PMOS pair (80/0.5 um each) with a 60 uA tail, 2.5 kohm degenerated NMOS mirrors, 1:1 to the
+       output, 4 pF with 1.6 kohm on vbsw for a zero near 25 MHz
+   * - output current
+     - 60 uA, for the 0.15 to 0.2 V step on vbsw when the LO starts
+   * - supply current
+     - 120 uA, and 5 uA in the target divider
+   * - offset
+     - within 3 mV in every one of 20 mismatch samples at tt (own row if_loop_offset)
+
+When the LO starts from its idle state, the conducting switches' current roughly triples and the
+loop must raise vbsw by 0.15 to 0.2 V. The IF common mode then settles within 1 mV after the time
+that the level testbench prints as if_settle_ns (see Performance). Allow for it when the receiver is
+switched on from an idle LO. The loop's phase margin is held at 60 degrees or more at every corner
+(own row if_loop_pm), measured with a series voltage source between the sense node and the
+amplifier's gate while the switches are held at an LO phase, and the same testbench prints the IF
+common mode's overshoot and 2 % settling time after a 10 mV step on the loop's input with the LO
+running. The crossed corners are in doc/corners.rst.
+
 Performance
 -----------
 
-The table holds every row of ``signoff run signoff/indfold.toml`` from the CI run of 2026-12-21 on commit 09a7b70, on
-transistors with the extracted mixer core and the other blocks as schematics, at the five corners
-(image rejection: 20 fixed-seed mismatch samples at each of -40, 27 and 105 C, tt, 1.2 V). The two
-model rows compare the Verilog-A model, fitted at each corner, with the same transistors. The first
-rows are the specification's, the later ones the project's own from the design review. The core's
-own row comes from ``signoff run signoff/mixer_core.toml`` in the same CI run: 6.27 dB at ss_hot to
-7.42 dB at ff_cold against 4.8 dB. No trim is used, so every figure is untrimmed.
+The table holds every row of ``signoff run signoff/indfold.toml`` from the CI run of 2026-12-21 on
+commit bc38dff, on transistors with the extracted mixer core and the other blocks as schematics, at
+the five corners (image rejection: 20 fixed-seed mismatch samples at each of -40, 27 and 105 C, tt,
+1.2 V; the loop's offset: 20 samples at tt). The two model rows compare the Verilog-A model, fitted
+at each corner, with the same transistors. The first rows are the specification's, the later ones
+the project's own from the design review. The core's own row comes from ``signoff run
+signoff/mixer_core.toml`` in the same CI run: 5.48 dB at ss_hot to 5.96 dB at tt against 4.8 dB. No
+trim is used, so every figure is untrimmed.
 
 .. list-table::
    :header-rows: 1
@@ -92,147 +141,163 @@ own row comes from ``signoff run signoff/mixer_core.toml`` in the same CI run: 6
      - status
    * - Conversion gain at a 2 MHz IF, lower of I and Q, whole receiver at typical
      - at least 18
-     - 27.49
+     - 26.28
      - dB
      - tt
-     - 27.49
-     - 27.49
+     - 26.28
+     - 26.28
      - met, extracted core
    * - Conversion gain, available source voltage to each differential IF output (lower of I and Q), 20 MHz IF
      - at least 18
-     - 26.65
+     - 24.96
      - dB
      - ff_cold
-     - 26.65
-     - 27.48
+     - 24.96
+     - 26.56
      - met, extracted core
    * - DSB noise figure, .noise estimate with the switches held at each LO phase
      - at most 6
-     - 4.514
+     - 4.733
      - dB
      - ss_hot
-     - 3.798
-     - 4.514
+     - 4.325
+     - 4.733
      - met, extracted core
    * - DSB noise figure at typical (stretch)
      - at most 4
-     - 3.945
+     - 4.325
      - dB
      - tt
-     - 3.945
-     - 3.945
-     - met, extracted core (stretch)
+     - 4.325
+     - 4.325
+     - missed (stretch row, gates nothing), extracted core
    * - Input reflection, worst from 2.400 to 2.4835 GHz, schematic LNA with its pad and ESD load
      - at most -10
-     - -22.489
+     - -22.499
      - dB
      - ss_hot
-     - -26.593
-     - -22.489
+     - -26.583
+     - -22.499
      - met, extracted core
    * - Image rejection, worst fixed-seed mismatch sample at -40, 27 and 105 C and 1.2 V
      - at least 30
-     - 42.72
+     - 41.14
      - dB
-     - tt temp=105 sample 18
-     - 42.72
-     - 57.11
+     - tt temp=105 sample 17
+     - 41.14
+     - 58.51
      - met, extracted core
    * - Input 1 dB compression point, available source power
      - at least -25
-     - -24.85
+     - -23.43
      - dBm
      - ss_hot
-     - -24.85
-     - -20.28
+     - -23.43
+     - -19.48
      - met, extracted core
    * - Supply power with the LO running, at typical and 1.2 V
      - at most 20
-     - 17.63
+     - 16.08
      - mW
      - tt
-     - 17.63
-     - 17.63
+     - 16.08
+     - 16.08
      - met, extracted core
    * - IF load and buffers into 2 pF: largest minus smallest gain from 2 to 20 MHz
      - at most 0.5
-     - 0.02487
+     - 0.02507
      - dB
      - ss_cold
-     - 0.00678
-     - 0.02487
+     - 0.00954
+     - 0.02507
      - met, extracted core
    * - Bias start-up: time from the end of a 5 us supply ramp until the reference current stays within 2 % of its settled value, with the start-up branch off
      - at most 10
-     - 0.0125
+     - 0.0035
      - us
-     - ss_cold
+     - ff_cold
      - 0
-     - 0.0125
+     - 0.0035
      - met, extracted core
    * - Ringing 20 to 25 ns after a kick at the RF input, relative to its first peak, switches held at an LO phase and with all held off
      - at most -40
-     - -100.3
+     - -101.6
      - dB
      - ff_cold
-     - -105.3
-     - -100.3
+     - -106.1
+     - -101.6
      - met, extracted core
    * - Verilog-A model's conversion gain against the transistors, larger of I and Q
      - at most 1
-     - 0.1136
+     - 0.06427
      - dB
-     - ss_hot
-     - 0.03559
-     - 0.1136
+     - ff_hot
+     - 0.03279
+     - 0.06427
      - met, model against extracted core
-   * - Phase margin of the V/R reference amplifier loop
+   * - Phase margin of the IF level loop, series voltage injection with the switches held at an LO phase
      - at least 60
-     - 75.092
+     - 71.516
+     - deg
+     - ff_cold
+     - 71.516
+     - 79.568
+     - met, extracted core
+   * - Phase margin of the loop that holds the RF pair replica's drain near the pair's, series voltage injection at the replica's gate
+     - at least 60
+     - 85.026
      - deg
      - ff_hot
-     - 75.092
-     - 77.88
+     - 85.026
+     - 94.928
+     - met, extracted core
+   * - IF level loop offset from its 7/24.06 VDD target, worst of 20 mismatch samples, the loop's cells around a linear stand-in for the receiver
+     - at least -3, at most 3
+     - 1.6368
+     - mV
+     - tt sample 5
+     - -0.82488
+     - 1.6368
      - met, extracted core
    * - Lowest quad IF level, running LO, settled
      - at least 0.31
-     - 0.3132
+     - 0.3144
      - V
-     - ss_hot
-     - 0.3132
-     - 0.3651
+     - ss_cold
+     - 0.3144
+     - 0.3844
      - met, extracted core
    * - Highest quad IF level, running LO, settled
      - at most 0.39
-     - 0.3665
+     - 0.386
      - V
-     - ff_cold
-     - 0.3142
-     - 0.3665
+     - ff_hot
+     - 0.316
+     - 0.386
      - met, extracted core
    * - Supply power once the IF level has settled, at typical and 1.2 V
      - at most 20
-     - 17.69
+     - 16.06
      - mW
      - tt
-     - 17.69
-     - 17.69
+     - 16.06
+     - 16.06
      - met, extracted core
    * - Supply minus the highest mean switch gate voltage
      - at least 50
-     - 493.6
+     - 469.1
      - mV
      - ff_cold
-     - 493.6
-     - 587.8
+     - 469.1
+     - 561.1
      - met, extracted core
    * - M1 current over 40 times its replica's, RF source at 0 V DC
      - at least 0.9, at most 1.1
-     - 1.014
+     - 1.013
      -  
      - ff_hot
-     - 1.002
-     - 1.014
+     - 1.001
+     - 1.013
      - met, extracted core
    * - M1 current over 40 times its replica's in the held S11 testbench
      - at least 0.9, at most 1.1
@@ -244,56 +309,66 @@ own row comes from ``signoff run signoff/mixer_core.toml`` in the same CI run: 6
      - met, extracted core
    * - IFQ phase minus IFI phase for RF above the LO, 20 MHz IF
      - at least 85, at most 95
-     - 89.78
+     - 89.83
      -  
-     - ff_hot
-     - 89.78
-     - 89.84
+     - ss_hot
+     - 89.83
+     - 89.86
      - met, extracted core
    * - IFQ phase minus IFI phase for RF above the LO, 2 MHz IF
      - at least 85, at most 95
-     - 89.81
+     - 89.9
      -  
      - tt
-     - 89.81
-     - 89.81
+     - 89.9
+     - 89.9
      - met, extracted core
    * - Conversion gain at least 2 dB over the 18 dB floor at every corner
      - at least 20
-     - 26.65
+     - 24.96
      - dB
      - ff_cold
-     - 26.65
-     - 27.48
+     - 24.96
+     - 26.56
      - met, extracted core
    * - DSB noise figure estimate at ss_hot
      - at most 5.5
-     - 4.514
+     - 4.733
      - dB
      - ss_hot
-     - 4.514
-     - 4.514
+     - 4.733
+     - 4.733
+     - met, extracted core
+   * - Input 1 dB compression at least 1 dB over the specification's -25 dBm at every corner
+     - at least -24
+     - -23.43
+     - dBm
+     - ss_hot
+     - -23.43
+     - -19.48
      - met, extracted core
    * - Verilog-A model's conversion gain with the gain testbench's stimulus, lower of I and Q
      - at least 18
-     - 26.68
+     - 25
      - dB
      - ff_cold
-     - 26.68
-     - 27.56
+     - 25
+     - 26.63
      - met, model
    * - Held-phase guard of the ifflat testbench, 1 when every held gate and switch copies the running transient
      - at least 1
      - 1
      -  
-     - every corner
+     - tt
      - 1
      - 1
      - met, extracted core
 
-Every row is met. The receiver's run ends in ``SIGNOFF PASS`` with its three planted faults caught.
-The own IF level rows are met at the five corners but missed at four crossed corners, which stand on
-``signoff/pending`` with three recorded attempts (doc/corners.rst and failures.rst).
+Every row is met except the stretch row nf_stretch, which gates nothing: the noise estimate at tt
+reads 4.33 dB against its 4 dB, after the LNA gain and the RF pair current were traded for the own
+rows p1db_margin and for power at typical and 105 C (doc/failures.rst). The receiver's run ends in
+``SIGNOFF PASS`` with its three planted faults caught. Every row also holds at the six crossed
+corners (doc/corners.rst).
 
 .. image:: plots/corners.png
 
@@ -314,7 +389,7 @@ through the followers to at least 4.8 dB at tt, ss_hot and ff_cold.
 
 .. image:: plots/layout.png
 
-The layout cell measures 20,206 um2. Its matching is drawn as follows.
+The layout cell measures 21,340 um2 (CI run of 2026-12-21 on commit bc38dff). Its matching is drawn as follows.
 
 .. list-table::
    :header-rows: 1
@@ -334,43 +409,41 @@ The layout cell measures 20,206 um2. Its matching is drawn as follows.
      - one row dummy, ifip, ifqp, ifqn, ifin, dummy
      - linear gradient in the I/Q gain: the I and Q pairs share one centroid
    * - LO coupling MIMs and gate bias resistors
-     - four alike columns, one per LO phase, each with two 14.4 um MIMs and its rppd beside them
+     - four alike columns, one per LO phase, each with two 14.4 x 18.4 um MIMs and its rppd beside them
      - differences between the phases' coupling ratios and corners
    * - neutralizing MIMs
      - one each side of the pair, B to M3's gate on the right and A to M4's gate on the left
      - left-right asymmetry of the drain nodes
 
 The labelled inner nets (a, b, t, g3, g4, gip, gin, gqp, gqn) are the ones the testbenches read.
-The extraction adds 416 fF of wiring capacitance (``mixer_core.wiring_fF`` of the mixer_core
-sign-off run in the CI run of 2026-12-21 on commit ffd371f), most of it on the tail node (57 fF), the drain nodes A and B (50 fF each), the IF nodes
-(39 to 45 fF) and the switch gate lines (34 to 38 fF each).
+The extraction adds 427 fF of wiring capacitance (``mixer_core.wiring_fF`` of the mixer_core
+sign-off run in the CI run of 2026-12-21 on commit bc38dff). In the CI run on commit ffd371f, before
+the coupling MIMs grew, most of its 416 fF lay on the tail node (57 fF), the drain nodes A and B
+(50 fF each), the IF nodes (39 to 45 fF) and the switch gate lines (34 to 38 fF each).
 
 How the figures are measured
 ----------------------------
 
 Conversion gain is counted from the available source voltage (half the source EMF) to each
-differential IF output and is the lower of I and Q. It is fitted over the last two IF periods of a
+differential IF output and is the lower of I and Q. It is fitted over the last IF period of a
 transient with the RF tone 20 MHz above the LO (121 LO cycles per IF period), once the IF load and
 followers are shown flat within 0.5 dB from 2 to 20 MHz. The 2 MHz figure (function_tt) is the same
-run with the LO 2 MHz below the tone. A figure is refused when the last two IF periods differ by more
-than 0.05 dB or 0.3 degree, or when the IF record ends before the stop time that the testbench
-writes beside it. The 2 MHz run is fitted over one IF period, whose two halves are held to the same
-bounds. The LO starts from mid-supply and nothing else is held, so the window opens at 25 ns while
-the IF common mode is still settling. The gain and image rejection barely see it, because they are
-differential: in a 600 ns run of the gain stimulus outside CI (tt and ss_cold, extracted core) the
-20 MHz window from 25 ns read cg within 0.011 dB of a window 400 ns later. The IF level, the gate
-bias and the settled power are read by the level testbench, 300 to 350 ns after the LO starts.
+run with the LO 2 MHz below the tone. A figure is refused when the two halves of its IF period
+differ by more than 0.05 dB or 0.3 degree, or when the IF record ends before the stop time that the
+testbench writes beside it. The LO starts from mid-supply and nothing else is held, so the IF level
+loop must first raise the quad gate bias. The 20 MHz window therefore opens at 65 ns, and the p1db
+testbench's first step, the small-signal reference, runs to 115 ns for the same reason. The IF level, the gate bias and the settled power are
+read by the level testbench, 150 to 200 ns after the LO starts.
 
-After the LO starts, the IF common mode settles within 1 mV of its final level in 209 ns at tt and
-246 ns at ss_cold, and in 178 to 246 ns over the five corners (figure if_settle_ns of the level
-testbench, CI run of 2026-12-21 on commit 09a7b70, extracted core). The LO's start pushes
-charge from the quad gates into the gate-bias line vbsw, which recovers with a time constant of about
-65 ns, set by the lift resistor and the gate networks. Allow for it when the receiver is switched on
-from an idle LO.
+After the LO starts, the IF common mode settles within 1 mV of its final level in 67 ns at
+tt and in 48 to 95 ns over the five corners (figure if_settle_ns of the level testbench, CI run of 2026-12-21 on commit bc38dff,
+extracted core).
 
 The noise figure is an estimate from ngspice's .noise, because ngspice has no periodic noise
 analysis. The switches are held, through their gate-bias pins, at the gate levels that each of the
-four quadrature LO states gives in a running transient. A .noise run at 2.44 GHz on the drain nodes
+four quadrature LO states gives in a running transient. Each pin is joined to the loop's output
+vbsw for that transient and driven from its own source for the held analyses, so the IF level loop
+is open there and cannot pull the held on-currents toward the running mean. A .noise run at 2.44 GHz on the drain nodes
 gives the noise factor of the RF-side devices (source, pad, LNA, RF pair and tanks). A .noise run at
 2 MHz on each IF output gives the output noise of the IF-side devices (switches, gate bias, loads,
 followers and the bias cell), which is referred to the input through the conversion gain of the same
@@ -384,15 +457,17 @@ Input compression is read from one transient with the RF level stepped through -
 gain first falls 1 dB under its small-signal value (the -40 dBm step, the gain testbench's level). No step is
 run at -35 or -30 dBm, because a crossing there fails the -25 dBm limit whichever steps bracket it.
 The testbench fails rather than extrapolates. Between -25 and -20 dBm the interpolation reads the
-point low: at tt the gain testbench at -21 dBm compressed by 1.44 dB, which puts the 1 dB point
-near -22.8 dBm where the row read -23.16 dBm (see failures.rst; the row now reads -23.20 dBm there).
+point low: at tt, on an earlier circuit, the gain testbench at -21 dBm compressed by 1.44 dB, which
+put the 1 dB point near -22.8 dBm where the row read -23.16 dBm (see failures.rst). With the IF
+level loop the row reads -20.89 dBm at tt, between the -20 and -15 dBm steps.
 
 Image rejection is computed from the I and Q gain and phase error of one transient, with an exact
 quadrature LO, in 20 fixed-seed mismatch samples at -40, 27 and 105 C and 1.2 V.
 
-At tt the noise estimate of 3.95 dB splits into these added noise factors (noise testbench of the
-same run, extracted core): pad and Lg loss 0.21, LNA devices and load 0.31, RF pair and tanks 0.06,
-switches 0.63, gate bias and the bias cell 0.08, load resistors 0.06 and followers 0.11. The
+At tt the noise estimate of 4.33 dB splits into these added noise factors (noise testbench of the
+same run, extracted core): pad and Lg loss 0.21, LNA devices and load 0.31, RF pair and tanks 0.08,
+switches 0.83, gate bias and the bias cell 0.03, load resistors 0.08, the IF level loop's sense
+resistors 0.001 and followers 0.16. The
 extracted core's devices are grouped by their model and nets, which the post script reads from the
 run's own netlist. The switches' share is
 mostly flicker noise, which a conducting switch passes straight into RL because the drain coils
@@ -447,7 +522,7 @@ the mixer core from the sign-off netlist (its extraction) and the other blocks a
 
    * - block run
      - what it gives
-   * - the receiver in small signal, the quad gates held at the bias cell's level
+   * - the receiver in small signal, the quad gates on the IF level loop's output
        (``model/decks/blocks.sp``)
      - the input impedance at 2.40, 2.44 and 2.48 GHz (rin, lin, cin); the LNA's gain from RFIN to the
        RF pair's gate at the same frequencies (a_lna, f_lna, q_lna); the LO pins' admittance and
@@ -469,10 +544,10 @@ The testbench then runs the model with the gain testbench's stimulus (``benches/
 ``model.transistor_cg_db`` and ``model.cg_error_db`` (the larger of the I and Q differences). It
 refuses a model whose IFQ does not lead IFI by 90 degrees.
 
-At every corner the model's gain lies within 0.12 dB of the transistors' (model testbench of the CI
-run of 2026-12-21 on commit 09a7b70). Its compression point lies within 0.8 dB of the p1db row,
-pessimistic at ss_hot and optimistic at tt and ff_hot, because the model's tanh compresses more gently
-than the switches, which cut off once the RF current's peak reaches their plateau current. The
+At every corner the model's gain lies within 0.07 dB of the transistors' (model testbench of the CI
+run of 2026-12-21 on commit bc38dff). Its compression point lies within 0.4 dB of the p1db row,
+pessimistic at ss_hot and optimistic at the other corners, because the model's tanh compresses more
+gently than the switches, which cut off once the RF current's peak reaches their plateau current. The
 compression point is printed by the model testbench and held by no row.
 
 .. list-table::
@@ -485,40 +560,39 @@ compression point is printed by the model testbench and held by no row.
      - model input P1dB (dBm)
      - p1db row, transistors (dBm)
    * - tt
-     - 27.56
-     - 27.48
-     - 0.081
-     - -22.60
-     - -23.20
+     - 26.31
+     - 26.27
+     - 0.049
+     - -20.49
+     - -20.89
    * - ss_cold
-     - 26.86
-     - 26.76
-     - 0.102
-     - -24.29
-     - -24.03
+     - 25.15
+     - 25.12
+     - 0.033
+     - -21.68
+     - -22.01
    * - ss_hot
-     - 27.12
-     - 27.01
-     - 0.114
-     - -25.56
-     - -24.85
+     - 26.29
+     - 26.24
+     - 0.049
+     - -23.56
+     - -23.43
    * - ff_cold
-     - 26.68
-     - 26.65
-     - 0.036
-     - -19.89
-     - -20.28
+     - 25.00
+     - 24.96
+     - 0.040
+     - -19.09
+     - -19.48
    * - ff_hot
-     - 27.48
-     - 27.40
-     - 0.079
-     - -22.58
-     - -23.24
+     - 26.63
+     - 26.56
+     - 0.064
+     - -20.47
+     - -20.60
 
-The fitted parameters at tt are rin 49.0 ohm, lin 7.40 nH, cin 575 fF, a_lna 10.5 (peak) at f_lna
-2.390 GHz with q_lna 3.22 (20.36 dB to the gate at 2.44 GHz), vsat_lna 0.187 V, vsat 0.342 V, vlo
-0.745 V, clo 254 fF, g_mix 4.04, f_if 304 MHz, rout 229 ohm, vcm 0.778 V and idd 14.6 mA (cards
-from the CI run on commit 09a7b70). The model testbench takes about two minutes a corner in CI. The records too long for CI (the whole compression
+The fitted parameters at tt are rin 49.1 ohm, lin 7.37 nH, cin 577 fF, a_lna 10.5 (peak) at f_lna
+2.386 GHz with q_lna 3.23, vsat_lna 0.195 V, vsat 0.440 V, vlo 1.131 V, clo 283 fF, g_mix 4.16,
+f_if 334 MHz, rout 249 ohm, vcm 0.787 V and idd 13.4 mA (cards from the CI run on commit bc38dff). The model testbench takes about two minutes a corner in CI. The records too long for CI (the whole compression
 curve, the gain across the band and a long IF spectrum) run on the model and are kept in
 doc/sweeps.rst.
 

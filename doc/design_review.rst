@@ -23,8 +23,8 @@ extraction.
        puts every gate at its bias whatever the LO pins hold, and the four LO states collapse into one.
      - mixer_core brings out one gate-bias pin per LO phase (vbip, vbin, vbqp, vbqn). The held
        testbenches read each gate's on and off plateau from their own transient (benches/held.ctl) and
-       offset each pin from the bias cell's output by that level through the core's own 5 kohm bias
-       resistor.
+       drive each pin at that level from its own source through the core's own 5 kohm bias
+       resistor, with the IF level loop's output cut from the pins.
      - noise, s11, ifflat and ring check every held state through nets (see R1) and withhold their
        figures unless each on switch is within 10 % of its running on-current and the off switches
        under 1 %.
@@ -42,19 +42,19 @@ extraction.
      - serious
      - A replica gives the gate's mean, not its on level. The mean is VA - VSG_on + k VDD / 2, which
        exceeds VDD at ff_hot for k above 0.81.
-     - k = 0.64 (310 fF MIM against the switch gate). The bias cell's replica switch, diode
-       connected with its source at the drain node's DC level, gives the on level, and a lift of
-       0.317 VDD at tt across 19.75 RL units gives the mean. A share of the lift current grows with
-       VDD - VSG, so the lift follows the supply and the fast corners.
+     - k = 0.68 (two 14.4 x 18.4 um MIMs against the switch gate). The IF level loop sets the
+       gate mean (vbsw) for the wanted switch current, so no replica has to predict it. The lift and
+       replica that did so first are gone (R8, S4).
      - gain prints each gate mean; own row gate_headroom (at least 50 mV under VDD at every corner).
-     - closed: the gate means sit 488 mV or more under VDD, ff_cold the closest (CI run of 2026-12-21 on commit ed960a4, extracted core)
+     - closed: the gate means sit 469 mV or more under VDD, ff_cold the closest (CI run of 2026-12-21 on commit bc38dff, extracted core), and 388 mV or more at the six crossings (doc/corners.rst)
    * - DR4
      - serious
      - Switch current from the constant-gm current moves VIF from 0.2 V cold to 0.5 V hot.
-     - A V/R reference copies 0.29 VDD onto 14 RL units with an amplifier loop, and the replica
-       carries 2.375 times that current, so VIF follows VDD.
+     - An IF level loop holds the mean of the four IF nodes at 7/24.06 of VDD from a divider of
+       rppd units, so VIF follows VDD and the load resistors' corner (S4, S5). The V/R reference
+       that did this open loop is gone.
      - gain prints VIF; own rows vif_low and vif_high (0.31 to 0.39 V at every corner).
-     - closed at the five corners: 0.311 V at ss_hot to 0.362 V at ff_cold (CI run of 2026-12-21 on commit ed960a4, extracted core), after the lift took a share that grows with VDD - VSG (failures.rst); missed at four crossed corners, which stand on signoff/pending
+     - closed: 0.3144 V at ss_cold to 0.386 V at ff_hot (CI run of 2026-12-21 on commit bc38dff, extracted core), and 0.3145 to 0.3864 V at the six crossings (doc/corners.rst)
    * - DR5
      - serious
      - A coil Q law that the specification does not give, and a high-Q LNA load that detuned at the
@@ -107,10 +107,10 @@ extraction.
      - The gain transient stops at settling plus two IF periods with a coherence guard (0.05 dB,
        0.3 degree between the last two periods).
      - CI wall time and each testbench's CPU time at tt (table below).
-     - open: the indfold rows took 127, 132 and 155 CPU minutes in the last three CI runs of 2026-12-21
-       (commits ca93b38, d226363, 09a7b70), against the 130 of the plan, because the same runs take up
-       to a fifth longer from one CI run to the next; CI took 27 to 32 minutes on 8 cores (testbench
-       times below)
+     - closed: the rows of both configurations took 59 CPU minutes and their faults 10, about 70 in
+       all against the plan's 70 after the IF level loop, and CI took 12 minutes on 8 cores (CI run
+       of 2026-12-21 on commit bc38dff on a quiet machine, testbench times below). The runs of
+       09a7b70 (155 CPU minutes) were made on a loaded machine.
    * - DR12
      - moderate
      - The model fault sat where the model's block runs could not see it.
@@ -133,13 +133,14 @@ extraction.
      - closed: 89.8 degrees at every corner and at 2 MHz (CI run of 2026-12-21 on commit ed960a4, extracted core)
    * - DR15
      - serious
-     - The V/R reference that sets the switch current is a feedback amplifier whose start-up and
-       stability nothing checked; the gain testbench starts from a good operating point.
-     - startup also requires the V/R current (2 %), vbsw, vbrf (10 mV) and the LNA's bias current to
-       settle at their operating-point values, with the whole receiver loaded. vrloop measures the
-       loop's phase margin and step overshoot.
-     - startup at five corners; own row vr_stability (phase margin at least 60 degrees).
-     - closed: V/R current and vbsw settle at their operating points at every corner, phase margin 75.1 to 77.9 degrees (CI run of 2026-12-21 on commit ed960a4, extracted core), and 75.0 degrees or more at the six crossings (doc/corners.rst)
+     - The loop that sets the switch current is a feedback amplifier whose start-up and stability
+       nothing checked; the gain testbench starts from a good operating point.
+     - startup also requires the IF level (2 mV), vbsw, vbrf (10 mV) and the LNA's bias current to
+       settle at their operating-point values after the supply ramp and from the static start, with
+       the whole receiver loaded. ifloop and rfloop measure the phase margins of the IF level loop
+       and the RF pair bias loop by series voltage injection.
+     - startup at five corners; own rows if_loop_pm and rf_bias_pm (at least 60 degrees).
+     - closed: the IF level, vbsw and vbrf settle at their operating points at every corner, phase margins 71.5 to 79.6 degrees (IF level loop) and 85.0 to 94.9 degrees (RF pair bias loop) (CI run of 2026-12-21 on commit bc38dff, extracted core), and 73.1 and 88.0 degrees or more at the six crossings (doc/corners.rst)
    * - DR16
      - serious
      - A 5 us supply ramp can start the bias core through its gate-line capacitance even when the
@@ -259,8 +260,11 @@ operating-point runs of the schematic.
        Read settled, the IF level at ss_hot fell under its floor, and the lift lost a quarter unit
        (failures.rst). The sources that stay on IP nets are the specification's methods: the held
        gate-bias sources of the held-phase testbenches (DR1), the idle IF test currents of the held
-       guard (R1), the AC currents of ifflat, the loop probe of vrloop (R8) and the initial
-       condition of the static start (DR16).
+       guard (R1), the AC currents of ifflat, the injection sources of ifloop and rfloop (R8) and the
+       initial condition of the static start (DR16). The held-phase testbenches join the gate-bias
+       pins to the loop's output through 1 mohm for their transient and drive them from their own
+       sources through 1 mohm for the held analyses, altering the two resistors between 1 mohm and
+       1 Tohm. With the IF level loop the windows moved (S4).
      - level at every corner (if_settle_ns, if_cm_drift_mv, own rows vif_low, vif_high,
        gate_headroom, power_settled); gain prints if_cm_drift_mv over its window; the settling time in
        the datasheet.
@@ -271,24 +275,34 @@ operating-point runs of the schematic.
      - moderate
      - vrloop injects current into the amplifier input, so it reads a loop gain 2.5 dB low, and at
        ff, 105 C, 1.08 V it hid the phase margin.
-     - A series voltage injection in the loop testbench, with the IF level loop that takes over from
-       the V/R reference.
-     - the loop testbench at every corner and crossing.
-     - open
+     - The V/R reference is gone. ifloop puts a series voltage source between the IF level loop's
+       sense node and its amplifier's gate, and rfloop one between vbrf and the RF pair replica's
+       gate, each into a MOS gate, so T = -v(return)/v(injected) holds. ifloop holds the switches at
+       the LO phase that its own transient reads, with the gate pins offset from the loop's output,
+       and prints a 10 mV step response with the LO running.
+     - ifloop and rfloop at every corner and crossing; own rows if_loop_pm and rf_bias_pm.
+     - closed: 71.5 to 79.6 degrees at crossovers of 7.7 to 14.6 MHz, step overshoot 1.1 to 3.1 %, and
+       85.0 to 94.9 degrees (CI run of 2026-12-21 on commit bc38dff, extracted core); 73.1 to 78.6 and 88.0 to 100 degrees at the six crossings
+       (doc/corners.rst)
    * - R9
      - moderate
      - The follower current is set by drain-voltage dependence rather than by the mirror ratio, so
        each follower runs 162 to 464 uA over the corners.
-     - Match the mirror's VDS and size by geometry.
+     - xmnpb is cascoded to the core diode's VDS and is 2.5 times xmn1 for 25 uA (failures.rst).
      - gain prints each follower's current at every corner.
-     - open
+     - closed: 155 to 379 uA, 246.6 uA at tt against 250 by geometry, the spread being the core
+       current's own (CI run of 2026-12-21 on commit bc38dff, extracted core)
    * - R10
      - moderate
      - The RF pair's bias replica is commented as one finger of 36 but is a 2 um device against 4 um
        fingers, runs at VDS = VGS, and the pair's current spreads from 1.99 to 4.12 mA.
-     - Correct the comment and match the replica's VDS, or justify the spread.
-     - gain prints the RF pair's current at every corner.
-     - open
+     - The replica is one 4 um finger with a source resistor for the tail coil's drop, and a small
+       loop holds its drain 0.15 to 0.4 V under VDD, near the pair's drains. It carries 13 core units,
+       which brought the pair from 37 to 39 times the replica (36 by geometry) and the tt crossing
+       at 105 C under 20 mW (failures.rst).
+     - gain prints the RF pair's current at every corner; own row rf_bias_pm.
+     - closed: 2.95 mA at ss_cold to 6.96 mA at ff_hot, 4.66 mA at tt (CI run of 2026-12-21 on commit bc38dff, extracted core); 19.3 mW at tt, 105 C
+       (doc/corners.rst)
    * - R11
      - moderate
      - The post scripts anchored their window at the record's last sample, so a record cut at 110 ns
@@ -305,7 +319,10 @@ operating-point runs of the schematic.
      - p1db reads -24.82 dBm at ss_hot, 0.18 dB over its limit.
      - Trade conversion gain for compression.
      - own row p1db_margin (-24 dBm at every corner).
-     - closed: Rd at 178 ohm gives -23.73 dBm at ss_hot, the worst corner, with cg_margin at 24.97 dB and nf_ss_hot at 5.33 dB (signoff sim of each corner on commit 37aa7a5, extracted core). The stretch row nf_stretch is lost at tt (4.72 dB), see failures.rst
+     - closed: -23.43 dBm at ss_hot, the worst corner, with cg_margin at 24.96 dB and nf_ss_hot at
+       4.73 dB (CI run of 2026-12-21 on commit bc38dff, extracted core), and -22.85 dBm or more at the six crossings (doc/corners.rst). The IF level loop,
+       which holds the switch current under a large signal, gave most of it. The stretch row nf_stretch
+       is lost at tt (4.33 dB), see failures.rst and signoff/pending
 
 Review of the second-phase plan
 -------------------------------
@@ -353,14 +370,20 @@ covers it is built.
      - Keep the lift as a feed-forward path with the loop trimming around it, or give the loop
        amplifier 50 uA of output current, and budget the gain window from the measured settling.
      - the settling time after the LO's start; the CPU table.
-     - open for the loop; the settling without it is measured by the level testbench (R7)
+     - closed: the loop amplifier has 60 uA of output current, and the IF common mode settles within
+       1 mV 48 to 95 ns after the LO starts (CI run of 2026-12-21 on commit bc38dff, extracted core). The gain window opens at 65 ns and holds one IF
+       period, the p1db reference step runs to 115 ns, the model's core run steps at 90 ns and the
+       level testbench reads 150 to 200 ns. The CPU table below holds every testbench
    * - S5
      - moderate
      - At ss_cold on 1.08 V the follower's headroom bounds the IF level at 0.38 V, and a 0.29 VDD
        target sits only 3 mV inside the window.
      - State the headroom bound and count the loop's offset against the window.
-     - vif_low and vif_high at every corner and crossing.
-     - open
+     - vif_low and vif_high at every corner and crossing; own row if_loop_offset.
+     - closed: the target is 7/24.06 VDD, 4 mV over the floor at 1.08 V and 6 mV under the ceiling
+       at 1.32 V, under the 0.38 V headroom bound at ss_cold (datasheet, Bias and IF level). The
+       loop's offset is -0.82 to 1.64 mV in 20 samples, and the IF nodes read 0.3144 to 0.386 V
+       (CI run of 2026-12-21 on commit bc38dff, extracted core) and 0.3145 to 0.3864 V at the six crossings
    * - S6
      - moderate
      - The front end with the divider and the filter draws about 26 mW at tt, over 20 mW, which no row
@@ -373,89 +396,104 @@ Testbench times
 ---------------
 
 Each testbench's run time at tt and its CPU minutes, the sum of every run's time with eight runs
-sharing the eight cores, in the CI run of 2026-12-21 on commit ed960a4 (Magic's netlist finger by
-finger, bias lines held) and in the CI run of 2026-12-21 on commit 09a7b70 (merged extraction, no
-hold, the changes of R2). One ngspice run is one thread. The budget is the plan's.
+sharing the eight cores, in the CI run of 2026-12-21 on commit 09a7b70 (merged extraction, the
+lift, a loaded machine) and in the CI run of 2026-12-21 on commit bc38dff (the IF level loop, a
+quiet machine). Each run's time is read from its deck's start to its last record. One ngspice run is
+one thread. The budget is the plan's first table, in CPU minutes.
 
 .. list-table::
    :header-rows: 1
 
    * - testbench
      - runs in CI
-     - one run at tt, ed960a4
-     - CPU minutes, ed960a4
      - one run at tt, 09a7b70
      - CPU minutes, 09a7b70
+     - one run at tt, bc38dff
+     - CPU minutes, bc38dff
      - budget
    * - gain
      - 5 corners and 60 mismatch samples
-     - 150 s
-     - 179
      - 45 s
      - 55.4
+     - 16 s
+     - 18.3
      - 60
    * - p1db
      - 5
-     - 881 s
-     - 74
      - 405 s
      - 32.7
+     - 152 s
+     - 12.6
      - 22
    * - noise
      - 5
-     - 504 s
-     - 43
      - 108 s
      - 9.6
+     - 42 s
+     - 3.7
      - 14
    * - model, and its fault lna_load
      - 5 and 5
-     - 216 s
-     - 38
      - 137 s
      - 12.0 and 11.5
+     - 61 s
+     - 5.1 and 5.3
      - 14
    * - level
      - 5
-     -
-     -
      - 198 s
      - 18.4
+     - 40 s
+     - 3.4
      -
-   * - ring, s11, ifflat, startup, vrloop, and the faults of s11 and ifflat
-     - 25 and 10
-     - 312, 133, 148, 50, 1 s
-     - 49
-     - 124, 62, 67, 23, 4 s
-     - 23.8 and 12.2
+   * - ring, s11, ifflat, startup, and the faults of s11 and ifflat
+     - 20 and 10
+     - 124, 62, 67, 23 s
+     - 23.8 and 12.2 (with vrloop)
+     - 47, 26, 24, 8 s
+     - 8.9 and 4.7
      - 12
+   * - ifloop, rfloop
+     - 5 and 5
+     -
+     -
+     - 39 s, 0.3 s
+     - 3.5
+     -
+   * - loopoffset
+     - 20 mismatch samples
+     -
+     -
+     - 0.4 s
+     - 0.1
+     -
    * - gain2m
      - 1
-     - 1210 s
-     - 20
      - 190 s
      - 3.2
+     - 70 s
+     - 1.2
      - 6
    * - core (mixer_core.toml)
      - 3
-     - 68 s for the three
-     - 3
      - 101 s
      - 5.7
+     - 52 s
+     - 2.8
      - 2
 
-In the CI run on commit 09a7b70 the indfold rows took 155 CPU minutes and 1,292 s on the eight
-cores, its three faults 24 CPU minutes and 409 s, and the mixer_core configuration (DRC, LVS,
-extraction, its row on Magic's netlist and the layout fault) 6 CPU minutes and about 3 minutes. CI
-took 32 minutes in all. No run took over 8 minutes (p1db at ss_cold, 426 s, the longest).
+In the CI run on commit bc38dff the indfold rows took 56.6 CPU minutes and 445 s on the eight
+cores, its three faults 10.0 CPU minutes and 188 s, and the mixer_core configuration (DRC, LVS,
+extraction, its row on Magic's netlist and the layout fault) 3 CPU minutes and 75 s. CI took
+715 s (12 minutes) in all, about 70 CPU minutes, against the plan's 70 after the IF level loop. No
+run took over 8 minutes (p1db at ff_cold, 165 s, the longest).
 
-The same testbenches take different times from one CI run to the next on this machine. The indfold
-rows took 127 CPU minutes on commit ca93b38 and 132 on commit d226363, whose testbenches differ
-from the last run's only in the held-phase LO and in p1db's longer steps (both changes take time
-away), and 155 on commit 09a7b70.
-The plan's 130 CPU minutes are therefore met in some runs and not in others, and DR11 stays open.
-The level testbench, which R7 added, is the largest item outside the plan's table, and p1db is the
-largest over its line.
+The two runs were made on machines under different loads, so their ratio is not the circuits'. Beside
+each other, at the start of the same session, ``signoff sim`` of one testbench at tt took 17 s for
+gain and 55 s for level on commit 25b8839, and the CI run on commit bc38dff gave 16 s and 40 s with
+eight runs at once. The level testbench runs 200 ns in place of 350 ns, because the loop settles in
+under 100 ns, and that time pays for the gain testbench's later window (one IF period from 65 ns in
+place of two from 25 ns), the p1db testbench's 40 ns longer first step and the two loop testbenches.
 
 Merged extraction against Magic's
 ---------------------------------

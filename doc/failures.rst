@@ -496,24 +496,37 @@ time steps. The means are now taken over time, and the final window may drift by
 IF level loop, first cuts
 -------------------------
 
-The IF level loop replaced the lift and the V/R reference. Its first cuts missed in settling and in
-offset (level testbench and a longer copy of it that also wrote vbsw, tt, extracted core):
+The IF level loop replaced the lift and the V/R reference. Its first cuts missed in settling, in
+offset or in phase margin. The figures come from the level, ifloop and loopoffset testbenches
+(signoff sim, extracted core) and a longer copy of the level testbench that also wrote vbsw.
 
 - Attempt 1: a 4 pF MIM on vbsw beside the four gate networks (about 1 pF each) and 10 kohm between
   the input pair's sources. vbsw slewed at 3.5 V/us against the 10 V/us expected, and the IF common
-  mode took about 150 ns to come within 1 mV after the LO started, with a time constant near 38 ns.
-  The gate networks alone hold about 4 pF, twice the estimate, and the pair's gm was lower than its
-  weak-inversion estimate. The MIM went, and the source resistor fell to 5 kohm. The common mode then
-  settled in about 60 ns.
-- Attempt 2: with the 5 kohm source resistor the loop held the IF level 2.0 mV over its target, and
-  1.1 mV under it at the operating point with the LO pins at mid-supply. The offset followed vbsw: the
-  output sink's VDS (vbsw, 0.64 V) sat 0.25 V over its diode's, and the degenerated pair's low gm
-  refers that current error to the input four times larger than a plain pair would.
-- Attempt 3: a cascode on the output sink, its gate from two stacked diodes at the mirror's current
-  density. The offset swung to -6.7 mV, because the uncascoded mirror xmnc (drain at pd, about 0.7 V)
-  had been cancelling part of the sink's error.
-- Attempt 4: the same cascode on xmnc. The IF level now sits 0.4 mV over its target at tt, and
-  0.3 to 1.7 mV over it at the five corners. This is the fix kept.
+  mode took about 150 ns to come within 1 mV after the LO started at tt. The gate networks alone
+  hold about 4 pF, twice the estimate. The MIM went and the source resistor fell to 5 kohm, and the
+  common mode settled in about 60 ns.
+- Attempt 2: the loop then held the IF level 2.0 mV over its target at tt. The output sink's VDS
+  (vbsw, 0.64 V) sat 0.25 V over its diode's, and the degenerated pair refers that current error to
+  the input four times larger than a plain pair would. A cascode on the sink alone swung the offset
+  to -6.7 mV, because the uncascoded mirror xmnc (drain near 0.7 V) had been cancelling part of it.
+  Cascodes on both NMOS mirror outputs left 0.4 mV.
+- Attempt 3: 20 mismatch samples of that circuit gave a sigma of 2.4 mV and a worst sample of
+  -4.9 mV, against the 4 to 5 mV that the IF level window leaves. Turning the kit's mismatch on one
+  device group at a time showed the NMOS mirrors at 2.1 mV, referred through the degenerated pair's
+  low gm. The pair's source resistor went, and a 4 pF MIM with 1.6 kohm in series on vbsw took back
+  the crossover, its zero near 25 MHz lifting the phase margin from 59.6 to 71.2 degrees at tt.
+- Attempt 4: 5 kohm under each NMOS mirror brought the sigma to 0.6 mV, but at ss_hot vbsw sits near
+  0.49 V, under what the cascodes need, and the loop gain fell to 37 dB with the IF level settling
+  in 130 ns. The cascodes went, because the degenerated mirrors hold the output's VDS error low on
+  their own, and the mirrors became 20/1 um with 2.5 kohm. This is the circuit kept: sigma 0.7 to
+  0.8 mV, settling within 1 mV in 48 to 95 ns over the five corners.
+- Attempt 5: 2.5 kohm back between the pair's sources, without the MIM, settled ss_hot in 54 ns but
+  doubled the sigma to 1.5 mV, and went back to attempt 4.
+
+With attempt 4 the gain testbench's window, which opened at 25 ns, refused ss_cold and ss_hot: the
+halves of its window differed by 0.09 and 0.20 dB while the common mode still settled. The window
+now opens at 65 ns and holds one IF period, as gain2m's does, and the p1db reference step and the
+model's core run were lengthened to match.
 
 Follower current set by drain voltage
 -------------------------------------
@@ -561,8 +574,10 @@ the replica's source runs with only 0.16 V of VSD at -40 C, and the conversion g
 there. The table gives the gain testbench's figures (signoff sim, extracted core) for commit
 25b8839 with the new current probes and for the final circuit. The compression point at ss_hot, the
 corner closest to its row, reads -24.88 dBm against -24.85 dBm before (p1db testbench, attempt 3).
-The loop that holds the replica's drain has 82 to 96 degrees of phase margin over the five corners
-(loop broken at the replica's gate in an AC run of the operating point).
+The loop that holds the replica's drain had 82 to 96 degrees of phase margin over the five corners
+(loop broken at the replica's gate in an AC run of the operating point). The rfloop testbench now
+measures it with a series voltage source at the replica's gate pin, and the replica carries 13
+units since (Power at typical, 105 C).
 
 .. list-table::
    :header-rows: 1

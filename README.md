@@ -22,13 +22,13 @@ RFIN -pad-Cdc-Lg-M1/M2 cascode --Cc--> M3  x  M4 <-- AC ground   (neutralized by
 A, B --> PMOS quad I (LOIP, LOIN) --> RL to VSS --> PMOS follower --> IFIP, IFIN
 A, B --> PMOS quad Q (LOQP, LOQN) --> RL to VSS --> PMOS follower --> IFQP, IFQN
 bias: constant-gm core with start-up, LNA bias, RF pair bias loop, follower bias
-IF level loop: senses the four IF nodes, holds their mean at 7/24 VDD through the quad gate bias vbsw
+IF level loop: senses the four IF nodes, holds their mean at 7/24.06 VDD through the quad gate bias vbsw
 ```
 
 ## Results
 
 The figures below come from `signoff run signoff/indfold.toml` and `signoff run
-signoff/mixer_core.toml` in the CI run of 2026-12-21 on commit 09a7b70, on transistors with the drawn
+signoff/mixer_core.toml` in the CI run of 2026-12-21 on commit bc38dff, on transistors with the drawn
 mixer core simulated from its extraction and the other blocks as schematics, at the five corners of
 the specification. The testbenches simulate Magic's extraction with each device's fingers merged
 (layout/merge_fingers.py), and mixer_core.toml simulates Magic's netlist finger by finger. The model
@@ -38,28 +38,31 @@ doc/datasheet.rst). No trim is used, so every figure is untrimmed.
 
 | figure | limit | worst | where | range over the run | status |
 |---|---|---|---|---|---|
-| conversion gain at 2 MHz IF (function_tt) | at least 18 dB | 27.49 dB | tt | | met, extracted core |
-| conversion gain at 20 MHz IF, lower of I and Q | at least 18 dB | 26.65 dB | ff_cold | 26.65 to 27.48 dB | met, extracted core |
-| DSB noise figure estimate | at most 6 dB | 4.51 dB | ss_hot | 3.80 to 4.51 dB | met, extracted core |
-| DSB noise figure estimate at typical (stretch) | at most 4 dB | 3.95 dB | tt | | met, extracted core (stretch) |
+| conversion gain at 2 MHz IF (function_tt) | at least 18 dB | 26.28 dB | tt | | met, extracted core |
+| conversion gain at 20 MHz IF, lower of I and Q | at least 18 dB | 24.96 dB | ff_cold | 24.96 to 26.56 dB | met, extracted core |
+| DSB noise figure estimate | at most 6 dB | 4.73 dB | ss_hot | 4.33 to 4.73 dB | met, extracted core |
+| DSB noise figure estimate at typical (stretch) | at most 4 dB | 4.33 dB | tt | | missed, stretch row, on `signoff/pending` |
 | S11, 2.400 to 2.4835 GHz | at most -10 dB | -22.5 dB | ss_hot | -26.6 to -22.5 dB | met, extracted core |
-| image rejection, 20 mismatch samples at -40, 27, 105 C | at least 30 dB | 42.7 dB | 105 C, sample 18 | 42.7 to 57.1 dB | met, extracted core |
-| input 1 dB compression | at least -25 dBm | -24.85 dBm | ss_hot | -24.85 to -20.28 dBm | met, extracted core |
-| power at 1.2 V | at most 20 mW | 17.6 mW | tt | | met, extracted core |
-| IF path flatness, 2 to 20 MHz | at most 0.5 dB | 0.025 dB | ss_cold | 0.007 to 0.025 dB | met, extracted core |
-| bias start-up after a 5 us ramp | at most 10 us | 0.013 us | ss_cold | 0 to 0.013 us | met, extracted core |
-| ringing 20 to 25 ns after an RF kick | at most -40 dB | -100.3 dB | ff_cold | -105.3 to -100.3 dB | met, extracted core |
-| model gain against the transistors, larger of I and Q | at most 1 dB | 0.114 dB | ss_hot | 0.036 to 0.114 dB | met, model against extracted core |
-| model gain (own row model_cg) | at least 18 dB | 26.68 dB | ff_cold | 26.68 to 27.56 dB | met, model |
-| IF level with the LO running, settled (own rows) | 0.31 to 0.39 V | 0.313 V | ss_hot | 0.313 to 0.367 V | met; missed at four crossed corners, pending |
-| IF level settling within 1 mV after the LO starts | | 246 ns | ss_cold | 178 to 246 ns | printed, no limit |
-| core gain from the RF pair's gate (mixer_core.toml) | at least 4.8 dB | 6.27 dB | ss_hot | 6.27 to 7.42 dB | met, extracted core |
+| image rejection, 20 mismatch samples at -40, 27, 105 C | at least 30 dB | 41.1 dB | 105 C, sample 17 | 41.1 to 58.5 dB | met, extracted core |
+| input 1 dB compression (and own row p1db_margin, -24 dBm) | at least -25 dBm | -23.43 dBm | ss_hot | -23.43 to -19.48 dBm | met, extracted core |
+| power at 1.2 V | at most 20 mW | 16.1 mW | tt | | met, extracted core |
+| IF path flatness, 2 to 20 MHz | at most 0.5 dB | 0.025 dB | ss_cold | 0.010 to 0.025 dB | met, extracted core |
+| bias start-up after a 5 us ramp | at most 10 us | 0.0035 us | ff_cold | 0 to 0.0035 us | met, extracted core |
+| ringing 20 to 25 ns after an RF kick | at most -40 dB | -101.6 dB | ff_cold | -106.1 to -101.6 dB | met, extracted core |
+| model gain against the transistors, larger of I and Q | at most 1 dB | 0.064 dB | ff_hot | 0.033 to 0.064 dB | met, model against extracted core |
+| model gain (own row model_cg) | at least 18 dB | 25.0 dB | ff_cold | 25.0 to 26.6 dB | met, model |
+| IF level with the LO running, settled (own rows) | 0.31 to 0.39 V | 0.3144 V, 0.386 V | ss_cold, ff_hot | 0.3144 to 0.386 V | met, extracted core, and at the six crossings |
+| IF level loop phase margin (own row) | at least 60 degrees | 71.5 degrees | ff_cold | 71.5 to 79.6 degrees | met, extracted core |
+| IF level loop offset, 20 mismatch samples at tt (own row) | within 3 mV | 1.64 mV | sample 5 | -0.82 to 1.64 mV | met |
+| RF pair bias loop phase margin (own row) | at least 60 degrees | 85.0 degrees | ff_hot | 85.0 to 94.9 degrees | met |
+| IF level settling within 1 mV after the LO starts | | 95 ns | ss_cold | 48 to 95 ns | printed, no limit |
+| core gain from the RF pair's gate (mixer_core.toml) | at least 4.8 dB | 5.48 dB | ss_hot | 5.48 to 5.96 dB | met, extracted core |
 
 The mixer core is clean in DRC and matches its schematic in LVS. Both configurations end in
-`SIGNOFF PASS`, with every row met at every corner and every planted fault caught. The crossed
-corners (other supply, temperature and resistor and capacitor pairings) are recorded in
-doc/corners.rst. There the own IF level rows are missed at four crossings, which stand on
-`signoff/pending` with three recorded attempts.
+`SIGNOFF PASS`, with every row met at every corner and every planted fault caught, except the
+stretch row nf_stretch, which gates nothing and stands on `signoff/pending`. The crossed corners
+(other supply, temperature and resistor and capacitor pairings) are recorded in doc/corners.rst,
+from `make crossed` run whole on the same commit, and every row holds there too.
 
 ![Gain and noise at each corner](doc/plots/corners.png)
 ![Compression at each corner](doc/plots/compression.png)
@@ -74,7 +77,8 @@ simulation are described in doc/datasheet.rst, and the long sweeps on it in doc/
 ## Use
 
 Set-up, the drawn core and the main runs (the mixer core's DRC, LVS, extraction and own row, then
-every row at every corner on the extracted core, 27 to 32 minutes on 8 cores in the last CI runs):
+every row at every corner on the extracted core, 12 minutes for the whole CI run on 8 cores, about
+70 CPU minutes):
 
     python3 -m pip install -r requirements.txt
     make all
@@ -104,10 +108,10 @@ While you work on one block, run one testbench at one corner:
     signoff sim signoff/indfold.toml gain --corner tt --samples 0
 
 The crossed corners, which pair the transistor corners with the other supply, temperature or
-resistor and capacitor corner, are run outside CI (about 80 minutes on two cores, results in
+resistor and capacitor corner, are run outside CI (39 CPU minutes, 7 minutes on 8 cores, results in
 doc/corners.rst):
 
-    make -j2 crossed
+    make -j8 crossed
 
 The long sweeps on the Verilog-A model (compression from -60 to 0 dBm and gain across the band at
 every corner, and a 20 us IF spectrum at tt) fit the model at each corner and then run on the model
@@ -125,7 +129,7 @@ into model/cards/, naming the run:
 
 | path | contents |
 |---|---|
-| circuits/ | one block a file (pad_esd, lna, fold_tanks, mixer_core, if_buffer, bias), the coil model and the top netlist indfold.spice |
+| circuits/ | one block a file (pad_esd, lna, fold_tanks, mixer_core, if_buffer, bias, if_loop), the coil model and the top netlist indfold.spice |
 | benches/ | ngspice testbenches and their post scripts |
 | meas/ | measurement code (tone fit, gain, image rejection, compression, noise figure, ringing, held-phase checks, I/Q spectrum) |
 | sizing/ | gm/ID tables of the kit's devices and the sizing scripts that read them |
