@@ -114,7 +114,76 @@ switched on from an idle LO. The loop's phase margin is held at 60 degrees or mo
 (own row if_loop_pm), measured with a series voltage source between the sense node and the
 amplifier's gate while the switches are held at an LO phase, and the same testbench prints the IF
 common mode's overshoot and 2 % settling time after a 10 mV step on the loop's input with the LO
-running. The crossed corners are in doc/corners.rst.
+running.
+
+The table gives the settled IF level of the lowest and the highest of the four IF nodes and the
+settling time after the LO starts (level testbench, extracted core), at the five corners from the CI
+run of 2026-12-21 on commit bc38dff and at the six crossed corners from ``make crossed`` on the same
+commit (doc/corners.rst).
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - VDD
+     - lowest IF node (V)
+     - highest IF node (V)
+     - settling within 1 mV (ns)
+   * - tt
+     - 1.2 V
+     - 0.3494
+     - 0.3510
+     - 67
+   * - ss_cold
+     - 1.08 V
+     - 0.3144
+     - 0.3160
+     - 95
+   * - ss_hot
+     - 1.08 V
+     - 0.3150
+     - 0.3163
+     - 92
+   * - ff_cold
+     - 1.32 V
+     - 0.3838
+     - 0.3857
+     - 71
+   * - ff_hot
+     - 1.32 V
+     - 0.3844
+     - 0.3860
+     - 48
+   * - ss_cold_1v32
+     - 1.32 V
+     - 0.3840
+     - 0.3864
+     - 92
+   * - ff_hot_1v08
+     - 1.08 V
+     - 0.3147
+     - 0.3157
+     - 54
+   * - ss_bcs
+     - 1.08 V
+     - 0.3145
+     - 0.3154
+     - 61
+   * - ff_wcs
+     - 1.32 V
+     - 0.3848
+     - 0.3858
+     - 80
+   * - tt_cold
+     - 1.2 V
+     - 0.3490
+     - 0.3509
+     - 70
+   * - tt_hot
+     - 1.2 V
+     - 0.3498
+     - 0.3512
+     - 70
 
 Performance
 -----------
