@@ -1,24 +1,25 @@
 * Held-phase levels for the receiver testbenches
 .control
-* Run the LO for 60 ns and read the plateaus of the cycle after 140 LO periods, once the
-* gate coupling (about 7 ns) has settled
+* Run the LO for 92 ns and read the plateaus of the cycle after 220 LO periods, once the IF level
+* loop has settled after the LO's start (within 1.1 mV at ss_cold, the slowest corner; at 58 ns it
+* was still 27 mV high there, which moved the noise estimate by 0.1 dB)
 save v(xdut.xcore.gip) v(xdut.xcore.gin) v(xdut.xcore.gqp) v(xdut.xcore.gqn)
 save v(xdut.iflip) v(xdut.iflin) v(xdut.iflqp) v(xdut.iflqn)
 * Trapezoidal rule at a 10 ps limit, as the gain testbench. Against gear at 5 ps it moved the held
 * levels by 0.1 mV and no figure of noise, s11, ifflat or ring by more than 0.006 dB, in a third
 * less time.
 option method=trap
-tran 2p 60n 0 10p
-meas tran on_ip avg v(xdut.xcore.gip) from=58.1198n to=58.2562n
-meas tran off_ip avg v(xdut.xcore.gip) from=57.9132n to=58.0496n
-meas tran on_in avg v(xdut.xcore.gin) from=57.9132n to=58.0496n
-meas tran off_in avg v(xdut.xcore.gin) from=58.1198n to=58.2562n
-meas tran on_qp avg v(xdut.xcore.gqp) from=58.2231n to=58.3595n
-meas tran off_qp avg v(xdut.xcore.gqp) from=58.0165n to=58.1529n
-meas tran on_qn avg v(xdut.xcore.gqn) from=58.0165n to=58.1529n
-meas tran off_qn avg v(xdut.xcore.gqn) from=58.2231n to=58.3595n
+tran 2p 92n 0 10p
+meas tran on_ip avg v(xdut.xcore.gip) from=91.1777n to=91.3140n
+meas tran off_ip avg v(xdut.xcore.gip) from=90.9711n to=91.1074n
+meas tran on_in avg v(xdut.xcore.gin) from=90.9711n to=91.1074n
+meas tran off_in avg v(xdut.xcore.gin) from=91.1777n to=91.3140n
+meas tran on_qp avg v(xdut.xcore.gqp) from=91.2810n to=91.4174n
+meas tran off_qp avg v(xdut.xcore.gqp) from=91.0744n to=91.2107n
+meas tran on_qn avg v(xdut.xcore.gqn) from=91.0744n to=91.2107n
+meas tran off_qn avg v(xdut.xcore.gqn) from=91.2810n to=91.4174n
 echo "plateau $&on_ip $&off_ip $&on_in $&off_in $&on_qp $&off_qp $&on_qn $&off_qn" > held.txt
-echo "windows 58.1198e-9 58.2562e-9 57.9132e-9 58.0496e-9 58.2231e-9 58.3595e-9 58.0165e-9 58.1529e-9" >> held.txt
+echo "windows 91.1777e-9 91.3140e-9 90.9711e-9 91.1074e-9 91.2810e-9 91.4174e-9 91.0744e-9 91.2107e-9" >> held.txt
 * Write 15 digits, so two close time steps never print as one time
 set numdgt=15
 wrdata held_wave.txt v(xdut.iflip) v(xdut.iflin) v(xdut.iflqp) v(xdut.iflqn) v(xdut.xcore.gip) v(xdut.xcore.gin) v(xdut.xcore.gqp) v(xdut.xcore.gqn)
@@ -34,14 +35,10 @@ set hold_on_qn = "$&on_qn"
 set hold_off_qn = "$&off_qn"
 
 * Cut the pins from the loop's output and drive them from their own sources
-alter rtieip = 1e12
-alter rtiein = 1e12
-alter rtieqp = 1e12
-alter rtieqn = 1e12
-alter rholdip = 1m
-alter rholdin = 1m
-alter rholdqp = 1m
-alter rholdqn = 1m
+foreach phase ip in qp qn
+  alter rtie$phase = 1e12
+  alter rhold$phase = 1m
+end
 
 * Hold state off and record the IF and gate levels
 alter vhip dc = $hold_off_ip

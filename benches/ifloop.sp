@@ -97,22 +97,7 @@ alter vhqn dc = $hold_qn
 * Loop gain with the switches held
 ac dec 40 10k 2g
 let tloop = -v(vsense)/v(vamp)
-let tdb = db(tloop)
-let tph = 180/pi*cph(tloop)
-let dc_gain_db = tdb[0]
-let fc = -1
-let phc = 0
-meas ac fc when tdb=0 fall=1
-meas ac phc find tph at=fc
-let pm = 180 + phc
-let fc_mhz = fc/1e6
-echo "ifloop_dc_gain_db = $&dc_gain_db"
-echo "ifloop_fc_mhz = $&fc_mhz"
-if fc > 0
-  if dc_gain_db > 20
-    echo "pm_deg = $&pm"
-  end
-end
 .endc
+.include $ROOT/benches/loopgain.ctl
 
 .end

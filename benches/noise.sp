@@ -26,14 +26,10 @@ set sqrnoise
 alter @vrf[sin] = [ 0 $tone_amplitude $tone_frequency ]
 
 * Run the gain transient with the gates on the loop's output
-alter rtieip = 1m
-alter rtiein = 1m
-alter rtieqp = 1m
-alter rtieqn = 1m
-alter rholdip = 1e12
-alter rholdin = 1e12
-alter rholdqp = 1e12
-alter rholdqn = 1e12
+foreach phase ip in qp qn
+  alter rtie$phase = 1m
+  alter rhold$phase = 1e12
+end
 delete all
 save v(ifip) v(ifin) v(ifqp) v(ifqn)
 * tolerance as in gain.sp for the conversion gain, and back to 1e-4 for the noise runs
@@ -49,14 +45,10 @@ delete all
 option reltol=1e-4
 
 * Drive the pins from their held sources again
-alter rtieip = 1e12
-alter rtiein = 1e12
-alter rtieqp = 1e12
-alter rtieqn = 1e12
-alter rholdip = 1m
-alter rholdin = 1m
-alter rholdqp = 1m
-alter rholdqn = 1m
+foreach phase ip in qp qn
+  alter rtie$phase = 1e12
+  alter rhold$phase = 1m
+end
 
 * Hold state ip_qp, noise at RF on the drain nodes and at 2 MHz on each IF output
 alter vhip dc = $hold_on_ip
