@@ -736,3 +736,17 @@ of commit 531d09a with the taller coupling MIMs (gain and noise testbenches, sig
   245 ohm. tt_hot reads 19.27 mW and tt 16.09 mW, the conversion gain 24.96 dB at ff_cold, the
   lowest, and the noise estimate 4.74 dB at ss_hot.
 
+
+Held plateaus read before the loop settled
+------------------------------------------
+
+The held-phase testbenches read their gate plateaus 58 ns after the LO started, which the lift's
+gate coupling had allowed. The IF level loop settles more slowly at the slow corners: in the CI run
+on commit bc38dff the level testbench's common mode still stood 27 mV over its settled level at
+58 ns at ss_cold and 8 mV at ss_hot. The held states of that run therefore copied a switch current
+about 9 % high at ss_cold. The held guard passed, because it compares the held states with the
+same transient (held on-current 3.8 % from the running one), and the noise estimate read 4.42 dB at
+ss_cold. The plateaus are now read 91 ns after the LO starts, where the common mode lies within
+1.1 mV of its settled level at every corner: the noise estimate at ss_cold reads 4.32 dB and the
+held on-current lies 2.0 % from the running one (signoff sim, extracted core). gain2m's window
+moved to 65 ns for the same reason.
