@@ -7,7 +7,7 @@ and fast transistors with 1.32 V and best-case (bcs) ones. The specification's r
 was run once at each of them before the corners were taken as closed. These runs are outside CI
 and add no sign-off row.
 
-The table under Results comes from ``make -j8 crossed``, run whole on commit bc38dff with the
+The table under Results comes from ``make -j8 crossed``, run whole on commit 62a5a9e with the
 extracted mixer core and the other blocks as schematics, with the IF level loop, the matched bias
 mirrors and the taller LO coupling MIMs. Earlier runs, on the schematic and on the circuits before
 the loop, are in the history of this file.
@@ -202,12 +202,12 @@ marked missed lies outside its row's limit.
      - -21.98
    * - DSB noise figure estimate (dB)
      - at most 6
-     - 4.341
-     - 4.825
-     - 5.357
-     - 4.127
-     - 4.418
-     - 4.629
+     - 4.122
+     - 4.82
+     - 5.352
+     - 4.011
+     - 4.4
+     - 4.615
    * - S11, 2.400 to 2.4835 GHz (dB)
      - at most -10
      - -27
@@ -218,26 +218,26 @@ marked missed lies outside its row's limit.
      - -23.71
    * - IF path flatness, 2 to 20 MHz (dB)
      - at most 0.5
-     - 0.02068
-     - 0.01154
-     - 0.0153
-     - 0.01728
-     - 0.01547
-     - 0.01576
+     - 0.02043
+     - 0.01153
+     - 0.01526
+     - 0.01722
+     - 0.01545
+     - 0.01575
    * - held-phase off switch current (%)
      - under 1
-     - 5.18e-06
-     - 0.225
-     - 0.276
-     - 4.23e-05
-     - 1.56e-05
-     - 0.0173
+     - 6.23e-06
+     - 0.228
+     - 0.269
+     - 4.7e-05
+     - 1.55e-05
+     - 0.0164
    * - ringing 20 to 25 ns after a kick (dB)
      - at most -40
-     - -105.2
+     - -105.4
      - -102.3
      - -103
-     - -104.9
+     - -105
      - -103.7
      - -104.3
    * - bias start-up after the ramp (us)
@@ -299,7 +299,7 @@ marked missed lies outside its row's limit.
 
 Every row of signoff/indfold.toml is met at every crossing, the own IF level rows included, except
 the stretch row nf_stretch (4 dB at typical), which the runs hold at every crossing and which gates
-nothing: the noise estimate at tt_cold and tt_hot reads 4.42 and 4.63 dB, as it reads 4.3 dB at tt
+nothing: the noise estimate at tt_cold and tt_hot reads 4.40 and 4.62 dB, as it reads 4.3 dB at tt
 (doc/failures.rst, Compression margin at ss_hot). The specification sets power at typical and
 27 C, and the testbench holds that row at every crossing: tt_hot, a typical part at 105 C, reads
 19.3 mW. Every held-phase guard and the gain testbench's coherence guard passed. ``--samples 0``
@@ -315,8 +315,8 @@ Run times
 ---------
 
 Each run's wall time in seconds, from its deck's start to its log's last line, with eight runs
-sharing the eight cores of a machine that ran nothing else. The 60 runs took 39 minutes of CPU and
-7 minutes of wall time.
+sharing the eight cores of a machine that ran nothing else. The 60 runs took 44 minutes of CPU and
+8 minutes of wall time.
 
 .. list-table::
    :header-rows: 1
@@ -331,66 +331,66 @@ sharing the eight cores of a machine that ran nothing else. The 60 runs took 39 
    * - gain
      - 15
      - 16
-     - 16
+     - 19
      - 15
      - 15
      - 16
    * - level
-     - 43
-     - 39
-     - 43
-     - 32
+     - 44
      - 41
-     - 41
-   * - p1db
-     - 175
-     - 126
-     - 128
-     - 162
-     - 164
-     - 137
-   * - noise
-     - 42
+     - 44
      - 36
-     - 37
-     - 46
+     - 45
+     - 42
+   * - p1db
+     - 178
+     - 132
+     - 136
+     - 175
+     - 171
+     - 141
+   * - noise
+     - 62
      - 47
-     - 43
-   * - s11
-     - 27
-     - 24
-     - 27
-     - 32
-     - 30
-     - 23
-   * - ifflat
-     - 26
-     - 21
-     - 22
-     - 27
-     - 26
-     - 22
-   * - ring
-     - 48
-     - 44
-     - 44
      - 50
-     - 46
-     - 43
+     - 60
+     - 57
+     - 49
+   * - s11
+     - 41
+     - 32
+     - 35
+     - 41
+     - 39
+     - 33
+   * - ifflat
+     - 38
+     - 29
+     - 32
+     - 38
+     - 38
+     - 32
+   * - ring
+     - 59
+     - 51
+     - 54
+     - 60
+     - 58
+     - 55
    * - startup
      - 7
      - 7
      - 7
-     - 8
-     - 8
-     - 8
+     - 7
+     - 7
+     - 7
    * - ifloop
-     - 40
+     - 41
+     - 41
+     - 43
+     - 35
+     - 44
      - 39
-     - 41
-     - 33
-     - 41
-     - 37
    * - rfloop
      - under 1
      - under 1

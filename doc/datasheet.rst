@@ -118,8 +118,8 @@ running.
 
 The table gives the settled IF level of the lowest and the highest of the four IF nodes and the
 settling time after the LO starts (level testbench, extracted core), at the five corners from the CI
-run of 2026-12-21 on commit bc38dff and at the six crossed corners from ``make crossed`` on the same
-commit (doc/corners.rst).
+run of 2026-12-21 on commit b9dc612 and at the six crossed corners from ``make crossed`` on commit
+62a5a9e, whose circuits are the same (doc/corners.rst).
 
 .. list-table::
    :header-rows: 1
@@ -189,7 +189,7 @@ Performance
 -----------
 
 The table holds every row of ``signoff run signoff/indfold.toml`` from the CI run of 2026-12-21 on
-commit bc38dff, on transistors with the extracted mixer core and the other blocks as schematics, at
+commit b9dc612, on transistors with the extracted mixer core and the other blocks as schematics, at
 the five corners (image rejection: 20 fixed-seed mismatch samples at each of -40, 27 and 105 C, tt,
 1.2 V; the loop's offset: 20 samples at tt). The two model rows compare the Verilog-A model, fitted
 at each corner, with the same transistors. The first rows are the specification's, the later ones
@@ -226,27 +226,27 @@ trim is used, so every figure is untrimmed.
      - met, extracted core
    * - DSB noise figure, .noise estimate with the switches held at each LO phase
      - at most 6
-     - 4.733
+     - 4.711
      - dB
      - ss_hot
-     - 4.325
-     - 4.733
+     - 4.315
+     - 4.711
      - met, extracted core
    * - DSB noise figure at typical (stretch)
      - at most 4
-     - 4.325
+     - 4.322
      - dB
      - tt
-     - 4.325
-     - 4.325
+     - 4.322
+     - 4.322
      - missed (stretch row, gates nothing), extracted core
    * - Input reflection, worst from 2.400 to 2.4835 GHz, schematic LNA with its pad and ESD load
      - at most -10
-     - -22.499
+     - -22.497
      - dB
      - ss_hot
      - -26.583
-     - -22.499
+     - -22.497
      - met, extracted core
    * - Image rejection, worst fixed-seed mismatch sample at -40, 27 and 105 C and 1.2 V
      - at least 30
@@ -274,11 +274,11 @@ trim is used, so every figure is untrimmed.
      - met, extracted core
    * - IF load and buffers into 2 pF: largest minus smallest gain from 2 to 20 MHz
      - at most 0.5
-     - 0.02507
+     - 0.02474
      - dB
-     - ss_cold
+     - ss_hot
      - 0.00954
-     - 0.02507
+     - 0.02474
      - met, extracted core
    * - Bias start-up: time from the end of a 5 us supply ramp until the reference current stays within 2 % of its settled value, with the start-up branch off
      - at most 10
@@ -293,7 +293,7 @@ trim is used, so every figure is untrimmed.
      - -101.6
      - dB
      - ff_cold
-     - -106.1
+     - -106.2
      - -101.6
      - met, extracted core
    * - Verilog-A model's conversion gain against the transistors, larger of I and Q
@@ -386,11 +386,11 @@ trim is used, so every figure is untrimmed.
      - met, extracted core
    * - IFQ phase minus IFI phase for RF above the LO, 2 MHz IF
      - at least 85, at most 95
-     - 89.9
+     - 89.86
      -  
      - tt
-     - 89.9
-     - 89.9
+     - 89.86
+     - 89.86
      - met, extracted core
    * - Conversion gain at least 2 dB over the 18 dB floor at every corner
      - at least 20
@@ -402,11 +402,11 @@ trim is used, so every figure is untrimmed.
      - met, extracted core
    * - DSB noise figure estimate at ss_hot
      - at most 5.5
-     - 4.733
+     - 4.711
      - dB
      - ss_hot
-     - 4.733
-     - 4.733
+     - 4.711
+     - 4.711
      - met, extracted core
    * - Input 1 dB compression at least 1 dB over the specification's -25 dBm at every corner
      - at least -24
@@ -434,7 +434,7 @@ trim is used, so every figure is untrimmed.
      - met, extracted core
 
 Every row is met except the stretch row nf_stretch, which gates nothing: the noise estimate at tt
-reads 4.33 dB against its 4 dB, after the LNA gain and the RF pair current were traded for the own
+reads 4.32 dB against its 4 dB, after the LNA gain and the RF pair current were traded for the own
 rows p1db_margin and for power at typical and 105 C (doc/failures.rst). The receiver's run ends in
 ``SIGNOFF PASS`` with its three planted faults caught. Every row also holds at the six crossed
 corners (doc/corners.rst).
@@ -458,7 +458,7 @@ through the followers to at least 4.8 dB at tt, ss_hot and ff_cold.
 
 .. image:: plots/layout.png
 
-The layout cell measures 21,340 um2 (CI run of 2026-12-21 on commit bc38dff). Its matching is drawn as follows.
+The layout cell measures 21,340 um2 (CI run of 2026-12-21 on commit b9dc612). Its matching is drawn as follows.
 
 .. list-table::
    :header-rows: 1
@@ -486,7 +486,7 @@ The layout cell measures 21,340 um2 (CI run of 2026-12-21 on commit bc38dff). It
 
 The labelled inner nets (a, b, t, g3, g4, gip, gin, gqp, gqn) are the ones the testbenches read.
 The extraction adds 427 fF of wiring capacitance (``mixer_core.wiring_fF`` of the mixer_core
-sign-off run in the CI run of 2026-12-21 on commit bc38dff). In the CI run on commit ffd371f, before
+sign-off run in the CI run of 2026-12-21 on commit b9dc612). In the CI run on commit ffd371f, before
 the coupling MIMs grew, most of its 416 fF lay on the tail node (57 fF), the drain nodes A and B
 (50 fF each), the IF nodes (39 to 45 fF) and the switch gate lines (34 to 38 fF each).
 
@@ -505,12 +505,13 @@ testbench's first step, the small-signal reference, runs to 115 ns for the same 
 read by the level testbench, 150 to 200 ns after the LO starts.
 
 After the LO starts, the IF common mode settles within 1 mV of its final level in 67 ns at
-tt and in 48 to 95 ns over the five corners (figure if_settle_ns of the level testbench, CI run of 2026-12-21 on commit bc38dff,
+tt and in 48 to 95 ns over the five corners (figure if_settle_ns of the level testbench, CI run of 2026-12-21 on commit b9dc612,
 extracted core).
 
 The noise figure is an estimate from ngspice's .noise, because ngspice has no periodic noise
 analysis. The switches are held, through their gate-bias pins, at the gate levels that each of the
-four quadrature LO states gives in a running transient. Each pin is joined to the loop's output
+four quadrature LO states gives in a running transient, read 91 ns after the LO starts, once the
+IF level loop has settled. Each pin is joined to the loop's output
 vbsw for that transient and driven from its own source for the held analyses, so the IF level loop
 is open there and cannot pull the held on-currents toward the running mean. A .noise run at 2.44 GHz on the drain nodes
 gives the noise factor of the RF-side devices (source, pad, LNA, RF pair and tanks). A .noise run at
@@ -533,7 +534,7 @@ level loop the row reads -20.89 dBm at tt, between the -20 and -15 dBm steps.
 Image rejection is computed from the I and Q gain and phase error of one transient, with an exact
 quadrature LO, in 20 fixed-seed mismatch samples at -40, 27 and 105 C and 1.2 V.
 
-At tt the noise estimate of 4.33 dB splits into these added noise factors (noise testbench of the
+At tt the noise estimate of 4.32 dB splits into these added noise factors (noise testbench of the
 same run, extracted core): pad and Lg loss 0.21, LNA devices and load 0.31, RF pair and tanks 0.08,
 switches 0.83, gate bias and the bias cell 0.03, load resistors 0.08, the IF level loop's sense
 resistors 0.001 and followers 0.16. The
@@ -614,7 +615,7 @@ The testbench then runs the model with the gain testbench's stimulus (``benches/
 refuses a model whose IFQ does not lead IFI by 90 degrees.
 
 At every corner the model's gain lies within 0.07 dB of the transistors' (model testbench of the CI
-run of 2026-12-21 on commit bc38dff). Its compression point lies within 0.4 dB of the p1db row,
+run of 2026-12-21 on commit b9dc612). Its compression point lies within 0.4 dB of the p1db row,
 pessimistic at ss_hot and optimistic at the other corners, because the model's tanh compresses more
 gently than the switches, which cut off once the RF current's peak reaches their plateau current. The
 compression point is printed by the model testbench and held by no row.
@@ -661,7 +662,7 @@ compression point is printed by the model testbench and held by no row.
 
 The fitted parameters at tt are rin 49.1 ohm, lin 7.37 nH, cin 577 fF, a_lna 10.5 (peak) at f_lna
 2.386 GHz with q_lna 3.23, vsat_lna 0.195 V, vsat 0.440 V, vlo 1.131 V, clo 283 fF, g_mix 4.16,
-f_if 334 MHz, rout 249 ohm, vcm 0.787 V and idd 13.4 mA (cards from the CI run on commit bc38dff). The model testbench takes about two minutes a corner in CI. The records too long for CI (the whole compression
+f_if 334 MHz, rout 249 ohm, vcm 0.787 V and idd 13.4 mA (cards from the CI run on commit b9dc612). The model testbench takes about two minutes a corner in CI. The records too long for CI (the whole compression
 curve, the gain across the band and a long IF spectrum) run on the model and are kept in
 doc/sweeps.rst.
 

@@ -46,7 +46,7 @@ extraction.
        gate mean (vbsw) for the wanted switch current, so no replica has to predict it. The lift and
        replica that did so first are gone (R8, S4).
      - gain prints each gate mean; own row gate_headroom (at least 50 mV under VDD at every corner).
-     - closed: the gate means sit 469 mV or more under VDD, ff_cold the closest (CI run of 2026-12-21 on commit bc38dff, extracted core), and 388 mV or more at the six crossings (doc/corners.rst)
+     - closed: the gate means sit 469 mV or more under VDD, ff_cold the closest (CI run of 2026-12-21 on commit b9dc612, extracted core), and 388 mV or more at the six crossings (doc/corners.rst)
    * - DR4
      - serious
      - Switch current from the constant-gm current moves VIF from 0.2 V cold to 0.5 V hot.
@@ -54,7 +54,7 @@ extraction.
        rppd units, so VIF follows VDD and the load resistors' corner (S4, S5). The V/R reference
        that did this open loop is gone.
      - gain prints VIF; own rows vif_low and vif_high (0.31 to 0.39 V at every corner).
-     - closed: 0.3144 V at ss_cold to 0.386 V at ff_hot (CI run of 2026-12-21 on commit bc38dff, extracted core), and 0.3145 to 0.3864 V at the six crossings (doc/corners.rst)
+     - closed: 0.3144 V at ss_cold to 0.386 V at ff_hot (CI run of 2026-12-21 on commit b9dc612, extracted core), and 0.3145 to 0.3864 V at the six crossings (doc/corners.rst)
    * - DR5
      - serious
      - A coil Q law that the specification does not give, and a high-Q LNA load that detuned at the
@@ -107,10 +107,12 @@ extraction.
      - The gain transient stops at settling plus two IF periods with a coherence guard (0.05 dB,
        0.3 degree between the last two periods).
      - CI wall time and each testbench's CPU time at tt (table below).
-     - closed: the rows of both configurations took 59 CPU minutes and their faults 10, about 70 in
-       all against the plan's 70 after the IF level loop, and CI took 12 minutes on 8 cores (CI run
-       of 2026-12-21 on commit bc38dff on a quiet machine, testbench times below). The runs of
-       09a7b70 (155 CPU minutes) were made on a loaded machine.
+     - closed against the plan's 130 CPU minutes: the rows of both configurations took 65 CPU
+       minutes and their faults 10, about 75 in all, and CI took 12 minutes on 8 cores (CI run of
+       2026-12-21 on commit b9dc612 on a quiet machine, testbench times below). That is 5 over the
+       plan's estimate of 70 after the IF level loop, spent on the held-phase transients, which
+       now wait for the loop to settle (failures.rst). The runs of 09a7b70 (155 CPU minutes) were
+       made on a loaded machine.
    * - DR12
      - moderate
      - The model fault sat where the model's block runs could not see it.
@@ -140,7 +142,7 @@ extraction.
        the whole receiver loaded. ifloop and rfloop measure the phase margins of the IF level loop
        and the RF pair bias loop by series voltage injection.
      - startup at five corners; own rows if_loop_pm and rf_bias_pm (at least 60 degrees).
-     - closed: the IF level, vbsw and vbrf settle at their operating points at every corner, phase margins 71.5 to 79.6 degrees (IF level loop) and 85.0 to 94.9 degrees (RF pair bias loop) (CI run of 2026-12-21 on commit bc38dff, extracted core), and 73.1 and 88.0 degrees or more at the six crossings (doc/corners.rst)
+     - closed: the IF level, vbsw and vbrf settle at their operating points at every corner, phase margins 71.5 to 79.6 degrees (IF level loop) and 85.0 to 94.9 degrees (RF pair bias loop) (CI run of 2026-12-21 on commit b9dc612, extracted core), and 73.1 and 88.0 degrees or more at the six crossings (doc/corners.rst)
    * - DR16
      - serious
      - A 5 us supply ramp can start the bias core through its gate-line capacitance even when the
@@ -282,7 +284,7 @@ operating-point runs of the schematic.
        and prints a 10 mV step response with the LO running.
      - ifloop and rfloop at every corner and crossing; own rows if_loop_pm and rf_bias_pm.
      - closed: 71.5 to 79.6 degrees at crossovers of 7.7 to 14.6 MHz, step overshoot 1.1 to 3.1 %, and
-       85.0 to 94.9 degrees (CI run of 2026-12-21 on commit bc38dff, extracted core); 73.1 to 78.6 and 88.0 to 100 degrees at the six crossings
+       85.0 to 94.9 degrees (CI run of 2026-12-21 on commit b9dc612, extracted core); 73.1 to 78.6 and 88.0 to 100 degrees at the six crossings
        (doc/corners.rst)
    * - R9
      - moderate
@@ -291,7 +293,7 @@ operating-point runs of the schematic.
      - xmnpb is cascoded to the core diode's VDS and is 2.5 times xmn1 for 25 uA (failures.rst).
      - gain prints each follower's current at every corner.
      - closed: 155 to 379 uA, 246.6 uA at tt against 250 by geometry, the spread being the core
-       current's own (CI run of 2026-12-21 on commit bc38dff, extracted core)
+       current's own (CI run of 2026-12-21 on commit b9dc612, extracted core)
    * - R10
      - moderate
      - The RF pair's bias replica is commented as one finger of 36 but is a 2 um device against 4 um
@@ -301,7 +303,7 @@ operating-point runs of the schematic.
        which brought the pair from 37 to 39 times the replica (36 by geometry) and the tt crossing
        at 105 C under 20 mW (failures.rst).
      - gain prints the RF pair's current at every corner; own row rf_bias_pm.
-     - closed: 2.95 mA at ss_cold to 6.96 mA at ff_hot, 4.66 mA at tt (CI run of 2026-12-21 on commit bc38dff, extracted core); 19.3 mW at tt, 105 C
+     - closed: 2.95 mA at ss_cold to 6.96 mA at ff_hot, 4.66 mA at tt (CI run of 2026-12-21 on commit b9dc612, extracted core); 19.3 mW at tt, 105 C
        (doc/corners.rst)
    * - R11
      - moderate
@@ -320,9 +322,9 @@ operating-point runs of the schematic.
      - Trade conversion gain for compression.
      - own row p1db_margin (-24 dBm at every corner).
      - closed: -23.43 dBm at ss_hot, the worst corner, with cg_margin at 24.96 dB and nf_ss_hot at
-       4.73 dB (CI run of 2026-12-21 on commit bc38dff, extracted core), and -22.85 dBm or more at the six crossings (doc/corners.rst). The IF level loop,
+       4.71 dB (CI run of 2026-12-21 on commit b9dc612, extracted core), and -22.85 dBm or more at the six crossings (doc/corners.rst). The IF level loop,
        which holds the switch current under a large signal, gave most of it. The stretch row nf_stretch
-       is lost at tt (4.33 dB), see failures.rst and signoff/pending
+       is lost at tt (4.32 dB), see failures.rst and signoff/pending
 
 Review of the second-phase plan
 -------------------------------
@@ -371,7 +373,7 @@ covers it is built.
        amplifier 50 uA of output current, and budget the gain window from the measured settling.
      - the settling time after the LO's start; the CPU table.
      - closed: the loop amplifier has 60 uA of output current, and the IF common mode settles within
-       1 mV 48 to 95 ns after the LO starts (CI run of 2026-12-21 on commit bc38dff, extracted core). The gain window opens at 65 ns and holds one IF
+       1 mV 48 to 95 ns after the LO starts (CI run of 2026-12-21 on commit b9dc612, extracted core). The gain window opens at 65 ns and holds one IF
        period, the p1db reference step runs to 115 ns, the model's core run steps at 90 ns and the
        level testbench reads 150 to 200 ns. The CPU table below holds every testbench
    * - S5
@@ -383,7 +385,7 @@ covers it is built.
      - closed: the target is 7/24.06 VDD, 4 mV over the floor at 1.08 V and 6 mV under the ceiling
        at 1.32 V, under the 0.38 V headroom bound at ss_cold (datasheet, Bias and IF level). The
        loop's offset is -0.82 to 1.64 mV in 20 samples, and the IF nodes read 0.3144 to 0.386 V
-       (CI run of 2026-12-21 on commit bc38dff, extracted core) and 0.3145 to 0.3864 V at the six crossings
+       (CI run of 2026-12-21 on commit b9dc612, extracted core) and 0.3145 to 0.3864 V at the six crossings
    * - S6
      - moderate
      - The front end with the divider and the filter draws about 26 mW at tt, over 20 mW, which no row
@@ -397,7 +399,7 @@ Testbench times
 
 Each testbench's run time at tt and its CPU minutes, the sum of every run's time with eight runs
 sharing the eight cores, in the CI run of 2026-12-21 on commit 09a7b70 (merged extraction, the
-lift, a loaded machine) and in the CI run of 2026-12-21 on commit bc38dff (the IF level loop, a
+lift, a loaded machine) and in the CI run of 2026-12-21 on commit b9dc612 (the IF level loop, a
 quiet machine). Each run's time is read from its deck's start to its last record. One ngspice run is
 one thread. The budget is the plan's first table, in CPU minutes.
 
@@ -408,8 +410,8 @@ one thread. The budget is the plan's first table, in CPU minutes.
      - runs in CI
      - one run at tt, 09a7b70
      - CPU minutes, 09a7b70
-     - one run at tt, bc38dff
-     - CPU minutes, bc38dff
+     - one run at tt, b9dc612
+     - CPU minutes, b9dc612
      - budget
    * - gain
      - 5 corners and 60 mismatch samples
@@ -422,43 +424,43 @@ one thread. The budget is the plan's first table, in CPU minutes.
      - 5
      - 405 s
      - 32.7
-     - 152 s
-     - 12.6
+     - 158 s
+     - 13.2
      - 22
    * - noise
      - 5
      - 108 s
      - 9.6
-     - 42 s
-     - 3.7
+     - 56 s
+     - 5.1
      - 14
    * - model, and its fault lna_load
      - 5 and 5
      - 137 s
      - 12.0 and 11.5
-     - 61 s
-     - 5.1 and 5.3
+     - 60 s
+     - 4.9 and 4.6
      - 14
    * - level
      - 5
      - 198 s
      - 18.4
-     - 40 s
-     - 3.4
+     - 37 s
+     - 3.2
      -
    * - ring, s11, ifflat, startup, and the faults of s11 and ifflat
      - 20 and 10
      - 124, 62, 67, 23 s
      - 23.8 and 12.2 (with vrloop)
-     - 47, 26, 24, 8 s
-     - 8.9 and 4.7
+     - 58, 40, 37, 9 s
+     - 12.3 and 5.8
      - 12
    * - ifloop, rfloop
      - 5 and 5
      -
      -
-     - 39 s, 0.3 s
-     - 3.5
+     - 38 s, 0.3 s
+     - 3.4
      -
    * - loopoffset
      - 20 mismatch samples
@@ -471,29 +473,33 @@ one thread. The budget is the plan's first table, in CPU minutes.
      - 1
      - 190 s
      - 3.2
-     - 70 s
-     - 1.2
+     - 77 s
+     - 1.3
      - 6
    * - core (mixer_core.toml)
      - 3
      - 101 s
      - 5.7
-     - 52 s
+     - 51 s
      - 2.8
      - 2
 
-In the CI run on commit bc38dff the indfold rows took 56.6 CPU minutes and 445 s on the eight
-cores, its three faults 10.0 CPU minutes and 188 s, and the mixer_core configuration (DRC, LVS,
-extraction, its row on Magic's netlist and the layout fault) 3 CPU minutes and 75 s. CI took
-715 s (12 minutes) in all, about 70 CPU minutes, against the plan's 70 after the IF level loop. No
-run took over 8 minutes (p1db at ff_cold, 165 s, the longest).
+In the CI run on commit b9dc612 the indfold rows took 61.8 CPU minutes and 487 s on the eight
+cores, its three faults 10.4 CPU minutes and 160 s, and the mixer_core configuration (DRC, LVS,
+extraction, its row on Magic's netlist and the layout fault) 3 CPU minutes and about 75 s. CI took
+736 s (12 minutes) in all, about 75 CPU minutes, against the plan's 130, and 5 over its estimate of
+70 after the IF level loop. No run took over 8 minutes (p1db at ff_cold, 171 s, the longest). The
+CI run on commit bc38dff, whose held-phase testbenches read their plateaus at 58 ns, took 70 CPU
+minutes and 715 s on the same machine.
 
-The two runs were made on machines under different loads, so their ratio is not the circuits'. Beside
-each other, at the start of the same session, ``signoff sim`` of one testbench at tt took 17 s for
-gain and 55 s for level on commit 25b8839, and the CI run on commit bc38dff gave 16 s and 40 s with
-eight runs at once. The level testbench runs 200 ns in place of 350 ns, because the loop settles in
-under 100 ns, and that time pays for the gain testbench's later window (one IF period from 65 ns in
-place of two from 25 ns), the p1db testbench's 40 ns longer first step and the two loop testbenches.
+The two runs in the table were made on machines under different loads, so their ratio is not the
+circuits'. Beside each other, at the start of the same session, ``signoff sim`` of one testbench at
+tt took 17 s for gain and 55 s for level on commit 25b8839, and the CI run on commit b9dc612 gave
+16 s and 37 s with eight runs at once. The level testbench runs 200 ns in place of 350 ns, because
+the loop settles in under 100 ns, and that time pays for the gain testbench's later window (one IF
+period from 65 ns in place of two from 25 ns), the p1db testbench's 40 ns longer first step and the
+two loop testbenches. The held-phase transients grew from 60 to 92 ns and cost the 5 CPU minutes
+over the estimate.
 
 Merged extraction against Magic's
 ---------------------------------

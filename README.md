@@ -28,7 +28,7 @@ IF level loop: senses the four IF nodes, holds their mean at 7/24.06 VDD through
 ## Results
 
 The figures below come from `signoff run signoff/indfold.toml` and `signoff run
-signoff/mixer_core.toml` in the CI run of 2026-12-21 on commit bc38dff, on transistors with the drawn
+signoff/mixer_core.toml` in the CI run of 2026-12-21 on commit b9dc612, on transistors with the drawn
 mixer core simulated from its extraction and the other blocks as schematics, at the five corners of
 the specification. The testbenches simulate Magic's extraction with each device's fingers merged
 (layout/merge_fingers.py), and mixer_core.toml simulates Magic's netlist finger by finger. The model
@@ -40,15 +40,15 @@ doc/datasheet.rst). No trim is used, so every figure is untrimmed.
 |---|---|---|---|---|---|
 | conversion gain at 2 MHz IF (function_tt) | at least 18 dB | 26.28 dB | tt | | met, extracted core |
 | conversion gain at 20 MHz IF, lower of I and Q | at least 18 dB | 24.96 dB | ff_cold | 24.96 to 26.56 dB | met, extracted core |
-| DSB noise figure estimate | at most 6 dB | 4.73 dB | ss_hot | 4.33 to 4.73 dB | met, extracted core |
-| DSB noise figure estimate at typical (stretch) | at most 4 dB | 4.33 dB | tt | | missed, stretch row, on `signoff/pending` |
+| DSB noise figure estimate | at most 6 dB | 4.71 dB | ss_hot | 4.32 to 4.71 dB | met, extracted core |
+| DSB noise figure estimate at typical (stretch) | at most 4 dB | 4.32 dB | tt | | missed, stretch row, on `signoff/pending` |
 | S11, 2.400 to 2.4835 GHz | at most -10 dB | -22.5 dB | ss_hot | -26.6 to -22.5 dB | met, extracted core |
 | image rejection, 20 mismatch samples at -40, 27, 105 C | at least 30 dB | 41.1 dB | 105 C, sample 17 | 41.1 to 58.5 dB | met, extracted core |
 | input 1 dB compression (and own row p1db_margin, -24 dBm) | at least -25 dBm | -23.43 dBm | ss_hot | -23.43 to -19.48 dBm | met, extracted core |
 | power at 1.2 V | at most 20 mW | 16.1 mW | tt | | met, extracted core |
-| IF path flatness, 2 to 20 MHz | at most 0.5 dB | 0.025 dB | ss_cold | 0.010 to 0.025 dB | met, extracted core |
+| IF path flatness, 2 to 20 MHz | at most 0.5 dB | 0.025 dB | ss_hot | 0.010 to 0.025 dB | met, extracted core |
 | bias start-up after a 5 us ramp | at most 10 us | 0.0035 us | ff_cold | 0 to 0.0035 us | met, extracted core |
-| ringing 20 to 25 ns after an RF kick | at most -40 dB | -101.6 dB | ff_cold | -106.1 to -101.6 dB | met, extracted core |
+| ringing 20 to 25 ns after an RF kick | at most -40 dB | -101.6 dB | ff_cold | -106.2 to -101.6 dB | met, extracted core |
 | model gain against the transistors, larger of I and Q | at most 1 dB | 0.064 dB | ff_hot | 0.033 to 0.064 dB | met, model against extracted core |
 | model gain (own row model_cg) | at least 18 dB | 25.0 dB | ff_cold | 25.0 to 26.6 dB | met, model |
 | IF level with the LO running, settled (own rows) | 0.31 to 0.39 V | 0.3144 V, 0.386 V | ss_cold, ff_hot | 0.3144 to 0.386 V | met, extracted core, and at the six crossings |
@@ -62,7 +62,8 @@ The mixer core is clean in DRC and matches its schematic in LVS. Both configurat
 `SIGNOFF PASS`, with every row met at every corner and every planted fault caught, except the
 stretch row nf_stretch, which gates nothing and stands on `signoff/pending`. The crossed corners
 (other supply, temperature and resistor and capacitor pairings) are recorded in doc/corners.rst,
-from `make crossed` run whole on the same commit, and every row holds there too.
+from `make crossed` run whole on commit 62a5a9e, whose circuits and crossed testbenches are the same,
+and every row holds there too.
 
 ![Gain and noise at each corner](doc/plots/corners.png)
 ![Compression at each corner](doc/plots/compression.png)
@@ -78,7 +79,7 @@ simulation are described in doc/datasheet.rst, and the long sweeps on it in doc/
 
 Set-up, the drawn core and the main runs (the mixer core's DRC, LVS, extraction and own row, then
 every row at every corner on the extracted core, 12 minutes for the whole CI run on 8 cores, about
-70 CPU minutes):
+75 CPU minutes):
 
     python3 -m pip install -r requirements.txt
     make all
@@ -108,7 +109,7 @@ While you work on one block, run one testbench at one corner:
     signoff sim signoff/indfold.toml gain --corner tt --samples 0
 
 The crossed corners, which pair the transistor corners with the other supply, temperature or
-resistor and capacitor corner, are run outside CI (39 CPU minutes, 7 minutes on 8 cores, results in
+resistor and capacitor corner, are run outside CI (44 CPU minutes, 8 minutes on 8 cores, results in
 doc/corners.rst):
 
     make -j8 crossed
