@@ -10,11 +10,34 @@ from meas import MeasurementError, gain, image, tone
 from meas.records import read_levels, read_stop
 
 
+def print_front_end_levels(path, lna_ratio):
+    levels = read_levels(path, ["power_mw", "m1", "followers", "rf_pair"])
+    followers = levels["followers"]
+    if len(followers) != 4 or len(levels["rf_pair"]) != 1:
+        raise MeasurementError(f"{path.name}: needs four follower currents and one RF pair current")
+    current_m1, current_replica = levels["m1"]
+    print(f"power_mw = {levels['power_mw'][0]:.4g}")
+    print(f"m1_bias_ratio = {current_m1 / (lna_ratio * current_replica):.4g}")
+    print(f"follower_ua_max = {max(followers) * 1e6:.4g}")
+    print(f"follower_ua_min = {min(followers) * 1e6:.4g}")
+    print(f"rf_pair_ma = {levels['rf_pair'][0] * 1e3:.4g}")
+
+
+def print_receiver_levels(path):
+    levels = read_levels(path, ["power_mw", "vif"])
+    if len(levels["vif"]) != 4 or len(levels["power_mw"]) != 1:
+        raise MeasurementError(f"{path.name}: needs one power and four IF levels")
+    print(f"power_mw = {levels['power_mw'][0]:.4g}")
+    print(f"vif_lo_v = {min(levels['vif']):.4g}")
+    print(f"vif_hi_v = {max(levels['vif']):.4g}")
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("--if-hz", type=float, required=True)
     parser.add_argument("--prf-dbm", type=float, required=True)
-    parser.add_argument("--lna-ratio", type=float, required=True)
+    parser.add_argument("--lna-ratio", type=float)
+    parser.add_argument("--levels", help="the receiver-with-divider record of power and quad IF levels")
     parser.add_argument("--periods", type=int, choices=(1, 2), default=2)
     args = parser.parse_args()
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -24,18 +47,14 @@ def main():
     wave = tone.read_wrdata(folder / "gain_if.txt", ["ifip", "ifin", "ifqp", "ifqn"])
     tone.require_stop(wave["time"], read_stop(folder / "gain_stop.txt"))
 
-    # Power and the bias currents
+    # Power and the bias currents, or the quad IF levels behind the divider
     print("gain_post: reading DC levels", file=sys.stderr)
-    levels = read_levels(folder / "gain_dc.txt", ["power_mw", "m1", "followers", "rf_pair"])
-    followers = levels["followers"]
-    if len(followers) != 4 or len(levels["rf_pair"]) != 1:
-        raise MeasurementError("gain_dc.txt: needs four follower currents and one RF pair current")
-    current_m1, current_replica = levels["m1"]
-    print(f"power_mw = {levels['power_mw'][0]:.4g}")
-    print(f"m1_bias_ratio = {current_m1 / (args.lna_ratio * current_replica):.4g}")
-    print(f"follower_ua_max = {max(followers) * 1e6:.4g}")
-    print(f"follower_ua_min = {min(followers) * 1e6:.4g}")
-    print(f"rf_pair_ma = {levels['rf_pair'][0] * 1e3:.4g}")
+    if args.levels:
+        print_receiver_levels(folder / args.levels)
+    else:
+        if args.lna_ratio is None:
+            raise MeasurementError("--lna-ratio is needed without --levels")
+        print_front_end_levels(folder / "gain_dc.txt", args.lna_ratio)
 
     # IF tones over the last IF periods, each half of the window checked against the other
     print("gain_post: fitting the IF tones", file=sys.stderr)

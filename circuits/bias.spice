@@ -1,6 +1,6 @@
 * Bias cell
 
-.subckt bias vdd vss ilna vbrf vbrep vpbuf vpg
+.subckt bias vdd vss ilna vbrf vbrep vpbuf vpg idiv
 
 * Constant-gm core
 xmn1 vng vng vss vss sg13_lv_nmos w=40u l=1u ng=4 ; 10 uA at 0.25 uA/um, deep weak inversion holds the current cold
@@ -16,6 +16,9 @@ xmsu vpg nsu vng vss sg13_lv_nmos w=1u l=1u ng=1 ; kicks both gate lines, gate-s
 
 * LNA bias current
 xmpln ilna vpg vdd vdd sg13_lv_pmos w=100u l=1u ng=10 ; 10 units, 100 uA
+
+* LO divider tail current
+xmpdiv idiv vpg vdd vdd sg13_lv_pmos w=40u l=1u ng=4 ; 4 units, 40 uA, ten times in each latch tail
 
 * RF pair gate bias
 * The replica's drain is held 0.15 to 0.4 V under vdd, near the pair's drains, because at

@@ -750,3 +750,72 @@ ss_cold. The plateaus are now read 91 ns after the LO starts, where the common m
 1.1 mV of its settled level at every corner: the noise estimate at ss_cold reads 4.32 dB and the
 held on-current lies 2.0 % from the running one (signoff sim, extracted core). gain2m's window
 moved to 65 ns for the same reason.
+
+LO divider output stages at the slow corners
+--------------------------------------------
+
+The first divider coupled each CML output into an inverter self-biased at its trip point, then
+tapered by four into the LO pin. At ss_hot and ss_cold the pins stayed at a rail (signoff sim,
+divider testbench). At 1.08 V the two thresholds add up to about the supply at ss_cold, so an
+inverter at its trip point runs in weak inversion: an AC run read a gain of 0.67 at 2.4 GHz at
+ss_cold and 1.0 at ss_hot for a fanout of one. The input stage is now class AB, its NMOS gate held
+at a reference for 150 uA and its PMOS gate self-biased from its output, and an AC-coupled
+self-biased slicer follows it. The CML latches were also too slow at ss_hot with 2 kohm loads and
+25 fF on each node (the division stopped); they now run 0.45 to 0.6 mA into 1.14 kohm with a wider
+clock pair.
+
+LO divider power
+----------------
+
+The divider is budgeted at 6 mW at tt. The LO pins take about 0.3 pF each, measured as the
+divider's supply current against fixed 120 fF loads, so they alone draw 4.2 mW at 2.44 GHz and
+1.2 V, and the two CML latches 1.5 mW. The attempts (divider testbench at tt, schematic, each with
+the receiver as the load):
+
+- Attempt 1: self-biased input inverters, CML latches at 0.4 mA, a final inverter of 24 um NMOS and
+  60 um PMOS. 10.6 mW, but the slow corners did not divide (above).
+- Attempt 2: class-AB input stage and a taper of 2.5 to a final inverter of 40 um and 100 um.
+  14.1 mW, edges of 42 ps at tt and 88 to 93 ps at ss_hot, and no full swing at ss_cold.
+- Attempt 3, kept: the same front with a final inverter of 25 um and 75 um. 13.2 mW, edges of
+  51.9 ps at tt and 84 to 93 ps at the ss corners.
+
+The row divider_power stays open. The pins and latches leave 0.3 mW for drivers that must switch
+0.3 pF in 50 ps at 1.08 V, so the row cannot be met while the edge row stands. The chain's own
+power row (23 mW) is missed by the same amount, at 28.3 mW.
+
+LO divider edges
+----------------
+
+The final inverter alone, driven by 30 ps edges into 285 fF, needs 48 um of NMOS for 50 ps at ss_hot
+(AC-coupled test deck, schematic). Its input must then be driven with a taper of about 1.7, which
+roughly triples the drivers' power. The attempts are those of the power entry: 51 ps at tt and 95 ps
+at ss_hot, then 42 ps and 88 to 93 ps, then 51.9 ps and 84 to 93 ps (kept). The row lo_edge stays
+open. The receiver's conversion gain with these edges is 25.0 dB at ss_cold against 25.02 dB with
+the testbench LO, so the slower edges cost the gain nothing measurable.
+
+LO divider I/Q phase error under mismatch
+-----------------------------------------
+
+Without mismatch the I/Q phase error is within 0.45 degrees at every corner, but the worst of 20
+mismatch samples at 27 C reads several degrees (divider testbench, schematic, sample 9 the worst each
+time). Offsets applied one at a time in a test deck gave the sensitivities: 0.15 degrees a millivolt
+on a master clock device, 0.05 on the input stage's NMOS and on the slicer's devices, 0.03 on a
+track device, and 1.7 degrees for a master tail 10 % off the slave's. The attempts:
+
+- Attempt 1: clock pair 16 um by 0.13 um, tails 15 um by 0.5 um. Sigma 1.62 degrees, worst -4.15.
+- Attempt 2: clock pair 64 um, four times the area, with 1 pF input coupling. Sigma 1.61, worst
+  -4.49, so the clock pair is not the main share.
+- Attempt 3, kept: clock pair back at 16 um, tails 30 um by 1 um. Sigma 1.58, worst -3.76.
+
+The remaining share is spread over the four chains' input stages and slicers, whose devices hold
+0.4 to 1.6 um2 each at 0.13 um length. Four times their area would quarter it with the drivers'
+power rising to match. The row lo_iq_error_mismatch stays open. The receiver's image rejection
+with the divider, the row that the error serves, holds 30 dB in its 10 mismatch samples.
+
+LO divider at 5.2 GHz on the slow corners
+-----------------------------------------
+
+With LO2 at 5.2 GHz the pins no longer reach the rails at ss_cold, and at ss_hot they skip edges
+(ratio 2.009). 4.6 GHz and the band's centre divide by 2.000 at every corner. The drivers are the
+limit, as in the edge entry; the latches alone divide at 5.2 GHz at both corners. The row
+divider_ratio stays open until the drivers are resized.

@@ -210,3 +210,19 @@ def test_noise_conversion_gains_refuse_a_short_run(tmp_path):
     (tmp_path / "noise_stop.txt").unlink()
     with pytest.raises(MeasurementError, match="noise_stop.txt"):
         conversion_gains(tmp_path, -40.0, 20e6)
+
+
+@pytest.mark.parametrize("levels, code_ok", [("0.352 0.349 0.351 0.350", True), ("0.350 0.351 0.349 0.352", True),
+                                             ("0.350 0.351 0.349", False)])
+def test_gain_post_receiver_levels(tmp_path, levels, code_ok):
+    gain_run(tmp_path)
+    (tmp_path / "rx_dc.txt").write_text(f"power_mw 28.3\nvif {levels}\n")
+    code, figures = run_post(tmp_path, "gain_post.py", ["--if-hz", "20e6", "--prf-dbm", "-40", "--periods", "2",
+                                                        "--levels", "rx_dc.txt"])
+    assert (code == 0) == code_ok
+    if code_ok:
+        assert figures["vif_lo_v"] == pytest.approx(0.349)
+        assert figures["vif_hi_v"] == pytest.approx(0.352)
+        assert figures["power_mw"] == pytest.approx(28.3)
+        assert figures["cg_db"] == pytest.approx(26.0, abs=0.01)
+        assert "m1_bias_ratio" not in figures

@@ -1,0 +1,147 @@
+"""LO divider measurement tests"""
+import math
+
+import numpy as np
+import pytest
+
+from meas import MeasurementError, lo
+from test_p1db_post import run_post
+from test_tone import write_wrdata
+
+VDD = 1.2
+LO_HZ = 2.44e9
+PERIOD = 1.0 / LO_HZ
+STEP = 0.5e-12
+
+
+def trapezoid(time, duty=0.5, rise=40e-12, fall=40e-12, delay=0.0, period=PERIOD, vdd=VDD):
+    """0 to vdd square wave whose 0 to 100 % edges take rise and fall, high for duty of a period
+    measured at half the swing."""
+    phase = np.mod(time - delay, period)
+    fall_start = duty * period + 0.5 * (rise - fall)
+    rising = np.clip(phase / rise, 0.0, 1.0)
+    falling = np.clip((phase - fall_start) / fall, 0.0, 1.0)
+    return vdd * (rising - falling)
+
+
+def record(stop=12 * PERIOD):
+    return np.arange(0.0, stop, STEP)
+
+
+@pytest.mark.parametrize("duty", [0.45, 0.5, 0.53])
+def test_duty_cycle_of_a_known_square(duty):
+    time = record()
+    found = lo.duty_cycle(time, trapezoid(time, duty, 30e-12, 60e-12), VDD / 2, 2 * PERIOD)
+    print(f"duty {duty * 100:.1f} %: read {found:.3f} %")
+    assert found == pytest.approx(100 * duty, abs=0.05)
+
+
+def test_edges_in_their_order():
+    time = record()
+    rise, fall = lo.edge_times(time, trapezoid(time, 0.5, 30e-12, 60e-12), 0.1 * VDD, 0.9 * VDD,
+                               2 * PERIOD)
+    print(f"10 to 90 %: rise {rise * 1e12:.2f} ps, fall {fall * 1e12:.2f} ps")
+    assert rise == pytest.approx(24e-12, abs=0.2e-12)
+    assert fall == pytest.approx(48e-12, abs=0.2e-12)
+
+
+def test_edges_fail_without_full_swing():
+    time = record()
+    with pytest.raises(MeasurementError):
+        lo.edge_times(time, 0.2 + 0.6 * trapezoid(time), 0.1 * VDD, 0.9 * VDD, 2 * PERIOD)
+
+
+@pytest.mark.parametrize("divide", [1, 2, 4])
+def test_division_ratio(divide):
+    time = record(24 * PERIOD)
+    lo2 = 0.2 * np.sin(2 * math.pi * 2 * LO_HZ * time)
+    output = trapezoid(time, period=divide / (2 * LO_HZ)) - VDD / 2
+    found = lo.division_ratio(time, lo2, output, 4 * PERIOD)
+    print(f"divide by {divide}: ratio {found:.5f}")
+    assert found == pytest.approx(divide, abs=1e-3)
+
+
+def quadrature_pair(time, lag_deg):
+    delay = lag_deg / 360.0 * PERIOD
+    in_phase = trapezoid(time) - trapezoid(time, delay=PERIOD / 2)
+    quadrature = trapezoid(time, delay=delay) - trapezoid(time, delay=delay + PERIOD / 2)
+    return in_phase, quadrature
+
+
+@pytest.mark.parametrize("lag_deg", [88.0, 90.0, 90.5, 92.0])
+def test_quadrature_error_of_a_known_lag(lag_deg):
+    time = record()
+    in_phase, quadrature = quadrature_pair(time, lag_deg)
+    error = lo.quadrature_error_deg(time, in_phase, quadrature, LO_HZ, 8)
+    print(f"Q lags I by {lag_deg} deg: error {error:+.4f} deg")
+    assert error == pytest.approx(lag_deg - 90.0, abs=0.01)
+
+
+def test_swapped_phases_fail():
+    time = record()
+    in_phase, quadrature = quadrature_pair(time, 90.0)
+    with pytest.raises(MeasurementError, match="lags"):
+        lo.quadrature_error_deg(time, quadrature, in_phase, LO_HZ, 8)
+
+
+def test_short_record_fails():
+    time = record(3 * PERIOD)
+    with pytest.raises(MeasurementError):
+        lo.duty_cycle(time, trapezoid(time), VDD / 2, 0.0)
+    with pytest.raises(MeasurementError):
+        lo.quadrature_error_deg(time, *quadrature_pair(time, 90.0), LO_HZ, 8)
+
+
+def test_garbled_record_fails():
+    time = record()
+    value = trapezoid(time)
+    value[len(value) // 2] = math.nan
+    with pytest.raises(MeasurementError):
+        lo.duty_cycle(time, value, VDD / 2, 0.0)
+
+
+@pytest.mark.parametrize("values", [[1.9985, 2.0004, 2.0], [2.0, 2.0004, 1.9985]])
+def test_worst_in_both_orders(values):
+    assert lo.worst(values, 2.0) == 1.9985
+    assert lo.worst([51.0, 47.5], 50.0) == 47.5
+    assert lo.worst([47.5, 51.0], 50.0) == 47.5
+
+
+def write_run(folder, lag_deg=90.0, duty=0.5, stop=16 * PERIOD, stop_file=None):
+    time = record(stop)
+    lo2 = 0.2 * np.sin(2 * math.pi * 2 * LO_HZ * time + 0.3)
+    delay = lag_deg / 360.0 * PERIOD
+    pins = [trapezoid(time, duty), trapezoid(time, duty, delay=PERIOD / 2),
+            trapezoid(time, duty, delay=delay), trapezoid(time, duty, delay=delay + PERIOD / 2)]
+    rows = []
+    for index, moment in enumerate(time):
+        values = [lo2[index], -lo2[index]] + [pin[index] for pin in pins]
+        rows.append([item for value in values for item in (moment, value)])
+    write_wrdata(folder / "divider_lo.txt", rows)
+    (folder / "divider_stop.txt").write_text(f"tstop {float(time[-1] if stop_file is None else stop_file)!r}\n")
+    (folder / "divider_dc.txt").write_text(f"power_mw 5.5\nvdd {VDD}\n")
+
+
+def test_post_reads_a_known_run(tmp_path):
+    write_run(tmp_path, lag_deg=91.0, duty=0.49)
+    code, figures = run_post(tmp_path, "divider_post.py")
+    assert code == 0
+    assert figures["division_ratio"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["iq_error_deg"] == pytest.approx(1.0, abs=0.02)
+    assert figures["duty_min_pct"] == pytest.approx(49.0, abs=0.1)
+    assert figures["edge_max_ps"] == pytest.approx(32.0, abs=0.5)
+    assert figures["power_mw"] == pytest.approx(5.5)
+
+
+def test_post_fails_on_a_cut_record(tmp_path):
+    write_run(tmp_path, stop_file=20 * PERIOD)
+    code, figures = run_post(tmp_path, "divider_post.py")
+    assert code != 0
+    assert "iq_error_deg" not in figures
+
+
+def test_post_fails_on_a_missing_level(tmp_path):
+    write_run(tmp_path)
+    (tmp_path / "divider_dc.txt").write_text("power_mw 5.5\n")
+    code, _ = run_post(tmp_path, "divider_post.py")
+    assert code != 0
