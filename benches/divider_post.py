@@ -24,12 +24,20 @@ def main():
     vdd = levels["vdd"][0]
     print(f"power_mw = {levels['power_mw'][0]:.4g}")
 
-    # Division ratio of every pin over the last periods
+    # LO cycles per LO2 cycle at every pin, 0.5 for a division by two
     lo2 = wave["lo2p"] - wave["lo2n"]
+    cycles = [lo.cycles_per_input_cycle(time, lo2, wave[pin] - 0.5 * vdd, 2 * READ_PERIODS) for pin in PINS]
+    print(f"divider_post: LO cycles per LO2 cycle {', '.join(f'{value:.4f}' for value in cycles)}",
+          file=sys.stderr)
+    print(f"lo_per_lo2 = {lo.worst(cycles, 0.5):.5g}")
+    if min(cycles) < 0.25:
+        print("divider_post: a pin does not toggle, so no other figure is measured", file=sys.stderr)
+        return
+
+    # Division ratio of every pin from its mean period
     lo2_period = lo.mean_period(time, lo2, 0.0, time[0])
     start = time[-1] - 2 * READ_PERIODS * lo2_period
     ratios = [lo.division_ratio(time, lo2, wave[pin] - 0.5 * vdd, start) for pin in PINS]
-    print(f"divider_post: ratios {', '.join(f'{ratio:.5f}' for ratio in ratios)}", file=sys.stderr)
     print(f"division_ratio = {lo.worst(ratios, 2.0):.5g}")
 
     # Duty cycle and edges of every pin

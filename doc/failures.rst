@@ -815,7 +815,8 @@ with the divider, the row that the error serves, holds 30 dB in its 10 mismatch 
 LO divider at 5.2 GHz on the slow corners
 -----------------------------------------
 
-With LO2 at 5.2 GHz the pins no longer reach the rails at ss_cold, and at ss_hot they skip edges
-(ratio 2.009). 4.6 GHz and the band's centre divide by 2.000 at every corner. The drivers are the
-limit, as in the edge entry; the latches alone divide at 5.2 GHz at both corners. The row
-divider_ratio stays open until the drivers are resized.
+With LO2 at 5.2 GHz the pins no longer swing between 10 and 90 % of the supply at ss_cold, so the
+divider testbench gives no figures there. At ss_hot they still make one LO cycle per two LO2
+cycles, but with 101 ps edges and 54.5 % duty. 4.6 GHz and the band's centre divide by two at every
+corner. The drivers are the limit, as in the edge entry; the latches alone divide at 5.2 GHz at both
+corners. The row divider_ratio stays open until the drivers are resized.

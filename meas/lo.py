@@ -48,6 +48,22 @@ def division_ratio(time, lo2, output, start):
     return mean_period(time, output, 0.0, start) / mean_period(time, lo2, 0.0, start)
 
 
+def cycles_per_input_cycle(time, lo2, output, input_cycles):
+    """Rising zero crossings of output over the last input_cycles whole periods of lo2, per period.
+
+    A divider by two reads exactly 0.5 and a dead output 0, so the figure exists whenever LO2 does.
+    """
+    time, lo2 = _check(time, lo2)
+    _, output = _check(time, output)
+    edges = crossings(time, lo2, 0.0, True)
+    if edges.size < input_cycles + 1:
+        raise MeasurementError(f"LO2 has only {max(edges.size - 1, 0)} periods")
+    start, stop = edges[-input_cycles - 1], edges[-1]
+    outputs = crossings(time, output, 0.0, True)
+    count = np.count_nonzero((outputs >= start) & (outputs < stop))
+    return count / input_cycles
+
+
 def duty_cycle(time, value, level, start):
     """Fraction of each whole period after start that value spends above level, in percent."""
     time, value = _check(time, value)

@@ -145,3 +145,27 @@ def test_post_fails_on_a_missing_level(tmp_path):
     (tmp_path / "divider_dc.txt").write_text("power_mw 5.5\n")
     code, _ = run_post(tmp_path, "divider_post.py")
     assert code != 0
+
+
+@pytest.mark.parametrize("divide, expected", [(2, 0.5), (1, 1.0), (4, 0.25), (0, 0.0)])
+def test_cycles_per_input_cycle(divide, expected):
+    time = record(24 * PERIOD)
+    lo2 = 0.2 * np.sin(2 * math.pi * 2 * LO_HZ * time + 0.3)
+    if divide:
+        output = trapezoid(time, period=divide / (2 * LO_HZ)) - VDD / 2
+    else:
+        output = np.full_like(time, 0.4)
+    assert lo.cycles_per_input_cycle(time, lo2, output, 16) == expected
+
+
+def test_post_reads_a_dead_pin(tmp_path):
+    write_run(tmp_path)
+    path = tmp_path / "divider_lo.txt"
+    rows = [line.split() for line in path.read_text().splitlines()]
+    for row in rows:
+        row[5] = "1.20000000e+00"
+    path.write_text("".join(" ".join(row) + "\n" for row in rows))
+    code, figures = run_post(tmp_path, "divider_post.py")
+    assert code == 0
+    assert figures["lo_per_lo2"] == 0.0
+    assert "iq_error_deg" not in figures
