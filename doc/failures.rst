@@ -807,9 +807,18 @@ track device, and 1.7 degrees for a master tail 10 % off the slave's. The attemp
   -4.49, so the clock pair is not the main share.
 - Attempt 3, kept: clock pair back at 16 um, tails 30 um by 1 um. Sigma 1.58, worst -3.76.
 
-The remaining share is spread over the four chains' input stages and slicers, whose devices hold
-0.4 to 1.6 um2 each at 0.13 um length. Four times their area would quarter it with the drivers'
-power rising to match. The row lo_iq_error_mismatch stays open. The receiver's image rejection
+- Attempt 4: each PMOS of the chains and the clock devices drawn as six separate instances, so
+  that each draws its own 2 nm length offset (1.5 % of a 0.13 um gate, whatever the width), the
+  clock pair at 72 um with 1 pF input coupling, and the input stage's NMOS at 6 um by 0.26 um.
+  Sigma 1.28, worst 2.80 (sample 4), but the latches and drivers no longer switched fully at
+  ss_cold and ss_hot, even at the band's centre, and it drew 0.3 mW more. Not kept.
+
+Runs of a test deck with the divider alone into 300 fF, with one mismatch source at a time, split
+the error of attempt 4 into 0.85 degrees from threshold offsets, 0.66 from length offsets, 0.34 from
+mobility and 0.05 from width. Most of it sits in the four chains' input stages and slicers, whose
+devices hold 0.4 to 1.6 um2 each at 0.13 um length, and in the clock pairs. Four times their area
+would halve it, with the drivers' power and the slow corners' speed paying for it. The row
+lo_iq_error_mismatch stays open. The receiver's image rejection
 with the divider, the row that the error serves, holds 30 dB in its 10 mismatch samples.
 
 LO divider at 5.2 GHz on the slow corners
