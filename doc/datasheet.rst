@@ -447,6 +447,163 @@ corners (doc/corners.rst).
 
 The plots are drawn by ``make plots`` (``doc/plots/make_plots.py``) from the records of the same run.
 
+LO divider
+----------
+
+lo_divider (circuits/lo_divider.spice) takes the VCO's differential output at twice the LO and
+gives the four LO phases at the front end's LO pins. circuits/indfold_rx.spice joins it to the front
+end, with the divider's tail current taken from the bias cell's constant-gm core.
+
+Two CML latches in a loop divide LO2 by two. Each latch has 1.14 kohm rppd loads and a 15-replica
+NMOS tail, and both latches' clock pairs take LO2 through 216 fF MIMs. The master gives I and the
+slave Q, half an LO2 period later, so Q lags I by 90 degrees by wiring. Each of the four latch
+outputs drives its own chain: a class-AB input stage whose NMOS gate sits at a reference and whose
+PMOS gate is self-biased from its output, an AC-coupled slicer self-biased at its trip point, and a
+taper of 2.5 into the pin. Weak cross-coupled inverters between the two slicers of a phase pull
+their edges together, which holds each pin near 50 % duty. The operating point leaves both latches
+balanced, so the testbenches start them off balance, and noise does the same on silicon.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - LO2P, LO2N
+     - input
+     - twice the LO, 4.800 to 4.963 GHz, AC-coupled inside the divider; the testbenches drive a
+       sine of 0.2 V peak on each side through 50 ohm
+   * - LOIP, LOIN, LOQP, LOQN
+     - output
+     - 0 to VDD square waves at the LO, Q lagging I by 90 degrees, into the front end's LO pins
+   * - IDIV
+     - input
+     - 40 uA at tt from the bias cell (four units of its constant-gm core)
+   * - VDD, VSS
+     - supply
+     - the front end's
+
+indfold_rx has the ports RFIN, LO2P, LO2N, IFIP, IFIN, IFQP, IFQN, VDD and VSS.
+
+The divider's rows are read by the divider testbench at the receiver's LO pins, with the whole front
+end as their load, over the last 16 LO2 periods of a 14 ns transient. The receiver rows come from
+the rxgain testbench, the gain testbench's RF tone and IF loads with the divider in place of the
+bench LO, read over one IF period from 115 to 165 ns. The divider is a schematic and the mixer
+core is its extraction (CI run of 2026-12-22 on commit d964fd1).
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - worst
+     - where
+     - range
+     - status
+   * - LO cycles per LO2 cycle, LO2 at 4.8815 GHz (lo_division)
+     - 0.5
+     - 0.5
+     - every corner
+     - 0.5
+     - met
+   * - LO cycles per LO2 cycle, LO2 at 4.6 and 5.2 GHz (divider_ratio)
+     - 0.5
+     - no figure
+     - ss_cold, 5.2 GHz
+     - 0.5 in the other nine runs
+     - open, on signoff/pending
+   * - I/Q phase error at the LO pins (lo_iq_error)
+     - within 1 degree
+     - -0.378 degrees
+     - ss_hot
+     - -0.378 to -0.011 degrees
+     - met
+   * - I/Q phase error, worst of 20 mismatch samples at 27 C (lo_iq_error_mismatch)
+     - within 1 degree
+     - -3.76 degrees
+     - sample 9
+     - -3.76 to 1.85 degrees
+     - missed, on signoff/pending
+   * - duty cycle at the LO pins (lo_duty_low, lo_duty_high)
+     - 48 to 52 %
+     - 48.67 %, 51.94 %
+     - ss_cold, ff_hot
+     - 48.67 to 51.94 %
+     - met
+   * - 10 to 90 % edge at the LO pins (lo_edge)
+     - at most 50 ps
+     - 93.0 ps
+     - ss_cold
+     - 36.2 to 93.0 ps
+     - missed, on signoff/pending
+   * - divider power at tt (divider_power)
+     - at most 6 mW
+     - 13.26 mW
+     - tt
+     - 
+     - missed, on signoff/pending
+   * - receiver conversion gain with the divider (rx_cg)
+     - at least 20 dB
+     - 24.92 dB
+     - ss_cold
+     - 24.92 to 26.77 dB
+     - met
+   * - IFQ phase minus IFI phase with the divider (rx_quadrature)
+     - 85 to 95 degrees
+     - 89.51 degrees
+     - ss_cold
+     - 89.51 to 89.89 degrees
+     - met
+   * - receiver image rejection, worst of 10 mismatch samples at 27 C (rx_irr)
+     - at least 30 dB
+     - 30.92 dB
+     - sample 9
+     - 30.92 to 48.16 dB
+     - met
+   * - quad IF level with the divider, settled (rx_vif_low, rx_vif_high)
+     - 0.31 to 0.39 V
+     - 0.3135 V, 0.3858 V
+     - ss_cold, ff_hot
+     - 0.3135 to 0.3858 V
+     - met
+   * - receiver power with the divider at tt (chain_power)
+     - at most 23 mW
+     - 28.39 mW
+     - tt
+     - 
+     - missed, on signoff/pending
+   * - receiver power with the divider at tt (chain_power_stretch)
+     - at most 20 mW
+     - 28.39 mW
+     - tt
+     - 
+     - missed, stretch row
+
+The I/Q phase error, the edge, the divider's power, the chain's power and the division at 5.2 GHz
+on the slow corners stand on signoff/pending, with their attempts in doc/failures.rst. At 1.08 V
+the drivers are slower than the pins need, and the pins and latches alone draw 5.7 mW at tt. The
+receiver's own figures hold with the divider: the conversion gain is within 0.21 dB of the bench
+LO's at every corner (24.92 against 25.12 dB at ss_cold), and the image rejection holds 30 dB in the worst of 10 mismatch samples
+although the divider's phase error reaches several degrees in a few of them.
+
+The divider's operating point leaves its pins near the supply. From there the quad gates' coupling
+capacitors must recharge to their running mean once the divider starts, and the IF level settles
+about 30 ns later than from the bench LO's mid-supply start. The rxgain testbench starts the pins
+from mid-supply, as the gain testbench starts its LO.
+
+Using the front end with the divider or with an external LO
+-----------------------------------------------------------
+
+With the divider, instantiate indfold_rx and drive LO2P and LO2N from the VCO buffer through
+AC coupling of your own or directly, with at least 0.2 V peak on each side. The divider takes its
+bias from the front end's bias cell, so it needs no other pin, and it adds its power (13.26 mW at
+tt) to the front end's.
+
+With an external quadrature LO, instantiate indfold and drive LOIP, LOIN, LOQP and LOQN with 0 to
+VDD square waves at 50 % duty, Q lagging I by 90 degrees, through 50 ohm or a driver of your own.
+The specification's rows are measured that way. In indfold the bias cell's divider output is tied
+to its source and draws nothing.
+
 Drawn mixer core
 ----------------
 

@@ -6,7 +6,8 @@ figure from -40 to 105 C on a 1.08 to 1.32 V supply. The mixer is folded with LC
 pair takes its drain and tail currents through coils, so the PMOS switching quads sit on the drain
 nodes with their own bias and no signal path stacks more than a switch and a resistor below a coil.
 The technique follows the 1 V receivers of "Design Examples of CMOS RF Transceivers" (sections 4.1 and
-4.2).
+4.2). A quadrature LO divider (lo_divider) makes the four LO phases from the VCO at twice the LO, and
+indfold_rx joins it to the front end.
 
 ```
                  VDD                    VDD    VDD
@@ -23,12 +24,21 @@ A, B --> PMOS quad I (LOIP, LOIN) --> RL to VSS --> PMOS follower --> IFIP, IFIN
 A, B --> PMOS quad Q (LOQP, LOQN) --> RL to VSS --> PMOS follower --> IFQP, IFQN
 bias: constant-gm core with start-up, LNA bias, RF pair bias loop, follower bias
 IF level loop: senses the four IF nodes, holds their mean at 7/24.06 VDD through the quad gate bias vbsw
+
+indfold_rx:
+LO2P, LO2N --Cc--> CML latch (master) <--> CML latch (slave)      divide by two, tails from the bias cell
+                     |                      |
+                     I                      Q, half an LO2 period later
+                     |                      |
+      class-AB stage, AC-coupled slicer, taper of 2.5  (one chain a pin)
+                     |                      |
+               LOIP, LOIN             LOQP, LOQN  --> indfold
 ```
 
 ## Results
 
 The figures below come from `signoff run signoff/indfold.toml` and `signoff run
-signoff/mixer_core.toml` in the CI run of 2026-12-21 on commit b9dc612, on transistors with the drawn
+signoff/mixer_core.toml` in the CI run of 2026-12-22 on commit d964fd1, on transistors with the drawn
 mixer core simulated from its extraction and the other blocks as schematics, at the five corners of
 the specification. The testbenches simulate Magic's extraction with each device's fingers merged
 (layout/merge_fingers.py), and mixer_core.toml simulates Magic's netlist finger by finger. The model
@@ -43,27 +53,48 @@ doc/datasheet.rst). No trim is used, so every figure is untrimmed.
 | DSB noise figure estimate | at most 6 dB | 4.71 dB | ss_hot | 4.32 to 4.71 dB | met, extracted core |
 | DSB noise figure estimate at typical (stretch) | at most 4 dB | 4.32 dB | tt | | missed, stretch row, on `signoff/pending` |
 | S11, 2.400 to 2.4835 GHz | at most -10 dB | -22.5 dB | ss_hot | -26.6 to -22.5 dB | met, extracted core |
-| image rejection, 20 mismatch samples at -40, 27, 105 C | at least 30 dB | 41.1 dB | 105 C, sample 17 | 41.1 to 58.5 dB | met, extracted core |
+| image rejection, 20 mismatch samples at -40, 27, 105 C | at least 30 dB | 41.2 dB | 105 C, sample 17 | 41.2 to 58.5 dB | met, extracted core |
 | input 1 dB compression (and own row p1db_margin, -24 dBm) | at least -25 dBm | -23.43 dBm | ss_hot | -23.43 to -19.48 dBm | met, extracted core |
 | power at 1.2 V | at most 20 mW | 16.1 mW | tt | | met, extracted core |
 | IF path flatness, 2 to 20 MHz | at most 0.5 dB | 0.025 dB | ss_hot | 0.010 to 0.025 dB | met, extracted core |
 | bias start-up after a 5 us ramp | at most 10 us | 0.0035 us | ff_cold | 0 to 0.0035 us | met, extracted core |
 | ringing 20 to 25 ns after an RF kick | at most -40 dB | -101.6 dB | ff_cold | -106.2 to -101.6 dB | met, extracted core |
-| model gain against the transistors, larger of I and Q | at most 1 dB | 0.064 dB | ff_hot | 0.033 to 0.064 dB | met, model against extracted core |
+| model gain against the transistors, larger of I and Q | at most 1 dB | 0.062 dB | ff_hot | 0.028 to 0.062 dB | met, model against extracted core |
 | model gain (own row model_cg) | at least 18 dB | 25.0 dB | ff_cold | 25.0 to 26.6 dB | met, model |
-| IF level with the LO running, settled (own rows) | 0.31 to 0.39 V | 0.3144 V, 0.386 V | ss_cold, ff_hot | 0.3144 to 0.386 V | met, extracted core, and at the six crossings |
+| IF level with the LO running, settled (own rows) | 0.31 to 0.39 V | 0.3142 V, 0.3859 V | ss_cold, ff_hot | 0.3142 to 0.3859 V | met, extracted core, and at the six crossings |
 | IF level loop phase margin (own row) | at least 60 degrees | 71.5 degrees | ff_cold | 71.5 to 79.6 degrees | met, extracted core |
-| IF level loop offset, 20 mismatch samples at tt (own row) | within 3 mV | 1.64 mV | sample 5 | -0.82 to 1.64 mV | met |
+| IF level loop offset, 20 mismatch samples at tt (own row) | within 3 mV | 2.35 mV | sample 18 | -0.86 to 2.35 mV | met |
 | RF pair bias loop phase margin (own row) | at least 60 degrees | 85.0 degrees | ff_hot | 85.0 to 94.9 degrees | met |
 | IF level settling within 1 mV after the LO starts | | 95 ns | ss_cold | 48 to 95 ns | printed, no limit |
 | core gain from the RF pair's gate (mixer_core.toml) | at least 4.8 dB | 5.48 dB | ss_hot | 5.48 to 5.96 dB | met, extracted core |
 
-The mixer core is clean in DRC and matches its schematic in LVS. Both configurations end in
-`SIGNOFF PASS`, with every row met at every corner and every planted fault caught, except the
-stretch row nf_stretch, which gates nothing and stands on `signoff/pending`. The crossed corners
+The receiver with its LO divider (indfold_rx, the divider as a schematic driving the same
+front end, LO2 at 0.2 V peak on each side through 50 ohm) gives these figures in the same run:
+
+| figure | limit | worst | where | range over the run | status |
+|---|---|---|---|---|---|
+| LO cycles per LO2 cycle at 4.8815 GHz | 0.5 | 0.5 | every corner | | met |
+| LO cycles per LO2 cycle at 4.6 and 5.2 GHz | 0.5 | no figure | ss_cold, 5.2 GHz | 0.5 in the other nine runs | open, on `signoff/pending` |
+| I/Q phase error at the LO pins | within 1 degree | -0.38 degrees | ss_hot | -0.38 to -0.01 degrees | met |
+| I/Q phase error, 20 mismatch samples at 27 C | within 1 degree | -3.76 degrees | sample 9 | -3.76 to 1.85 degrees | missed, on `signoff/pending` |
+| duty cycle at the LO pins | 48 to 52 % | 48.67 %, 51.94 % | ss_cold, ff_hot | 48.67 to 51.94 % | met |
+| 10 to 90 % edge at the LO pins | at most 50 ps | 93.0 ps | ss_cold | 36.2 to 93.0 ps | missed, on `signoff/pending` |
+| divider power at 1.2 V | at most 6 mW | 13.26 mW | tt | | missed, on `signoff/pending` |
+| conversion gain with the divider | at least 20 dB | 24.92 dB | ss_cold | 24.92 to 26.77 dB | met |
+| image rejection with the divider, 10 mismatch samples at 27 C | at least 30 dB | 30.92 dB | sample 9 | 30.92 to 48.16 dB | met |
+| IF level with the divider, settled | 0.31 to 0.39 V | 0.3135 V, 0.3858 V | ss_cold, ff_hot | 0.3135 to 0.3858 V | met |
+| receiver power with the divider at 1.2 V | at most 23 mW (stretch 20 mW) | 28.39 mW | tt | | missed, on `signoff/pending` |
+
+The mixer core is clean in DRC and matches its schematic in LVS. mixer_core.toml ends in
+`SIGNOFF PASS`, and indfold.toml in `SIGNOFF OPEN`: every row of the specification and every own row
+of the front end is met at every corner, and every planted fault is caught (the divider's latch
+fault among them), but five of the divider's rows stand on `signoff/pending` with their reasons,
+beside the stretch rows nf_stretch and chain_power_stretch, which gate nothing. The divider's
+attempts at those rows are in doc/failures.rst. The crossed corners
 (other supply, temperature and resistor and capacitor pairings) are recorded in doc/corners.rst,
-from `make crossed` run whole on commit 62a5a9e, whose circuits and crossed testbenches are the same,
-and every row holds there too.
+from `make crossed` run whole on commit 62a5a9e, whose front end and crossed testbenches are the same
+apart from the bias cell's divider output, which the front end ties to its source, and every
+front-end row holds there too. The divider's rows were not run at the crossings.
 
 ![Gain and noise at each corner](doc/plots/corners.png)
 ![Compression at each corner](doc/plots/compression.png)
@@ -78,8 +109,8 @@ simulation are described in doc/datasheet.rst, and the long sweeps on it in doc/
 ## Use
 
 Set-up, the drawn core and the main runs (the mixer core's DRC, LVS, extraction and own row, then
-every row at every corner on the extracted core, 12 minutes for the whole CI run on 8 cores, about
-75 CPU minutes):
+every row at every corner on the extracted core, 16 minutes for the whole CI run on 8 cores, about
+100 CPU minutes):
 
     python3 -m pip install -r requirements.txt
     make all
@@ -130,9 +161,9 @@ into model/cards/, naming the run:
 
 | path | contents |
 |---|---|
-| circuits/ | one block a file (pad_esd, lna, fold_tanks, mixer_core, if_buffer, bias, if_loop), the coil model and the top netlist indfold.spice |
+| circuits/ | one block a file (pad_esd, lna, fold_tanks, mixer_core, if_buffer, bias, if_loop, lo_divider), the coil model, the front end's top netlist indfold.spice and the receiver with its divider, indfold_rx.spice |
 | benches/ | ngspice testbenches and their post scripts |
-| meas/ | measurement code (tone fit, gain, image rejection, compression, noise figure, ringing, held-phase checks, I/Q spectrum) |
+| meas/ | measurement code (tone fit, gain, image rejection, compression, noise figure, ringing, held-phase checks, I/Q spectrum, LO divider figures) |
 | sizing/ | gm/ID tables of the kit's devices and the sizing scripts that read them |
 | layout/ | mixer_core.py, the gdstk script that draws the mixer core from the kit's PCells into build/gds/, and merge_fingers.py, which merges the fingers of Magic's extraction into the netlist that the testbenches simulate |
 | model/ | indfold.va (the Verilog-A model), characterise.py (the model testbench's command) with its decks, sweeps.py (the long sweeps), cards/ (fitted parameters per corner, copied from a run by `make cards`) |
