@@ -18,7 +18,7 @@ xmsu vpg nsu vng vss sg13_lv_nmos w=1u l=1u ng=1 ; kicks both gate lines, gate-s
 xmpln ilna vpg vdd vdd sg13_lv_pmos w=100u l=1u ng=10 ; 10 units, 100 uA
 
 * LO divider tail current
-xmpdiv idiv vpg vdd vdd sg13_lv_pmos w=40u l=1u ng=4 ; 4 units, 40 uA, ten times in each latch tail
+xmpdiv idiv vpg vdd vdd sg13_lv_pmos w=50u l=1u ng=5 ; 5 units, 50 uA, fifteen times in each latch tail
 
 * RF pair gate bias
 * The replica's drain is held 0.15 to 0.4 V under vdd, near the pair's drains, because at

@@ -2,7 +2,7 @@
 
 * CML latch, tracks while ck is high
 .subckt lo_latch dp dn qp qn ck ckb vtail vdd vss
-* 1.14 kohm loads, 0.45 to 0.6 V of swing from 0.45 to 0.6 mA, 35 fF a node settles within
+* 1.14 kohm loads, 0.5 to 0.75 V of swing from 0.5 to 0.75 mA, 35 fF a node settles within
 * half an LO2 period at ss_hot
 xrlp vdd qp vss rppd w=1u l=4.4u
 xrln vdd qn vss rppd w=1u l=4.4u
@@ -37,19 +37,20 @@ xmn0 n0 gn vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 
 * slicer
 * The first stage's output level follows the PMOS threshold, so this stage is AC-coupled and
-* self-biased and switches at its own trip point. 216 fF is five times its gate.
-xcc1 n0 g1 cap_cmim w=12u l=12u
+* self-biased and switches at its own trip point. 337 fF is about five times its gate.
+xcc1 n0 g1 cap_cmim w=15u l=15u
 xrf1 g1 n1 vss rppd w=0.5u l=19u
-xmp1 n1 g1 vdd vdd sg13_lv_pmos w=12u l=0.13u ng=2
-xmn1 n1 g1 vss vss sg13_lv_nmos w=4u l=0.13u ng=1
+xmp1 n1 g1 vdd vdd sg13_lv_pmos w=18u l=0.13u ng=3
+xmn1 n1 g1 vss vss sg13_lv_nmos w=6u l=0.13u ng=1
 
-* taper of 2.5 into the pin
-* PMOS three times the NMOS for equal edges at tt; a larger taper leaves the ss corners short
-* of the rails at 2.4 GHz
-xmp2 n2 n1 vdd vdd sg13_lv_pmos w=30u l=0.13u ng=6
+* taper of 2.5 to 3 into the pin
+* A larger taper leaves the ss corners short of the rails at 2.6 GHz. The final PMOS is three
+* times its NMOS for equal edges at tt. The middle stage's PMOS at 2.8 times its NMOS centres the
+* duty cycle between ss_cold (49.3 %) and ff_hot (52.0 %).
+xmp2 n2 n1 vdd vdd sg13_lv_pmos w=28u l=0.13u ng=7
 xmn2 n2 n1 vss vss sg13_lv_nmos w=10u l=0.13u ng=2
-xmp3 out n2 vdd vdd sg13_lv_pmos w=75u l=0.13u ng=15
-xmn3 out n2 vss vss sg13_lv_nmos w=25u l=0.13u ng=5
+xmp3 out n2 vdd vdd sg13_lv_pmos w=81u l=0.13u ng=15
+xmn3 out n2 vss vss sg13_lv_nmos w=27u l=0.13u ng=5
 .ends lo_chain
 
 * complementary pair of chains
@@ -58,10 +59,10 @@ xmn3 out n2 vss vss sg13_lv_nmos w=25u l=0.13u ng=5
 .subckt lo_driver inp inn outp outn vbn vdd vss
 xp inp n0p n1p outp vbn vdd vss lo_chain
 xn inn n0n n1n outn vbn vdd vss lo_chain
-xmpc n1n n1p vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
-xmnc n1n n1p vss vss sg13_lv_nmos w=2u l=0.13u ng=1
-xmpd n1p n1n vdd vdd sg13_lv_pmos w=6u l=0.13u ng=1
-xmnd n1p n1n vss vss sg13_lv_nmos w=2u l=0.13u ng=1
+xmpc n1n n1p vdd vdd sg13_lv_pmos w=9u l=0.13u ng=1
+xmnc n1n n1p vss vss sg13_lv_nmos w=3u l=0.13u ng=1
+xmpd n1p n1n vdd vdd sg13_lv_pmos w=9u l=0.13u ng=1
+xmnd n1p n1n vss vss sg13_lv_nmos w=3u l=0.13u ng=1
 .ends lo_driver
 
 .subckt lo_divider lo2p lo2n loip loin loqp loqn idiv vdd vss

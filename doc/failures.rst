@@ -769,17 +769,19 @@ LO divider power
 
 The divider is budgeted at 6 mW at tt. The LO pins take about 0.3 pF each, measured as the
 divider's supply current against fixed 120 fF loads, so they alone draw 4.2 mW at 2.44 GHz and
-1.2 V, and the two CML latches 1.5 mW. The attempts (divider testbench at tt, schematic, each with
+1.2 V, and the two CML latches 1.5 mW (1.8 mW after the slow-corner fix below). The attempts (divider testbench at tt, schematic, each with
 the receiver as the load):
 
 - Attempt 1: self-biased input inverters, CML latches at 0.4 mA, a final inverter of 24 um NMOS and
   60 um PMOS. 10.6 mW, but the slow corners did not divide (above).
 - Attempt 2: class-AB input stage and a taper of 2.5 to a final inverter of 40 um and 100 um.
   14.1 mW, edges of 42 ps at tt and 88 to 93 ps at ss_hot, and no full swing at ss_cold.
-- Attempt 3, kept: the same front with a final inverter of 25 um and 75 um. 13.2 mW, edges of
-  51.9 ps at tt and 84 to 93 ps at the ss corners.
+- Attempt 3: the same front with a final inverter of 25 um and 75 um. 13.2 mW, edges of 51.9 ps
+  at tt and 84 to 93 ps at the ss corners.
+- Kept: the drivers that divide at 5.2 GHz at the slow corners (LO divider at 5.2 GHz on the slow
+  corners, attempt 4). 14.3 mW, edges of 50.1 ps at tt and 78 to 88 ps at the ss corners.
 
-The row divider_power stays open. The pins and latches leave 0.3 mW for drivers that must switch
+The row divider_power stays open. The pins and latches leave 0.3 mW or less for drivers that must switch
 0.3 pF in 50 ps at 1.08 V, so the row cannot be met while the edge row stands. The chain's own
 power row (23 mW) is missed by the same amount, at 28.3 mW.
 
@@ -789,8 +791,8 @@ LO divider edges
 The final inverter alone, driven by 30 ps edges into 285 fF, needs 48 um of NMOS for 50 ps at ss_hot
 (AC-coupled test deck, schematic). Its input must then be driven with a taper of about 1.7, which
 roughly triples the drivers' power. The attempts are those of the power entry: 51 ps at tt and 95 ps
-at ss_hot, then 42 ps and 88 to 93 ps, then 51.9 ps and 84 to 93 ps (kept). The row lo_edge stays
-open. The receiver's conversion gain with these edges is 24.92 dB at ss_cold against 25.12 dB with
+at ss_hot, then 42 ps and 88 to 93 ps, then 51.9 ps and 84 to 93 ps, and the kept drivers 50.1 ps
+and 78 to 88 ps. The row lo_edge stays open. The receiver's conversion gain with these edges is 24.92 dB at ss_cold against 25.12 dB with
 the testbench LO (CI run of 2026-12-22 on commit d964fd1), so the slower edges cost 0.2 dB there.
 
 LO divider I/Q phase error under mismatch
@@ -805,7 +807,9 @@ track device, and 1.7 degrees for a master tail 10 % off the slave's. The attemp
 - Attempt 1: clock pair 16 um by 0.13 um, tails 15 um by 0.5 um. Sigma 1.62 degrees, worst -4.15.
 - Attempt 2: clock pair 64 um, four times the area, with 1 pF input coupling. Sigma 1.61, worst
   -4.49, so the clock pair is not the main share.
-- Attempt 3, kept: clock pair back at 16 um, tails 30 um by 1 um. Sigma 1.58, worst -3.76.
+- Attempt 3, kept: clock pair back at 16 um, tails 30 um by 1 um. Sigma 1.58, worst -3.76. With
+  the drivers resized for 5.2 GHz (next entry but one) it reads sigma 1.83 and worst 3.18 in 20
+  new samples.
 
 - Attempt 4: each PMOS of the chains and the clock devices drawn as six separate instances, so
   that each draws its own 2 nm length offset (1.5 % of a 0.13 um gate, whatever the width), the
@@ -824,8 +828,20 @@ with the divider, the row that the error serves, holds 30 dB in its 10 mismatch 
 LO divider at 5.2 GHz on the slow corners
 -----------------------------------------
 
-With LO2 at 5.2 GHz the pins no longer swing between 10 and 90 % of the supply at ss_cold, so the
-divider testbench gives no figures there. At ss_hot they still make one LO cycle per two LO2
-cycles, but with 101 ps edges and 54.5 % duty. 4.6 GHz and the band's centre divide by two at every
-corner. The drivers are the limit, as in the edge entry; the latches alone divide at 5.2 GHz at both
-corners. The row divider_ratio stays open until the drivers are resized.
+With LO2 at 5.2 GHz the pins of the first divider no longer swung between 10 and 90 % of the supply
+at ss_cold, so the divider testbench gave no figures there, and at ss_hot they made one LO cycle per
+two LO2 cycles only with 101 ps edges and 54.5 % duty (CI run of 2026-12-22 on commit d964fd1).
+The bias cell gives the divider about a quarter less current at ss_cold than at tt, and the latches
+and the slicers ran out of speed together. The attempts (divider testbench, schematic, with the
+receiver as the load):
+
+- Attempt 1: slicer and its cross-coupled inverters one and a half times larger. ss_hot divided
+  cleanly (86 ps edges), ss_cold still did not swing.
+- Attempt 2: also five units of bias current in place of four (0.75 mA a latch at tt) and a final
+  inverter of 27 um and 81 um. Every corner divides at 4.6 and 5.2 GHz, and the edge at tt fell to
+  48.3 ps, but the duty cycle at ss_cold fell to 46.9 %, under the lo_duty_low row.
+- Attempt 3: attempt 2 with the slicer back at its first size. 47.7 % at ss_cold and 50.1 ps at tt.
+- Attempt 4, kept: attempt 2 with the middle stage's PMOS at 28 um in place of 30 um, found between
+  25 um (52.0 % at ss_cold, 52.7 % at ff_hot) and 30 um. The duty cycle reads 49.3 to 52.0 % over
+  the corners, every corner divides at 4.6 and 5.2 GHz, the edge is 50.1 ps at tt, and the divider
+  draws 14.3 mW at tt, 0.9 mW more than before.
