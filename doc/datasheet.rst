@@ -455,11 +455,11 @@ gives the four LO phases at the front end's LO pins. circuits/indfold_rx.spice j
 end, with the divider's tail current taken from the bias cell's constant-gm core.
 
 Two CML latches in a loop divide LO2 by two. Each latch has 1.14 kohm rppd loads and a 15-replica
-NMOS tail, and both latches' clock pairs take LO2 through 216 fF MIMs. The master gives I and the
+NMOS tail (0.75 mA at tt), and both latches' clock pairs take LO2 through 216 fF MIMs. The master gives I and the
 slave Q, half an LO2 period later, so Q lags I by 90 degrees by wiring. Each of the four latch
 outputs drives its own chain: a class-AB input stage whose NMOS gate sits at a reference and whose
 PMOS gate is self-biased from its output, an AC-coupled slicer self-biased at its trip point, and a
-taper of 2.5 into the pin. Weak cross-coupled inverters between the two slicers of a phase pull
+taper of 2.5 to 3 into the pin. Weak cross-coupled inverters between the two slicers of a phase pull
 their edges together, which holds each pin near 50 % duty. The operating point leaves both latches
 balanced, so the testbenches start them off balance, and noise does the same on silicon.
 
@@ -478,7 +478,7 @@ balanced, so the testbenches start them off balance, and noise does the same on 
      - 0 to VDD square waves at the LO, Q lagging I by 90 degrees, into the front end's LO pins
    * - IDIV
      - input
-     - 40 uA at tt from the bias cell (four units of its constant-gm core)
+     - 50 uA at tt from the bias cell (five units of its constant-gm core)
    * - VDD, VSS
      - supply
      - the front end's
@@ -489,7 +489,7 @@ The divider's rows are read by the divider testbench at the receiver's LO pins, 
 end as their load, over the last 16 LO2 periods of a 14 ns transient. The receiver rows come from
 the rxgain testbench, the gain testbench's RF tone and IF loads with the divider in place of the
 bench LO, read over one IF period from 115 to 165 ns. The divider is a schematic and the mixer
-core is its extraction (CI run of 2026-12-22 on commit d964fd1).
+core is its extraction (CI run of 2026-12-22 on commit e8cb918).
 
 .. list-table::
    :header-rows: 1
@@ -504,87 +504,87 @@ core is its extraction (CI run of 2026-12-22 on commit d964fd1).
      - 0.5
      - 0.5
      - every corner
-     - 0.5
+     -
      - met
    * - LO cycles per LO2 cycle, LO2 at 4.6 and 5.2 GHz (divider_ratio)
      - 0.5
-     - no figure
-     - ss_cold, 5.2 GHz
-     - 0.5 in the other nine runs
-     - open, on signoff/pending
+     - 0.5
+     - every corner
+     -
+     - met
    * - I/Q phase error at the LO pins (lo_iq_error)
      - within 1 degree
-     - -0.378 degrees
-     - ss_hot
-     - -0.378 to -0.011 degrees
+     - -0.301 degrees
+     - ss_cold
+     - -0.301 to -0.013 degrees
      - met
    * - I/Q phase error, worst of 20 mismatch samples at 27 C (lo_iq_error_mismatch)
      - within 1 degree
-     - -3.76 degrees
-     - sample 9
-     - -3.76 to 1.85 degrees
+     - 3.18 degrees
+     - sample 2
+     - -2.80 to 3.18 degrees
      - missed, on signoff/pending
    * - duty cycle at the LO pins (lo_duty_low, lo_duty_high)
      - 48 to 52 %
-     - 48.67 %, 51.94 %
+     - 49.22 %, 51.93 %
      - ss_cold, ff_hot
-     - 48.67 to 51.94 %
+     - 49.22 to 51.93 %
      - met
    * - 10 to 90 % edge at the LO pins (lo_edge)
      - at most 50 ps
-     - 93.0 ps
-     - ss_cold
-     - 36.2 to 93.0 ps
+     - 82.6 ps
+     - ss_hot
+     - 34.7 to 82.6 ps (50.1 ps at tt)
      - missed, on signoff/pending
    * - divider power at tt (divider_power)
      - at most 6 mW
-     - 13.26 mW
+     - 14.3 mW
      - tt
-     - 
+     -
      - missed, on signoff/pending
    * - receiver conversion gain with the divider (rx_cg)
      - at least 20 dB
-     - 24.92 dB
-     - ss_cold
-     - 24.92 to 26.77 dB
+     - 25.00 dB
+     - ff_cold
+     - 25.00 to 26.77 dB
      - met
    * - IFQ phase minus IFI phase with the divider (rx_quadrature)
      - 85 to 95 degrees
-     - 89.51 degrees
-     - ss_cold
-     - 89.51 to 89.89 degrees
+     - 89.63 degrees
+     - ss_hot
+     - 89.63 to 89.91 degrees
      - met
    * - receiver image rejection, worst of 10 mismatch samples at 27 C (rx_irr)
      - at least 30 dB
-     - 30.92 dB
-     - sample 9
-     - 30.92 to 48.16 dB
+     - 32.42 dB
+     - sample 2
+     - 32.42 to 44.06 dB
      - met
    * - quad IF level with the divider, settled (rx_vif_low, rx_vif_high)
      - 0.31 to 0.39 V
-     - 0.3135 V, 0.3858 V
+     - 0.3140 V, 0.3857 V
      - ss_cold, ff_hot
-     - 0.3135 to 0.3858 V
+     - 0.3140 to 0.3857 V
      - met
    * - receiver power with the divider at tt (chain_power)
      - at most 23 mW
-     - 28.39 mW
+     - 29.45 mW
      - tt
-     - 
+     -
      - missed, on signoff/pending
    * - receiver power with the divider at tt (chain_power_stretch)
      - at most 20 mW
-     - 28.39 mW
+     - 29.45 mW
      - tt
-     - 
+     -
      - missed, stretch row
 
-The I/Q phase error, the edge, the divider's power, the chain's power and the division at 5.2 GHz
-on the slow corners stand on signoff/pending, with their attempts in doc/failures.rst. At 1.08 V
-the drivers are slower than the pins need, and the pins and latches alone draw 5.7 mW at tt. The
-receiver's own figures hold with the divider: the conversion gain is within 0.21 dB of the bench
-LO's at every corner (24.92 against 25.12 dB at ss_cold), and the image rejection holds 30 dB in the worst of 10 mismatch samples
-although the divider's phase error reaches several degrees in a few of them.
+The I/Q phase error under mismatch, the edge, the divider's power and the chain's power stand on
+signoff/pending, with their attempts in doc/failures.rst. At 1.08 V the drivers are slower than the
+pins need, and the pins and latches alone draw 6.0 mW at tt. The receiver's own figures hold with
+the divider: the conversion gain is within 0.21 dB of the bench LO's at every corner (26.77 against
+26.56 dB at ff_hot), and the image rejection holds 30 dB in the worst of 10 mismatch samples,
+although the divider's phase error reaches 3 degrees in a few of them.
 
 The divider's operating point leaves its pins near the supply. From there the quad gates' coupling
 capacitors must recharge to their running mean once the divider starts, and the IF level settles
@@ -596,7 +596,7 @@ Using the front end with the divider or with an external LO
 
 With the divider, instantiate indfold_rx and drive LO2P and LO2N from the VCO buffer through
 AC coupling of your own or directly, with at least 0.2 V peak on each side. The divider takes its
-bias from the front end's bias cell, so it needs no other pin, and it adds its power (13.26 mW at
+bias from the front end's bias cell, so it needs no other pin, and it adds its power (14.3 mW at
 tt) to the front end's.
 
 With an external quadrature LO, instantiate indfold and drive LOIP, LOIN, LOQP and LOQN with 0 to

@@ -360,7 +360,7 @@ covers it is built.
      - divider part closed: the rxgain testbench runs the divider on the real front end at every
        corner and 10 mismatch samples (rows rx_cg, rx_quadrature, rx_irr, rx_vif_low, rx_vif_high
        and chain_power), and the divider testbench loads the divider with the whole front end (CI
-       run of 2026-12-22 on commit d964fd1). make chain waits for the channel filter
+       run of 2026-12-22 on commit e8cb918). make chain waits for the channel filter
    * - S3
      - serious
      - An inverter transconductor has about 0.1 V of overdrive at ss_cold on 1.08 V, under the front
@@ -395,18 +395,18 @@ covers it is built.
        sees because the 50 ohm sources drive the LO.
      - An own row for the chain's power at its budget and a stretch row at 20 mW.
      - the chain's power rows at tt.
-     - rows built with the divider: chain_power reads 28.39 mW at tt against 23 mW and stands on
-       signoff/pending with the divider's own power row (13.26 mW against 6 mW), because the four
-       LO pins and the CML latches alone take 5.7 mW and the drivers that the 50 ps edge row needs at
+     - rows built with the divider: chain_power reads 29.45 mW at tt against 23 mW and stands on
+       signoff/pending with the divider's own power row (14.3 mW against 6 mW), because the four
+       LO pins and the CML latches alone take 6.0 mW and the drivers that the 50 ps edge row needs at
        1.08 V the rest (doc/failures.rst, LO divider power). The stretch row at 20 mW is printed
-       (CI run of 2026-12-22 on commit d964fd1)
+       (CI run of 2026-12-22 on commit e8cb918)
 
 Testbench times
 ---------------
 
 Each testbench's run time at tt and its CPU minutes, the sum of every run's time with eight runs
 sharing the eight cores, in the CI run of 2026-12-21 on commit b9dc612 (the IF level loop, a quiet
-machine) and in the CI run of 2026-12-22 on commit d964fd1 (the LO divider, a quiet machine). Each
+machine) and in the CI run of 2026-12-22 on commit e8cb918 (the LO divider, a quiet machine). Each
 run's time is read from its deck's start to its last record. One ngspice run is one thread. The
 budget is the plan's first table, in CPU minutes.
 
@@ -417,57 +417,57 @@ budget is the plan's first table, in CPU minutes.
      - runs in CI
      - one run at tt, b9dc612
      - CPU minutes, b9dc612
-     - one run at tt, d964fd1
-     - CPU minutes, d964fd1
+     - one run at tt, e8cb918
+     - CPU minutes, e8cb918
      - budget
    * - gain
      - 5 corners and 60 mismatch samples
      - 16 s
      - 18.3
-     - 25 s
-     - 19.5
+     - 21 s
+     - 20.2
      - 60
    * - p1db
      - 5
      - 158 s
      - 13.2
-     - 172 s
-     - 15.2
+     - 162 s
+     - 13.4
      - 22
    * - noise
      - 5
      - 56 s
      - 5.1
-     - 64 s
-     - 5.7
+     - 62 s
+     - 5.5
      - 14
    * - model, and its fault lna_load
      - 5 and 5
      - 60 s
      - 4.9 and 4.6
-     - 66 s
-     - 5.6 and 5.1
+     - 71 s
+     - 5.6 and 6.0
      - 14
    * - level
      - 5
      - 37 s
      - 3.2
-     - 40 s
-     - 3.7
+     - 38 s
+     - 3.5
      -
    * - ring, s11, ifflat, startup, and the faults of s11 and ifflat
      - 20 and 10
      - 58, 40, 37, 9 s
      - 12.3 and 5.8
-     - 82, 40, 43, 11 s
-     - 14.9 and 6.3
+     - 60, 43, 39, 8 s
+     - 12.8 and 7.5
      - 12
    * - ifloop, rfloop
      - 5 and 5
      - 38 s, 0.3 s
      - 3.4
-     - 44 s, 0.3 s
-     - 3.8
+     - 43 s, 0.4 s
+     - 3.7
      -
    * - loopoffset
      - 20 mismatch samples
@@ -480,41 +480,41 @@ budget is the plan's first table, in CPU minutes.
      - 1
      - 77 s
      - 1.3
-     - 104 s
-     - 1.7
+     - 96 s
+     - 1.6
      - 6
    * - divider, and its fault latch_hold_pair
      - 5 corners, 10 at 4.6 and 5.2 GHz, 20 mismatch samples, and 5
      -
      -
      - 7 s
-     - 4.5 and 0.7
+     - 4.1 and 0.9
      -
    * - rxgain
      - 5 corners and 10 mismatch samples
      -
      -
-     - 48 s
+     - 45 s
      - 12.1
      -
    * - core (mixer_core.toml)
      - 3
      - 51 s
      - 2.8
-     - 69 s (its spec check)
+     - 85 s (its spec check)
      - 3
      - 2
 
-In the CI run on commit d964fd1 the indfold rows took 86.7 CPU minutes and 662 s on the eight
-cores, of which the divider's two testbenches took 16.5 CPU minutes (divider 4.5, rxgain 12.1), 23 %
-of the front end's 70.2, inside the plan's quarter and the 25 minutes set for them. Its four faults
-took 12.1 CPU minutes and 182 s (latch_hold_pair 0.7), and the mixer_core configuration about 3 CPU
-minutes. CI took 945 s (16 minutes) in all, about 102 CPU minutes, against the plan's 85 with the
-divider and 130 in all. No run took over 8 minutes (p1db at ss_hot, 192 s, the longest). The front
-end's rows took 70.2 CPU minutes against 61.8 on commit b9dc612 with unchanged testbenches, because
-they shared the cores with the divider's runs (gain at tt took 25 s against 16 s). The divider
+In the CI run on commit e8cb918 the indfold rows took 82.5 CPU minutes and 632 s on the eight
+cores, of which the divider's two testbenches took 16.1 CPU minutes (divider 4.1, rxgain 12.1), 24 %
+of the front end's 66.4, inside the plan's quarter and the 25 minutes set for them. Its four faults
+took 14.4 CPU minutes and 212 s (latch_hold_pair 0.9), and the mixer_core configuration about 3 CPU
+minutes. CI took 952 s (16 minutes) in all, about 100 CPU minutes, against the plan's 85 with the
+divider and 130 in all. No run took over 8 minutes (p1db at ss_hot, 182 s, the longest). The front
+end's rows took 66.4 CPU minutes against 61.8 on commit b9dc612 with unchanged testbenches, because
+they shared the cores with the divider's runs (gain at tt took 21 s against 16 s). The divider
 testbench runs at a 5 ps step limit, which took 40 % off its time against 2 ps with its figures
-unchanged.
+unchanged. The CI run on commit d964fd1, with the divider's first drivers, took 945 s.
 
 In the CI run on commit b9dc612 the indfold rows took 61.8 CPU minutes and 487 s on the eight
 cores, its three faults 10.4 CPU minutes and 160 s, and the mixer_core configuration (DRC, LVS,

@@ -792,8 +792,8 @@ The final inverter alone, driven by 30 ps edges into 285 fF, needs 48 um of NMOS
 (AC-coupled test deck, schematic). Its input must then be driven with a taper of about 1.7, which
 roughly triples the drivers' power. The attempts are those of the power entry: 51 ps at tt and 95 ps
 at ss_hot, then 42 ps and 88 to 93 ps, then 51.9 ps and 84 to 93 ps, and the kept drivers 50.1 ps
-and 78 to 88 ps. The row lo_edge stays open. The receiver's conversion gain with these edges is 24.92 dB at ss_cold against 25.12 dB with
-the testbench LO (CI run of 2026-12-22 on commit d964fd1), so the slower edges cost 0.2 dB there.
+and 78 to 88 ps. The row lo_edge stays open. The receiver's conversion gain with these edges is 25.01 dB at ss_cold against 25.12 dB with
+the testbench LO (CI run of 2026-12-22 on commit e8cb918), so the slower edges cost 0.1 dB there.
 
 LO divider I/Q phase error under mismatch
 -----------------------------------------

@@ -38,7 +38,7 @@ LO2P, LO2N --Cc--> CML latch (master) <--> CML latch (slave)      divide by two,
 ## Results
 
 The figures below come from `signoff run signoff/indfold.toml` and `signoff run
-signoff/mixer_core.toml` in the CI run of 2026-12-22 on commit d964fd1, on transistors with the drawn
+signoff/mixer_core.toml` in the CI run of 2026-12-22 on commit e8cb918, on transistors with the drawn
 mixer core simulated from its extraction and the other blocks as schematics, at the five corners of
 the specification. The testbenches simulate Magic's extraction with each device's fingers merged
 (layout/merge_fingers.py), and mixer_core.toml simulates Magic's netlist finger by finger. The model
@@ -50,8 +50,8 @@ doc/datasheet.rst). No trim is used, so every figure is untrimmed.
 |---|---|---|---|---|---|
 | conversion gain at 2 MHz IF (function_tt) | at least 18 dB | 26.28 dB | tt | | met, extracted core |
 | conversion gain at 20 MHz IF, lower of I and Q | at least 18 dB | 24.96 dB | ff_cold | 24.96 to 26.56 dB | met, extracted core |
-| DSB noise figure estimate | at most 6 dB | 4.71 dB | ss_hot | 4.32 to 4.71 dB | met, extracted core |
-| DSB noise figure estimate at typical (stretch) | at most 4 dB | 4.32 dB | tt | | missed, stretch row, on `signoff/pending` |
+| DSB noise figure estimate | at most 6 dB | 4.71 dB | ss_hot | 4.31 to 4.71 dB | met, extracted core |
+| DSB noise figure estimate at typical (stretch) | at most 4 dB | 4.31 dB | tt | | missed, stretch row, on `signoff/pending` |
 | S11, 2.400 to 2.4835 GHz | at most -10 dB | -22.5 dB | ss_hot | -26.6 to -22.5 dB | met, extracted core |
 | image rejection, 20 mismatch samples at -40, 27, 105 C | at least 30 dB | 41.2 dB | 105 C, sample 17 | 41.2 to 58.5 dB | met, extracted core |
 | input 1 dB compression (and own row p1db_margin, -24 dBm) | at least -25 dBm | -23.43 dBm | ss_hot | -23.43 to -19.48 dBm | met, extracted core |
@@ -59,9 +59,9 @@ doc/datasheet.rst). No trim is used, so every figure is untrimmed.
 | IF path flatness, 2 to 20 MHz | at most 0.5 dB | 0.025 dB | ss_hot | 0.010 to 0.025 dB | met, extracted core |
 | bias start-up after a 5 us ramp | at most 10 us | 0.0035 us | ff_cold | 0 to 0.0035 us | met, extracted core |
 | ringing 20 to 25 ns after an RF kick | at most -40 dB | -101.6 dB | ff_cold | -106.2 to -101.6 dB | met, extracted core |
-| model gain against the transistors, larger of I and Q | at most 1 dB | 0.062 dB | ff_hot | 0.028 to 0.062 dB | met, model against extracted core |
+| model gain against the transistors, larger of I and Q | at most 1 dB | 0.064 dB | ff_hot | 0.035 to 0.064 dB | met, model against extracted core |
 | model gain (own row model_cg) | at least 18 dB | 25.0 dB | ff_cold | 25.0 to 26.6 dB | met, model |
-| IF level with the LO running, settled (own rows) | 0.31 to 0.39 V | 0.3142 V, 0.3859 V | ss_cold, ff_hot | 0.3142 to 0.3859 V | met, extracted core, and at the six crossings |
+| IF level with the LO running, settled (own rows) | 0.31 to 0.39 V | 0.3143 V, 0.3859 V | ss_cold, ff_hot | 0.3143 to 0.3859 V | met, extracted core, and at the six crossings |
 | IF level loop phase margin (own row) | at least 60 degrees | 71.5 degrees | ff_cold | 71.5 to 79.6 degrees | met, extracted core |
 | IF level loop offset, 20 mismatch samples at tt (own row) | within 3 mV | 2.35 mV | sample 18 | -0.86 to 2.35 mV | met |
 | RF pair bias loop phase margin (own row) | at least 60 degrees | 85.0 degrees | ff_hot | 85.0 to 94.9 degrees | met |
@@ -74,21 +74,21 @@ front end, LO2 at 0.2 V peak on each side through 50 ohm) gives these figures in
 | figure | limit | worst | where | range over the run | status |
 |---|---|---|---|---|---|
 | LO cycles per LO2 cycle at 4.8815 GHz | 0.5 | 0.5 | every corner | | met |
-| LO cycles per LO2 cycle at 4.6 and 5.2 GHz | 0.5 | no figure | ss_cold, 5.2 GHz | 0.5 in the other nine runs | open, on `signoff/pending` |
-| I/Q phase error at the LO pins | within 1 degree | -0.38 degrees | ss_hot | -0.38 to -0.01 degrees | met |
-| I/Q phase error, 20 mismatch samples at 27 C | within 1 degree | -3.76 degrees | sample 9 | -3.76 to 1.85 degrees | missed, on `signoff/pending` |
-| duty cycle at the LO pins | 48 to 52 % | 48.67 %, 51.94 % | ss_cold, ff_hot | 48.67 to 51.94 % | met |
-| 10 to 90 % edge at the LO pins | at most 50 ps | 93.0 ps | ss_cold | 36.2 to 93.0 ps | missed, on `signoff/pending` |
-| divider power at 1.2 V | at most 6 mW | 13.26 mW | tt | | missed, on `signoff/pending` |
-| conversion gain with the divider | at least 20 dB | 24.92 dB | ss_cold | 24.92 to 26.77 dB | met |
-| image rejection with the divider, 10 mismatch samples at 27 C | at least 30 dB | 30.92 dB | sample 9 | 30.92 to 48.16 dB | met |
-| IF level with the divider, settled | 0.31 to 0.39 V | 0.3135 V, 0.3858 V | ss_cold, ff_hot | 0.3135 to 0.3858 V | met |
-| receiver power with the divider at 1.2 V | at most 23 mW (stretch 20 mW) | 28.39 mW | tt | | missed, on `signoff/pending` |
+| LO cycles per LO2 cycle at 4.6 and 5.2 GHz | 0.5 | 0.5 | every corner | | met |
+| I/Q phase error at the LO pins | within 1 degree | -0.30 degrees | ss_cold | -0.30 to -0.01 degrees | met |
+| I/Q phase error, 20 mismatch samples at 27 C | within 1 degree | 3.18 degrees | sample 2 | -2.80 to 3.18 degrees | missed, on `signoff/pending` |
+| duty cycle at the LO pins | 48 to 52 % | 49.22 %, 51.93 % | ss_cold, ff_hot | 49.22 to 51.93 % | met |
+| 10 to 90 % edge at the LO pins | at most 50 ps | 82.6 ps | ss_hot | 34.7 to 82.6 ps | missed, on `signoff/pending` |
+| divider power at 1.2 V | at most 6 mW | 14.3 mW | tt | | missed, on `signoff/pending` |
+| conversion gain with the divider | at least 20 dB | 25.00 dB | ff_cold | 25.00 to 26.77 dB | met |
+| image rejection with the divider, 10 mismatch samples at 27 C | at least 30 dB | 32.42 dB | sample 2 | 32.42 to 44.06 dB | met |
+| IF level with the divider, settled | 0.31 to 0.39 V | 0.3140 V, 0.3857 V | ss_cold, ff_hot | 0.3140 to 0.3857 V | met |
+| receiver power with the divider at 1.2 V | at most 23 mW (stretch 20 mW) | 29.45 mW | tt | | missed, on `signoff/pending` |
 
 The mixer core is clean in DRC and matches its schematic in LVS. mixer_core.toml ends in
 `SIGNOFF PASS`, and indfold.toml in `SIGNOFF OPEN`: every row of the specification and every own row
 of the front end is met at every corner, and every planted fault is caught (the divider's latch
-fault among them), but five of the divider's rows stand on `signoff/pending` with their reasons,
+fault among them), but four of the divider's rows stand on `signoff/pending` with their reasons,
 beside the stretch rows nf_stretch and chain_power_stretch, which gate nothing. The divider's
 attempts at those rows are in doc/failures.rst. The crossed corners
 (other supply, temperature and resistor and capacitor pairings) are recorded in doc/corners.rst,
