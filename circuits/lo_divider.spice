@@ -2,8 +2,8 @@
 
 * CML latch, tracks while ck is high
 .subckt lo_latch dp dn qp qn ck ckb vtail vdd vss
-* 1.14 kohm loads, 0.5 to 0.75 V of swing from 0.5 to 0.75 mA, 35 fF a node settles within
-* half an LO2 period at ss_hot
+* 1.14 kohm loads, 0.38 to 0.56 V of swing from 0.55 to 0.75 mA, with 35 fF a node settling
+* within half an LO2 period at ss_hot
 xrlp vdd qp vss rppd w=1u l=4.4u
 xrln vdd qn vss rppd w=1u l=4.4u
 * track pair
