@@ -509,8 +509,10 @@ In the CI run on commit e8cb918 the indfold rows took 82.5 CPU minutes and 632 s
 cores, of which the divider's two testbenches took 16.1 CPU minutes (divider 4.1, rxgain 12.1), 24 %
 of the front end's 66.4, inside the plan's quarter and the 25 minutes set for them. Its four faults
 took 14.4 CPU minutes and 212 s (latch_hold_pair 0.9), and the mixer_core configuration about 3 CPU
-minutes. CI took 952 s (16 minutes) in all, about 100 CPU minutes, against the plan's 85 with the
-divider and 130 in all. No run took over 8 minutes (p1db at ss_hot, 182 s, the longest). The front
+minutes. CI took 952 s (16 minutes) in all, about 100 CPU minutes, against the plan's 130 in all.
+That is 15 over the plan's estimate of 85 with the divider: the divider's runs and fault take 17
+CPU minutes where the estimate counted 15, and the front end's rows and faults ran 8 minutes slower
+beside them than in the run on commit b9dc612. A 2-core machine needs about 50 minutes for it. No run took over 8 minutes (p1db at ss_hot, 182 s, the longest). The front
 end's rows took 66.4 CPU minutes against 61.8 on commit b9dc612 with unchanged testbenches, because
 they shared the cores with the divider's runs (gain at tt took 21 s against 16 s). The divider
 testbench runs at a 5 ps step limit, which took 40 % off its time against 2 ps with its figures
