@@ -9,11 +9,7 @@ indfold LO divider into the receiver's LO pins
 vdd vdd 0 {vdd}
 vdiv vdd vdddiv 0
 
-* LO2, 0.2 V peak on each side through 50 ohm
-vlo2p l2p 0 dc 0 sin(0 0.2 {f2})
-vlo2n l2n 0 dc 0 sin(0 -0.2 {f2})
-rlo2p l2p lo2p 50
-rlo2n l2n lo2n 50
+.include $ROOT/benches/lo2_sources.inc
 
 * RF source, 50 ohm at 0 V DC, no tone
 vrf rfs 0 dc 0

@@ -34,11 +34,9 @@ def main():
         print("divider_post: a pin does not toggle, so no other figure is measured", file=sys.stderr)
         return
 
-    # Division ratio of every pin from its mean period
+    # Read the other figures over the same LO2 periods
     lo2_period = lo.mean_period(time, lo2, 0.0, time[0])
     start = time[-1] - 2 * READ_PERIODS * lo2_period
-    ratios = [lo.division_ratio(time, lo2, wave[pin] - 0.5 * vdd, start) for pin in PINS]
-    print(f"division_ratio = {lo.worst(ratios, 2.0):.5g}")
 
     # Duty cycle and edges of every pin
     duties = [lo.duty_cycle(time, wave[pin], 0.5 * vdd, start) for pin in PINS]

@@ -3,17 +3,13 @@ indfold receiver with its LO divider, conversion gain and image rejection, 20 MH
 .include $ROOT/circuits/indfold.spice
 .include $ROOT/circuits/indfold_rx.spice
 
-.param flo=2.42e9 frf=2.44e9
+.param flo=2.42e9 frf=2.44e9 f2={2*flo}
 .param prf_dbm=-40 emf={sqrt(8*50*1e-3*pow(10, prf_dbm/10))}
 
 * supply
 vdd vdd 0 {vdd}
 
-* LO2, 0.2 V peak on each side through 50 ohm
-vlo2p l2p 0 dc 0 sin(0 0.2 {2*flo})
-vlo2n l2n 0 dc 0 sin(0 -0.2 {2*flo})
-rlo2p l2p lo2p 50
-rlo2n l2n lo2n 50
+.include $ROOT/benches/lo2_sources.inc
 
 * RF source, 50 ohm at 0 V DC
 vrf rfs 0 dc 0 sin(0 {emf} {frf})

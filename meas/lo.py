@@ -43,11 +43,6 @@ def mean_period(time, value, level, start):
     return (edges[-1] - edges[0]) / (edges.size - 1)
 
 
-def division_ratio(time, lo2, output, start):
-    """Output period over the input period, both from rising zero crossings after start."""
-    return mean_period(time, output, 0.0, start) / mean_period(time, lo2, 0.0, start)
-
-
 def cycles_per_input_cycle(time, lo2, output, input_cycles):
     """Rising zero crossings of output over the last input_cycles whole periods of lo2, per period.
 

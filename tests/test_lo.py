@@ -51,16 +51,6 @@ def test_edges_fail_without_full_swing():
         lo.edge_times(time, 0.2 + 0.6 * trapezoid(time), 0.1 * VDD, 0.9 * VDD, 2 * PERIOD)
 
 
-@pytest.mark.parametrize("divide", [1, 2, 4])
-def test_division_ratio(divide):
-    time = record(24 * PERIOD)
-    lo2 = 0.2 * np.sin(2 * math.pi * 2 * LO_HZ * time)
-    output = trapezoid(time, period=divide / (2 * LO_HZ)) - VDD / 2
-    found = lo.division_ratio(time, lo2, output, 4 * PERIOD)
-    print(f"divide by {divide}: ratio {found:.5f}")
-    assert found == pytest.approx(divide, abs=1e-3)
-
-
 def quadrature_pair(time, lag_deg):
     delay = lag_deg / 360.0 * PERIOD
     in_phase = trapezoid(time) - trapezoid(time, delay=PERIOD / 2)
@@ -126,7 +116,7 @@ def test_post_reads_a_known_run(tmp_path):
     write_run(tmp_path, lag_deg=91.0, duty=0.49)
     code, figures = run_post(tmp_path, "divider_post.py")
     assert code == 0
-    assert figures["division_ratio"] == pytest.approx(2.0, abs=1e-3)
+    assert figures["lo_per_lo2"] == 0.5
     assert figures["iq_error_deg"] == pytest.approx(1.0, abs=0.02)
     assert figures["duty_min_pct"] == pytest.approx(49.0, abs=0.1)
     assert figures["edge_max_ps"] == pytest.approx(32.0, abs=0.5)
