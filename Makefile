@@ -2,7 +2,7 @@
 
 PYTHON ?= python3
 
-.PHONY: all layout extracted model cards test signoff crossed sweeps sizing plots clean
+.PHONY: all layout extracted model cards test signoff crossed sweeps chain sizing plots clean
 
 all: layout extracted model
 
@@ -86,6 +86,18 @@ build/sweeps/fit/%.ok: $(SWEEP_INPUTS)
 	@signoff sim signoff/indfold.toml model --corner $* --samples 0 --out build/sweeps/fit/$* > build/sweeps/fit/$*.log 2>&1 \
 		|| { echo "sweeps: the fit at $* failed, see build/sweeps/fit/$*.log"; exit 1; }
 	@touch $@
+
+# Whole receiver on transistors at tt, outside CI
+# The divider, the front end and the filter run as one circuit from LO2 to the filter's outputs,
+# once with RF 2 MHz above the LO and once 2 MHz below it, and benches/chain_post.py reads the gain
+# and the image rejection at the filter's outputs. Each run takes hours of one core.
+chain: layout extracted
+	@mkdir -p build/chain
+	signoff sim corners/chain.toml chain --corner tt --samples 0 --out build/chain/wanted > build/chain/wanted.log 2>&1 \
+		|| { echo "chain: the wanted run failed, see build/chain/wanted.log"; exit 1; }
+	signoff sim corners/chain.toml chain --corner tt --samples 0 --at frf=2.438e9 --out build/chain/image > build/chain/image.log 2>&1 \
+		|| { echo "chain: the image run failed, see build/chain/image.log"; exit 1; }
+	$(PYTHON) benches/chain_post.py build/chain/wanted/spec/chain/tt build/chain/image/spec/chain/tt*
 
 # Regenerate the gm/ID tables and print the sizing scripts' results
 sizing:

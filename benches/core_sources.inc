@@ -19,7 +19,7 @@ xbufip iflip ifip vpbuf vdd 0 if_buffer
 xbufin iflin ifin vpbuf vdd 0 if_buffer
 xbufqp iflqp ifqp vpbuf vdd 0 if_buffer
 xbufqn iflqn ifqn vpbuf vdd 0 if_buffer
-xbias vdd 0 ilna vbrf vbrf vpbuf vpg vdd bias
+xbias vdd 0 ilna vbrf vbrf vpbuf vpg vdd vdd bias
 xloop iflip iflin iflqp iflqn vsense vsense vbsw vpg vdd 0 if_loop
 cip ifip 0 2p
 cin ifin 0 2p

@@ -16,7 +16,7 @@ vrf rfs 0 dc 0
 rsrc rfs rfin 50
 
 * receiver and its IF loads
-xdut rfin lo2p lo2n ifip ifin ifqp ifqn vdd vdddiv 0 indfold_rx_core
+xdut rfin lo2p lo2n ifip ifin ifqp ifqn vdd vdd vdddiv 0 indfold_rx_core
 cip ifip 0 2p
 cin ifin 0 2p
 cqp ifqp 0 2p

@@ -9,7 +9,7 @@ vdd vdd 0 {vdd}
 .include $ROOT/benches/lo_sources.inc
 
 * receiver with its gate-bias pins brought out
-xdut rfin loip loin loqp loqn ifip ifin ifqp ifqn vbip vbin vbqp vbqn vbsw vsense vsense vdd vdd 0 indfold_core
+xdut rfin loip loin loqp loqn ifip ifin ifqp ifqn vbip vbin vbqp vbqn vbsw vsense vsense vdd vdd vdd 0 indfold_core
 
 * gate-bias pins
 * While the LO runs, the r*tie resistors join every pin to the loop's output. The held analyses

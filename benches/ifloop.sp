@@ -12,7 +12,7 @@ vdd vdd 0 {vdd}
 rsrc rfin 0 50
 
 * receiver with the loop opened at the amplifier's input
-xdut rfin loip loin loqp loqn ifip ifin ifqp ifqn vbip vbin vbqp vbqn vbsw vsense vamp vdd vdd 0 indfold_core
+xdut rfin loip loin loqp loqn ifip ifin ifqp ifqn vbip vbin vbqp vbqn vbsw vsense vamp vdd vdd vdd 0 indfold_core
 
 * Series voltage injection between the sense node and the amplifier's gate
 * The gate draws no current, so the loop gain is T = -v(vsense)/v(vamp). The same source steps the

@@ -4,7 +4,7 @@ indfold IF level loop offset, loop cell and bias cell around a linear stand-in f
 vdd vdd 0 {vdd}
 
 * bias cell with its LNA output into a diode, and the loop cell
-xbias vdd 0 ilna vbrf vbrf vpbuf vpg vdd bias
+xbias vdd 0 ilna vbrf vbrf vpbuf vpg vdd vdd bias
 xlnaload ilna ilna 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
 xloop if if if if vsense vsense vbsw vpg vdd 0 if_loop
 

@@ -95,10 +95,9 @@ def conversion_gains(folder, prf_dbm, if_hz):
     return cg
 
 
-def main():
-    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
-    prf_dbm = float(sys.argv[1])
-    if_hz = float(sys.argv[2])
+def estimate(folder, prf_dbm, if_hz):
+    """Front end's DSB noise factor and conversion gain of each output, with each device's added
+    noise factor, from the held-phase runs and the running transient in folder."""
     held_guard(folder)
     core = netlist.subckt_instances(folder / "run.sp", "mixer_core")
 
@@ -120,7 +119,7 @@ def main():
     print(f"noise_post: RF-side noise factor {f_rf:.4f} over the held states", file=sys.stderr)
 
     # IF side: output noise at 2 MHz referred through each output's conversion gain
-    figures = {}
+    factors = {}
     if_added = {}
     for output in ("i", "q"):
         if_noise = {}
@@ -128,16 +127,24 @@ def main():
             for device, (value, group, side) in read_run(folder / f"noise_{output}_{state}.txt", core).items():
                 if side == "if":
                     if_noise[device] = if_noise.get(device, 0.0) + value / len(STATES)
-        figures[output] = noise.nf_db(noise.dsb_noise_factor(f_rf, sum(if_noise.values()), cg[output]))
+        factors[output] = noise.dsb_noise_factor(f_rf, sum(if_noise.values()), cg[output])
         if output == "i":
             if_added = {device: noise.dsb_noise_factor(1.0, value, cg[output]) - 1.0
                         for device, value in if_noise.items()}
+    return factors, cg, {**rf_added, **if_added}, core
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    prf_dbm = float(sys.argv[1])
+    if_hz = float(sys.argv[2])
+    factors, cg, added, core = estimate(folder, prf_dbm, if_hz)
+    figures = {output: noise.nf_db(factor) for output, factor in factors.items()}
 
     # Figures, then each group's and the largest devices' added noise factor
     print(f"nf_i_db = {figures['i']:.4g}")
     print(f"nf_q_db = {figures['q']:.4g}")
     print(f"nf_db = {max(figures.values()):.4g}")
-    added = {**rf_added, **if_added}
     for group, _, _ in GROUPS:
         share = sum(value for device, value in added.items() if classify(device, core)[0] == group)
         print(f"nf_added_{group} = {share:.4g}")

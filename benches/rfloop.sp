@@ -4,7 +4,7 @@ indfold RF pair bias loop, loop gain by series voltage injection at the replica'
 vdd vdd 0 {vdd}
 
 * bias cell, its LNA output into a diode
-xbias vdd 0 ilna vbrf vbrep vpbuf vpg vdd bias
+xbias vdd 0 ilna vbrf vbrep vpbuf vpg vdd vdd bias
 xlnaload ilna ilna 0 0 sg13_lv_nmos w=2u l=0.13u ng=1
 
 * Series voltage injection between vbrf and the replica's gate, which draws no current, so the

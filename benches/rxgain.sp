@@ -16,7 +16,7 @@ vrf rfs 0 dc 0 sin(0 {emf} {frf})
 rsrc rfs rfin 50
 
 * receiver and its IF loads
-xdut rfin lo2p lo2n ifip ifin ifqp ifqn vdd 0 indfold_rx
+xdut rfin lo2p lo2n ifip ifin ifqp ifqn vdd 0 indfold_rx_if
 cip ifip 0 2p
 cin ifin 0 2p
 cqp ifqp 0 2p

@@ -1,6 +1,6 @@
 * Bias cell
 
-.subckt bias vdd vss ilna vbrf vbrep vpbuf vpg idiv
+.subckt bias vdd vss ilna vbrf vbrep vpbuf vpg idiv ifilt
 
 * Constant-gm core
 xmn1 vng vng vss vss sg13_lv_nmos w=40u l=1u ng=4 ; 10 uA at 0.25 uA/um, deep weak inversion holds the current cold
@@ -19,6 +19,9 @@ xmpln ilna vpg vdd vdd sg13_lv_pmos w=100u l=1u ng=10 ; 10 units, 100 uA
 
 * LO divider tail current
 xmpdiv idiv vpg vdd vdd sg13_lv_pmos w=50u l=1u ng=5 ; 5 units, 50 uA, fifteen times in each latch tail
+
+* Channel filter bias current
+xmpfilt ifilt vpg vdd vdd sg13_lv_pmos w=10u l=1u ng=1 ; one unit, 10 uA into the filter's sink diode
 
 * RF pair gate bias
 * The replica's drain is held 0.15 to 0.4 V under vdd, near the pair's drains, because at

@@ -43,6 +43,37 @@ def dsb_noise_factor(f_rf, if_noise_v2hz, cg_db, rs=50.0, t0=290.0):
     return f_rf + if_noise_v2hz / (2.0 * gain ** 2 * BOLTZMANN * t0 * rs)
 
 
+def chain_noise_factor(f_fe, cg_db, wanted_gain, image_gain, filter_v2hz, rs=50.0, t0=290.0):
+    """Noise factor of the front end followed by a complex filter, for a signal in the wanted sideband.
+
+    f_fe and cg_db are the front end's DSB noise factor and conversion gain to one IF output.
+    wanted_gain and image_gain are the filter's voltage gains at the channel and at its image, and
+    filter_v2hz is the filter's own noise at its output. Half of the source's noise lies in each
+    sideband. The front end's own noise is uncorrelated between I and Q, so it splits equally
+    between the two.
+    """
+    _finite("front end noise factor", f_fe, 1.0)
+    if not math.isfinite(cg_db):
+        raise MeasurementError(f"conversion gain is {cg_db}")
+    _finite("wanted gain", wanted_gain)
+    _finite("image gain", image_gain)
+    _finite("filter noise", filter_v2hz)
+    _finite("source resistance", rs, 1e-30)
+    _finite("temperature", t0, 1e-30)
+
+    # Take the source's noise at one front end output, both sidebands
+    gain = 10.0 ** (cg_db / 20.0)
+    source = 2.0 * gain ** 2 * BOLTZMANN * t0 * rs
+
+    # Add up the noise at the filter output
+    wanted_source = wanted_gain ** 2 * source / 2.0
+    if not wanted_source > 0.0:
+        raise MeasurementError(f"no source noise reaches the filter output at a wanted gain of {wanted_gain}")
+    image_source = image_gain ** 2 * source / 2.0
+    front_end = (wanted_gain ** 2 + image_gain ** 2) / 2.0 * (f_fe - 1.0) * source
+    return (wanted_source + image_source + front_end + filter_v2hz) / wanted_source
+
+
 def nf_db(factor):
     """Noise figure in dB of a noise factor."""
     _finite("noise factor", factor, 1.0)

@@ -25,7 +25,7 @@ rlqp lqp loqp 50
 rlqn lqn loqn 50
 
 * receiver, the I gates steered apart about the bias cell's level by vsteer
-xdut rfin loip loin loqp loqn ifip ifin ifqp ifqn vbip vbin vbqp vbqn vbsw vsense vsense vdd vdd 0 indfold_core
+xdut rfin loip loin loqp loqn ifip ifin ifqp ifqn vbip vbin vbqp vbqn vbsw vsense vsense vdd vdd vdd 0 indfold_core
 vsteer steer 0 dc 0
 ehip vbip vbsw steer 0 -0.5
 ehin vbin vbsw steer 0 0.5
