@@ -845,3 +845,105 @@ receiver as the load):
   25 um (52.0 % at ss_cold, 52.7 % at ff_hot) and 30 um. The duty cycle reads 49.3 to 52.0 % over
   the corners, every corner divides at 4.6 and 5.2 GHz, the edge is 50.1 ps at tt, and the divider
   draws 14.3 mW at tt, 0.9 mW more than before.
+
+Channel filter ratios in weak inversion
+---------------------------------------
+
+The first filter cells scaled each device's width with the cell's units, in one or a few fingers.
+At the sinks' 5 uA per 2 um finger a single 20 um finger carried 1.5 times the current of five
+4 um ones at the same gate voltage, so the cells' currents, and through 2/gm their Gm, did not follow
+their unit counts. The triode tuning devices showed the same in reverse: fingers under 1 um barely
+conducted. Every device of filter_gm, filter_gm_in and filter_cmfb is now built of fingers of one
+width, half a unit each, and the unit Gm of a k = 1, 2.5 and 10 cell agree within 0.5 % at every
+corner.
+
+Channel filter damped by its cells' output conductance
+------------------------------------------------------
+
+With the bias held by hand, the first ladder gave 0 dB of gain in place of 12 dB, a -3 dB width of
+0.77 of its centre frequency against 0.5, and node amplitudes that fell by a fifth from each node
+to the next. An AC current into each node at 10 MHz read 3 to 5 uS of conductance at the nodes that
+the ladder holds lossless, against their 25 uS. Most of it came from the input pairs at 1 um and
+0.35 V of VDS, whose output conductance was about 2 % of a unit's Gm. The attempts (filter
+testbench at tt, tuning held by hand):
+
+- Attempt 1: input pairs at 4 um length. Gain 6.4 dB, but their gate charge added about two degrees
+  of phase lag at 2 MHz, which the shift cells turn into negative conductance, and with 8 um the
+  response peaked to 0.1 MHz wide.
+- Attempt 2: PMOS loads at 2 um and 4 um. The conductance fell only to 2.3 to 3.7 uS.
+- Attempt 3, kept: a cascode on every cell's output, input pairs back at 1 um. The lossless nodes
+  read 1.5 to 1.9 uS, and with the node capacitors recalibrated (next entries) the filter reads its
+  centre and width at every corner.
+
+The node capacitors are set from an AC current into each node at 50 MHz, where the capacitance
+swamps every transconductance, so that each node's total (floating capacitor, common-mode
+capacitors, wiring and gates) equals its shift cell's Gm over 2 pi times 2 MHz within 0.2 %. A
+complex filter is sensitive to this: at the centre frequency a node with 15 % too much capacitance
+sees a susceptance of 0.6 of its ladder conductance.
+
+Channel filter tuning loop at ss_cold
+-------------------------------------
+
+The tuning loop as first built switched its reference capacitor and sampled its master's inputs
+through CMOS gates at 0.58 VDD. At ss_cold on 1.08 V neither device of a gate conducts there, so
+the capacitor moved too little charge and the tuned gm came out 29 % low, with vtune at 0.53 V
+(tuning testbench). The master's inputs now come straight from a resistor string that nothing
+switched loads, the reference capacitor is charged from a second string of the same segments near
+0.82 VDD, and the master node sits at 0.75 VDD, where the PMOS of each gate conducts. The tuned gm
+then reads within 3 % of f_ref C_ref at every corner.
+
+Channel filter tuned off its master
+-----------------------------------
+
+With the loop settled, the filter's centre read 2.167 MHz at tt, 8 % high (filter testbench). The
+nodes' common-mode loops hold the filter's states 20 to 50 mV under vcm, while the master's inputs
+sat at vcm, and the triode's conduction follows its source, so the filter's cells ran about 2 % of
+Gm higher for every 10 mV. The master's string now centres 25 mV under vcm at 1.2 V. The common
+gm/C error then reads -2.6 to +1.6 % over the corners against the budget of 3 %.
+
+Channel filter common-mode loops
+--------------------------------
+
+The first node loads at 1 um and 0.5 pF of common-mode capacitance a unit gave 40 to 62 degrees at
+tt (filtercm testbench), the diode node of the loads' mirror being the second pole.
+
+- Attempt 1: sense pair degeneration 2.5 times larger. 54 to 77 degrees at tt, but at ss_hot the
+  tail had no headroom left and the nodes sat 100 mV under vcm.
+- Attempt 2: degeneration at a quarter, 1 pF a unit. 49 to 65 degrees at ff_cold, nodes 20 to 50 mV
+  under vcm.
+- Attempt 3, kept: degeneration at half, the larger nodes' diodes and tails at 2.5 and 3 units, so
+  that every node's loads run at four to five times their diode. 61 degrees or more at every corner.
+
+Channel filter under a blocker
+------------------------------
+
+A blocker at the front end's IF amplitude at its own P1dB (0.36 V differential peak) lies 3 MHz
+from the centre, where the first node of a ladder filters little. With 12 dB of gain in the first
+node it swung that node by 0.63 V, more than the cells' 0.4 V of linear range. The attempts
+(blocking testbench, 10 mV wanted tone at +2 MHz, blocker at +5 and -1 MHz):
+
+- Attempt 1: the first node at 3.3 times the input in the pass band. 7.9 and 12.0 dB at tt.
+- Attempt 2: the first node at half that, the coupling from node 1 to node 2 doubled and the input
+  transconductor halved, so that the output level stays. 2.3 and 3.0 dB at tt.
+- Attempt 3, kept: a quarter, with the input transconductor at 0.17 mS on 0.1 mA a side. 0.90 dB at
+  tt and 0.94 dB at ff_hot, but 2.34 dB at ss_cold and 1.79 dB at ss_hot, where the constant-gm
+  bias gives the cells about a third less current. The row filter_blocking stays open.
+
+Channel filter noise
+--------------------
+
+The chain's noise figure estimate reads 13.6 dB at tt against 6 dB (chainnoise testbench): the
+filter adds 41 nV/rtHz referred to its complex gain, where about 8 nV would keep the chain at 6 dB.
+Its noise comes from the bias currents of the shift cells and of the nodes' PMOS loads at nodes 2 to
+5, whose impedance level (25 uS) the plan raised four times to save current. Each unit carries
+10 uA a side for 0.4 V of linear range, and its load and sink put about 4 kT times 4 gm of noise
+current on a node that the ladder holds at 25 uS. The attempts:
+
+- Attempt 1: the first cut, 12 dB in the first node and the input transconductor at 0.8 mS.
+  38 nV/rtHz at tt.
+- Attempt 2: the first node at half the gain (for the blocker, entry above). 36 nV/rtHz.
+- Attempt 3, kept for the blocker: a quarter. 41 nV/rtHz, chain 13.6 dB.
+
+Reaching 8 nV/rtHz takes the later nodes' noise down by 14 dB, which at this topology means about
+25 times their current or a class-AB input and a lower-noise load, far over the 5 mW budget. The row
+chain_nf stays open.
