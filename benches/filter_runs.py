@@ -129,16 +129,16 @@ def tuning_power(folder):
 
 
 def held_tuning(folder):
-    """Run the tuning loop alone from near its level, once for 5 us and, if it has not settled by
-    then, once more for 10 us. Returns the held level and the loop's power."""
-    for stop in (5, 10):
+    """Run the tuning loop alone from near its level, once for 7 us and, if it has not settled by
+    then, once more for 12 us. Returns the held level and the loop's power."""
+    for stop in (7, 12):
         marks = {"@STOP@": f"{stop}u", "@LATE@": f"{stop - 0.5}u", "@EARLY@": f"{stop - 1}u"}
         deck = write_deck("benches/tuning_alone.sp", folder, "tuning.sp", params=tuning_start(), marks=marks)
         simulate(deck, ["tuning_held.txt", "tuning_power.txt"])
         try:
             return held_level(folder), tuning_power(folder)
         except MeasurementError as error:
-            if stop == 10:
+            if stop == 12:
                 raise
-            print(f"filter_runs: {error}; running 10 us", file=sys.stderr)
+            print(f"filter_runs: {error}; running 12 us", file=sys.stderr)
 

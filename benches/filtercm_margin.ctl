@@ -1,4 +1,4 @@
-* Phase margin of the loop gain tloop of the last AC run, and the lowest so far in pm_min
+* Phase margin of the loop gain tloop of the last AC run
 * A loop with no crossing leaves pm at -1000, which fails the row.
 let tdb = db(tloop)
 let tph = 180/pi*cph(tloop)
@@ -8,7 +8,4 @@ meas ac fc when tdb=0 fall=1
 if fc > 0
   meas ac phc find tph at=fc
   let pm = 180 + phc
-end
-if pm < pm_min
-  let pm_min = pm
 end

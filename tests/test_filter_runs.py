@@ -1,7 +1,7 @@
 """Held tuning level and filter figure readers of the channel filter's command testbenches"""
 import pytest
 
-from benches.chain_noise import filter_figures
+from benches.filter_held import filter_figures
 from benches.filter_runs import held_level
 from meas import MeasurementError
 

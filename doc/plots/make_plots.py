@@ -8,6 +8,7 @@ import tomllib
 from pathlib import Path
 
 import matplotlib
+import numpy as np
 
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt  # noqa: E402
@@ -17,7 +18,7 @@ sys.path.insert(0, str(ROOT))
 
 from benches.noise_post import GROUPS  # noqa: E402
 from benches.p1db_post import LEVELS_DBM, step_gains  # noqa: E402
-from meas import MeasurementError, tone  # noqa: E402
+from meas import MeasurementError, filter as complex_filter, tone  # noqa: E402
 from meas.records import extracted_cells, read_curve, read_figures, read_values  # noqa: E402
 
 DPI = 90
@@ -173,6 +174,24 @@ def plot_noise(spec, out):
     save(figure, out, "noise.png", spec)
 
 
+def plot_filter(spec, out):
+    """Wanted and image responses of the channel filter at each corner"""
+    figure, axes = plt.subplots(figsize=(6.5, 3.4))
+    for index, corner in enumerate(CORNERS):
+        folder = spec / "filter" / corner
+        response = complex_filter.read_pair(folder / "filter_wanted.txt", folder / "filter_image.txt")
+        freq, magnitude = complex_filter.two_sided(response)
+        axes.plot(freq / 1e6, 20 * np.log10(magnitude), color=f"C{index}", label=corner)
+    axes.set_xlim(-8, 8)
+    axes.set_ylim(-90, 20)
+    axes.set_xlabel("frequency, IFQ leading IFI positive (MHz)")
+    axes.set_ylabel("gain to OI (dB)")
+    axes.set_title("Channel filter, tuning held at the loop's level (schematic)", fontsize=10)
+    axes.grid(alpha=0.3)
+    axes.legend(loc="upper left", fontsize=8)
+    save(figure, out, "filter.png", spec)
+
+
 def plot_layout(gds, out):
     """Drawn mixer core"""
     import klayout.lay as lay
@@ -207,7 +226,7 @@ def main():
     if not spec.is_dir():
         sys.exit(f"make_plots: {spec} is not a sign-off run's spec folder")
     steps = [(plot_if_outputs, spec), (plot_compression, spec), (plot_corners, spec), (plot_noise, spec),
-             (plot_layout, Path(args.gds))]
+             (plot_filter, spec), (plot_layout, Path(args.gds))]
     for step, source in steps:
         log(f"{step.__doc__} from {source}")
         try:

@@ -6,8 +6,9 @@ figure from -40 to 105 C on a 1.08 to 1.32 V supply. The mixer is folded with LC
 pair takes its drain and tail currents through coils, so the PMOS switching quads sit on the drain
 nodes with their own bias and no signal path stacks more than a switch and a resistor below a coil.
 The technique follows the 1 V receivers of "Design Examples of CMOS RF Transceivers" (sections 4.1 and
-4.2). A quadrature LO divider (lo_divider) makes the four LO phases from the VCO at twice the LO, and
-indfold_rx joins it to the front end.
+4.2). A quadrature LO divider (lo_divider) makes the four LO phases from the VCO at twice the LO, a
+complex gm-C channel filter (channel_filter) selects the wanted channel at +2 MHz, and indfold_rx
+joins the three.
 
 ```
                  VDD                    VDD    VDD
@@ -33,6 +34,12 @@ LO2P, LO2N --Cc--> CML latch (master) <--> CML latch (slave)      divide by two,
       class-AB stage, AC-coupled slicer, taper of 2.5  (one chain a pin)
                      |                      |
                LOIP, LOIN             LOQP, LOQN  --> indfold
+
+IFIP, IFIN --> gm_in --> I ladder: five gm-C nodes, fifth-order Butterworth at 0.5 MHz --> OIP, OIN
+                              ^  shift cells, 2 pi 2 MHz C at each node, I into Q and Q into I
+IFQP, IFQN --> gm_in --> Q ladder: five gm-C nodes                                   --> OQP, OQN
+REFCLK --> phase logic --> switched-capacitor resistor against a master gm --> amplifier --> vtune
+                                                           (the triode of every tuned transconductor)
 ```
 
 ## Results
