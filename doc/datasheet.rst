@@ -483,7 +483,8 @@ balanced, so the testbenches start them off balance, and noise does the same on 
      - supply
      - the front end's
 
-indfold_rx has the ports RFIN, LO2P, LO2N, IFIP, IFIN, IFQP, IFQN, VDD and VSS.
+indfold_rx_if, the receiver with its divider up to the followers, has the ports RFIN, LO2P, LO2N,
+IFIP, IFIN, IFQP, IFQN, VDD and VSS.
 
 The divider's rows are read by the divider testbench at the receiver's LO pins, with the whole front
 end as their load, over the last 16 LO2 periods of a 14 ns transient. The receiver rows come from
@@ -591,11 +592,194 @@ capacitors must recharge to their running mean once the divider starts, and the 
 about 30 ns later than from the bench LO's mid-supply start. The rxgain testbench starts the pins
 from mid-supply, as the gain testbench starts its LO.
 
+Channel filter
+--------------
+
+channel_filter (circuits/channel_filter.spice) takes the four IF outputs and passes the wanted
+channel at +2 MHz, where IFQ leads IFI, with a -3 dB width of 1 MHz, and rejects the image side at
+-2 MHz. It follows the complex band-pass of "Design Examples of CMOS RF Transceivers" (section 5.2):
+a fifth-order Butterworth low-pass with a 0.5 MHz cutoff, built as a leapfrog gm-C ladder on each of
+the I and Q paths and shifted to 2 MHz by transconductors from each node of one path into the same
+node of the other. Unlike that prototype it is tuned on the chip, so it holds its band at every
+corner with no trim.
+
+Each path's five integrator nodes are fully differential, with a floating cap_cmim and the PMOS
+loads and common-mode loop of filter_cmfb. Node 1 works at 100 uS and nodes 2 to 5 at 25 uS. The
+tuned transconductor (filter_gm) is a degenerated NMOS pair with rppd, a triode NMOS across the
+degeneration whose gate is the tuning line vtune, a cascode on each output and NMOS sinks, built of
+units of 25 uS at 10 uA a side, every device of half-unit fingers so that the cells' ratios hold in
+weak inversion. The shift cells (10, 6.5, 8, 6.5 and 2.5 units) set each node's capacitance to their
+Gm over 2 pi times 2 MHz, so that the ladder's g values are met within 1.1 %. The input
+transconductor (filter_gm_in, 0.17 mS) is fixed, and takes the front end's level at its own P1dB on
+0.1 mA a side. Node 1 carries a quarter of the output's level, so that a blocker 3 MHz away, which
+the first node barely filters, stays inside the cells' linear range, and node 2 takes the gain back.
+
+The tuning loop (filter_tuning) servoes a master of filter_gm cells to a switched-capacitor
+resistor clocked by REFCLK, so that a unit's Gm equals 16 MHz times C_ref over its unit count, and
+the centre and the width follow a capacitor ratio. Its two non-overlapping phases come from CMOS
+gates inside the block. The master's inputs are taps of a resistor string centred where the
+filter's nodes sit, and the reference capacitor is charged from a second string of the same
+segments near 0.82 VDD, where its switches conduct at ss_cold. A two-stage amplifier integrates
+the charge balance onto vtune through a 2 pF hold capacitor.
+
+.. list-table::
+   :header-rows: 1
+
+   * - port
+     - direction
+     - description
+   * - IFIP, IFIN, IFQP, IFQN
+     - input
+     - the front end's follower outputs, about 0.72 to 0.84 V of common mode, into the input pair's
+       gates (40 um2 each, about 0.4 pF by their area, not simulated)
+   * - OIP, OIN, OQP, OQN
+     - output
+     - the filtered I and Q, each into 1 pF, common mode about 0.58 VDD less 20 to 50 mV
+   * - REFCLK
+     - input
+     - the radio's 16 MHz reference, 0 to VDD
+   * - IFILT
+     - input
+     - 10 uA at tt from the bias cell's constant-gm core (one unit)
+   * - VDD, VSS
+     - supply
+     - the front end's
+
+indfold_rx joins the divider, the front end and the filter, with the ports RFIN, LO2P, LO2N, REFCLK,
+OIP, OIN, OQP, OQN, VDD and VSS. indfold_rx_if is the same receiver without the filter, with the
+IF outputs as its ports, which the rxgain testbench uses.
+
+The tuning loop runs only in a transient. The tuning testbench starts it from power-up at every
+corner and reads its settling time and the master's gm against f_ref C_ref on a static copy. Every
+other filter testbench first runs the loop alone (benches/tuning_alone.sp, with the bias cell and
+the filter's bias, started near the states that it settles to at the corner) for 5 us, or 10 us if
+the last 0.5 us moved vtune by 1 mV or more, and then drives the filter's vtune pin from a bench
+source at that level with the clock stopped, for the AC, common-mode, noise and blocking runs alike, all
+in one deck (benches/filter_held.sp, run by benches/filter_held.py). This is the method of the held LO phases. The source on vtune is the
+bench source vhold of benches/filter_sources.inc. The mismatch samples of the image row hold vtune
+at the loop's typical level (0.6623 V), because the loop moves I and Q together. The filter is
+driven through the front end's real followers, each behind a stand-in of its quad's load (RL and
+1 pF) and fed from the bias cell.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - limit
+     - worst
+     - where
+     - range over the corners
+     - status
+   * - centre of the pass band (IFQ leading IFI)
+     - 2.0 MHz +- 5 %
+     - 1.947 MHz
+     - ss_cold
+     - 1.947 to 2.030 MHz
+     - met
+   * - -3 dB bandwidth
+     - 1.0 MHz +- 10 %
+     - 0.893 MHz
+     - ff_hot
+     - 0.893 to 0.986 MHz
+     - missed at ff_hot, on signoff/pending
+   * - rejection at 1 MHz
+     - at least 25 dB
+     - 26.4 dB
+     - ff_hot
+     - 26.4 to 28.8 dB
+     - met
+   * - rejection at 3 MHz
+     - at least 25 dB
+     - 25.3 dB
+     - ff_hot
+     - 25.3 to 32.9 dB
+     - met
+   * - rejection at 0 MHz
+     - at least 45 dB
+     - 55.6 dB
+     - ff_hot
+     - 55.6 to 60.2 dB
+     - met
+   * - rejection at 4 MHz
+     - at least 45 dB
+     - 55.2 dB
+     - ff_hot
+     - 55.2 to 62.5 dB
+     - met
+   * - image rejection at -2 MHz, 20 mismatch samples at 27 C
+     - at least 45 dB
+     - 46.5 dB
+     - sample 8
+     - 46.5 to 70.5 dB
+     - met
+   * - common gm/C error (centre against 2 MHz)
+     - within 3 %
+     - -2.64 %
+     - ss_cold
+     - -2.64 to 1.49 %
+     - met
+   * - chain noise figure estimate, wanted sideband
+     - at most 6 dB
+     - 15.73 dB
+     - ff_hot
+     - 13.18 to 15.73 dB
+     - missed, on signoff/pending
+   * - compression of a 2 MHz tone by a blocker at 5 or -1 MHz
+     - at most 1 dB
+     - 2.34 dB
+     - ss_cold
+     - 0.73 to 2.34 dB
+     - missed at ss_cold and ss_hot, on signoff/pending
+   * - phase margin of the nodes' common-mode loops
+     - at least 60 degrees
+     - 61.0 degrees
+     - ff_cold
+     - 61.0 to 71.2 degrees
+     - met
+   * - phase margin of the tuning loop (branch averaged)
+     - at least 60 degrees
+     - 60.8 degrees
+     - ff_cold
+     - 60.8 to 86.2 degrees
+     - met
+   * - tuning loop settling from power-up to 1 mV
+     - at most 13 us (own)
+     - 10.7 us
+     - ss_hot
+     - 4.3 to 10.7 us
+     - met
+   * - filter power with its tuning loop at 1.2 V
+     - at most 5 mW
+     - 3.37 mW
+     - tt
+     - 
+     - met
+
+The figures come from the CI run of 2026-12-22 on commit 4bb0eb1: the filter testbench at the five
+corners, the filterimage testbench for the mismatch samples, and the tuning and tuningloop
+testbenches, with the filter and its tuning loop as schematics and the front end's mixer core from
+its extraction. The filter's gain from its inputs to OI at 2 MHz reads 6.5 to 11.9 dB and its own
+noise 34 to 56 nV/rtHz referred to that gain. The tuning testbench reads the master's gm against
+f_ref C_ref within -3.6 to +2.9 % on an ideal 10 uA bias, and the loop draws 0.09 to 0.13 mW.
+
+.. image:: plots/filter.png
+
+The filter's gain from its inputs to OI in the pass band is 6.2 to 11.8 dB over the corners,
+under the 12 dB of the reference design, because node 1's termination is set for the extra
+conductance of the input transconductor's loads, which falls with temperature. In band, the
+filter's output clips near 0.225 V differential peak at ss_cold on 1.08 V, and a 2 MHz tone
+compresses by 1 dB at about 88 mV differential peak at its input (a run of the blocking
+testbench's deck at ss_cold with the blocker off and the wanted tone raised, not a row). With the
+front end's 25 dB of conversion gain that puts the chain's in-band input P1dB near -36 dBm. A
+constant-envelope signal that strong is limited downstream anyway. The filter's linearity row is
+the blocking test above.
+
 Using the front end with the divider or with an external LO
 -----------------------------------------------------------
 
-With the divider, instantiate indfold_rx and drive LO2P and LO2N from the VCO buffer through
-AC coupling of your own or directly, with at least 0.2 V peak on each side. The divider takes its
+With the divider and the filter, instantiate indfold_rx, drive LO2P and LO2N from the VCO buffer
+through AC coupling of your own or directly, with at least 0.2 V peak on each side, and REFCLK from
+the radio's 16 MHz reference. Without the filter, instantiate indfold_rx_if. The divider takes its
 bias from the front end's bias cell, so it needs no other pin, and it adds its power (14.3 mW at
 tt) to the front end's.
 

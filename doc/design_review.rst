@@ -112,7 +112,10 @@ extraction.
        2026-12-21 on commit b9dc612 on a quiet machine, testbench times below). That is 5 over the
        plan's estimate of 70 after the IF level loop, spent on the held-phase transients, which
        now wait for the loop to settle (failures.rst). The runs of 09a7b70 (155 CPU minutes) were
-       made on a loaded machine.
+       made on a loaded machine. With the channel filter (CI run of 2026-12-22 on commit 4bb0eb1)
+       the rows took 111 CPU minutes and the faults 30, about 145 in all, 45 over the plan's 100:
+       the budget is held by its ratios (the filter's rows 27 % of the front end's, the divider's
+       25 %) and by CI's 120 minutes on 2 cores, and the excess is recorded in the times below
    * - DR12
      - moderate
      - The model fault sat where the model's block runs could not see it.
@@ -349,8 +352,11 @@ covers it is built.
        leave the chain at 5.96 dB.
      - The row is the chain's noise figure estimate (at most 6 dB at every corner) and the filter's
        design target is 12 nV/rtHz, with the gain in its first section.
-     - the filter's noise testbench with the front end's figures, at every corner.
-     - open
+     - the filter testbench's chain noise figure, the noise testbench's front-end runs repeated
+       beside the filter's own .noise run, at every corner (row chain_nf).
+     - open: the chain reads 13.2 to 15.7 dB, the filter 34 to 56 nV/rtHz referred to its complex
+       gain (CI run of 2026-12-22 on commit 4bb0eb1, schematic filter, extracted core), on
+       signoff/pending with three attempts in doc/failures.rst (Channel filter noise)
    * - S2
      - serious
      - A transistor transient of the whole chain takes hours of CPU, more than any CI budget.
@@ -360,14 +366,19 @@ covers it is built.
      - divider part closed: the rxgain testbench runs the divider on the real front end at every
        corner and 10 mismatch samples (rows rx_cg, rx_quadrature, rx_irr, rx_vif_low, rx_vif_high
        and chain_power), and the divider testbench loads the divider with the whole front end (CI
-       run of 2026-12-22 on commit e8cb918). make chain waits for the channel filter
+       run of 2026-12-22 on commit e8cb918). The filter runs behind the real IF followers, fed
+       from the bias cell, at every corner (CI run of 2026-12-22 on commit 4bb0eb1). make chain
+       runs the whole receiver from LO2 to the filter's outputs at tt; its record is in the
+       datasheet (Channel filter)
    * - S3
      - serious
      - An inverter transconductor has about 0.1 V of overdrive at ss_cold on 1.08 V, under the front
        end's IF swing at its P1dB, and its gm cannot be raised by the supply.
      - Linear range from rppd degeneration, tuned by a triode MOS or a bias current.
      - the filter's rows and its compression row at ss_cold.
-     - open
+     - built as planned: rppd degeneration with a triode NMOS tuning each cell, the loop holding
+       vtune at 0.62 to 0.74 V; every response row holds at ss_cold, but the blocking row reads
+       2.34 dB there against 1 dB (CI run of 2026-12-22 on commit 4bb0eb1), on signoff/pending
    * - S4
      - moderate
      - After the LO starts, vbsw must rise about 0.32 V into four gate networks, which an amplifier
@@ -399,75 +410,141 @@ covers it is built.
        signoff/pending with the divider's own power row (14.3 mW against 6 mW), because the four
        LO pins and the CML latches alone take 6.0 mW and the drivers that the 50 ps edge row needs at
        1.08 V the rest (doc/failures.rst, LO divider power). The stretch row at 20 mW is printed
-       (CI run of 2026-12-22 on commit e8cb918)
+       (CI run of 2026-12-22 on commit e8cb918). With the filter the chain's 28 mW is held as
+       the receiver with its divider (23 mW) and the filter with its tuning loop (5 mW, row
+       filter_power, 3.37 mW at tt), because the filter's supply runs in its own testbench; the
+       chain draws about 32.8 mW at tt (CI run of 2026-12-22 on commit 4bb0eb1)
+
+Review of the channel filter's work order
+-----------------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 30 30 15 12
+
+   * - id
+     - severity
+     - failing case
+     - fix
+     - covered by
+     - status
+   * - F1
+     - serious
+     - Master-slave tuning moves the centre and the width together, and a common gm/C error of 5 %
+       leaves 23.4 dB at 3 MHz.
+     - Budget the common error at 3 % and print it.
+     - the tuning testbench at every corner (settling, master's gm against f_ref C_ref); rows
+       filter_gmc_error and the rejections at every corner.
+     - closed: the common gm/C error reads -2.64 to 1.49 % over the corners and
+       the rejections at 1 and 3 MHz 25.3 dB or more, the tuning loop settles in 4.3 to 10.7 us, and
+       its master reads within -3.6 to +2.9 % of f_ref C_ref on an ideal bias (CI run of
+       2026-12-22 on commit 4bb0eb1)
+   * - F2
+     - serious
+     - An in-band compression row at the front end's P1dB level asks 1.4 V differential peak of the
+       filter's output.
+     - A blocking row instead, and the in-band output compression and the chain's in-band P1dB in
+       the datasheet.
+     - row filter_blocking at every corner.
+     - open: 0.73 to 0.94 dB at tt and the fast corners, 2.34 dB at ss_cold and 1.79 dB at
+       ss_hot (CI run of 2026-12-22 on commit 4bb0eb1), on signoff/pending with three attempts.
+       The datasheet gives the in-band output compression at ss_cold and the chain's in-band P1dB
+   * - F3
+     - serious
+     - 12 nV/rtHz, the linear range and the shift cells need about 4.5 mW even with nodes 2 to 5
+       scaled in impedance.
+     - Scale nodes 2 to 5 and budget 5 mW; the chain's row becomes 28 mW.
+     - row filter_power at tt; the chain's power rows.
+     - closed for power: the filter with its tuning loop draws 3.37 mW at tt; the noise target
+       is missed (S1)
+   * - F4
+     - serious
+     - The front end's DSB method reused behind the filter halves every IF-side term.
+     - Count only the wanted sideband of the source's noise; an ideal noiseless complex filter must
+       return the front end's own figure.
+     - tests/test_filter.py (chain_noise_factor: an ideal complex filter returns the front end's
+       4.7 dB, a real one adds 3.01 dB); row chain_nf at every corner.
+     - method closed; row open: 13.2 to 15.7 dB (S1)
+   * - F5
+     - serious
+     - Every filter run opening with a clocked tuning transient from power-up, and a blocking run
+       with the clock running, would take over 77 CPU minutes.
+     - Only the tuning testbench starts from power-up; every other run holds the loop's level with
+       the clock stopped.
+     - the time table of the CI run; no run over 8 minutes.
+     - closed: the tuning testbench alone starts from power-up; the filter testbench runs the loop
+       alone for 7 us (12 us where it has not settled) from near its level and then every
+       analysis in one deck with vtune held; the filter's rows took 20.0 CPU minutes, 27 % of the
+       front end's 73.2, and no run took 8 minutes (table below)
 
 Testbench times
 ---------------
 
 Each testbench's run time at tt and its CPU minutes, the sum of every run's time with eight runs
-sharing the eight cores, in the CI run of 2026-12-21 on commit b9dc612 (the IF level loop, a quiet
-machine) and in the CI run of 2026-12-22 on commit e8cb918 (the LO divider, a quiet machine). Each
-run's time is read from its deck's start to its last record. One ngspice run is one thread. The
-budget is the plan's first table, in CPU minutes.
+sharing the eight cores, in the CI run of 2026-12-22 on commit e8cb918 (the LO divider, a quiet
+machine) and in the CI run of 2026-12-22 on commit 4bb0eb1 (the channel filter, with one more
+ngspice run of make chain beside it on the same eight cores). Each run's time is read from its
+deck's or command's start to its last record. One ngspice run is one thread. The budget is the
+plan's first table, in CPU minutes.
 
 .. list-table::
    :header-rows: 1
 
    * - testbench
      - runs in CI
-     - one run at tt, b9dc612
-     - CPU minutes, b9dc612
      - one run at tt, e8cb918
      - CPU minutes, e8cb918
+     - one run at tt, 4bb0eb1
+     - CPU minutes, 4bb0eb1
      - budget
    * - gain
      - 5 corners and 60 mismatch samples
-     - 16 s
-     - 18.3
      - 21 s
      - 20.2
+     - 19 s
+     - 19.5
      - 60
    * - p1db
      - 5
-     - 158 s
-     - 13.2
      - 162 s
      - 13.4
+     - 189 s
+     - 16.3
      - 22
    * - noise
      - 5
-     - 56 s
-     - 5.1
      - 62 s
      - 5.5
+     - 69 s
+     - 5.8
      - 14
    * - model, and its fault lna_load
      - 5 and 5
-     - 60 s
-     - 4.9 and 4.6
      - 71 s
      - 5.6 and 6.0
+     - 78 s
+     - 6.6 and 9.1
      - 14
    * - level
      - 5
-     - 37 s
-     - 3.2
      - 38 s
      - 3.5
+     - 45 s
+     - 3.9
      -
    * - ring, s11, ifflat, startup, and the faults of s11 and ifflat
      - 20 and 10
-     - 58, 40, 37, 9 s
-     - 12.3 and 5.8
      - 60, 43, 39, 8 s
      - 12.8 and 7.5
+     - 82, 49, 44, 11 s
+     - 15.3 and 11.4
      - 12
-   * - ifloop, rfloop
-     - 5 and 5
-     - 38 s, 0.3 s
-     - 3.4
-     - 43 s, 0.4 s
+   * - ifloop, rfloop, lna_noise
+     - 5, 5 and 5
+     - 43 s, 0.4 s, not in CI
      - 3.7
+     - 50 s, 0.4 s, 0.4 s
+     - 4.2
      -
    * - loopoffset
      - 20 mismatch samples
@@ -478,53 +555,80 @@ budget is the plan's first table, in CPU minutes.
      -
    * - gain2m
      - 1
-     - 77 s
-     - 1.3
      - 96 s
      - 1.6
+     - 92 s
+     - 1.5
      - 6
    * - divider, and its fault latch_hold_pair
      - 5 corners, 10 at 4.6 and 5.2 GHz, 20 mismatch samples, and 5
-     -
-     -
      - 7 s
      - 4.1 and 0.9
+     - 10 s
+     - 4.6 and 1.1
      -
    * - rxgain
      - 5 corners and 10 mismatch samples
-     -
-     -
      - 45 s
      - 12.1
+     - 50 s
+     - 13.4
+     -
+   * - filter: the tuning loop alone, the filter's response, common-mode loops, noise and blocking
+       in one deck, and the noise testbench's front-end runs for the chain's noise figure
+     - 5
+     -
+     -
+     - 138 s
+     - 13.2
+     -
+   * - filterimage, and the fault shift_polarity
+     - 20 mismatch samples, and 20
+     -
+     -
+     - 9 s
+     - 3.0 and 8.4
+     -
+   * - tuning, tuningloop
+     - 5 and 5
+     -
+     -
+     - 46 s, 1 s
+     - 3.8
      -
    * - core (mixer_core.toml)
      - 3
-     - 51 s
-     - 2.8
      - 85 s (its spec check)
+     - 3
+     - 
      - 3
      - 2
 
+In the CI run on commit 4bb0eb1 the indfold rows took 111.2 CPU minutes and 896 s on the eight
+cores. The filter's four testbenches took 20.0 CPU minutes (filter 13.2, filterimage 3.0, tuning
+3.7, tuningloop 0.1), 27 % of the front end's 73.2, inside the third that the plan sets for them,
+and the divider's 18.0. The filter testbench's 13.2 minutes hold its share of the noise
+testbench's front-end runs (about 5.8 minutes, as the noise testbench) and five runs of the tuning
+loop alone (about 2.5 minutes). The five faults took 30.0 CPU minutes and 309 s, of which
+shift_polarity took 8.4: it reruns the image row's 20 mismatch samples, at about 25 s each beside
+the other faults. CI took 1309 s (22 minutes) in all, about 145 CPU minutes, 45 over the plan's
+100 with the filter, which a 2-core machine runs in about 75 minutes, inside CI's 120. No run took
+over 8 minutes (p1db at ff_cold, 218 s, the longest; the filter testbench at ff_cold, 205 s). The
+times of this run are 5 to 30 % longer than in the run on e8cb918 for unchanged testbenches,
+because make chain ran its ngspice beside it.
+
+The lna_noise testbench, which no row used, holds the own row lna_match (S11 of the LNA alone into
+a stand-in RF pair at most -10 dB, -27.2 to -22.7 dB over the corners in this run).
+
+DR11 is decided from this table: the plan's 100 CPU minutes with the filter are exceeded by the
+faults (30 minutes against about 15) and by the front end's slower runs on a machine with one more
+run than cores, while the filter's rows stay inside their third. The budget stands, the excess is
+recorded here, and a 2-core machine keeps CI inside its 120 minutes.
+
 In the CI run on commit e8cb918 the indfold rows took 82.5 CPU minutes and 632 s on the eight
 cores, of which the divider's two testbenches took 16.1 CPU minutes (divider 4.1, rxgain 12.1), 24 %
-of the front end's 66.4, inside the plan's quarter and the 25 minutes set for them. Its four faults
-took 14.4 CPU minutes and 212 s (latch_hold_pair 0.9), and the mixer_core configuration about 3 CPU
-minutes. CI took 952 s (16 minutes) in all, about 100 CPU minutes, against the plan's 130 in all.
-That is 15 over the plan's estimate of 85 with the divider: the divider's runs and fault take 17
-CPU minutes where the estimate counted 15, and the front end's rows and faults ran 8 minutes slower
-beside them than in the run on commit b9dc612. A 2-core machine needs about 50 minutes for it. No run took over 8 minutes (p1db at ss_hot, 182 s, the longest). The front
-end's rows took 66.4 CPU minutes against 61.8 on commit b9dc612 with unchanged testbenches, because
-they shared the cores with the divider's runs (gain at tt took 21 s against 16 s). The divider
-testbench runs at a 5 ps step limit, which took 40 % off its time against 2 ps with its figures
-unchanged. The CI run on commit d964fd1, with the divider's first drivers, took 945 s.
-
-In the CI run on commit b9dc612 the indfold rows took 61.8 CPU minutes and 487 s on the eight
-cores, its three faults 10.4 CPU minutes and 160 s, and the mixer_core configuration (DRC, LVS,
-extraction, its row on Magic's netlist and the layout fault) 3 CPU minutes and about 75 s. CI took
-736 s (12 minutes) in all, about 75 CPU minutes, against the plan's 130, and 5 over its estimate of
-70 after the IF level loop. No run took over 8 minutes (p1db at ff_cold, 171 s, the longest). The
-CI run on commit bc38dff, whose held-phase testbenches read their plateaus at 58 ns, took 70 CPU
-minutes and 715 s on the same machine.
+of the front end's 66.4. Its four faults took 14.4 CPU minutes and 212 s, and CI took 952 s, about
+100 CPU minutes.
 
 The two runs in the table were made on machines under different loads, so their ratio is not the
 circuits'. Beside each other, at the start of the same session, ``signoff sim`` of one testbench at

@@ -905,7 +905,8 @@ Channel filter common-mode loops
 --------------------------------
 
 The first node loads at 1 um and 0.5 pF of common-mode capacitance a unit gave 40 to 62 degrees at
-tt (filtercm testbench), the diode node of the loads' mirror being the second pole.
+tt (the filter testbench's common-mode runs), the diode node of the loads' mirror being the second
+pole.
 
 - Attempt 1: sense pair degeneration 2.5 times larger. 54 to 77 degrees at tt, but at ss_hot the
   tail had no headroom left and the nodes sat 100 mV under vcm.
@@ -920,7 +921,7 @@ Channel filter under a blocker
 A blocker at the front end's IF amplitude at its own P1dB (0.36 V differential peak) lies 3 MHz
 from the centre, where the first node of a ladder filters little. With 12 dB of gain in the first
 node it swung that node by 0.63 V, more than the cells' 0.4 V of linear range. The attempts
-(blocking testbench, 10 mV wanted tone at +2 MHz, blocker at +5 and -1 MHz):
+(the filter testbench's blocking runs, 10 mV wanted tone at +2 MHz, blocker at +5 and -1 MHz):
 
 - Attempt 1: the first node at 3.3 times the input in the pass band. 7.9 and 12.0 dB at tt.
 - Attempt 2: the first node at half that, the coupling from node 1 to node 2 doubled and the input
@@ -932,7 +933,7 @@ node it swung that node by 0.63 V, more than the cells' 0.4 V of linear range. T
 Channel filter noise
 --------------------
 
-The chain's noise figure estimate reads 13.6 dB at tt against 6 dB (chainnoise testbench): the
+The chain's noise figure estimate reads 13.6 dB at tt against 6 dB (filter testbench): the
 filter adds 41 nV/rtHz referred to its complex gain, where about 8 nV would keep the chain at 6 dB.
 Its noise comes from the bias currents of the shift cells and of the nodes' PMOS loads at nodes 2 to
 5, whose impedance level (25 uS) the plan raised four times to save current. Each unit carries

@@ -45,7 +45,7 @@ REFCLK --> phase logic --> switched-capacitor resistor against a master gm --> a
 ## Results
 
 The figures below come from `signoff run signoff/indfold.toml` and `signoff run
-signoff/mixer_core.toml` in the CI run of 2026-12-22 on commit e8cb918, on transistors with the drawn
+signoff/mixer_core.toml` in the CI run of 2026-12-22 on commit 4bb0eb1, on transistors with the drawn
 mixer core simulated from its extraction and the other blocks as schematics, at the five corners of
 the specification. The testbenches simulate Magic's extraction with each device's fingers merged
 (layout/merge_fingers.py), and mixer_core.toml simulates Magic's netlist finger by finger. The model
@@ -61,21 +61,21 @@ doc/datasheet.rst). No trim is used, so every figure is untrimmed.
 | DSB noise figure estimate at typical (stretch) | at most 4 dB | 4.31 dB | tt | | missed, stretch row, on `signoff/pending` |
 | S11, 2.400 to 2.4835 GHz | at most -10 dB | -22.5 dB | ss_hot | -26.6 to -22.5 dB | met, extracted core |
 | image rejection, 20 mismatch samples at -40, 27, 105 C | at least 30 dB | 41.2 dB | 105 C, sample 17 | 41.2 to 58.5 dB | met, extracted core |
-| input 1 dB compression (and own row p1db_margin, -24 dBm) | at least -25 dBm | -23.43 dBm | ss_hot | -23.43 to -19.48 dBm | met, extracted core |
+| input 1 dB compression (and own row p1db_margin, -24 dBm) | at least -25 dBm | -23.45 dBm | ss_hot | -23.45 to -19.48 dBm | met, extracted core |
 | power at 1.2 V | at most 20 mW | 16.1 mW | tt | | met, extracted core |
 | IF path flatness, 2 to 20 MHz | at most 0.5 dB | 0.025 dB | ss_hot | 0.010 to 0.025 dB | met, extracted core |
 | bias start-up after a 5 us ramp | at most 10 us | 0.0035 us | ff_cold | 0 to 0.0035 us | met, extracted core |
 | ringing 20 to 25 ns after an RF kick | at most -40 dB | -101.6 dB | ff_cold | -106.2 to -101.6 dB | met, extracted core |
-| model gain against the transistors, larger of I and Q | at most 1 dB | 0.064 dB | ff_hot | 0.035 to 0.064 dB | met, model against extracted core |
+| model gain against the transistors, larger of I and Q | at most 1 dB | 0.065 dB | ff_hot | 0.027 to 0.065 dB | met, model against extracted core |
 | model gain (own row model_cg) | at least 18 dB | 25.0 dB | ff_cold | 25.0 to 26.6 dB | met, model |
-| IF level with the LO running, settled (own rows) | 0.31 to 0.39 V | 0.3143 V, 0.3859 V | ss_cold, ff_hot | 0.3143 to 0.3859 V | met, extracted core, and at the six crossings |
+| IF level with the LO running, settled (own rows) | 0.31 to 0.39 V | 0.3142 V, 0.3857 V | ss_cold, ff_cold | 0.3142 to 0.3857 V | met, extracted core, and at the six crossings |
 | IF level loop phase margin (own row) | at least 60 degrees | 71.5 degrees | ff_cold | 71.5 to 79.6 degrees | met, extracted core |
-| IF level loop offset, 20 mismatch samples at tt (own row) | within 3 mV | 2.35 mV | sample 18 | -0.86 to 2.35 mV | met |
+| IF level loop offset, 20 mismatch samples at tt (own row) | within 3 mV | 2.70 mV | sample 13 | -0.65 to 2.70 mV | met |
 | RF pair bias loop phase margin (own row) | at least 60 degrees | 85.0 degrees | ff_hot | 85.0 to 94.9 degrees | met |
 | IF level settling within 1 mV after the LO starts | | 95 ns | ss_cold | 48 to 95 ns | printed, no limit |
 | core gain from the RF pair's gate (mixer_core.toml) | at least 4.8 dB | 5.48 dB | ss_hot | 5.48 to 5.96 dB | met, extracted core |
 
-The receiver with its LO divider (indfold_rx, the divider as a schematic driving the same
+The receiver with its LO divider (indfold_rx_if, the divider as a schematic driving the same
 front end, LO2 at 0.2 V peak on each side through 50 ohm) gives these figures in the same run:
 
 | figure | limit | worst | where | range over the run | status |
@@ -83,25 +83,46 @@ front end, LO2 at 0.2 V peak on each side through 50 ohm) gives these figures in
 | LO cycles per LO2 cycle at 4.8815 GHz | 0.5 | 0.5 | every corner | | met |
 | LO cycles per LO2 cycle at 4.6 and 5.2 GHz | 0.5 | 0.5 | every corner | | met |
 | I/Q phase error at the LO pins | within 1 degree | -0.30 degrees | ss_cold | -0.30 to -0.01 degrees | met |
-| I/Q phase error, 20 mismatch samples at 27 C | within 1 degree | 3.18 degrees | sample 2 | -2.80 to 3.18 degrees | missed, on `signoff/pending` |
+| I/Q phase error, 20 mismatch samples at 27 C | within 1 degree | -4.27 degrees | sample 1 | -4.27 to 2.38 degrees | missed, on `signoff/pending` |
 | duty cycle at the LO pins | 48 to 52 % | 49.22 %, 51.93 % | ss_cold, ff_hot | 49.22 to 51.93 % | met |
 | 10 to 90 % edge at the LO pins | at most 50 ps | 82.6 ps | ss_hot | 34.7 to 82.6 ps | missed, on `signoff/pending` |
 | divider power at 1.2 V | at most 6 mW | 14.3 mW | tt | | missed, on `signoff/pending` |
 | conversion gain with the divider | at least 20 dB | 25.00 dB | ff_cold | 25.00 to 26.77 dB | met |
-| image rejection with the divider, 10 mismatch samples at 27 C | at least 30 dB | 32.42 dB | sample 2 | 32.42 to 44.06 dB | met |
+| image rejection with the divider, 10 mismatch samples at 27 C | at least 30 dB | 30.58 dB | sample 1 | 30.58 to 54.98 dB | met |
 | IF level with the divider, settled | 0.31 to 0.39 V | 0.3140 V, 0.3857 V | ss_cold, ff_hot | 0.3140 to 0.3857 V | met |
 | receiver power with the divider at 1.2 V | at most 23 mW (stretch 20 mW) | 29.45 mW | tt | | missed, on `signoff/pending` |
+
+The receiver's complex channel filter (channel_filter, schematic, tuned from the 16 MHz reference,
+driven through the front end's real IF followers with its tuning held at the loop's level) gives
+these figures in the same run:
+
+| figure | limit | worst | where | range over the run | status |
+|---|---|---|---|---|---|
+| centre of the pass band | 2.0 MHz +- 5 % | 1.947 MHz | ss_cold | 1.947 to 2.030 MHz | met |
+| -3 dB bandwidth | 1.0 MHz +- 10 % | 0.893 MHz | ff_hot | 0.893 to 0.986 MHz | missed at ff_hot, on `signoff/pending` |
+| rejection at 1 and 3 MHz | at least 25 dB | 25.3 dB | ff_hot, 3 MHz | 25.3 to 32.9 dB | met |
+| rejection at 0 and 4 MHz | at least 45 dB | 55.2 dB | ff_hot, 4 MHz | 55.2 to 62.5 dB | met |
+| image rejection at -2 MHz, 20 mismatch samples at 27 C | at least 45 dB | 46.5 dB | sample 8 | 46.5 to 70.5 dB | met |
+| common gm/C error | within 3 % | -2.64 % | ss_cold | -2.64 to 1.49 % | met |
+| chain noise figure estimate (front end and filter) | at most 6 dB | 15.73 dB | ff_hot | 13.18 to 15.73 dB | missed, on `signoff/pending` |
+| compression of a 2 MHz tone by a blocker at the front end's P1dB level | at most 1 dB | 2.34 dB | ss_cold | 0.73 to 2.34 dB | missed at ss_cold and ss_hot, on `signoff/pending` |
+| phase margin, common-mode loops and tuning loop | at least 60 degrees | 60.8 degrees | ff_cold | 60.8 to 86.2 degrees | met |
+| filter power with its tuning loop at 1.2 V | at most 5 mW | 3.37 mW | tt | | met |
+
+![Channel filter responses at the five corners](doc/plots/filter.png)
 
 The mixer core is clean in DRC and matches its schematic in LVS. mixer_core.toml ends in
 `SIGNOFF PASS`, and indfold.toml in `SIGNOFF OPEN`: every row of the specification and every own row
 of the front end is met at every corner, and every planted fault is caught (the divider's latch
-fault among them), but four of the divider's rows stand on `signoff/pending` with their reasons,
-beside the stretch rows nf_stretch and chain_power_stretch, which gate nothing. The divider's
+fault and the filter's reversed shift among them), but four of the divider's rows and three of the
+filter's (chain noise, blocking, and the bandwidth at ff_hot) stand on `signoff/pending` with their
+reasons, beside the stretch rows nf_stretch and chain_power_stretch, which gate nothing. The
 attempts at those rows are in doc/failures.rst. The crossed corners
 (other supply, temperature and resistor and capacitor pairings) are recorded in doc/corners.rst,
 from `make crossed` run whole on commit 62a5a9e, whose front end and crossed testbenches are the same
-apart from the bias cell's divider output, which the front end ties to its source, and every
-front-end row holds there too. The divider's rows were not run at the crossings.
+apart from the bias cell's divider and filter outputs, which the front end ties to its source, and
+every front-end row holds there too. The divider's and the filter's rows were not run at the
+crossings.
 
 ![Gain and noise at each corner](doc/plots/corners.png)
 ![Compression at each corner](doc/plots/compression.png)
@@ -116,8 +137,8 @@ simulation are described in doc/datasheet.rst, and the long sweeps on it in doc/
 ## Use
 
 Set-up, the drawn core and the main runs (the mixer core's DRC, LVS, extraction and own row, then
-every row at every corner on the extracted core, 16 minutes for the whole CI run on 8 cores, about
-100 CPU minutes):
+every row at every corner on the extracted core, 22 minutes for the whole CI run on 8 cores, about
+145 CPU minutes):
 
     python3 -m pip install -r requirements.txt
     make all
@@ -158,6 +179,12 @@ alone (about 25 minutes on two cores, results in doc/sweeps.rst):
 
     make -j2 sweeps
 
+One transistor run of the whole receiver at tt, LO2 in and the filter's outputs read for gain and
+image rejection, runs outside CI (about 90 CPU minutes for each of its two runs, record in
+doc/datasheet.rst, Channel filter):
+
+    make chain
+
 After a sign-off run, redraw the datasheet's plots from its records and copy its fitted model cards
 into model/cards/, naming the run:
 
@@ -168,7 +195,7 @@ into model/cards/, naming the run:
 
 | path | contents |
 |---|---|
-| circuits/ | one block a file (pad_esd, lna, fold_tanks, mixer_core, if_buffer, bias, if_loop, lo_divider), the coil model, the front end's top netlist indfold.spice and the receiver with its divider, indfold_rx.spice |
+| circuits/ | one block a file (pad_esd, lna, fold_tanks, mixer_core, if_buffer, bias, if_loop, lo_divider, filter_gm, filter_gm_in, filter_cmfb, filter_tuning and the filter's ladders, channel_filter), the coil model, the front end's top netlist indfold.spice and the receiver with its divider and filter, indfold_rx.spice |
 | benches/ | ngspice testbenches and their post scripts |
 | meas/ | measurement code (tone fit, gain, image rejection, compression, noise figure, ringing, held-phase checks, I/Q spectrum, LO divider figures) |
 | sizing/ | gm/ID tables of the kit's devices and the sizing scripts that read them |
