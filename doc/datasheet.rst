@@ -650,16 +650,18 @@ OIP, OIN, OQP, OQN, VDD and VSS. indfold_rx_if is the same receiver without the 
 IF outputs as its ports, which the rxgain testbench uses.
 
 The tuning loop runs only in a transient. The tuning testbench starts it from power-up at every
-corner and reads its settling time and the master's gm against f_ref C_ref on a static copy. Every
-other filter testbench first runs the loop alone (benches/tuning_alone.sp, with the bias cell and
-the filter's bias, started near the states that it settles to at the corner) for 5 us, or 10 us if
-the last 0.5 us moved vtune by 1 mV or more, and then drives the filter's vtune pin from a bench
-source at that level with the clock stopped, for the AC, common-mode, noise and blocking runs alike, all
-in one deck (benches/filter_held.sp, run by benches/filter_held.py). This is the method of the held LO phases. The source on vtune is the
-bench source vhold of benches/filter_sources.inc. The mismatch samples of the image row hold vtune
-at the loop's typical level (0.6623 V), because the loop moves I and Q together. The filter is
-driven through the front end's real followers, each behind a stand-in of its quad's load (RL and
-1 pF) and fed from the bias cell.
+corner and reads its settling time and the master's gm against f_ref C_ref on a static copy. The
+filter testbench first runs the loop alone (benches/tuning_alone.sp, with the bias cell and the
+filter's bias, started near the states that it settles to at the corner, and a 5 Mohm resistor
+across the master node that gives the operating point a defined node difference) for 7 us, or
+12 us if the last 0.5 us moved vtune by 1 mV or more. It then drives the filter's vtune pin from
+the bench source vhold (benches/filter_sources.inc) at that level with the clock stopped, and runs
+the AC, common-mode, noise and blocking analyses in one deck (benches/filter_held.sp, run by
+benches/filter_held.py). This is the method of the held LO phases. The common-mode loops are
+measured on the I path, whose netlist and operating point the Q path repeats. The mismatch samples
+of the image row hold vtune at the loop's typical level (0.6623 V), because the loop moves I and Q
+together. The filter is driven through the front end's real followers, each behind a stand-in of
+its quad's load (RL and 1 pF) and fed from the bias cell.
 
 .. list-table::
    :header-rows: 1
