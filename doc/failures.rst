@@ -948,3 +948,15 @@ current on a node that the ladder holds at 25 uS. The attempts:
 Reaching 8 nV/rtHz takes the later nodes' noise down by 14 dB, which at this topology means about
 25 times their current or a class-AB input and a lower-noise load, far over the 5 mW budget. The row
 chain_nf stays open.
+
+Channel filter bandwidth at ff_hot
+----------------------------------
+
+The -3 dB bandwidth reads 0.893 MHz at ff_hot against at least 0.9 MHz, where the other corners
+read 0.963 to 0.986 MHz (CI run of 2026-12-22 on commit 4bb0eb1). At ff_hot the bias cell gives
+the cells half as much current again as at tt, and the nodes' loads and cascodes leave more
+conductance at the nodes that the ladder holds lossless, which narrows the pass band and lowers
+the gain to 6.7 dB. One attempt: with the nodes' shift cells 15 % smaller than their ideal values
+to offset the loss (before the cascodes) the band widened by a fifth at every corner together,
+so it cannot take the spread between ff_hot and the others. A loss that tracks the corners would
+need the loads' output conductance cancelled node by node. The row filter_bandwidth stays open.

@@ -51,7 +51,8 @@ the specification. The testbenches simulate Magic's extraction with each device'
 (layout/merge_fingers.py), and mixer_core.toml simulates Magic's netlist finger by finger. The model
 rows compare the Verilog-A model, fitted at each corner from block runs, with the same transistors.
 The noise figure is a .noise estimate with the switches held at each LO phase (see
-doc/datasheet.rst). No trim is used, so every figure is untrimmed.
+doc/datasheet.rst). No trim is used, so every figure is untrimmed. CI ran again on a clean clone of commit 9e78cc9, whose circuits and
+testbenches are those of 4bb0eb1, and gave every value unchanged (1313 s).
 
 | figure | limit | worst | where | range over the run | status |
 |---|---|---|---|---|---|
