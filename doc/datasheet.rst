@@ -776,6 +776,23 @@ front end's 25 dB of conversion gain that puts the chain's in-band input P1dB ne
 constant-envelope signal that strong is limited downstream anyway. The filter's linearity row is
 the blocking test above.
 
+The whole receiver runs on transistors outside CI with `make chain` (benches/chain.sp through
+corners/chain.toml at tt, LO2 at 4.88 GHz, RF at -60 dBm 2 MHz above the LO and then 2 MHz below
+it, read by benches/chain_post.py). Its record, from commit 8c363d4, whose circuits are those of
+4bb0eb1:
+
+- The wanted run took 93 minutes of one core for its 4 us. The tuning loop, started from its
+  typical states, had not settled by its end: vtune fell from 0.662 V to 0.43 V in the first
+  1.5 us and stood at 0.683 V, still rising, at 4 us. The filter was therefore off its band, and
+  the chain read 26.2 dB at OI and 23.6 dB at OQ from the available source voltage, against about
+  35 dB for the front end's 26 dB and the filter's 9.5 dB in its rows. This is a failed record,
+  not a figure of the chain.
+- The image run was started beside it from the same commit and had not finished when this record
+  was written, so the chain's image rejection is not measured.
+
+A record that stands needs the loop held at its level for the run's first microseconds, or a run
+of about 15 us, about 6 hours of one core each.
+
 Using the front end with the divider or with an external LO
 -----------------------------------------------------------
 

@@ -368,8 +368,9 @@ covers it is built.
        and chain_power), and the divider testbench loads the divider with the whole front end (CI
        run of 2026-12-22 on commit e8cb918). The filter runs behind the real IF followers, fed
        from the bias cell, at every corner (CI run of 2026-12-22 on commit 4bb0eb1). make chain
-       runs the whole receiver from LO2 to the filter's outputs at tt; its record is in the
-       datasheet (Channel filter)
+       runs the whole receiver from LO2 to the filter's outputs at tt; its first record (commit
+       8c363d4, datasheet, Channel filter) failed, because the tuning loop had not settled in the
+       run's 4 us, so S2 stays open for the chain run
    * - S3
      - serious
      - An inverter transconductor has about 0.1 V of overdrive at ss_cold on 1.08 V, under the front

@@ -960,3 +960,15 @@ the gain to 6.7 dB. One attempt: with the nodes' shift cells 15 % smaller than t
 to offset the loss (before the cascodes) the band widened by a fifth at every corner together,
 so it cannot take the spread between ff_hot and the others. A loss that tracks the corners would
 need the loads' output conductance cancelled node by node. The row filter_bandwidth stays open.
+
+Whole receiver run (make chain)
+-------------------------------
+
+The first `make chain` run, on commit 8c363d4 (the filter's circuits as in 4bb0eb1), ran the
+whole receiver for 4 us in 93 minutes of one core. The tuning loop starts from its typical states
+by .ic, but in the whole chain its other states (the master node, the holds and the reference
+capacitor) start from the operating point, where the clock stands still, and vtune fell to 0.43 V
+before it recovered to 0.683 V at 4 us, still rising. The filter was off its band for the whole
+run, and the chain read 26.2 dB at OI and 23.6 dB at OQ against about 35 dB. The run needs the
+loop held at its level for its first microseconds (a bench source on vtune that the deck releases),
+or a run of about 15 us. Neither was tried in this record.

@@ -181,8 +181,9 @@ alone (about 25 minutes on two cores, results in doc/sweeps.rst):
     make -j2 sweeps
 
 One transistor run of the whole receiver at tt, LO2 in and the filter's outputs read for gain and
-image rejection, runs outside CI (about 90 CPU minutes for each of its two runs, record in
-doc/datasheet.rst, Channel filter):
+image rejection, runs outside CI (about 90 CPU minutes for each of its two runs; the first record,
+in doc/datasheet.rst under Channel filter, failed because the tuning loop had not settled in its
+4 us):
 
     make chain
 
