@@ -787,8 +787,9 @@ it, read by benches/chain_post.py). Its record, from commit 8c363d4, whose circu
   the chain read 26.2 dB at OI and 23.6 dB at OQ from the available source voltage, against about
   35 dB for the front end's 26 dB and the filter's 9.5 dB in its rows. This is a failed record,
   not a figure of the chain.
-- The image run was started beside it from the same commit and had not finished when this record
-  was written, so the chain's image rejection is not measured.
+- The image run was started beside it from the same commit and was stopped after 33 minutes of
+  one core, once the wanted run showed the loop unsettled, so the chain's image rejection is not
+  measured.
 
 A record that stands needs the loop held at its level for the run's first microseconds, or a run
 of about 15 us, about 6 hours of one core each.
