@@ -956,10 +956,22 @@ The -3 dB bandwidth reads 0.893 MHz at ff_hot against at least 0.9 MHz, where th
 read 0.963 to 0.986 MHz (CI run of 2026-12-22 on commit 4bb0eb1). At ff_hot the bias cell gives
 the cells half as much current again as at tt, and the nodes' loads and cascodes leave more
 conductance at the nodes that the ladder holds lossless, which narrows the pass band and lowers
-the gain to 6.7 dB. One attempt: with the nodes' shift cells 15 % smaller than their ideal values
-to offset the loss (before the cascodes) the band widened by a fifth at every corner together,
-so it cannot take the spread between ff_hot and the others. A loss that tracks the corners would
-need the loads' output conductance cancelled node by node. The row filter_bandwidth stays open.
+the gain to 6.7 dB. The attempts (filter testbench, schematic):
+
+- Attempt 1: the nodes' shift cells 15 % smaller than their ideal values to offset the loss
+  (before the cascodes). The band widened by a fifth at every corner together, so it cannot take
+  the spread between ff_hot and the others.
+- Attempt 2: node loads at 4 um in place of 2 um. 1.001 MHz at tt, but the common-mode loops fell
+  to 36 degrees there, and the ff_hot run stopped in its filter deck. Not kept.
+- Attempt 3: the cascodes' gate line at 0.73 VDD in place of 0.76 VDD, because at ff_hot the
+  cascodes had only about 0.1 V of VDS. 0.916 MHz at ff_hot, 0.989 MHz at tt, 0.977 MHz at ss_hot,
+  the common-mode loops at 64 degrees or more and the image row at 46.2 dB in its 20 samples, but
+  the blocking figure at ff_hot rose from 0.94 to 1.08 dB and the tuning loop's run alone at
+  ff_cold stopped with 'timestep too small' on the bias cell's core at the first clock edge. Not
+  kept, for lack of time to make that run robust and repeat CI.
+
+The row filter_bandwidth stays open. Attempt 3 is the way to close it once the run alone at
+ff_cold is made robust.
 
 Whole receiver run (make chain)
 -------------------------------
