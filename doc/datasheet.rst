@@ -776,7 +776,7 @@ front end's 25 dB of conversion gain that puts the chain's in-band input P1dB ne
 constant-envelope signal that strong is limited downstream anyway. The filter's linearity row is
 the blocking test above.
 
-The whole receiver runs on transistors outside CI with `make chain` (benches/chain.sp through
+The whole receiver runs on transistors outside CI with ``make chain`` (benches/chain.sp through
 corners/chain.toml at tt, LO2 at 4.88 GHz, RF at -60 dBm 2 MHz above the LO and then 2 MHz below
 it, read by benches/chain_post.py). Its record, from commit 8c363d4, whose circuits are those of
 4bb0eb1:

@@ -976,7 +976,7 @@ ff_cold is made robust.
 Whole receiver run (make chain)
 -------------------------------
 
-The first `make chain` run, on commit 8c363d4 (the filter's circuits as in 4bb0eb1), ran the
+The first ``make chain`` run, on commit 8c363d4 (the filter's circuits as in 4bb0eb1), ran the
 whole receiver for 4 us in 93 minutes of one core. The tuning loop starts from its typical states
 by .ic, but in the whole chain its other states (the master node, the holds and the reference
 capacitor) start from the operating point, where the clock stands still, and vtune fell to 0.43 V
