@@ -297,14 +297,22 @@ marked missed lies outside its row's limit.
      - 89.7
      - 88.37
 
-Every row of signoff/indfold.toml is met at every crossing, the own IF level rows included, except
-the stretch row nf_stretch (4 dB at typical), which the runs hold at every crossing and which gates
-nothing: the noise estimate at tt_cold and tt_hot reads 4.40 and 4.62 dB, as it reads 4.3 dB at tt
-(doc/failures.rst, Compression margin at ss_hot). The specification sets power at typical and
-27 C, and the testbench holds that row at every crossing: tt_hot, a typical part at 105 C, reads
-19.3 mW. Every held-phase guard and the gain testbench's coherence guard passed. ``--samples 0``
-leaves out the image rejection row's mismatch samples, so the gain testbench reports the image
-rejection of the nominal circuit.
+Every row of signoff/indfold.toml that these front-end testbenches read is met at every crossing,
+the own IF level rows included, except the stretch row nf_stretch (4 dB at typical), which the runs
+hold at every crossing and which gates nothing: the noise estimate at tt_cold and tt_hot reads 4.40
+and 4.62 dB, as it reads 4.3 dB at tt (doc/failures.rst, Compression margin at ss_hot). The
+specification sets power at typical and 27 C, and the testbench holds that row at every crossing:
+tt_hot, a typical part at 105 C, reads 19.3 mW. Every held-phase guard and the gain testbench's
+coherence guard passed. ``--samples 0`` leaves out the image rejection row's mismatch samples, so
+the gain testbench reports the image rejection of the nominal circuit.
+
+The divider and the filter fail at two crossings. At ss_bcs the divider does not divide with LO2 at
+0.2 V peak on each side through 50 ohm, because its latches no longer regenerate from that clock
+with their loads and coupling capacitors at the low ends, so indfold_rx has no LO and no IF output
+there. At ss_bcs the tuned filter also misses its centre (above the 2.1 MHz of filter_centre) and
+its 3 MHz rejection (filter_rejection_3m). At ff_hot_1v08 the filter misses its 3 MHz rejection and
+the highest LO duty cycle lies over the 52 % of lo_duty_high. The divider's and the filter's other
+rows were not run at the crossings.
 
 The IF level stays 4.5 to 4.7 mV over its floor at 1.08 V and 3.6 to 4.2 mV under its ceiling at
 1.32 V. The lift that the loop replaced left it 48 mV under the floor at ss_bcs and 46 mV over the

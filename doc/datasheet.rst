@@ -435,9 +435,11 @@ trim is used, so every figure is untrimmed.
 
 Every row is met except the stretch row nf_stretch, which gates nothing: the noise estimate at tt
 reads 4.32 dB against its 4 dB, after the LNA gain and the RF pair current were traded for the own
-rows p1db_margin and for power at typical and 105 C (doc/failures.rst). The receiver's run ends in
-``SIGNOFF PASS`` with its three planted faults caught. Every row also holds at the six crossed
-corners (doc/corners.rst).
+rows p1db_margin and for power at typical and 105 C (doc/failures.rst). The run of
+signoff/indfold.toml ends in ``SIGNOFF OPEN``, with the divider's and the filter's missed rows on
+signoff/pending, as README.md says. The rows of this table that the ten crossed testbenches read
+also hold at the six crossed corners, again except nf_stretch and with the image rejection of the
+nominal circuit (doc/corners.rst). The 2 MHz, model and loop offset rows were not run there.
 
 .. image:: plots/corners.png
 
@@ -600,8 +602,9 @@ channel at +2 MHz, where IFQ leads IFI, with a -3 dB width of 1 MHz, and rejects
 -2 MHz. It follows the complex band-pass of "Design Examples of CMOS RF Transceivers" (section 5.2):
 a fifth-order Butterworth low-pass with a 0.5 MHz cutoff, built as a leapfrog gm-C ladder on each of
 the I and Q paths and shifted to 2 MHz by transconductors from each node of one path into the same
-node of the other. Unlike that prototype it is tuned on the chip, so it holds its band at every
-corner with no trim.
+node of the other. Unlike that prototype it is tuned on the chip, so it holds its centre at the five
+corners of the sign-off with no trim. At the crossing ss_bcs (doc/corners.rst) the tuning loop sets
+the centre above 2.1 MHz.
 
 Each path's five integrator nodes are fully differential, with a floating cap_cmim and the PMOS
 loads and common-mode loop of filter_cmfb. Node 1 works at 100 uS and nodes 2 to 5 at 25 uS. The
@@ -799,7 +802,8 @@ Using the front end with the divider or with an external LO
 
 With the divider and the filter, instantiate indfold_rx, drive LO2P and LO2N from the VCO buffer
 through AC coupling of your own or directly, with at least 0.2 V peak on each side, and REFCLK from
-the radio's 16 MHz reference. Without the filter, instantiate indfold_rx_if. The divider takes its
+the radio's 16 MHz reference. That level divides at the five corners, but not at the crossing ss_bcs
+(doc/corners.rst). Without the filter, instantiate indfold_rx_if. The divider takes its
 bias from the front end's bias cell, so it needs no other pin, and it adds its power (14.3 mW at
 tt) to the front end's.
 

@@ -122,8 +122,10 @@ attempts at those rows are in doc/failures.rst. The crossed corners
 (other supply, temperature and resistor and capacitor pairings) are recorded in doc/corners.rst,
 from `make crossed` run whole on commit 62a5a9e, whose front end and crossed testbenches are the same
 apart from the bias cell's divider and filter outputs, which the front end ties to its source, and
-every front-end row holds there too. The divider's and the filter's rows were not run at the
-crossings.
+every front-end row holds there too. At ss_bcs the divider does not divide with LO2 at 0.2 V
+peak and the tuned filter misses its centre and 3 MHz rejection rows, at ff_hot_1v08 the filter
+misses its 3 MHz rejection row and the LO duty cycle its 52 % row, and the divider's and the
+filter's other rows were not run at the crossings.
 
 ![Gain and noise at each corner](doc/plots/corners.png)
 ![Compression at each corner](doc/plots/compression.png)
