@@ -306,13 +306,86 @@ tt_hot, a typical part at 105 C, reads 19.3 mW. Every held-phase guard and the g
 coherence guard passed. ``--samples 0`` leaves out the image rejection row's mismatch samples, so
 the gain testbench reports the image rejection of the nominal circuit.
 
-The divider and the filter fail at two crossings. At ss_bcs the divider does not divide with LO2 at
-0.2 V peak on each side through 50 ohm, because its latches no longer regenerate from that clock
-with their loads and coupling capacitors at the low ends, so indfold_rx has no LO and no IF output
-there. At ss_bcs the tuned filter also misses its centre (above the 2.1 MHz of filter_centre) and
-its 3 MHz rejection (filter_rejection_3m). At ff_hot_1v08 the filter misses its 3 MHz rejection and
-the highest LO duty cycle lies over the 52 % of lo_duty_high. The divider's and the filter's other
-rows were not run at the crossings.
+The divider and the filter fail at two crossings. Their testbenches were run there alone, each with
+``signoff sim corners/crossed.toml BENCH --samples 0`` and the options of its crossing, on commit
+e9dfc27 (schematic divider and filter, extracted mixer core), and gave the figures below. At ss_bcs
+the LO pins never toggle with LO2 at 0.2 V peak on each side through 50 ohm, so indfold_rx gets no
+LO there and the divider's other figures are not measured. At ff_hot_1v08 the divider divides at the
+band's centre and at 5.2 GHz but not at 4.6 GHz. At both crossings the tuned filter sits high (the
+common gm/C error), with its centre above its row at ss_bcs, and the 3 MHz rejection falls under 25
+dB at both. The divider's and the filter's rows were not run at the other four crossings, and the
+rxgain, tuning, tuningloop and filterimage testbenches were not run at any crossing.
+
+.. list-table::
+   :header-rows: 1
+
+   * - row
+     - limit
+     - ss_bcs
+     - ff_hot_1v08
+   * - lo_division, LO cycles per LO2 cycle at 4.8815 GHz
+     - 0.5
+     - 0, missed
+     - 0.5
+   * - divider_ratio, the same at 4.6 and 5.2 GHz
+     - 0.5
+     - 0 and 0, missed
+     - 0.3125 and 0.5, missed
+   * - lo_duty_low and lo_duty_high (%)
+     - 48 to 52
+     - not measured
+     - 52.21 to 52.23, missed
+   * - lo_iq_error (deg)
+     - within 1
+     - not measured
+     - -0.02
+   * - lo_edge (ps)
+     - at most 50
+     - not measured
+     - 53.69, missed
+   * - divider_power (mW)
+     - at most 6, typical only
+     - 3.67
+     - 11.93
+   * - filter_centre (MHz)
+     - 1.9 to 2.1
+     - 2.237, missed
+     - 2.095
+   * - filter_bandwidth (MHz)
+     - 0.9 to 1.1
+     - 1.045
+     - 0.911
+   * - filter_rejection_1m and filter_rejection_3m (dB)
+     - at least 25
+     - 32.3 and 12.8, missed
+     - 27.6 and 20.8, missed
+   * - filter_rejection_0m and filter_rejection_4m (dB)
+     - at least 45
+     - 57.9 and 47.8
+     - 55.1 and 51.6
+   * - filter_gmc_error (%)
+     - within 3
+     - 11.85, missed
+     - 4.73, missed
+   * - chain_nf (dB)
+     - at most 6
+     - 17.9, missed
+     - 17.6, missed
+   * - filter_blocking (dB)
+     - at most 1
+     - 2.00, missed
+     - 2.37, missed
+   * - filter_cm_pm (deg)
+     - at least 60
+     - 64.5
+     - 66.6
+   * - filter_power (mW)
+     - at most 5, typical only
+     - 3.63
+     - 4.19
+
+lo_edge, divider_power, chain_nf and filter_blocking are also missed at some of the five corners
+(signoff/pending).
 
 The IF level stays 4.5 to 4.7 mV over its floor at 1.08 V and 3.6 to 4.2 mV under its ceiling at
 1.32 V. The lift that the loop replaced left it 48 mV under the floor at ss_bcs and 46 mV over the

@@ -604,7 +604,7 @@ a fifth-order Butterworth low-pass with a 0.5 MHz cutoff, built as a leapfrog gm
 the I and Q paths and shifted to 2 MHz by transconductors from each node of one path into the same
 node of the other. Unlike that prototype it is tuned on the chip, so it holds its centre at the five
 corners of the sign-off with no trim. At the crossing ss_bcs (doc/corners.rst) the tuning loop sets
-the centre above 2.1 MHz.
+the centre above 2.1 MHz, and there and at ff_hot_1v08 the common gm/C error exceeds 3 %.
 
 Each path's five integrator nodes are fully differential, with a floating cap_cmim and the PMOS
 loads and common-mode loop of filter_cmfb. Node 1 works at 100 uS and nodes 2 to 5 at 25 uS. The
@@ -802,8 +802,8 @@ Using the front end with the divider or with an external LO
 
 With the divider and the filter, instantiate indfold_rx, drive LO2P and LO2N from the VCO buffer
 through AC coupling of your own or directly, with at least 0.2 V peak on each side, and REFCLK from
-the radio's 16 MHz reference. That level divides at the five corners, but not at the crossing ss_bcs
-(doc/corners.rst). Without the filter, instantiate indfold_rx_if. The divider takes its
+the radio's 16 MHz reference. That level divides at the five corners, but not at the crossing ss_bcs,
+nor at ff_hot_1v08 with LO2 at 4.6 GHz (doc/corners.rst). Without the filter, instantiate indfold_rx_if. The divider takes its
 bias from the front end's bias cell, so it needs no other pin, and it adds its power (14.3 mW at
 tt) to the front end's.
 

@@ -984,3 +984,19 @@ before it recovered to 0.683 V at 4 us, still rising. The filter was off its ban
 run, and the chain read 26.2 dB at OI and 23.6 dB at OQ against about 35 dB. The run needs the
 loop held at its level for its first microseconds (a bench source on vtune that the deck releases),
 or a run of about 15 us. Neither was tried in this record.
+
+Divider and filter at the crossings ss_bcs and ff_hot_1v08
+----------------------------------------------------------
+
+Runs of the divider and filter testbenches at these two crossings, on commit e9dfc27 (doc/corners.rst,
+table under Results), miss rows that hold at the five corners. At ss_bcs the LO pins never toggle
+with LO2 at 0.2 V peak on each side, and at ff_hot_1v08 the divider does not divide by two with LO2
+at 4.6 GHz and its highest duty cycle reads 52.23 % against 52 %. The tuned filter reads a common
+gm/C error of 11.85 % at ss_bcs and 4.73 % at ff_hot_1v08 against 3 %, with its centre at 2.237 MHz
+at ss_bcs and the 3 MHz rejection at 12.8 and 20.8 dB against 25 dB.
+
+The same 0.2 V drive divides at ss_hot in CI, whose resistors and capacitors are typical, so the
+likely cause at ss_bcs is the latch loads and clock coupling capacitors at their bcs low ends, where
+the latches no longer regenerate from the clock at 105 C and 1.08 V. The ff_hot_1v08 division at
+4.6 GHz and the filter's gm/C error were not analysed. No fix has been tried. These crossings add
+no sign-off row, so the misses stand here and in doc/corners.rst.
