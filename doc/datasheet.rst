@@ -802,10 +802,10 @@ Using the front end with the divider or with an external LO
 
 With the divider and the filter, instantiate indfold_rx, drive LO2P and LO2N from the VCO buffer
 through AC coupling of your own or directly, with at least 0.2 V peak on each side, and REFCLK from
-the radio's 16 MHz reference. That level divides at the five corners, but not at the crossing ss_bcs,
-nor at ff_hot_1v08 with LO2 at 4.6 GHz (doc/corners.rst). Without the filter, instantiate indfold_rx_if. The divider takes its
-bias from the front end's bias cell, so it needs no other pin, and it adds its power (14.3 mW at
-tt) to the front end's.
+the radio's 16 MHz reference. That level divides at the five corners, but not at the crossing
+ss_bcs, nor at ff_hot_1v08 with LO2 at 4.6 GHz (doc/corners.rst). Without the filter, instantiate
+indfold_rx_if. The divider takes its bias from the front end's bias cell, so it needs no other pin,
+and it adds its power (14.3 mW at tt) to the front end's.
 
 With an external quadrature LO, instantiate indfold and drive LOIP, LOIN, LOQP and LOQN with 0 to
 VDD square waves at 50 % duty, Q lagging I by 90 degrees, through 50 ohm or a driver of your own.

@@ -485,7 +485,7 @@ Each testbench's run time at tt and its CPU minutes, the sum of every run's time
 sharing the eight cores, in the CI run of 2026-12-22 on commit e8cb918 (the LO divider, a quiet
 machine) and in the CI run of 2026-12-22 on commit 4bb0eb1 (the channel filter, with one more
 ngspice run of make chain beside it on the same eight cores), and in the CI run of 2026-12-22 on
-commit e9dfc27 (circuits, testbenches and configurations as on 4bb0eb1, a quiet machine
+commit 6a9d8ac (circuits, testbenches and configurations as on 4bb0eb1, a quiet machine
 slower than that of 4bb0eb1). Each run's time is read from its
 deck's or command's start to its last record. One ngspice run is one thread. The budget is the
 plan's first table, in CPU minutes.
@@ -499,8 +499,8 @@ plan's first table, in CPU minutes.
      - CPU minutes, e8cb918
      - one run at tt, 4bb0eb1
      - CPU minutes, 4bb0eb1
-     - one run at tt, e9dfc27
-     - CPU minutes, e9dfc27
+     - one run at tt, 6a9d8ac
+     - CPU minutes, 6a9d8ac
      - budget
    * - gain
      - 5 corners and 60 mismatch samples
@@ -508,8 +508,8 @@ plan's first table, in CPU minutes.
      - 20.2
      - 19 s
      - 19.5
-     - 34 s
-     - 35.4
+     - 36 s
+     - 34.9
      - 60
    * - p1db
      - 5
@@ -517,8 +517,8 @@ plan's first table, in CPU minutes.
      - 13.4
      - 189 s
      - 16.3
-     - 307 s
-     - 25.5
+     - 359 s
+     - 28.7
      - 22
    * - noise
      - 5
@@ -526,8 +526,8 @@ plan's first table, in CPU minutes.
      - 5.5
      - 69 s
      - 5.8
-     - 123 s
-     - 10.5
+     - 118 s
+     - 10.7
      - 14
    * - model, and its fault lna_load
      - 5 and 5
@@ -535,8 +535,8 @@ plan's first table, in CPU minutes.
      - 5.6 and 6.0
      - 78 s
      - 6.6 and 9.1
-     - 134 s
-     - 11.5 and 17.3
+     - 154 s
+     - 12.3 and 19.0
      - 14
    * - level
      - 5
@@ -544,8 +544,8 @@ plan's first table, in CPU minutes.
      - 3.5
      - 45 s
      - 3.9
-     - 93 s
-     - 7.9
+     - 75 s
+     - 6.2
      -
    * - ring, s11, ifflat, startup, and the faults of s11 and ifflat
      - 20 and 10
@@ -553,8 +553,8 @@ plan's first table, in CPU minutes.
      - 12.8 and 7.5
      - 82, 49, 44, 11 s
      - 15.3 and 11.4
-     - 129, 84, 86, 15 s
-     - 25.5 and 22.9
+     - 124, 78, 91, 17 s
+     - 26.0 and 23.7
      - 12
    * - ifloop, rfloop, lna_noise
      - 5, 5 and 5
@@ -562,8 +562,8 @@ plan's first table, in CPU minutes.
      - 3.7
      - 50 s, 0.4 s, 0.4 s
      - 4.2
-     - 87 s, 0.4 s, 0.4 s
-     - 8.1
+     - 93 s, 0.3 s, 0.2 s
+     - 7.5
      -
    * - loopoffset
      - 20 mismatch samples
@@ -571,7 +571,7 @@ plan's first table, in CPU minutes.
      - 0.1
      - 0.4 s
      - 0.1
-     - 0.5 s
+     - 0.7 s
      - 0.2
      -
    * - gain2m
@@ -580,8 +580,8 @@ plan's first table, in CPU minutes.
      - 1.6
      - 92 s
      - 1.5
-     - 162 s
-     - 2.7
+     - 171 s
+     - 2.8
      - 6
    * - divider, and its fault latch_hold_pair
      - 5 corners, 10 at 4.6 and 5.2 GHz, 20 mismatch samples, and 5
@@ -589,8 +589,8 @@ plan's first table, in CPU minutes.
      - 4.1 and 0.9
      - 10 s
      - 4.6 and 1.1
-     - 14 s
-     - 8.4 and 2.4
+     - 11 s
+     - 6.9 and 1.9
      -
    * - rxgain
      - 5 corners and 10 mismatch samples
@@ -598,8 +598,8 @@ plan's first table, in CPU minutes.
      - 12.1
      - 50 s
      - 13.4
-     - 81 s
-     - 21.4
+     - 83 s
+     - 20.1
      -
    * - filter: the tuning loop alone, the filter's response, common-mode loops, noise and blocking
        in one deck, and the noise testbench's front-end runs for the chain's noise figure
@@ -608,8 +608,8 @@ plan's first table, in CPU minutes.
      -
      - 138 s
      - 13.2
-     - 197 s
-     - 19.6
+     - 186 s
+     - 19.7
      -
    * - filterimage, and the fault shift_polarity
      - 20 mismatch samples, and 20
@@ -618,7 +618,7 @@ plan's first table, in CPU minutes.
      - 9 s
      - 3.0 and 8.4
      - 8 s
-     - 3.7 and 15.4
+     - 3.4 and 16.3
      -
    * - tuning, tuningloop
      - 5 and 5
@@ -626,8 +626,8 @@ plan's first table, in CPU minutes.
      -
      - 46 s, 1 s
      - 3.8
-     - 65 s, 1 s
-     - 5.4
+     - 54 s, 1 s
+     - 5.6
      -
    * - core (mixer_core.toml)
      - 3
@@ -635,8 +635,8 @@ plan's first table, in CPU minutes.
      - 3
      - 
      - 3
-     - 96 s (its spec check)
-     - 5.7
+     - 131 s (its spec check)
+     - 7.5
      - 2
 
 In the CI run on commit 4bb0eb1 the indfold rows took 111.2 CPU minutes and 896 s on the eight
@@ -660,17 +660,18 @@ faults (30 minutes against about 15) and by the front end's slower runs on a mac
 run than cores, while the filter's rows stay inside their third. The budget stands, the excess is
 recorded here, and a 2-core machine keeps CI inside its 120 minutes.
 
-In the CI run on commit e9dfc27 the indfold rows took 185.7 CPU minutes and 1510 s on the eight
+In the CI run on commit 6a9d8ac the indfold rows took 184.9 CPU minutes and 1503 s on the eight
 cores, with 49 of 56 rows met and the seven missed rows at the figures on signoff/pending, and the
-five faults 57.9 CPU minutes and 572 s. CI took 2290 s in all, with 222 minutes of user time. The
-filter's four testbenches took 28.7 CPU minutes, 23 % of the front end's 127.2. The longest runs
-were p1db at ff_cold and ss_cold and the filter testbench at ff_cold, 321 s each, under the 8
-minutes. Right after this run, on the same machine with nothing else running, ``signoff sim
-signoff/indfold.toml gain --corner tt`` (its tt run and 60 mismatch samples) took 276 s and 34.3 CPU
-minutes, as gain took in CI, so the rise of 1.5 to 1.8 times over the run on 4bb0eb1 is this
-machine's speed, not the circuits'. On a 2-core machine of this speed CI would take about 115
-minutes, inside CI's 120 minutes by a few minutes only, and the excess over the plan's 100 CPU
-minutes (DR11) grows with the machine's slowness.
+five faults 60.9 CPU minutes and 636 s. CI took 2384 s in all, with 225 minutes of user time. The
+filter's four testbenches took 28.7 CPU minutes and the divider's two 26.9, 22 and 21 % of the front
+end's 129.3, inside the third and the quarter of the plan. The longest runs were p1db at ff_cold and
+ss_cold, 368 and 367 s, under the 8 minutes. The CI run on commit e9dfc27 on the same machine, an
+hour earlier, gave the same 360 values, 185.7 CPU minutes in the rows, 57.9 in the faults and 2290 s
+in all. Right after that run, with nothing else running, ``signoff sim signoff/indfold.toml gain
+--corner tt`` (its tt run and 60 mismatch samples) took 276 s and 34.3 CPU minutes, as gain took in
+CI, so the rise of 1.5 to 1.8 times over the run on 4bb0eb1 is this machine's speed, not the
+circuits'. On a 2-core machine of this speed CI would take about 115 minutes, inside CI's 120
+minutes by a few minutes only, and the plan's 100 CPU minutes are exceeded 2.3 times (DR11).
 
 In the CI run on commit e8cb918 the indfold rows took 82.5 CPU minutes and 632 s on the eight
 cores, of which the divider's two testbenches took 16.1 CPU minutes (divider 4.1, rxgain 12.1), 24 %

@@ -988,12 +988,11 @@ or a run of about 15 us. Neither was tried in this record.
 Divider and filter at the crossings ss_bcs and ff_hot_1v08
 ----------------------------------------------------------
 
-Runs of the divider and filter testbenches at these two crossings, on commit e9dfc27 (doc/corners.rst,
-table under Results), miss rows that hold at the five corners. At ss_bcs the LO pins never toggle
-with LO2 at 0.2 V peak on each side, and at ff_hot_1v08 the divider does not divide by two with LO2
-at 4.6 GHz and its highest duty cycle reads 52.23 % against 52 %. The tuned filter reads a common
-gm/C error of 11.85 % at ss_bcs and 4.73 % at ff_hot_1v08 against 3 %, with its centre at 2.237 MHz
-at ss_bcs and the 3 MHz rejection at 12.8 and 20.8 dB against 25 dB.
+Runs of the divider and filter testbenches at these two crossings, on commit e9dfc27, miss rows
+that the five corners meet (doc/corners.rst, table under Results). At ss_bcs the LO pins never
+toggle with LO2 at 0.2 V peak on each side. At ff_hot_1v08 the divider does not divide by two with
+LO2 at 4.6 GHz and its duty cycle lies just over 52 %. At both the tuned filter's common gm/C error
+exceeds 3 %, and its 3 MHz rejection falls under 25 dB.
 
 The same 0.2 V drive divides at ss_hot in CI, whose resistors and capacitors are typical, so the
 likely cause at ss_bcs is the latch loads and clock coupling capacitors at their bcs low ends, where

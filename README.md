@@ -122,11 +122,11 @@ attempts at those rows are in doc/failures.rst. The crossed corners
 (other supply, temperature and resistor and capacitor pairings) are recorded in doc/corners.rst,
 from `make crossed` run whole on commit 62a5a9e, whose front end and crossed testbenches are the same
 apart from the bias cell's divider and filter outputs, which the front end ties to its source, and
-every row of the front end's crossed testbenches holds there too. At ss_bcs the divider does not divide with LO2 at 0.2 V
-peak and the tuned filter misses its centre, 3 MHz rejection and gm/C error rows, at ff_hot_1v08
-the divider does not divide at 4.6 GHz, the LO duty cycle misses its 52 % row and the filter its
-3 MHz rejection and gm/C error rows, and the divider's and the filter's rows were not run at the
-other four crossings (doc/corners.rst, from runs on commit e9dfc27).
+every row of the front end's crossed testbenches holds there too. At ss_bcs the divider does not
+divide with LO2 at 0.2 V peak and the tuned filter misses its centre, 3 MHz rejection and gm/C error
+rows, at ff_hot_1v08 the divider does not divide at 4.6 GHz, the LO duty cycle misses its 52 % row
+and the filter its 3 MHz rejection and gm/C error rows, and the divider's and the filter's rows were
+not run at the other four crossings (doc/corners.rst, from runs on commit e9dfc27).
 
 ![Gain and noise at each corner](doc/plots/corners.png)
 ![Compression at each corner](doc/plots/compression.png)
