@@ -83,8 +83,11 @@ xmpm vbn nbp vdd vdd sg13_lv_pmos w=4u l=0.5u ng=1
 xmbn vbn vbn vss vss sg13_lv_nmos w=1u l=0.13u ng=1
 
 * LO2 coupling and clock bias
-xcip lo2p ckp cap_cmim w=12u l=12u
-xcin lo2n ckn cap_cmim w=12u l=12u
+* MIMs of 24 um square (0.86 pF) pass 0.93 of LO2 to the clock gates, 0.74 V peak to peak
+* differential from 0.2 V peak a side at fast transistors on 1.08 V and 105 C, which holds the
+* division there from 4.4 GHz up. 12 um passed 0.78, and the latches slipped at 4.8 GHz there.
+xcip lo2p ckp cap_cmim w=24u l=24u
+xcin lo2n ckn cap_cmim w=24u l=24u
 xrbp idiv ckp vss rppd w=0.5u l=19u
 xrbn idiv ckn vss rppd w=0.5u l=19u
 

@@ -59,6 +59,39 @@ def cycles_per_input_cycle(time, lo2, output, input_cycles):
     return count / input_cycles
 
 
+def cycles_per_window(time, lo2, output, input_cycles, start):
+    """Rising zero crossings of output per LO2 period in each run of input_cycles whole LO2 periods.
+
+    The runs follow each other from the first rising zero crossing of lo2 at or after start, and a
+    last run shorter than input_cycles is left out. Each run's bounds lie half an LO2 period away
+    from the output's mean edge phase against LO2, so that the edges of a divider that holds step
+    never straddle a bound while their phase drifts by a few picoseconds. Returns the runs' start
+    times and their figures, 0.5 for a division by two.
+    """
+    time, lo2 = _check(time, lo2)
+    _, output = _check(time, output)
+    edges = crossings(time, lo2, 0.0, True)
+    edges = edges[edges >= start]
+    count = (edges.size - 2) // input_cycles
+    if count < 1:
+        raise MeasurementError(f"LO2 has only {max(edges.size - 1, 0)} periods after {start * 1e9:.3f} ns")
+    outputs = crossings(time, output, 0.0, True)
+    inside = outputs[(outputs >= edges[0]) & (outputs < edges[-1])]
+    shift = 0.0
+    if inside.size:
+        index = np.searchsorted(edges, inside, side="right") - 1
+        angle = 2 * math.pi * (inside - edges[index]) / (edges[index + 1] - edges[index])
+        mean = math.atan2(np.sum(np.sin(angle)), np.sum(np.cos(angle))) / (2 * math.pi)
+        shift = (mean + 0.5) % 1.0
+    bounds = edges[:-1] + shift * np.diff(edges)
+    starts, figures = [], []
+    for run in range(count):
+        first, last = bounds[run * input_cycles], bounds[(run + 1) * input_cycles]
+        starts.append(float(first))
+        figures.append(np.count_nonzero((outputs >= first) & (outputs < last)) / input_cycles)
+    return starts, figures
+
+
 def duty_cycle(time, value, level, start):
     """Fraction of each whole period after start that value spends above level, in percent."""
     time, value = _check(time, value)

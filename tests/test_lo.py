@@ -159,3 +159,126 @@ def test_post_reads_a_dead_pin(tmp_path):
     assert code == 0
     assert figures["lo_per_lo2"] == 0.0
     assert "iq_error_deg" not in figures
+
+
+# A divider that holds its division and then slips, for the windows of dividerhold_post.py
+HOLD_STEP = 2e-12
+LO2_HZ = 2 * LO_HZ
+
+
+def slipping_pins(time, slip_s=None, ratio_after=0.5):
+    """Four 0 to VDD LO pins, Q lagging I by 90 degrees, at half LO2 until slip_s and then at
+    ratio_after of LO2."""
+    frequency = np.full_like(time, 0.5 * LO2_HZ)
+    if slip_s is not None:
+        frequency[time >= slip_s] = ratio_after * LO2_HZ
+    phase = 2 * math.pi * np.concatenate([[0.0], np.cumsum(frequency[:-1] * np.diff(time))])
+    return [0.5 * VDD * (1 + np.tanh(8 * np.sin(phase - offset)))
+            for offset in (0.0, math.pi, 0.5 * math.pi, 1.5 * math.pi)]
+
+
+def write_hold_run(folder, slip_s=None, ratio_after=0.5, stop=80e-9, stop_file=None):
+    time = np.arange(0.0, stop + 0.5 * HOLD_STEP, HOLD_STEP)
+    lo2 = 0.2 * np.sin(2 * math.pi * LO2_HZ * time + 0.3)
+    columns = [lo2, -lo2] + slipping_pins(time, slip_s, ratio_after)
+    data = np.column_stack([array for column in columns for array in (time, column)])
+    np.savetxt(folder / "divider_lo.txt", data, fmt="% .10e")
+    (folder / "divider_stop.txt").write_text(f"tstop {float(time[-1] if stop_file is None else stop_file)!r}\n")
+    (folder / "divider_dc.txt").write_text(f"vdd {VDD}\n")
+
+
+@pytest.mark.parametrize("slip_s, ratio_after", [(6e-9, 0.4), (12e-9, 0.6)])
+def test_cycles_per_window_of_a_slip(slip_s, ratio_after):
+    time = np.arange(0.0, 20e-9, HOLD_STEP)
+    lo2 = 0.2 * np.sin(2 * math.pi * LO2_HZ * time + 0.3)
+    pin = slipping_pins(time, slip_s, ratio_after)[0] - 0.5 * VDD
+    starts, figures = lo.cycles_per_window(time, lo2, pin, 16, 1e-9)
+    window = 16 / LO2_HZ
+    print(" ".join(f"{start * 1e9:.2f}:{figure:.4f}" for start, figure in zip(starts, figures)))
+    assert len(starts) == len(figures) == int((20e-9 - 1e-9) // window)
+    assert starts[0] == pytest.approx(1e-9, abs=1 / LO2_HZ)
+    for start, figure in zip(starts, figures):
+        if start + window < slip_s:
+            assert figure == 0.5
+        elif start > slip_s + 1 / LO2_HZ:
+            assert abs(figure - ratio_after) <= 1 / 16
+
+
+def test_cycles_per_window_fails_without_a_whole_window():
+    time = np.arange(0.0, 4e-9, HOLD_STEP)
+    lo2 = 0.2 * np.sin(2 * math.pi * LO2_HZ * time)
+    with pytest.raises(MeasurementError):
+        lo.cycles_per_window(time, lo2, slipping_pins(time)[0] - 0.5 * VDD, 16, 1e-9)
+
+
+def test_hold_post_reads_a_held_run(tmp_path):
+    write_hold_run(tmp_path)
+    code, figures = run_post(tmp_path, "dividerhold_post.py")
+    assert code == 0
+    assert figures["lo_per_lo2"] == 0.5
+    assert 80 - 16e9 / LO2_HZ < figures["held_ns"] <= 80
+
+
+@pytest.mark.parametrize("slip_s, ratio_after", [(30e-9, 0.4), (60e-9, 0.6)])
+def test_hold_post_reads_a_slip(tmp_path, slip_s, ratio_after):
+    write_hold_run(tmp_path, slip_s, ratio_after)
+    code, figures = run_post(tmp_path, "dividerhold_post.py")
+    assert code == 0
+    assert abs(figures["lo_per_lo2"] - ratio_after) <= 1 / 16
+    assert abs(figures["lo_per_lo2"] - 0.5) >= 1 / 16
+    assert (slip_s - 16 / LO2_HZ) * 1e9 < figures["held_ns"] <= slip_s * 1e9
+
+
+def test_hold_post_fails_on_a_cut_record(tmp_path):
+    write_hold_run(tmp_path, stop=60e-9, stop_file=80e-9)
+    code, figures = run_post(tmp_path, "dividerhold_post.py")
+    assert code != 0
+    assert "lo_per_lo2" not in figures
+
+
+def test_hold_post_fails_on_a_short_run(tmp_path):
+    write_hold_run(tmp_path, stop=40e-9)
+    code, figures = run_post(tmp_path, "dividerhold_post.py")
+    assert code != 0
+    assert "lo_per_lo2" not in figures
+
+
+def test_hold_post_fails_on_a_garbled_record(tmp_path):
+    write_hold_run(tmp_path)
+    path = tmp_path / "divider_lo.txt"
+    lines = path.read_text().splitlines()
+    lines[len(lines) // 2] = lines[len(lines) // 2].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    code, _ = run_post(tmp_path, "dividerhold_post.py")
+    assert code != 0
+
+
+def test_hold_post_fails_without_its_level(tmp_path):
+    write_hold_run(tmp_path)
+    (tmp_path / "divider_dc.txt").unlink()
+    code, _ = run_post(tmp_path, "dividerhold_post.py")
+    assert code != 0
+
+
+def test_hold_post_reads_a_dead_pin(tmp_path):
+    write_hold_run(tmp_path)
+    data = np.loadtxt(tmp_path / "divider_lo.txt")
+    data[:, 9] = VDD
+    np.savetxt(tmp_path / "divider_lo.txt", data, fmt="% .10e")
+    code, figures = run_post(tmp_path, "dividerhold_post.py")
+    assert code == 0
+    assert figures["lo_per_lo2"] == 0.0
+    assert figures["held_ns"] < 6
+
+
+@pytest.mark.parametrize("phase", [0.0, 0.5, 1.0, 1.5])
+def test_cycles_per_window_with_edges_drifting_through_lo2_edges(phase):
+    """A divider by two whose rising edges drift from 2 ps before to 2 ps after an LO2 rising or
+    falling zero crossing reads 0.5 in every window."""
+    time = np.arange(0.0, 40e-9, 0.5e-12)
+    lo2 = 0.2 * np.sin(2 * math.pi * LO2_HZ * time)
+    drift = -2e-12 + 4e-12 * time / time[-1]
+    output = np.sin(math.pi * LO2_HZ * (time - drift) - 2 * math.pi * phase / 2 + 1e-3)
+    _, figures = lo.cycles_per_window(time, lo2, output, 16, 1e-9)
+    assert figures == [0.5] * len(figures)
+    assert len(figures) >= 10
