@@ -3,9 +3,10 @@ Crossed corners
 
 The locked corners pair slow transistors with 1.08 V and worst-case (wcs) resistors and capacitors,
 and fast transistors with 1.32 V and best-case (bcs) ones. The specification's ranges (1.08 to
-1.32 V, -40 to 105 C) also allow the crossings below, so every testbench that a sign-off row reads
-was run once at each of them before the corners were taken as closed. These runs are outside CI
-and add no sign-off row.
+1.32 V, -40 to 105 C) also allow the crossings below, so the front end's ten testbenches of the
+first table were run once at each of them before the corners were taken as closed, and the
+divider's and the filter's testbenches as the sections under Results say. These runs are outside
+CI and add no sign-off row, except the row divider_hold, which holds the crossing ff_hot_1v08 in CI.
 
 The table under Results comes from ``make -j8 crossed``, run whole on commit 62a5a9e with the
 extracted mixer core and the other blocks as schematics, with the IF level loop, the matched bias
@@ -306,15 +307,17 @@ tt_hot, a typical part at 105 C, reads 19.3 mW. Every held-phase guard and the g
 coherence guard passed. ``--samples 0`` leaves out the image rejection row's mismatch samples, so
 the gain testbench reports the image rejection of the nominal circuit.
 
-The divider and the filter fail at two crossings. Their testbenches were run there alone, each with
-``signoff sim corners/crossed.toml BENCH --samples 0`` and the options of its crossing, on commit
-e9dfc27 (schematic divider and filter, extracted mixer core), and gave the figures below. At ss_bcs
-the LO pins never toggle with LO2 at 0.2 V peak on each side through 50 ohm, so indfold_rx gets no
-LO there and the divider's other figures are not measured. At ff_hot_1v08 the divider divides at the
-band's centre and at 5.2 GHz but not at 4.6 GHz. At both crossings the tuned filter sits high (the
-common gm/C error), with its centre above its row at ss_bcs, and the 3 MHz rejection falls under 25
-dB at both. The divider's and the filter's rows were not run at the other four crossings, and the
-rxgain, tuning, tuningloop and filterimage testbenches were not run at any crossing.
+The divider and the filter miss rows at two crossings. Their testbenches were run there alone, each
+with ``signoff sim corners/crossed.toml BENCH --samples 0`` and the options of its crossing
+(schematic divider and filter, extracted mixer core), and gave the figures below: the divider on
+commit 133016a, with its LO2 coupling MIMs of 24 um, and the filter on commit e9dfc27. At ss_bcs
+the divider divides at the band's centre and at 5.2 GHz but not at 4.6 GHz, below the band. At
+ff_hot_1v08 it divides at 4.6 GHz, at the band's centre and at 5.2 GHz, and its duty cycle lies
+just over 52 %. At both crossings the tuned filter sits high (the common gm/C error), with its
+centre above its row at ss_bcs, and the 3 MHz rejection falls under 25 dB at both. The divider
+testbench's rows and the filter's were not run at the other four crossings (the dividerhold
+testbench was, under Divider at the band's edges), and the rxgain, tuning, tuningloop and
+filterimage testbenches were not run at any crossing, except the single rxgain run there.
 
 .. list-table::
    :header-rows: 1
@@ -325,28 +328,28 @@ rxgain, tuning, tuningloop and filterimage testbenches were not run at any cross
      - ff_hot_1v08
    * - lo_division, LO cycles per LO2 cycle at 4.8815 GHz
      - 0.5
-     - 0, missed
+     - 0.5
      - 0.5
    * - divider_ratio, the same at 4.6 and 5.2 GHz
      - 0.5
-     - 0 and 0, missed
-     - 0.3125 and 0.5, missed
+     - 0.0625 and 0.5, missed
+     - 0.5 and 0.5
    * - lo_duty_low and lo_duty_high (%)
      - 48 to 52
-     - not measured
-     - 52.21 to 52.23, missed
+     - 51.89 to 51.99
+     - 52.15 to 52.18, missed
    * - lo_iq_error (deg)
      - within 1
-     - not measured
-     - -0.02
+     - -0.32
+     - -0.09
    * - lo_edge (ps)
      - at most 50
-     - not measured
-     - 53.69, missed
+     - 81.26, missed
+     - 53.65, missed
    * - divider_power (mW)
      - at most 6, typical only
-     - 3.67
-     - 11.93
+     - 9.92
+     - 11.91
    * - filter_centre (MHz)
      - 1.9 to 2.1
      - 2.237, missed
@@ -391,6 +394,48 @@ The IF level stays 4.5 to 4.7 mV over its floor at 1.08 V and 3.6 to 4.2 mV unde
 1.32 V. The lift that the loop replaced left it 48 mV under the floor at ss_bcs and 46 mV over the
 ceiling at ff_wcs. The closest specification figures are the noise estimate at ss_bcs and the
 compression point at ss_bcs and ff_hot_1v08 (table above).
+
+Divider at the band's edges
+---------------------------
+
+A divider just outside its lock range keeps step for tens of nanoseconds before it slips, which the
+divider testbench's 14 ns do not show. The dividerhold testbench runs the same circuit for 80 ns
+and reads the LO cycles per LO2 cycle at every LO pin in every 16 LO2 periods from 5 ns; the table
+gives the value farthest from 0.5 at the band's lowest and highest LO2, 4.800 and 4.963 GHz. Each
+column is one run of ``signoff sim signoff/indfold.toml dividerhold`` (``corners/crossed.toml`` for
+ss_bcs and ff_wcs) with the options of its crossing and its supply given again as ``--at vdd=``,
+because the row divider_hold sets 1.08 V, on commit 133016a (schematic divider, extracted mixer
+core). Every run held the division to the end of its last window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - LO2
+     - ss_cold_1v32
+     - ff_hot_1v08 (row divider_hold)
+     - ss_bcs
+     - ff_wcs
+     - tt_cold
+     - tt_hot
+   * - 4.800 GHz
+     - 0.5
+     - 0.5
+     - 0.5
+     - 0.5
+     - 0.5
+     - 0.5
+   * - 4.963 GHz
+     - 0.5
+     - 0.5
+     - 0.5
+     - 0.5
+     - 0.5
+     - 0.5
+
+At ff_hot_1v08 the division also holds over 80 ns at 4.4, 4.5, 4.6 and 4.7 GHz. The receiver with
+its divider there at LO 2.400 GHz, the rxgain testbench with its tone 20 MHz above the LO
+(``--corner ff_hot --at vdd=1.08 --at flo=2.4e9 --at frf=2.42e9 --samples 0``), reads 25.38 dB of
+conversion gain, 89.8 degrees between IFQ and IFI and 54.9 dB of image rejection.
 
 Run times
 ---------

@@ -457,11 +457,12 @@ gives the four LO phases at the front end's LO pins. circuits/indfold_rx.spice j
 end, with the divider's tail current taken from the bias cell's constant-gm core.
 
 Two CML latches in a loop divide LO2 by two. Each latch has 1.14 kohm rppd loads and a 15-replica
-NMOS tail (0.75 mA at tt), and both latches' clock pairs take LO2 through 216 fF MIMs. The master gives I and the
-slave Q, half an LO2 period later, so Q lags I by 90 degrees by wiring. Each of the four latch
-outputs drives its own chain: a class-AB input stage whose NMOS gate sits at a reference and whose
-PMOS gate is self-biased from its output, an AC-coupled slicer self-biased at its trip point, and a
-taper of 2.5 to 3 into the pin. Weak cross-coupled inverters between the two slicers of a phase pull
+NMOS tail (0.75 mA at tt), and both latches' clock pairs take LO2 through MIMs of 24 um square
+(0.86 pF), which pass about 0.93 of LO2 to their gates. The master gives I and the slave Q, half
+an LO2 period later, so Q lags I by 90 degrees by wiring. Each of the four latch outputs drives its
+own chain: a class-AB input stage whose NMOS gate sits at a reference and whose PMOS gate is
+self-biased from its output, an AC-coupled slicer self-biased at its trip point, and a taper of 2.5
+to 3 into the pin. Weak cross-coupled inverters between the two slicers of a phase pull
 their edges together, which holds each pin near 50 % duty. The operating point leaves both latches
 balanced, so the testbenches start them off balance, and noise does the same on silicon.
 
@@ -489,10 +490,13 @@ indfold_rx_if, the receiver with its divider up to the followers, has the ports 
 IFIP, IFIN, IFQP, IFQN, VDD and VSS.
 
 The divider's rows are read by the divider testbench at the receiver's LO pins, with the whole front
-end as their load, over the last 16 LO2 periods of a 14 ns transient. The receiver rows come from
-the rxgain testbench, the gain testbench's RF tone and IF loads with the divider in place of the
-bench LO, read over one IF period from 115 to 165 ns. The divider is a schematic and the mixer
-core is its extraction (CI run of 2026-12-22 on commit e8cb918).
+end as their load, over the last 16 LO2 periods of a 14 ns transient. The row divider_hold reads the
+dividerhold testbench, the same circuit for 80 ns, in every 16 LO2 periods from 5 ns, with fast
+transistors on 1.08 V at 105 C (the crossing ff_hot_1v08 of doc/corners.rst). The receiver
+rows come from the rxgain testbench, the gain testbench's RF tone and IF loads with the divider in
+place of the bench LO, read over one IF period from 115 to 165 ns. The divider is a schematic and
+the mixer core is its extraction (``signoff sim signoff/indfold.toml BENCH`` of the divider,
+dividerhold and rxgain testbenches on commit 133016a).
 
 .. list-table::
    :header-rows: 1
@@ -515,29 +519,36 @@ core is its extraction (CI run of 2026-12-22 on commit e8cb918).
      - every corner
      -
      - met
+   * - LO cycles per LO2 cycle in every 16 LO2 periods of 80 ns, LO2 at 4.800 and 4.963 GHz, fast
+       transistors at 1.08 V and 105 C (divider_hold)
+     - 0.5
+     - 0.5
+     - ff_hot at 1.08 V
+     -
+     - met
    * - I/Q phase error at the LO pins (lo_iq_error)
      - within 1 degree
-     - -0.301 degrees
+     - -0.376 degrees
      - ss_cold
-     - -0.301 to -0.013 degrees
+     - -0.376 to -0.078 degrees
      - met
    * - I/Q phase error, worst of 20 mismatch samples at 27 C (lo_iq_error_mismatch)
      - within 1 degree
-     - 3.18 degrees
-     - sample 2
-     - -2.80 to 3.18 degrees
+     - -4.17 degrees
+     - sample 1
+     - -4.17 to 2.32 degrees
      - missed, on signoff/pending
    * - duty cycle at the LO pins (lo_duty_low, lo_duty_high)
      - 48 to 52 %
-     - 49.22 %, 51.93 %
+     - 49.09 %, 51.88 %
      - ss_cold, ff_hot
-     - 49.22 to 51.93 %
+     - 49.09 to 51.88 %
      - met
    * - 10 to 90 % edge at the LO pins (lo_edge)
      - at most 50 ps
-     - 82.6 ps
+     - 82.1 ps
      - ss_hot
-     - 34.7 to 82.6 ps (50.1 ps at tt)
+     - 34.8 to 82.1 ps (50.1 ps at tt)
      - missed, on signoff/pending
    * - divider power at tt (divider_power)
      - at most 6 mW
@@ -547,27 +558,27 @@ core is its extraction (CI run of 2026-12-22 on commit e8cb918).
      - missed, on signoff/pending
    * - receiver conversion gain with the divider (rx_cg)
      - at least 20 dB
-     - 25.00 dB
+     - 24.99 dB
      - ff_cold
-     - 25.00 to 26.77 dB
+     - 24.99 to 26.77 dB
      - met
    * - IFQ phase minus IFI phase with the divider (rx_quadrature)
      - 85 to 95 degrees
-     - 89.63 degrees
+     - 89.64 degrees
      - ss_hot
-     - 89.63 to 89.91 degrees
+     - 89.64 to 89.91 degrees
      - met
    * - receiver image rejection, worst of 10 mismatch samples at 27 C (rx_irr)
      - at least 30 dB
-     - 32.42 dB
-     - sample 2
-     - 32.42 to 44.06 dB
+     - 30.99 dB
+     - sample 1
+     - 30.99 to 55.21 dB
      - met
    * - quad IF level with the divider, settled (rx_vif_low, rx_vif_high)
      - 0.31 to 0.39 V
-     - 0.3140 V, 0.3857 V
+     - 0.3140 V, 0.3858 V
      - ss_cold, ff_hot
-     - 0.3140 to 0.3857 V
+     - 0.3140 to 0.3858 V
      - met
    * - receiver power with the divider at tt (chain_power)
      - at most 23 mW
@@ -585,9 +596,11 @@ core is its extraction (CI run of 2026-12-22 on commit e8cb918).
 The I/Q phase error under mismatch, the edge, the divider's power and the chain's power stand on
 signoff/pending, with their attempts in doc/failures.rst. At 1.08 V the drivers are slower than the
 pins need, and the pins and latches alone draw 6.0 mW at tt. The receiver's own figures hold with
-the divider: the conversion gain is within 0.21 dB of the bench LO's at every corner (26.77 against
-26.56 dB at ff_hot), and the image rejection holds 30 dB in the worst of 10 mismatch samples,
-although the divider's phase error reaches 3 degrees in a few of them.
+the divider: the conversion gain reads 24.99 to 26.77 dB over the corners, and the image rejection
+holds 30 dB in the worst of 10 mismatch samples, although the divider testbench's phase error
+reaches 4.2 degrees in its worst sample. The division holds over 80 ns at LO2 of 4.800 and 4.963 GHz
+at the five corners and at the six crossings of doc/corners.rst, and from 4.4 GHz up at fast
+transistors on 1.08 V and 105 C (dividerhold testbench, commit 133016a).
 
 The divider's operating point leaves its pins near the supply. From there the quad gates' coupling
 capacitors must recharge to their running mean once the divider starts, and the IF level settles
@@ -782,7 +795,7 @@ the blocking test above.
 The whole receiver runs on transistors outside CI with ``make chain`` (benches/chain.sp through
 corners/chain.toml at tt, LO2 at 4.88 GHz, RF at -60 dBm 2 MHz above the LO and then 2 MHz below
 it, read by benches/chain_post.py). Its record, from commit 8c363d4, whose circuits are those of
-4bb0eb1:
+4bb0eb1, with the divider's earlier LO2 coupling MIMs of 12 um:
 
 - The wanted run took 93 minutes of one core for its 4 us. The tuning loop, started from its
   typical states, had not settled by its end: vtune fell from 0.662 V to 0.43 V in the first
@@ -802,10 +815,12 @@ Using the front end with the divider or with an external LO
 
 With the divider and the filter, instantiate indfold_rx, drive LO2P and LO2N from the VCO buffer
 through AC coupling of your own or directly, with at least 0.2 V peak on each side, and REFCLK from
-the radio's 16 MHz reference. That level divides at the five corners, but not at the crossing
-ss_bcs, nor at ff_hot_1v08 with LO2 at 4.6 GHz (doc/corners.rst). Without the filter, instantiate
-indfold_rx_if. The divider takes its bias from the front end's bias cell, so it needs no other pin,
-and it adds its power (14.3 mW at tt) to the front end's.
+the radio's 16 MHz reference. That level divides, and holds the division over 80 ns, at 4.800
+and 4.963 GHz at the five corners and the six crossings of doc/corners.rst. It also divides at 4.6
+GHz at the five corners and at ff_hot_1v08, but not at ss_bcs; the other crossings were not run
+there. Without the filter, instantiate indfold_rx_if. The divider takes its bias from the front
+end's bias cell, so it needs no other pin, and it adds its power (14.3 mW at tt) to the front
+end's.
 
 With an external quadrature LO, instantiate indfold and drive LOIP, LOIN, LOQP and LOQN with 0 to
 VDD square waves at 50 % duty, Q lagging I by 90 degrees, through 50 ohm or a driver of your own.

@@ -415,6 +415,12 @@ covers it is built.
        the receiver with its divider (23 mW) and the filter with its tuning loop (5 mW, row
        filter_power, 3.37 mW at tt), because the filter's supply runs in its own testbench; the
        chain draws about 32.8 mW at tt (CI run of 2026-12-22 on commit 4bb0eb1)
+   * - S7
+     - serious
+     - At ff_hot on 1.08 V the divider slipped at LO2 4.8 GHz after 32 ns, unseen by 14 ns runs.
+     - LO2 coupling MIMs from 12 to 24 um.
+     - row divider_hold, 80 ns.
+     - closed: 0.5 (signoff sim, commit 133016a)
 
 Review of the channel filter's work order
 -----------------------------------------

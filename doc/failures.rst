@@ -988,14 +988,56 @@ or a run of about 15 us. Neither was tried in this record.
 Divider and filter at the crossings ss_bcs and ff_hot_1v08
 ----------------------------------------------------------
 
-Runs of the divider and filter testbenches at these two crossings, on commit e9dfc27, miss rows
-that the five corners meet (doc/corners.rst, table under Results). At ss_bcs the LO pins never
-toggle with LO2 at 0.2 V peak on each side. At ff_hot_1v08 the divider does not divide by two with
-LO2 at 4.6 GHz and its duty cycle lies just over 52 %. At both the tuned filter's common gm/C error
-exceeds 3 %, and its 3 MHz rejection falls under 25 dB.
+Runs of the divider and filter testbenches at these two crossings miss rows that the five corners
+meet (doc/corners.rst, table under Results). With the LO2 coupling MIMs of 24 um (next entry) the
+divider divides at both at the band's centre and edges. At ss_bcs it does not divide at 4.6 GHz,
+below the band (0.0625 LO cycles per LO2 cycle), and at ff_hot_1v08 its duty cycle lies just over
+52 % (52.15 to 52.18 %), on commit 133016a. At both the tuned filter's common gm/C error exceeds
+3 %, and its 3 MHz rejection falls under 25 dB (commit e9dfc27). With the earlier MIMs of 12 um the
+LO pins never toggled at ss_bcs, and at ff_hot_1v08 the divider did not divide at 4.6 GHz (commit
+e9dfc27).
 
-The same 0.2 V drive divides at ss_hot in CI, whose resistors and capacitors are typical, so the
-likely cause at ss_bcs is the latch loads and clock coupling capacitors at their bcs low ends, where
-the latches no longer regenerate from the clock at 105 C and 1.08 V. The ff_hot_1v08 division at
-4.6 GHz and the filter's gm/C error were not analysed. No fix has been tried. These crossings add
-no sign-off row, so the misses stand here and in doc/corners.rst.
+The division at ss_bcs at 4.6 GHz, the duty cycle at ff_hot_1v08 and the filter's gm/C error were
+not analysed, and no fix was tried for them. These crossings add no sign-off row, so the misses
+stand here and in doc/corners.rst.
+
+LO divider slip at the band's lowest LO2 at ff_hot_1v08
+-------------------------------------------------------
+
+With LO2 at 4.800 GHz, 0.2 V peak on each side through 50 ohm, at fast transistors on 1.08 V and
+105 C (crossing ff_hot_1v08), the divider held its division for about 30 ns and then slipped. The
+dividerhold testbench (the divider testbench's circuit for 80 ns, read in every 16 LO2 periods from
+5 ns) gave 0.3125 LO cycles per LO2 cycle in the worst window, the division held to 31.9 ns, and
+0.5 at 4.963 GHz. The rxgain testbench there at LO 2.400 GHz gave no settled IF (2.1 dB and 68
+degrees of drift over its last half IF period). The divider testbench reads only the last 16 LO2
+periods of 14 ns, and the five corners put fast transistors only on 1.32 V, where the division
+held, so no row saw it. The same 80 ns runs held 0.5 at 4.800 and 4.963 GHz at tt, ss_cold_1v32,
+ff_wcs, tt_cold and tt_hot, while at ss_bcs the pins did not toggle at either. These runs used the
+circuits of commit 639d40e with the dividerhold testbench of commit 133016a (schematic divider,
+extracted mixer core), as do the attempts below.
+
+Cause: the MIMs of 12 um (216 fF) between LO2 and the clock pairs' gates passed 0.78 of LO2, 0.62 V
+peak to peak differential at the gates at ff_hot_1v08 (the same deck run to 8 ns). The attempts
+show the low edge of the lock range falling as that swing grows. At ss_bcs the MIMs sit at their
+bcs low end, which lowers the same ratio.
+
+The attempts (dividerhold testbench at ff_hot on 1.08 V with LO2 at 4.6, 4.7 and 4.8 GHz, and at
+ss_bcs at 4.800 and 4.963 GHz):
+
+- Attempt 1: MIMs of 15 um. ff_hot_1v08 holds at 4.7 and 4.8 GHz and slips at 4.6 GHz (0.3125,
+  held to 64.3 ns); at ss_bcs the pins stay dead at both.
+- Attempt 2: 17 um, 0.69 V at the clock gates. ff_hot_1v08 holds from 4.5 GHz up and slips at
+  4.4 GHz (0.25, held to 23.4 ns); ss_bcs holds at 4.963 GHz, but its pins stay dead at 4.8 GHz.
+- Attempt 3: 20 um. ff_hot_1v08 holds at 4.6 to 4.8 GHz; at ss_bcs the pins stop at 4.8 GHz after
+  71.8 ns.
+- Kept: 24 um (0.86 pF), 0.74 V at the clock gates, 0.93 of LO2. ff_hot_1v08 holds at 4.4, 4.5,
+  4.6, 4.7, 4.8 and 4.963 GHz, and the five corners and the six crossings hold 0.5 at 4.800 and
+  4.963 GHz over 80 ns (commit 133016a). ss_bcs still does not divide at 4.6 GHz (previous entry).
+
+Beside a run of the 12 um MIMs on the same machine, the divider testbench's figures at the five
+corners and at 4.6 and 5.2 GHz moved by at most 0.10 degrees of I/Q error (-0.376 against -0.301
+degrees at ss_cold, the worst), 0.37 % of duty cycle and 1.4 ps of edge (both less at ss_hot and
+5.2 GHz) and 0.08 mW of power, and the worst of 20 mismatch samples reads -4.17 against -4.27
+degrees. The rxgain rows hold at every corner, the image rejection's worst
+sample at 30.99 against 30.58 dB, and at ff_hot_1v08 with LO 2.400 GHz the receiver now reads
+25.38 dB of conversion gain. The row divider_hold holds this crossing in CI.

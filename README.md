@@ -77,20 +77,23 @@ testbenches are those of 4bb0eb1, and gave every value unchanged (1313 s).
 | core gain from the RF pair's gate (mixer_core.toml) | at least 4.8 dB | 5.48 dB | ss_hot | 5.48 to 5.96 dB | met, extracted core |
 
 The receiver with its LO divider (indfold_rx_if, the divider as a schematic driving the same
-front end, LO2 at 0.2 V peak on each side through 50 ohm) gives these figures in the same run:
+front end, LO2 at 0.2 V peak on each side through 50 ohm) gives these figures in `signoff sim` runs
+of the divider, dividerhold and rxgain testbenches on commit 133016a, whose LO2 coupling MIMs are
+24 um square:
 
 | figure | limit | worst | where | range over the run | status |
 |---|---|---|---|---|---|
 | LO cycles per LO2 cycle at 4.8815 GHz | 0.5 | 0.5 | every corner | | met |
 | LO cycles per LO2 cycle at 4.6 and 5.2 GHz | 0.5 | 0.5 | every corner | | met |
-| I/Q phase error at the LO pins | within 1 degree | -0.30 degrees | ss_cold | -0.30 to -0.01 degrees | met |
-| I/Q phase error, 20 mismatch samples at 27 C | within 1 degree | -4.27 degrees | sample 1 | -4.27 to 2.38 degrees | missed, on `signoff/pending` |
-| duty cycle at the LO pins | 48 to 52 % | 49.22 %, 51.93 % | ss_cold, ff_hot | 49.22 to 51.93 % | met |
-| 10 to 90 % edge at the LO pins | at most 50 ps | 82.6 ps | ss_hot | 34.7 to 82.6 ps | missed, on `signoff/pending` |
+| LO cycles per LO2 cycle in every 16 LO2 periods of 80 ns, at 4.800 and 4.963 GHz, fast transistors at 1.08 V and 105 C | 0.5 | 0.5 | ff_hot at 1.08 V | | met |
+| I/Q phase error at the LO pins | within 1 degree | -0.38 degrees | ss_cold | -0.38 to -0.08 degrees | met |
+| I/Q phase error, 20 mismatch samples at 27 C | within 1 degree | -4.17 degrees | sample 1 | -4.17 to 2.32 degrees | missed, on `signoff/pending` |
+| duty cycle at the LO pins | 48 to 52 % | 49.09 %, 51.88 % | ss_cold, ff_hot | 49.09 to 51.88 % | met |
+| 10 to 90 % edge at the LO pins | at most 50 ps | 82.1 ps | ss_hot | 34.8 to 82.1 ps | missed, on `signoff/pending` |
 | divider power at 1.2 V | at most 6 mW | 14.3 mW | tt | | missed, on `signoff/pending` |
-| conversion gain with the divider | at least 20 dB | 25.00 dB | ff_cold | 25.00 to 26.77 dB | met |
-| image rejection with the divider, 10 mismatch samples at 27 C | at least 30 dB | 30.58 dB | sample 1 | 30.58 to 54.98 dB | met |
-| IF level with the divider, settled | 0.31 to 0.39 V | 0.3140 V, 0.3857 V | ss_cold, ff_hot | 0.3140 to 0.3857 V | met |
+| conversion gain with the divider | at least 20 dB | 24.99 dB | ff_cold | 24.99 to 26.77 dB | met |
+| image rejection with the divider, 10 mismatch samples at 27 C | at least 30 dB | 30.99 dB | sample 1 | 30.99 to 55.21 dB | met |
+| IF level with the divider, settled | 0.31 to 0.39 V | 0.3140 V, 0.3858 V | ss_cold, ff_hot | 0.3140 to 0.3858 V | met |
 | receiver power with the divider at 1.2 V | at most 23 mW (stretch 20 mW) | 29.45 mW | tt | | missed, on `signoff/pending` |
 
 The receiver's complex channel filter (channel_filter, schematic, tuned from the 16 MHz reference,
@@ -122,11 +125,12 @@ attempts at those rows are in doc/failures.rst. The crossed corners
 (other supply, temperature and resistor and capacitor pairings) are recorded in doc/corners.rst,
 from `make crossed` run whole on commit 62a5a9e, whose front end and crossed testbenches are the same
 apart from the bias cell's divider and filter outputs, which the front end ties to its source, and
-every row of the front end's crossed testbenches holds there too. At ss_bcs the divider does not
-divide with LO2 at 0.2 V peak and the tuned filter misses its centre, 3 MHz rejection and gm/C error
-rows, at ff_hot_1v08 the divider does not divide at 4.6 GHz, the LO duty cycle misses its 52 % row
-and the filter its 3 MHz rejection and gm/C error rows, and the divider's and the filter's rows were
-not run at the other four crossings (doc/corners.rst, from runs on commit e9dfc27).
+every row of the front end's crossed testbenches holds there too. The divider holds its division
+over 80 ns at the band's edges, 4.800 and 4.963 GHz, at every crossing (commit 133016a). At ss_bcs it
+does not divide at 4.6 GHz, below the band, and the tuned filter misses its centre, 3 MHz rejection
+and gm/C error rows; at ff_hot_1v08 the LO duty cycle misses its 52 % row and the filter its 3 MHz
+rejection and gm/C error rows; and the divider's other rows and the filter's were not run at the
+other four crossings (doc/corners.rst, divider on commit 133016a, filter on commit e9dfc27).
 
 ![Gain and noise at each corner](doc/plots/corners.png)
 ![Compression at each corner](doc/plots/compression.png)
