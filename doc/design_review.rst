@@ -488,161 +488,171 @@ Testbench times
 ---------------
 
 Each testbench's run time at tt and its CPU minutes, the sum of every run's time with eight runs
-sharing the eight cores, in the CI run of 2026-12-22 on commit e8cb918 (the LO divider, a quiet
-machine) and in the CI run of 2026-12-22 on commit 4bb0eb1 (the channel filter, with one more
-ngspice run of make chain beside it on the same eight cores), and in the CI run of 2026-12-22 on
-commit 6a9d8ac (circuits, testbenches and configurations as on 4bb0eb1, a quiet machine
-slower than that of 4bb0eb1). Each run's time is read from its
-deck's or command's start to its last record. One ngspice run is one thread. The budget is the
-plan's first table, in CPU minutes.
+sharing the eight cores, in the CI run of 2026-12-22 on commit 4bb0eb1 (the channel filter, with
+one more ngspice run of make chain beside it on the same eight cores), in the CI run of 2026-12-22
+on commit 6a9d8ac (circuits, testbenches and configurations as on 4bb0eb1, a quiet machine slower
+than that of 4bb0eb1) and in the CI run of 2026-12-23 on commit 3066f75 (the divider's 24 um LO2
+MIMs and the dividerhold testbench, a quiet machine about twice as fast as that of 6a9d8ac). Each
+run's time is read from its deck's or command's start to its last record. One ngspice run is one
+thread. The budget is the plan's first table, in CPU minutes. The times of the CI run on commit
+e8cb918 are in the history of this file.
 
 .. list-table::
    :header-rows: 1
 
    * - testbench
      - runs in CI
-     - one run at tt, e8cb918
-     - CPU minutes, e8cb918
      - one run at tt, 4bb0eb1
      - CPU minutes, 4bb0eb1
      - one run at tt, 6a9d8ac
      - CPU minutes, 6a9d8ac
+     - one run at tt, 3066f75
+     - CPU minutes, 3066f75
      - budget
    * - gain
      - 5 corners and 60 mismatch samples
-     - 21 s
-     - 20.2
      - 19 s
      - 19.5
      - 36 s
      - 34.9
+     - 18 s
+     - 20.9
      - 60
    * - p1db
      - 5
-     - 162 s
-     - 13.4
      - 189 s
      - 16.3
      - 359 s
      - 28.7
+     - 167 s
+     - 14.0
      - 22
    * - noise
      - 5
-     - 62 s
-     - 5.5
      - 69 s
      - 5.8
      - 118 s
      - 10.7
+     - 64 s
+     - 5.2
      - 14
    * - model, and its fault lna_load
      - 5 and 5
-     - 71 s
-     - 5.6 and 6.0
      - 78 s
      - 6.6 and 9.1
      - 154 s
      - 12.3 and 19.0
+     - 63 s
+     - 5.4 and 8.8
      - 14
    * - level
      - 5
-     - 38 s
-     - 3.5
      - 45 s
      - 3.9
      - 75 s
      - 6.2
+     - 42 s
+     - 3.6
      -
    * - ring, s11, ifflat, startup, and the faults of s11 and ifflat
      - 20 and 10
-     - 60, 43, 39, 8 s
-     - 12.8 and 7.5
      - 82, 49, 44, 11 s
      - 15.3 and 11.4
      - 124, 78, 91, 17 s
      - 26.0 and 23.7
+     - 61, 41, 43, 8 s
+     - 13.2 and 11.8
      - 12
    * - ifloop, rfloop, lna_noise
      - 5, 5 and 5
-     - 43 s, 0.4 s, not in CI
-     - 3.7
      - 50 s, 0.4 s, 0.4 s
      - 4.2
      - 93 s, 0.3 s, 0.2 s
      - 7.5
+     - 42 s, 0.3 s, 0.2 s
+     - 3.8
      -
    * - loopoffset
      - 20 mismatch samples
      - 0.4 s
      - 0.1
-     - 0.4 s
-     - 0.1
      - 0.7 s
      - 0.2
+     - 0.3 s
+     - 0.1
      -
    * - gain2m
      - 1
-     - 96 s
-     - 1.6
      - 92 s
      - 1.5
      - 171 s
      - 2.8
+     - 88 s
+     - 1.5
      - 6
    * - divider, and its fault latch_hold_pair
      - 5 corners, 10 at 4.6 and 5.2 GHz, 20 mismatch samples, and 5
-     - 7 s
-     - 4.1 and 0.9
      - 10 s
      - 4.6 and 1.1
      - 11 s
      - 6.9 and 1.9
+     - 7 s
+     - 4.4 and 1.1
+     -
+   * - dividerhold
+     - 2, ff_hot on 1.08 V
+     -
+     -
+     -
+     -
+     - 22 s, at ff_hot on 1.08 V
+     - 0.7
      -
    * - rxgain
      - 5 corners and 10 mismatch samples
-     - 45 s
-     - 12.1
      - 50 s
      - 13.4
      - 83 s
      - 20.1
+     - 49 s
+     - 11.6
      -
    * - filter: the tuning loop alone, the filter's response, common-mode loops, noise and blocking
        in one deck, and the noise testbench's front-end runs for the chain's noise figure
      - 5
-     -
-     -
      - 138 s
      - 13.2
      - 186 s
      - 19.7
+     - 113 s
+     - 12.1
      -
    * - filterimage, and the fault shift_polarity
      - 20 mismatch samples, and 20
-     -
-     -
      - 9 s
      - 3.0 and 8.4
      - 8 s
      - 3.4 and 16.3
+     - 7 s
+     - 2.3 and 8.2
      -
    * - tuning, tuningloop
      - 5 and 5
-     -
-     -
      - 46 s, 1 s
      - 3.8
      - 54 s, 1 s
      - 5.6
+     - 39 s, 1 s
+     - 3.5
      -
    * - core (mixer_core.toml)
      - 3
-     - 85 s (its spec check)
-     - 3
-     - 
+     -
      - 3
      - 131 s (its spec check)
      - 7.5
+     - 103 s (its spec check)
+     - 3.0
      - 2
 
 In the CI run on commit 4bb0eb1 the indfold rows took 111.2 CPU minutes and 896 s on the eight
@@ -679,12 +689,25 @@ CI, so the rise of 1.5 to 1.8 times over the run on 4bb0eb1 is this machine's sp
 circuits'. On a 2-core machine of this speed CI would take about 115 minutes, inside CI's 120
 minutes by a few minutes only, and the plan's 100 CPU minutes are exceeded 2.3 times (DR11).
 
+In the CI run on commit 3066f75 the indfold rows took 102.3 CPU minutes and 840 s on the eight
+cores, with 50 of 57 rows met and the seven missed rows at the figures on signoff/pending, and the
+five faults 29.9 CPU minutes and 297 s. CI took 1240 s in all, with 122 minutes of user time. The
+filter's four testbenches took 18.0 CPU minutes and the divider's three 16.7 (divider 4.4,
+dividerhold 0.7, rxgain 11.6), 27 and 25 % of the front end's 67.6, inside the third and at the
+quarter of the plan. The longest runs were the filter testbench at ff_cold, 201 s, and p1db at
+ff_cold, 184 s. The CI run on commit bf5383c, half an hour earlier on the same machine, ran the
+dividerhold testbench with a 5 ps step limit: its rows took 93.8 CPU minutes, dividerhold 1.2 of
+them, and the divider's three testbenches 16.1, 26 % of the front end's 61.2, over the quarter.
+The 10 ps limit of 3066f75 reads the same windows (benches/dividerhold.sp). On a 2-core machine of
+this speed CI would take about 65 minutes, and the plan's 100 CPU minutes are exceeded 1.2 times
+(DR11).
+
 In the CI run on commit e8cb918 the indfold rows took 82.5 CPU minutes and 632 s on the eight
 cores, of which the divider's two testbenches took 16.1 CPU minutes (divider 4.1, rxgain 12.1), 24 %
 of the front end's 66.4. Its four faults took 14.4 CPU minutes and 212 s, and CI took 952 s, about
 100 CPU minutes.
 
-The two runs in the table were made on machines under different loads, so their ratio is not the
+The runs in the table were made on machines under different loads, so their ratios are not the
 circuits'. Beside each other, at the start of the same session, ``signoff sim`` of one testbench at
 tt took 17 s for gain and 55 s for level on commit 25b8839, and the CI run on commit b9dc612 gave
 16 s and 37 s with eight runs at once. The level testbench runs 200 ns in place of 350 ns, because
