@@ -31,27 +31,22 @@ def main():
         raise MeasurementError(f"the run stops at {stop * 1e9:.3f} ns, before {MIN_STOP_S * 1e9:.0f} ns")
     vdd = read_levels(folder / "divider_dc.txt", ["vdd"])["vdd"][0]
 
-    # LO cycles per LO2 cycle in every window at every pin, 0.5 for a division by two
+    # LO cycles per LO2 cycle in every window at every pin, 0.5 for a division by two. Each pin's
+    # windows have their own bounds, within an LO2 period of the other pins'.
     lo2 = wave["lo2p"] - wave["lo2n"]
-    starts, figures = None, []
-    for pin in PINS:
-        starts, values = lo.cycles_per_window(time, lo2, wave[pin] - 0.5 * vdd, WINDOW_PERIODS, START_S)
-        figures.append(values)
-    windows = list(zip(*figures))
-    for start, values in zip(starts, windows):
-        print(f"dividerhold_post: from {start * 1e9:7.3f} ns {' '.join(f'{value:.4f}' for value in values)}",
-              file=sys.stderr)
-    print(f"lo_per_lo2 = {lo.worst([value for values in windows for value in values], 0.5):.5g}")
+    runs = [lo.cycles_per_window(time, lo2, wave[pin] - 0.5 * vdd, WINDOW_PERIODS, START_S) for pin in PINS]
+    for index, window in enumerate(runs[0][0]):
+        values = " ".join(f"{figures[index]:.4f}" for _, figures in runs)
+        print(f"dividerhold_post: from {window[0] * 1e9:7.3f} ns {values}", file=sys.stderr)
+    print(f"lo_per_lo2 = {lo.worst([value for _, figures in runs for value in figures], 0.5):.5g}")
 
-    # How long the division held: to the start of the first window off 0.5, or to the last window's end
-    lo2_period = lo.mean_period(time, lo2, 0.0, START_S)
-    held = starts[-1] + WINDOW_PERIODS * lo2_period
-    for start, values in zip(starts, windows):
-        if any(value != 0.5 for value in values):
-            held = start
-            break
-    print(f"held_ns = {held * 1e9:.4g}")
-
+    # How long the division held: to the start of the first window off 0.5 at any pin, or to the
+    # end of the last window
+    held = []
+    for windows, figures in runs:
+        off = [window[0] for window, value in zip(windows, figures) if value != 0.5]
+        held.append(off[0] if off else windows[-1][1])
+    print(f"held_ns = {min(held) * 1e9:.4g}")
 
 if __name__ == "__main__":
     try:

@@ -434,8 +434,9 @@ core). Every run held the division to the end of its last window.
 
 At ff_hot_1v08 the division also holds over 80 ns at 4.4, 4.5, 4.6 and 4.7 GHz. The receiver with
 its divider there at LO 2.400 GHz, the rxgain testbench with its tone 20 MHz above the LO
-(``--corner ff_hot --at vdd=1.08 --at flo=2.4e9 --at frf=2.42e9 --samples 0``), reads 25.38 dB of
-conversion gain, 89.8 degrees between IFQ and IFI and 54.9 dB of image rejection.
+(``--corner ff_hot --at vdd=1.08 --at flo=2.4e9 --at frf=2.42e9 --samples 0``, commit 133016a,
+schematic divider, extracted mixer core), reads 25.38 dB of conversion gain, 89.8 degrees between
+IFQ and IFI and 54.9 dB of image rejection.
 
 Run times
 ---------

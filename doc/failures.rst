@@ -1007,7 +1007,7 @@ LO divider slip at the band's lowest LO2 at ff_hot_1v08
 With LO2 at 4.800 GHz, 0.2 V peak on each side through 50 ohm, at fast transistors on 1.08 V and
 105 C (crossing ff_hot_1v08), the divider held its division for about 30 ns and then slipped. The
 dividerhold testbench (the divider testbench's circuit for 80 ns, read in every 16 LO2 periods from
-5 ns) gave 0.3125 LO cycles per LO2 cycle in the worst window, the division held to 31.9 ns, and
+5 ns) gave 0.3125 LO cycles per LO2 cycle in the worst window, the division held to 31.8 ns, and
 0.5 at 4.963 GHz. The rxgain testbench there at LO 2.400 GHz gave no settled IF (2.1 dB and 68
 degrees of drift over its last half IF period). The divider testbench reads only the last 16 LO2
 periods of 14 ns, and the five corners put fast transistors only on 1.32 V, where the division
@@ -1025,11 +1025,13 @@ The attempts (dividerhold testbench at ff_hot on 1.08 V with LO2 at 4.6, 4.7 and
 ss_bcs at 4.800 and 4.963 GHz):
 
 - Attempt 1: MIMs of 15 um. ff_hot_1v08 holds at 4.7 and 4.8 GHz and slips at 4.6 GHz (0.3125,
-  held to 64.3 ns); at ss_bcs the pins stay dead at both.
+  held to about 64 ns); at ss_bcs the pins stay dead at both.
 - Attempt 2: 17 um, 0.69 V at the clock gates. ff_hot_1v08 holds from 4.5 GHz up and slips at
-  4.4 GHz (0.25, held to 23.4 ns); ss_bcs holds at 4.963 GHz, but its pins stay dead at 4.8 GHz.
+  4.4 GHz (0.25, held to about 23 ns); ss_bcs holds at 4.963 GHz, but its pins stay dead at 4.8 GHz.
 - Attempt 3: 20 um. ff_hot_1v08 holds at 4.6 to 4.8 GHz; at ss_bcs the pins stop at 4.8 GHz after
-  71.8 ns.
+  about 72 ns.
+- The held times of the attempts were read with each window bounded at the last pin's phase, which
+  reads up to one LO2 period (0.2 ns) later than the present rule, the earliest pin's window.
 - Kept: 24 um (0.86 pF), 0.74 V at the clock gates, 0.93 of LO2. ff_hot_1v08 holds at 4.4, 4.5,
   4.6, 4.7, 4.8 and 4.963 GHz, and the five corners and the six crossings hold 0.5 at 4.800 and
   4.963 GHz over 80 ns (commit 133016a). ss_bcs still does not divide at 4.6 GHz (previous entry).
@@ -1041,3 +1043,11 @@ degrees at ss_cold, the worst), 0.37 % of duty cycle and 1.4 ps of edge (both le
 degrees. The rxgain rows hold at every corner, the image rejection's worst
 sample at 30.99 against 30.58 dB, and at ff_hot_1v08 with LO 2.400 GHz the receiver now reads
 25.38 dB of conversion gain. The row divider_hold holds this crossing in CI.
+
+The dividerhold testbench's first reading placed every window's bounds at LO2's rising zero
+crossings. At ff_wcs the pins' rising edges sit within a few picoseconds of those crossings and
+drift across them, so a divider that held its division read 0.5625 in one window. The windows'
+bounds now lie half an LO2 period from each pin's mean edge phase (meas.lo.cycles_per_window), and
+the held time is the start of the first window off 0.5 at any pin. Its 5 ps step limit put the
+divider's testbenches at 26 % of the front end's CPU time in CI, over the plan's quarter; a 10 ps
+limit reads the same windows in 40 % less time (benches/dividerhold.sp, doc/design_review.rst).

@@ -65,8 +65,8 @@ def cycles_per_window(time, lo2, output, input_cycles, start):
     The runs follow each other from the first rising zero crossing of lo2 at or after start, and a
     last run shorter than input_cycles is left out. Each run's bounds lie half an LO2 period away
     from the output's mean edge phase against LO2, so that the edges of a divider that holds step
-    never straddle a bound while their phase drifts by a few picoseconds. Returns the runs' start
-    times and their figures, 0.5 for a division by two.
+    never straddle a bound while their phase drifts by a few picoseconds. Returns the runs' (start,
+    stop) times and their figures, 0.5 for a division by two.
     """
     time, lo2 = _check(time, lo2)
     _, output = _check(time, output)
@@ -84,12 +84,12 @@ def cycles_per_window(time, lo2, output, input_cycles, start):
         mean = math.atan2(np.sum(np.sin(angle)), np.sum(np.cos(angle))) / (2 * math.pi)
         shift = (mean + 0.5) % 1.0
     bounds = edges[:-1] + shift * np.diff(edges)
-    starts, figures = [], []
+    windows, figures = [], []
     for run in range(count):
         first, last = bounds[run * input_cycles], bounds[(run + 1) * input_cycles]
-        starts.append(float(first))
+        windows.append((float(first), float(last)))
         figures.append(np.count_nonzero((outputs >= first) & (outputs < last)) / input_cycles)
-    return starts, figures
+    return windows, figures
 
 
 def duty_cycle(time, value, level, start):

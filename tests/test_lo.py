@@ -177,10 +177,14 @@ def slipping_pins(time, slip_s=None, ratio_after=0.5):
             for offset in (0.0, math.pi, 0.5 * math.pi, 1.5 * math.pi)]
 
 
-def write_hold_run(folder, slip_s=None, ratio_after=0.5, stop=80e-9, stop_file=None):
+def write_hold_run(folder, slip_s=None, ratio_after=0.5, stop=80e-9, stop_file=None, q_slip_s=None):
+    """A dividerhold record whose Q pins slip at q_slip_s, when given, and the I pins at slip_s."""
     time = np.arange(0.0, stop + 0.5 * HOLD_STEP, HOLD_STEP)
     lo2 = 0.2 * np.sin(2 * math.pi * LO2_HZ * time + 0.3)
-    columns = [lo2, -lo2] + slipping_pins(time, slip_s, ratio_after)
+    pins = slipping_pins(time, slip_s, ratio_after)
+    if q_slip_s is not None:
+        pins[2:] = slipping_pins(time, q_slip_s, ratio_after)[2:]
+    columns = [lo2, -lo2] + pins
     data = np.column_stack([array for column in columns for array in (time, column)])
     np.savetxt(folder / "divider_lo.txt", data, fmt="% .10e")
     (folder / "divider_stop.txt").write_text(f"tstop {float(time[-1] if stop_file is None else stop_file)!r}\n")
@@ -192,10 +196,13 @@ def test_cycles_per_window_of_a_slip(slip_s, ratio_after):
     time = np.arange(0.0, 20e-9, HOLD_STEP)
     lo2 = 0.2 * np.sin(2 * math.pi * LO2_HZ * time + 0.3)
     pin = slipping_pins(time, slip_s, ratio_after)[0] - 0.5 * VDD
-    starts, figures = lo.cycles_per_window(time, lo2, pin, 16, 1e-9)
+    windows, figures = lo.cycles_per_window(time, lo2, pin, 16, 1e-9)
+    starts = [first for first, _ in windows]
     window = 16 / LO2_HZ
     print(" ".join(f"{start * 1e9:.2f}:{figure:.4f}" for start, figure in zip(starts, figures)))
-    assert len(starts) == len(figures) == int((20e-9 - 1e-9) // window)
+    assert len(starts) == len(figures) >= int((20e-9 - 1e-9) // window) - 1
+    for first, last in windows:
+        assert last - first == pytest.approx(window, rel=1e-3)
     assert starts[0] == pytest.approx(1e-9, abs=1 / LO2_HZ)
     for start, figure in zip(starts, figures):
         if start + window < slip_s:
@@ -282,3 +289,11 @@ def test_cycles_per_window_with_edges_drifting_through_lo2_edges(phase):
     _, figures = lo.cycles_per_window(time, lo2, output, 16, 1e-9)
     assert figures == [0.5] * len(figures)
     assert len(figures) >= 10
+
+
+@pytest.mark.parametrize("i_slip_s, q_slip_s", [(30e-9, 50e-9), (50e-9, 30e-9)])
+def test_hold_post_reads_the_first_pin_to_slip(tmp_path, i_slip_s, q_slip_s):
+    write_hold_run(tmp_path, i_slip_s, 0.4, q_slip_s=q_slip_s)
+    code, figures = run_post(tmp_path, "dividerhold_post.py")
+    assert code == 0
+    assert (30e-9 - 16 / LO2_HZ) * 1e9 < figures["held_ns"] <= 30

@@ -79,7 +79,7 @@ testbenches are those of 4bb0eb1, and gave every value unchanged (1313 s).
 The receiver with its LO divider (indfold_rx_if, the divider as a schematic driving the same
 front end, LO2 at 0.2 V peak on each side through 50 ohm) gives these figures in `signoff sim` runs
 of the divider, dividerhold and rxgain testbenches on commit 133016a, whose LO2 coupling MIMs are
-24 um square:
+24 um square, with the extracted mixer core:
 
 | figure | limit | worst | where | range over the run | status |
 |---|---|---|---|---|---|
