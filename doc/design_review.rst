@@ -491,7 +491,7 @@ Each testbench's run time at tt and its CPU minutes, the sum of every run's time
 sharing the eight cores, in the CI run of 2026-12-22 on commit 4bb0eb1 (the channel filter, with
 one more ngspice run of make chain beside it on the same eight cores), in the CI run of 2026-12-22
 on commit 6a9d8ac (circuits, testbenches and configurations as on 4bb0eb1, a quiet machine slower
-than that of 4bb0eb1) and in the CI run of 2026-12-23 on commit 3066f75 (the divider's 24 um LO2
+than that of 4bb0eb1) and in the CI run of 2026-12-23 on commit ad46adc (the divider's 24 um LO2
 MIMs and the dividerhold testbench, a quiet machine about twice as fast as that of 6a9d8ac). Each
 run's time is read from its deck's or command's start to its last record. One ngspice run is one
 thread. The budget is the plan's first table, in CPU minutes. The times of the CI run on commit
@@ -506,8 +506,8 @@ e8cb918 are in the history of this file.
      - CPU minutes, 4bb0eb1
      - one run at tt, 6a9d8ac
      - CPU minutes, 6a9d8ac
-     - one run at tt, 3066f75
-     - CPU minutes, 3066f75
+     - one run at tt, ad46adc
+     - CPU minutes, ad46adc
      - budget
    * - gain
      - 5 corners and 60 mismatch samples
@@ -515,8 +515,8 @@ e8cb918 are in the history of this file.
      - 19.5
      - 36 s
      - 34.9
-     - 18 s
-     - 20.9
+     - 15 s
+     - 16.4
      - 60
    * - p1db
      - 5
@@ -524,8 +524,8 @@ e8cb918 are in the history of this file.
      - 16.3
      - 359 s
      - 28.7
-     - 167 s
-     - 14.0
+     - 146 s
+     - 12.2
      - 22
    * - noise
      - 5
@@ -533,8 +533,8 @@ e8cb918 are in the history of this file.
      - 5.8
      - 118 s
      - 10.7
-     - 64 s
-     - 5.2
+     - 53 s
+     - 4.4
      - 14
    * - model, and its fault lna_load
      - 5 and 5
@@ -542,8 +542,8 @@ e8cb918 are in the history of this file.
      - 6.6 and 9.1
      - 154 s
      - 12.3 and 19.0
-     - 63 s
-     - 5.4 and 8.8
+     - 59 s
+     - 5.0 and 8.5
      - 14
    * - level
      - 5
@@ -551,8 +551,8 @@ e8cb918 are in the history of this file.
      - 3.9
      - 75 s
      - 6.2
-     - 42 s
-     - 3.6
+     - 39 s
+     - 3.4
      -
    * - ring, s11, ifflat, startup, and the faults of s11 and ifflat
      - 20 and 10
@@ -560,8 +560,8 @@ e8cb918 are in the history of this file.
      - 15.3 and 11.4
      - 124, 78, 91, 17 s
      - 26.0 and 23.7
-     - 61, 41, 43, 8 s
-     - 13.2 and 11.8
+     - 57, 35, 35, 8 s
+     - 11.4 and 11.9
      - 12
    * - ifloop, rfloop, lna_noise
      - 5, 5 and 5
@@ -569,8 +569,8 @@ e8cb918 are in the history of this file.
      - 4.2
      - 93 s, 0.3 s, 0.2 s
      - 7.5
-     - 42 s, 0.3 s, 0.2 s
-     - 3.8
+     - 39 s, 0.2 s, 0.2 s
+     - 3.5
      -
    * - loopoffset
      - 20 mismatch samples
@@ -578,7 +578,7 @@ e8cb918 are in the history of this file.
      - 0.1
      - 0.7 s
      - 0.2
-     - 0.3 s
+     - 0.2 s
      - 0.1
      -
    * - gain2m
@@ -587,8 +587,8 @@ e8cb918 are in the history of this file.
      - 1.5
      - 171 s
      - 2.8
-     - 88 s
-     - 1.5
+     - 70 s
+     - 1.2
      - 6
    * - divider, and its fault latch_hold_pair
      - 5 corners, 10 at 4.6 and 5.2 GHz, 20 mismatch samples, and 5
@@ -597,7 +597,7 @@ e8cb918 are in the history of this file.
      - 11 s
      - 6.9 and 1.9
      - 7 s
-     - 4.4 and 1.1
+     - 4.0 and 1.1
      -
    * - dividerhold
      - 2, ff_hot on 1.08 V
@@ -605,7 +605,7 @@ e8cb918 are in the history of this file.
      -
      -
      -
-     - 22 s, at ff_hot on 1.08 V
+     - 21 s, at ff_hot on 1.08 V
      - 0.7
      -
    * - rxgain
@@ -614,8 +614,8 @@ e8cb918 are in the history of this file.
      - 13.4
      - 83 s
      - 20.1
-     - 49 s
-     - 11.6
+     - 45 s
+     - 11.1
      -
    * - filter: the tuning loop alone, the filter's response, common-mode loops, noise and blocking
        in one deck, and the noise testbench's front-end runs for the chain's noise figure
@@ -624,8 +624,8 @@ e8cb918 are in the history of this file.
      - 13.2
      - 186 s
      - 19.7
-     - 113 s
-     - 12.1
+     - 102 s
+     - 10.4
      -
    * - filterimage, and the fault shift_polarity
      - 20 mismatch samples, and 20
@@ -633,8 +633,8 @@ e8cb918 are in the history of this file.
      - 3.0 and 8.4
      - 8 s
      - 3.4 and 16.3
-     - 7 s
-     - 2.3 and 8.2
+     - 6 s
+     - 2.0 and 7.7
      -
    * - tuning, tuningloop
      - 5 and 5
@@ -642,8 +642,8 @@ e8cb918 are in the history of this file.
      - 3.8
      - 54 s, 1 s
      - 5.6
-     - 39 s, 1 s
-     - 3.5
+     - 35 s, 0.5 s
+     - 3.1
      -
    * - core (mixer_core.toml)
      - 3
@@ -651,7 +651,7 @@ e8cb918 are in the history of this file.
      - 3
      - 131 s (its spec check)
      - 7.5
-     - 103 s (its spec check)
+     - 76 s (its spec check)
      - 3.0
      - 2
 
@@ -689,18 +689,20 @@ CI, so the rise of 1.5 to 1.8 times over the run on 4bb0eb1 is this machine's sp
 circuits'. On a 2-core machine of this speed CI would take about 115 minutes, inside CI's 120
 minutes by a few minutes only, and the plan's 100 CPU minutes are exceeded 2.3 times (DR11).
 
-In the CI run on commit 3066f75 the indfold rows took 102.3 CPU minutes and 840 s on the eight
+In the CI run on commit ad46adc the indfold rows took 88.8 CPU minutes and 723 s on the eight
 cores, with 50 of 57 rows met and the seven missed rows at the figures on signoff/pending, and the
-five faults 29.9 CPU minutes and 297 s. CI took 1240 s in all, with 122 minutes of user time. The
-filter's four testbenches took 18.0 CPU minutes and the divider's three 16.7 (divider 4.4,
-dividerhold 0.7, rxgain 11.6), 27 and 25 % of the front end's 67.6, inside the third and at the
-quarter of the plan. The longest runs were the filter testbench at ff_cold, 201 s, and p1db at
-ff_cold, 184 s. The CI run on commit bf5383c, half an hour earlier on the same machine, ran the
-dividerhold testbench with a 5 ps step limit: its rows took 93.8 CPU minutes, dividerhold 1.2 of
-them, and the divider's three testbenches 16.1, 26 % of the front end's 61.2, over the quarter.
-The 10 ps limit of 3066f75 reads the same windows (benches/dividerhold.sp). On a 2-core machine of
-this speed CI would take about 65 minutes, and the plan's 100 CPU minutes are exceeded 1.2 times
-(DR11).
+five faults 29.2 CPU minutes and 283 s. CI took 1107 s in all, with 108 minutes of user time. The
+filter's four testbenches took 15.4 CPU minutes and the divider's three 15.8 (divider 4.0,
+dividerhold 0.7, rxgain 11.1), 27 % each of the front end's 57.6: inside the plan's third for the
+filter, over its quarter for the divider, which the divider and rxgain testbenches alone exceed
+(26 %). The longest runs were the filter testbench at ff_cold, 168 s, and p1db at ff_cold, 160 s.
+Two CI runs on the same machine in the hour before gave the divider's share as 26 % (commit
+bf5383c, rows 93.8 CPU minutes, dividerhold 1.2 of them with a 5 ps step limit) and 25 % (commit
+3066f75, rows 102.3 CPU minutes, dividerhold 0.7 with the 10 ps limit, which reads the same
+windows), and 24 % each without dividerhold. The share thus moves by about two points with the
+machine's load, and the divider's rows sit at the quarter or up to two points over it; the excess
+is recorded here and was not worked on. On a 2-core machine of this speed CI would take about 55
+minutes, and the plan's 100 CPU minutes are exceeded 1.1 times (DR11).
 
 In the CI run on commit e8cb918 the indfold rows took 82.5 CPU minutes and 632 s on the eight
 cores, of which the divider's two testbenches took 16.1 CPU minutes (divider 4.1, rxgain 12.1), 24 %

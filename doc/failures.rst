@@ -1049,5 +1049,7 @@ crossings. At ff_wcs the pins' rising edges sit within a few picoseconds of thos
 drift across them, so a divider that held its division read 0.5625 in one window. The windows'
 bounds now lie half an LO2 period from each pin's mean edge phase (meas.lo.cycles_per_window), and
 the held time is the start of the first window off 0.5 at any pin. Its 5 ps step limit put the
-divider's testbenches at 26 % of the front end's CPU time in CI, over the plan's quarter; a 10 ps
-limit reads the same windows in 40 % less time (benches/dividerhold.sp, doc/design_review.rst).
+divider's testbenches at 26 % of the front end's CPU time in CI, over the plan's quarter. A 10 ps
+limit reads the same windows in 40 % less time (benches/dividerhold.sp), and the share then read 25
+and 27 % in two CI runs, as the load moved it; 26 % of the 27 comes from the divider and rxgain
+testbenches alone (doc/design_review.rst, Testbench times).
